@@ -1,0 +1,1 @@
+"""Waveform measurements of the berth-trim-ldo benches."""

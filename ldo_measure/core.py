@@ -1,0 +1,188 @@
+# Waveform measurements
+
+import warnings
+
+import numpy as np
+from scipy import stats
+
+
+class MeasureError(ValueError):
+    """A waveform that cannot give the figure asked for."""
+
+
+def read_columns(path, count):
+    """Read an ngspice wrdata file and return its x column and `count` y columns."""
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            data = np.loadtxt(path, ndmin=2)
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from error
+    except ValueError as error:
+        raise MeasureError(f"{path}: not a table of numbers ({error})") from error
+    if data.size == 0:
+        raise MeasureError(f"{path}: no data rows")
+    # wrdata writes an x column before every vector
+    if data.shape[1] != 2 * count:
+        raise MeasureError(f"{path}: {data.shape[1]} columns, expected {2 * count} for {count} vectors")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds nan or inf")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
+
+
+def _check_trace(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal 1-D arrays of two points or more")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time must not decrease")
+    return time, value
+
+
+def value_at(time, value, at):
+    """Linear interpolation of a trace at one time."""
+    time, value = _check_trace(time, value)
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"time {at:g} lies outside the trace ({time[0]:g} to {time[-1]:g})")
+    return float(np.interp(at, time, value))
+
+
+def mean_between(time, value, start, stop):
+    """Time average of a trace over [start, stop]."""
+    time, value = _check_trace(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the trace")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
+def settle_time(time, value, start, stop, band, final=None):
+    """Time from `start` until the trace stays within +-band of its final value up to `stop`.
+
+    The final value is the trace at `stop` unless given. Returns 0 when the trace never leaves the band.
+    """
+    time, value = _check_trace(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the trace")
+    if band <= 0:
+        raise MeasureError("band must be positive")
+    if final is None:
+        final = value_at(time, value, stop)
+    inside = (time >= start) & (time <= stop)
+    window_time = time[inside]
+    outside = np.abs(value[inside] - final) > band
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if last == len(window_time) - 1:
+        raise MeasureError(f"the trace has not settled within {band:g} by {stop:g}")
+    # interpolate the last crossing into the band
+    t0, t1 = window_time[last], window_time[last + 1]
+    v0 = abs(value[inside][last] - final) - band
+    v1 = abs(value[inside][last + 1] - final) - band
+    crossing = t0 + (t1 - t0) * v0 / (v0 - v1) if v0 != v1 else t1
+    return float(crossing - start)
+
+
+def extreme_deviation(time, value, start, stop, reference, sense):
+    """Largest excursion below (sense -1) or above (sense +1) a reference level within a window."""
+    time, value = _check_trace(time, value)
+    if sense not in (-1, 1):
+        raise MeasureError("sense must be -1 (below) or +1 (above)")
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no point of the trace lies between {start:g} and {stop:g}")
+    excursion = sense * (value[inside] - reference)
+    return float(max(np.max(excursion), 0.0))
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees and crossover frequency of a return ratio T.
+
+    T is positive at low frequency for a negative-feedback loop. The margin is 180 degrees plus
+    the phase of T at its first unity crossing, with the phase unwrapped from its low-frequency value.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != loop_gain.shape or frequency.size < 2:
+        raise MeasureError("frequency and loop gain must be equal 1-D arrays")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency must rise")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain is {magnitude[0]:.3g} at the lowest frequency, not above 1")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    turns = np.round(phase[0] / 360.0)
+    phase = phase - 360.0 * turns
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"loop gain has a phase of {phase[0]:.0f} degrees at the lowest frequency, so the loop is not negative feedback")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls to 1")
+    index = below[0]
+
+    # interpolate on log frequency and log magnitude
+    level0, level1 = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
+    share = level0 / (level0 - level1) if level0 != level1 else 1.0
+    log_f = np.log10(frequency[index - 1]) + share * (np.log10(frequency[index]) - np.log10(frequency[index - 1]))
+    crossover_phase = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return float(180.0 + crossover_phase), float(10 ** log_f)
+
+
+def gain_db_at(frequency, gain, at):
+    """Magnitude in dB of a complex response at one frequency, interpolated on log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.shape != gain.shape or frequency.size < 2:
+        raise MeasureError("frequency and gain must be equal 1-D arrays")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the sweep")
+    level = 20 * np.log10(np.maximum(np.abs(gain), 1e-30))
+    return float(np.interp(np.log10(at), np.log10(frequency), level))
+
+
+def trim_steps(codes, vout):
+    """Trim steps in % of the nominal code's VOUT, with the range at both ends.
+
+    Returns a dict with step_pct (one per adjacent pair), range_low_pct, range_high_pct,
+    lsb_pct (slope of the best straight line), worst_step_error_lsb and monotonic.
+    """
+    codes = np.asarray(codes)
+    vout = np.asarray(vout, dtype=float)
+    if codes.ndim != 1 or codes.shape != vout.shape or codes.size < 2:
+        raise MeasureError("codes and VOUT must be equal 1-D arrays")
+    order = np.argsort(codes)
+    codes, vout = codes[order], vout[order]
+    if np.any(np.diff(codes) != 1):
+        raise MeasureError("codes must be consecutive, each once")
+    nominal = (codes[0] + codes[-1] + 1) // 2
+    if nominal not in codes:
+        raise MeasureError(f"the nominal code {nominal} is missing")
+    reference = vout[codes == nominal][0]
+    if reference <= 0:
+        raise MeasureError("VOUT at the nominal code must be positive")
+    steps = 100.0 * np.diff(vout) / reference
+    lsb = stats.linregress(codes, 100.0 * vout / reference).slope
+    return {
+        "step_pct": steps,
+        "lsb_pct": float(lsb),
+        "worst_step_error_lsb": float(np.max(np.abs(steps / lsb - 1.0))),
+        "range_low_pct": float(100.0 * (vout[0] / reference - 1.0)),
+        "range_high_pct": float(100.0 * (vout[-1] / reference - 1.0)),
+        "monotonic": bool(np.all(steps > 0)),
+    }
+
+
+def straddling_codes(codes, vout, target):
+    """The two adjacent codes whose VOUT lies on either side of the target."""
+    codes = np.asarray(codes)
+    vout = np.asarray(vout, dtype=float)
+    order = np.argsort(codes)
+    codes, vout = codes[order], vout[order]
+    if np.any(np.diff(vout) <= 0):
+        raise MeasureError("VOUT does not rise with code")
+    above = np.nonzero(vout >= target)[0]
+    if above.size == 0 or above[0] == 0:
+        raise MeasureError(f"the target {target:g} V lies outside the codes' range")
+    return int(codes[above[0] - 1]), int(codes[above[0]])

@@ -1,0 +1,52 @@
+* ldo_ea folded-cascode error amplifier
+
+.subckt ldo_ea VIN GND INP INN OUT CASC GATE IBIAS_N
+
+* load sense
+* The copy drains into the reference diode, so every current below scales
+* with the bias plus the load share, 3.5x at 10 mA. Sinks, loads and tail
+* keep their ratios, which holds the offset nearly constant with load.
+XMcopy IBIAS_N GATE VIN VIN sg13_hv_pmos w=0.6u l=0.5u ng=1 $ 1:2000 of the pass device, same L and finger length class
+
+* reference diodes
+XMnd IBIAS_N IBIAS_N GND GND sg13_hv_nmos w=21u l=10u ng=2 $ 2 uA from ldo_bias, sink density
+XMpf PD IBIAS_N GND GND sg13_hv_nmos w=5.2u l=10u ng=1 $ 0.5 uA
+XMpd PD PD VIN VIN sg13_hv_pmos w=21u l=2u ng=2
+
+* tail
+XMt CS PD VIN VIN sg13_hv_pmos w=128u l=2u ng=12 $ 3 uA, wide for Vsd >= 0.2 V at slow_cold and 10 mA
+
+* input pair, n-well on the common source
+XMinp CASC INP CS CS sg13_hv_pmos w=30u l=1.5u ng=4 $ WL = 45 um2, moderate inversion keeps Cc small
+XMinn FB INN CS CS sg13_hv_pmos w=30u l=1.5u ng=4
+
+* folding sinks
+XMsa CASC IBIAS_N GND GND sg13_hv_nmos w=100u l=10u ng=10 $ 9.5 uA, low gm/I and large area for offset
+XMsb FB IBIAS_N GND GND sg13_hv_nmos w=100u l=10u ng=10
+
+* cascode gate biases
+XMnb1 NCB PD VIN VIN sg13_hv_pmos w=21u l=2u ng=2 $ 0.5 uA
+XMnb2 NCB NCB GND GND sg13_hv_nmos w=1u l=3u ng=1 $ puts the sinks about 0.25 V above ground
+XMpb1 PCB IBIAS_N GND GND sg13_hv_nmos w=5.2u l=10u ng=1 $ 0.5 uA
+XMpb2 PCB PCB VIN VIN sg13_hv_pmos w=1u l=2u ng=1 $ leaves about 0.2 V across the loads
+
+* NMOS cascodes, Cc enters at CASC
+XMca OUT NCB CASC GND sg13_hv_nmos w=80u l=1u ng=8 $ 8 uA near weak inversion, gm_c for the cascode-node pole
+XMcb DB NCB FB GND sg13_hv_nmos w=80u l=1u ng=8
+
+* PMOS cascoded mirror load
+XMpa OUT PCB XA VIN sg13_hv_pmos w=80u l=1u ng=8
+XMpbc DB PCB XB VIN sg13_hv_pmos w=80u l=1u ng=8
+XMla XA DB VIN VIN sg13_hv_pmos w=88u l=3.2u ng=8 $ WL = 280 um2, area against the mirror pole
+XMlb XB DB VIN VIN sg13_hv_pmos w=88u l=3.2u ng=8
+
+* wire loads
+XCw1 OUT GND cparasitic c=30f $ output route to the pass gate
+XCw2 CASC GND cparasitic c=20f
+XCw3 DB GND cparasitic c=20f
+XCw4 CS GND cparasitic c=15f
+XCw5 IBIAS_N GND cparasitic c=40f $ gate line across the sinks
+XCw6 INN GND cparasitic c=15f
+XCw7 INP GND cparasitic c=15f
+
+.ends

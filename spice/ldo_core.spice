@@ -1,0 +1,17 @@
+* ldo_core error amplifier, bias and compensation
+.include ea.spice
+.include bias.spice
+
+.subckt ldo_core VIN GND EN_HV EN_HVB VREF_SS VFB GATE VOUT READY READYB IBP
+
+XEA VIN GND VREF_SS VFB GATE CASC GATE IBIAS_N ldo_ea
+XBIAS VIN GND EN_HV EN_HVB IBIAS_N IBP READY READYB ldo_bias
+
+* cascode Miller compensation
+XCc VOUT CASC cap_cmim w=50u l=50u $ about 3.8 pF, crossover near 0.5 MHz at no load
+
+* wire loads
+XCw1 IBIAS_N GND cparasitic c=20f $ bias route between the two blocks
+XCw2 VOUT GND cparasitic c=30f
+
+.ends

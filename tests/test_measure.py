@@ -1,0 +1,221 @@
+# Waveform measurement tests
+
+import numpy as np
+import pytest
+
+from ldo_measure.core import (
+    MeasureError,
+    extreme_deviation,
+    gain_db_at,
+    mean_between,
+    phase_margin,
+    read_columns,
+    settle_time,
+    straddling_codes,
+    trim_steps,
+    value_at,
+)
+
+
+def two_pole_loop(frequency, dc_gain, pole1, pole2):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+# phase margin
+
+def test_phase_margin_of_two_pole_loop():
+    frequency = np.logspace(1, 9, 801)
+    # unity crossing exactly at the second pole: 45 degrees less the first pole's 90
+    pole2 = 1e6
+    dc_gain = 1000.0
+    pole1 = pole2 * np.sqrt(2) / dc_gain
+    margin, crossover = phase_margin(frequency, two_pole_loop(frequency, dc_gain, pole1, pole2))
+    assert margin == pytest.approx(45.0, abs=0.5)
+    assert crossover == pytest.approx(1e6, rel=0.02)
+
+
+def test_phase_margin_single_pole_is_ninety():
+    frequency = np.logspace(1, 9, 401)
+    margin, crossover = phase_margin(frequency, 100.0 / (1 + 1j * frequency / 1e4))
+    assert margin == pytest.approx(90.6, abs=0.5)
+    assert crossover == pytest.approx(1e6, rel=0.02)
+
+
+def test_phase_margin_rejects_inverted_sign():
+    frequency = np.logspace(1, 9, 401)
+    with pytest.raises(MeasureError, match="not negative feedback"):
+        phase_margin(frequency, -100.0 / (1 + 1j * frequency / 1e4))
+
+
+def test_phase_margin_rejects_gain_below_one():
+    frequency = np.logspace(1, 9, 401)
+    with pytest.raises(MeasureError, match="lowest frequency"):
+        phase_margin(frequency, 0.5 / (1 + 1j * frequency / 1e4))
+
+
+def test_phase_margin_rejects_no_crossing():
+    frequency = np.logspace(1, 3, 11)
+    with pytest.raises(MeasureError, match="never falls"):
+        phase_margin(frequency, 100.0 / (1 + 1j * frequency / 1e6))
+
+
+# settling and excursions
+
+def exponential_step(tau, start=1e-6, initial=1.0, final=1.2):
+    time = np.linspace(0, 20e-6, 20001)
+    value = np.where(time < start, initial, final + (initial - final) * np.exp(-(time - start) / tau))
+    return time, value
+
+
+def test_settle_time_of_exponential():
+    time, value = exponential_step(1e-6)
+    # |0.2 * exp(-t/tau)| = 0.012 at t = tau * ln(0.2 / 0.012)
+    expected = 1e-6 * np.log(0.2 / 0.012)
+    assert settle_time(time, value, 1e-6, 19e-6, 0.012) == pytest.approx(expected, rel=0.01)
+
+
+def test_settle_time_scales_with_time_constant():
+    time, value = exponential_step(2e-6)
+    fast = settle_time(*exponential_step(1e-6), 1e-6, 19e-6, 0.012)
+    slow = settle_time(time, value, 1e-6, 19e-6, 0.012)
+    assert slow == pytest.approx(2 * fast, rel=0.02)
+
+
+def test_settle_time_falling_edge():
+    time, value = exponential_step(1e-6, initial=1.4, final=1.2)
+    assert settle_time(time, value, 1e-6, 19e-6, 0.012) == pytest.approx(1e-6 * np.log(0.2 / 0.012), rel=0.01)
+
+
+def test_settle_time_zero_when_inside():
+    time = np.linspace(0, 10e-6, 101)
+    value = 1.2 + 0.001 * np.sin(time * 1e6)
+    assert settle_time(time, value, 1e-6, 9e-6, 0.012) == 0.0
+
+
+def test_settle_time_unsettled_fails():
+    time = np.linspace(0, 10e-6, 101)
+    value = 1.2 + 0.1 * (np.arange(101) % 2)
+    with pytest.raises(MeasureError, match="not settled"):
+        settle_time(time, value, 1e-6, 9.9e-6, 0.012, final=1.2)
+
+
+def test_extreme_deviation_below_and_above():
+    time = np.linspace(0, 10e-6, 1001)
+    value = 1.2 - 0.08 * np.exp(-((time - 3e-6) / 0.2e-6) ** 2) + 0.05 * np.exp(-((time - 7e-6) / 0.2e-6) ** 2)
+    assert extreme_deviation(time, value, 0, 10e-6, 1.2, -1) == pytest.approx(0.08, rel=1e-3)
+    assert extreme_deviation(time, value, 0, 10e-6, 1.2, +1) == pytest.approx(0.05, rel=1e-3)
+    # the window picks one edge only
+    assert extreme_deviation(time, value, 5e-6, 10e-6, 1.2, -1) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_mean_and_value_at():
+    time = np.linspace(0, 1, 11)
+    value = 2 * time
+    assert value_at(time, value, 0.25) == pytest.approx(0.5)
+    assert mean_between(time, value, 0.0, 1.0) == pytest.approx(1.0, rel=1e-3)
+    with pytest.raises(MeasureError, match="outside"):
+        value_at(time, value, 2.0)
+
+
+def test_trace_with_time_going_back_fails():
+    with pytest.raises(MeasureError, match="decrease"):
+        value_at([0, 2, 1], [0, 1, 2], 0.5)
+
+
+# gain
+
+def test_gain_db_at():
+    frequency = np.logspace(1, 9, 801)
+    gain = 0.01 / (1 + 1j * frequency / 1e5)
+    assert gain_db_at(frequency, gain, 1e4) == pytest.approx(-40.0, abs=0.05)
+    assert gain_db_at(frequency, gain, 1e6) == pytest.approx(-60.0, abs=0.1)
+
+
+# trim steps
+
+def ideal_codes(lsb_pct=0.7):
+    codes = np.arange(32)
+    return codes, 1.2 * (1 + lsb_pct / 100 * (codes - 16))
+
+
+def test_trim_steps_known_lsb():
+    codes, vout = ideal_codes(0.7)
+    result = trim_steps(codes, vout)
+    assert result["lsb_pct"] == pytest.approx(0.7, rel=1e-6)
+    assert np.allclose(result["step_pct"], 0.7)
+    assert result["range_low_pct"] == pytest.approx(-11.2)
+    assert result["range_high_pct"] == pytest.approx(10.5)
+    assert result["monotonic"]
+
+
+def test_trim_steps_double_lsb_is_seen():
+    result = trim_steps(*ideal_codes(1.4))
+    assert result["lsb_pct"] == pytest.approx(1.4, rel=1e-6)
+    assert result["range_low_pct"] == pytest.approx(-22.4)
+
+
+def test_trim_steps_one_odd_step_and_order():
+    codes, vout = ideal_codes(0.7)
+    vout[20:] += 1.2 * 0.0035
+    result = trim_steps(codes[::-1], vout[::-1])
+    assert result["step_pct"][19] == pytest.approx(1.05)
+    assert 0.4 < result["worst_step_error_lsb"] < 0.55
+    assert result["monotonic"]
+
+
+def test_trim_steps_swapped_sign_is_not_monotonic():
+    codes, vout = ideal_codes(-0.7)
+    result = trim_steps(codes, vout)
+    assert not result["monotonic"]
+    assert result["range_low_pct"] == pytest.approx(11.2)
+
+
+def test_trim_steps_missing_code_fails():
+    codes, vout = ideal_codes()
+    with pytest.raises(MeasureError, match="consecutive"):
+        trim_steps(np.delete(codes, 5), np.delete(vout, 5))
+
+
+def test_straddling_codes():
+    codes, vout = ideal_codes()
+    assert straddling_codes(codes, vout, 1.2 * 1.0035) == (16, 17)
+    assert straddling_codes(codes[::-1], vout[::-1], 1.2 * 0.9965) == (15, 16)
+    with pytest.raises(MeasureError, match="outside"):
+        straddling_codes(codes, vout, 2.0)
+
+
+# files
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0 1.0 0 5.0\n 1 2.0 1 6.0\n")
+    time, (first, second) = read_columns(path, 2)
+    assert list(time) == [0, 1]
+    assert list(second) == [5.0, 6.0]
+
+
+def test_read_columns_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_columns(tmp_path / "absent.txt", 1)
+
+
+def test_read_columns_garbled(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1.0\n1 oops\n")
+    with pytest.raises(MeasureError, match="not a table"):
+        read_columns(path, 1)
+
+
+def test_read_columns_wrong_count(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1.0\n1 2.0\n")
+    with pytest.raises(MeasureError, match="columns"):
+        read_columns(path, 2)
+
+
+def test_read_columns_empty(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("")
+    with pytest.raises(MeasureError):
+        read_columns(path, 1)
