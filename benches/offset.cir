@@ -1,0 +1,17 @@
+untrimmed VOUT error at the nominal code
+.include spice/ldo.spice
+.include benches/fixture.spice
+.include benches/enable.spice
+.param iload=1m
+
+Xldo vin vout 0 dvdd vref en t4 t3 t2 t1 t0 tm vtarget ck cmp_out ldo
+Bload vout 0 I={iload}*tanh(max(v(vout), 0)/0.1)
+
+.save v(vout)
+.control
+tran 2n 30u
+meas tran vout_1ma avg v(vout) from=28u to=30u
+let vout_error_pct = 100*(vout_1ma/1.2 - 1)
+echo "vout_error_pct = $&vout_error_pct"
+.endc
+.end

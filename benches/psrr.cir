@@ -1,0 +1,20 @@
+supply rejection at 10 mA
+.include spice/ldo.spice
+.include benches/fixture.spice
+.include benches/enable.spice
+
+Ven_dc en_dc 0 {dvdd}
+Xldo vin_ripple vout 0 dvdd vref en_dc t4 t3 t2 t1 t0 tm vtarget ck cmp_out ldo
+Iload vout 0 10m
+Ren_idle en 0 1meg
+
+* ripple on VIN
+Vripple vin_ripple vin dc 0 ac 1
+
+.control
+op
+wrdata psrr_op.txt v(xldo.xmacro.ready)
+ac dec 20 100 100meg
+wrdata psrr_ac.txt v(vout)
+.endc
+.end

@@ -1,0 +1,16 @@
+quiescent current with no load
+.include spice/ldo.spice
+.include benches/fixture.spice
+.include benches/enable.spice
+
+Xldo vin vout 0 dvdd vref en t4 t3 t2 t1 t0 tm vtarget ck cmp_out ldo
+
+.save i(vin) i(vdvdd)
+.control
+tran 2n 30u
+meas tran iin avg i(vin) from=26u to=30u
+meas tran idvdd avg i(vdvdd) from=26u to=30u
+let iq = -1e6*(iin + idvdd)
+echo "iq_ua = $&iq"
+.endc
+.end

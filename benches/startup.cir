@@ -1,0 +1,19 @@
+start-up from enable
+.include spice/ldo.spice
+.include benches/fixture.spice
+.include benches/enable.spice
+.param iload=0
+
+Xldo vin vout 0 dvdd vref en t4 t3 t2 t1 t0 tm vtarget ck cmp_out ldo
+Bload vout 0 I={iload}*tanh(max(v(vout), 0)/0.1)
+
+.save v(vout) v(vin) v(xldo.xmacro.ready) v(xldo.xmacro.vref_ss)
+.control
+tran 2n 40u
+meas tran peak_v max v(vout)
+let ready_share = v(xldo.xmacro.ready)/v(vin)
+meas tran t_release when ready_share=0.5 rise=1
+meas tran vref_ss_at_release_v find v(xldo.xmacro.vref_ss) when ready_share=0.5 rise=1
+wrdata startup.txt v(vout)
+.endc
+.end

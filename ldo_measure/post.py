@@ -1,0 +1,119 @@
+# Bench figures from the files that the decks write
+
+import os
+import sys
+
+import numpy as np
+
+from .core import (MeasureError, extreme_deviation, gain_db_at, mean_between, phase_margin,
+                   read_columns, settle_time, trim_steps)
+
+ENABLE_TIME = 1e-6
+NOMINAL_CODE = 16
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set, so the bench's files cannot be found")
+    return folder
+
+
+def check_started(name):
+    _, (ready,) = read_columns(os.path.join(run_folder(), name), 1)
+    supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(supply):
+        raise MeasureError("SIGNOFF_VDD is not set")
+    if ready[-1] < supply / 2:
+        raise MeasureError(f"READY is {ready[-1]:.3f} V at the operating point, so the bias did not start")
+
+
+def startup():
+    time, (vout,) = read_columns(os.path.join(run_folder(), "startup.txt"), 1)
+    final = mean_between(time, vout, time[-1] - 2e-6, time[-1])
+    settle = settle_time(time, vout, ENABLE_TIME, time[-1], 0.02 * final, final)
+    return {"settle_us": settle * 1e6, "final_v": final}
+
+
+def loadstep():
+    time, (vout,) = read_columns(os.path.join(run_folder(), "loadstep.txt"), 1)
+    rise, fall, end = 30e-6, 40e-6, time[-1]
+    before = mean_between(time, vout, rise - 2e-6, rise)
+    undershoot = extreme_deviation(time, vout, rise, fall, before, -1)
+    high_final = mean_between(time, vout, fall - 1e-6, fall)
+    low_final = mean_between(time, vout, end - 1e-6, end)
+    overshoot = extreme_deviation(time, vout, fall, end, low_final, 1)
+    settle_rise = settle_time(time, vout, rise, fall, 0.01 * high_final, high_final)
+    settle_fall = settle_time(time, vout, fall, end, 0.01 * low_final, low_final)
+    return {"undershoot_mv": undershoot * 1e3, "overshoot_mv": overshoot * 1e3,
+            "settle_rise_us": settle_rise * 1e6, "settle_fall_us": settle_fall * 1e6,
+            "settle_us": max(settle_rise, settle_fall) * 1e6}
+
+
+def loop():
+    check_started("loop_op.txt")
+    path = os.path.join(run_folder(), "loop_v.txt")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from error
+    # complex wrdata: frequency, real, imaginary for each vector
+    if data.shape[1] != 12:
+        raise MeasureError(f"{path}: {data.shape[1]} columns, expected 12 for four complex vectors")
+    frequency = data[:, 0]
+    voltage_v, current_v, voltage_i, current_i = (data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(4))
+
+    # Middlebrook's double injection, as Tian solved it, at the drain
+    # The probe is 1 V from DRAIN to VOUT in the first run, and 1 A is pushed into DRAIN in the second.
+    voltage_ratio = -voltage_v / (voltage_v - 1.0)
+    current_ratio = -(current_i - 1.0) / current_i
+    loop_gain = (voltage_ratio * current_ratio - 1.0) / (voltage_ratio + current_ratio + 2.0)
+    margin, crossover = phase_margin(frequency, loop_gain)
+    return {"pm_deg": margin, "crossover_mhz": crossover * 1e-6,
+            "dc_gain_db": float(20 * np.log10(abs(loop_gain[0])))}
+
+
+def psrr():
+    check_started("psrr_op.txt")
+    path = os.path.join(run_folder(), "psrr_ac.txt")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from error
+    if data.shape[1] != 3:
+        raise MeasureError(f"{path}: {data.shape[1]} columns, expected 3 for one complex vector")
+    frequency, gain = data[:, 0], data[:, 1] + 1j * data[:, 2]
+    return {"psrr_10khz_db": -gain_db_at(frequency, gain, 1e4),
+            "psrr_1mhz_db": -gain_db_at(frequency, gain, 1e6)}
+
+
+def codes():
+    time, (vout,) = read_columns(os.path.join(run_folder(), "codes.txt"), 1)
+
+    # code k holds from 20 + 4k us, read over its last microsecond
+    levels = [mean_between(time, vout, (23 + 4 * code) * 1e-6, (24 + 4 * code) * 1e-6) for code in range(32)]
+    steps = trim_steps(np.arange(32), np.array(levels))
+    return {"range_low_pct": steps["range_low_pct"], "range_high_pct": steps["range_high_pct"],
+            "lsb_pct": steps["lsb_pct"], "worst_step_error_lsb": steps["worst_step_error_lsb"],
+            "monotonic": int(steps["monotonic"]), "vout_nominal_v": levels[NOMINAL_CODE]}
+
+
+BENCHES = {"startup": startup, "loadstep": loadstep, "loop": loop, "psrr": psrr, "codes": codes}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m ldo_measure.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[arguments[0]]()
+    except MeasureError as error:
+        print(f"error: {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
