@@ -48,4 +48,4 @@ You need ngspice 45, Icarus Verilog, Python 3.11 and the `signoff` sign-off tool
     make        # builds the trim logic and runs the whole regulator at tt
     .ci/run     # installs the Python packages and runs make test: the Python tests, signoff run, the pending list
 
-The CI wall time has not been measured yet.
+A clean clone ran .ci/run in 19 min 54 s of wall time on 8 cores (77 CPU-minutes), ending in SIGNOFF OPEN.
