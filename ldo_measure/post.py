@@ -28,6 +28,19 @@ def check_started(name):
         raise MeasureError(f"READY is {ready[-1]:.3f} V at the operating point, so the bias did not start")
 
 
+def read_complex(name, count):
+    """Read an ngspice wrdata file of complex AC vectors: frequency, then each vector as one complex column."""
+    path = os.path.join(run_folder(), name)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from error
+    # wrdata writes frequency, real and imaginary for each vector
+    if data.shape[1] != 3 * count:
+        raise MeasureError(f"{path}: {data.shape[1]} columns, expected {3 * count} for {count} complex vectors")
+    return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
+
+
 def startup():
     time, (vout,) = read_columns(os.path.join(run_folder(), "startup.txt"), 1)
     final = mean_between(time, vout, time[-1] - 2e-6, time[-1])
@@ -52,16 +65,7 @@ def loadstep():
 
 def loop():
     check_started("loop_op.txt")
-    path = os.path.join(run_folder(), "loop_v.txt")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from error
-    # complex wrdata: frequency, real, imaginary for each vector
-    if data.shape[1] != 12:
-        raise MeasureError(f"{path}: {data.shape[1]} columns, expected 12 for four complex vectors")
-    frequency = data[:, 0]
-    voltage_v, current_v, voltage_i, current_i = (data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(4))
+    frequency, (voltage_v, current_v, voltage_i, current_i) = read_complex("loop_v.txt", 4)
 
     # Middlebrook's double injection, as Tian solved it, at the drain
     # The probe is 1 V from DRAIN to VOUT in the first run, and 1 A is pushed into DRAIN in the second.
@@ -75,14 +79,7 @@ def loop():
 
 def psrr():
     check_started("psrr_op.txt")
-    path = os.path.join(run_folder(), "psrr_ac.txt")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from error
-    if data.shape[1] != 3:
-        raise MeasureError(f"{path}: {data.shape[1]} columns, expected 3 for one complex vector")
-    frequency, gain = data[:, 0], data[:, 1] + 1j * data[:, 2]
+    frequency, (gain,) = read_complex("psrr_ac.txt", 1)
     return {"psrr_10khz_db": -gain_db_at(frequency, gain, 1e4),
             "psrr_1mhz_db": -gain_db_at(frequency, gain, 1e6)}
 
