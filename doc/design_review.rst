@@ -1,78 +1,192 @@
 Design review
 =============
 
-The plan was reviewed before design by reading and hand calculation. The table keeps each finding with the
-test or run that covers it. A run marked *pending* is not built yet and stands in the pending list of the
-sign-off configuration.
+The plan was reviewed before any circuit was designed, by reading and hand calculation, and the first whole
+circuit was reviewed again from its netlists and simulations at tt. Each finding is kept here with its fix and
+the bench or run that covers it. A bench marked *exists* is in the sign-off configuration and runs in CI; one
+marked *pending* is not built yet and stands in the pending list of the sign-off configuration.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
+   :widths: 4 30 8 30 28
 
-   * - Failing case
+   * - #
+     - Failing case
      - Severity
      - Fix
      - Covered by
-   * - Driver detectors idling at 2 uA add gain into the gate at 0 mA and cut phase margin
+   * - 1
+     - Driver detectors idling at 2 uA add about 0.2 mS into the gate node at 0 mA and cut the phase margin
+       to 19 to 35 degrees
      - serious
-     - Class-B outputs that rest at ground behind a dead zone of n·Vt·ln 2
-     - loop bench, phase_margin at 0 mA (exists, tt run)
-   * - Cascode-node pole too close to the no-load output pole
+     - Class-B outputs resting near zero behind a dead zone, resting gain into the gate below gm_EA·β / 5
+     - loop bench, phase_margin at 0 mA (exists)
+   * - 2
+     - Cascode-node pole near the no-load output pole costs about 25 degrees at 0 mA
      - serious
-     - About 4x an input device's current in each cascode branch
-     - loop bench at 0 mA (exists; fast_hot pending)
-   * - Output pole at fast_hot lower than planned
+     - About four times an input device's current in each cascode branch
+     - loop bench at 0 mA (exists)
+   * - 3
+     - Output pole at fast_hot near 1.3 MHz, lower than planned
      - serious
-     - Crossover near 0.5 MHz at no load from a constant-gm tail, adaptive share at load
-     - loop bench at every corner (tt run; phase margin is missed at 1 and 10 mA)
-   * - 10 mA step with 100 ns edges undershoots by hundreds of millivolts
+     - Crossover near 0.5 MHz at no load from a constant-gm tail, and a load-proportional tail share
+     - loop and psrr benches at every corner (exist)
+   * - 4
+     - A 10 mA step with 100 ns edges uses the 6 pC deficit budget in 11 ns
      - serious
-     - Transient driver with at least 100 uA of gate current within 5 ns
+     - Transient driver beside the error amplifier
      - loadstep bench (exists)
-   * - A sink at VOUT on release removes far too much charge
+   * - 5
+     - A sink at VOUT on release removes about 100 pC, nearly 2 V on 50 pF
      - serious
      - No sink. The overshoot side pulls the gate up
-     - loadstep release edge, startup_peak (both exist)
-   * - SAR keeps the code below the target, up to 1 LSB low
+     - loadstep bench release edge, startup_peak (exist)
+   * - 6
+     - The SAR keeps the code below the target, up to 1 LSB low
      - serious
-     - Trim-only attenuator of 1 - LSB/2 in the comparator
-     - trim bench (pending)
-   * - Code 31 sits exactly on the +10 % limit
+     - Trim-only attenuator of 1 − LSB/2 in the comparator
+     - trim bench (exists)
+   * - 7
+     - Code 31 sits exactly on the +10 % limit
      - serious
-     - LSB 0.70 %, code 0 at -11.2 % and code 31 at +10.5 %
-     - codes bench (exists; tt gives -11.22 % and +10.50 %)
-   * - Soft-start released at EN slams the gate when READY comes late
+     - LSB 0.70 %, code 0 at −11.2 % and code 31 at +10.5 %
+     - codes bench (exists)
+   * - 8
+     - Soft-start released at EN slams the gate when READY comes late
      - serious
      - VREF_SS held at ground and the gate at VIN until READY
      - startup bench, which also prints VREF_SS at release (exists)
-   * - Devices on VIN see 3.6 V against a 3.3 V gate rating
+   * - 9
+     - Devices on VIN see 3.6 V against the kit's gate rating
      - serious
-     - Gate floor, clamped VIN-side logic, long hv NMOS
-     - stress bench (pending; the pull-down has no gate floor yet)
-   * - One clock on both SAR and comparator uses a stale decision
+     - Gate floor, clamped VIN-side logic, hv NMOS of L ≥ 0.6 um where Vgs can exceed 1.8 V
+     - stress bench (pending)
+   * - 10
+     - One clock on both SAR and comparator uses a decision two steps old
      - minor
      - trim_sar drives cmp_clk as the inverted clock while busy
-     - trim bench and logic bench (both pending)
-   * - VIN ramp with DVDD absent enables at random
+     - trim bench (exists); logic bench (pending)
+   * - 11
+     - A VIN ramp with DVDD absent enables at random
      - minor
      - Shifter latch with skewed keepers wakes with its output low
-     - VIN ramp with DVDD at 0 V (pending)
-   * - CI time of the trim bench and the samples
+     - VIN ramp with DVDD at 0 V, outside CI (pending)
+   * - 12
+     - CI time of the trim bench and the mismatch samples
      - minor
-     - One nested DC sweep per temperature, nominal case only in samples
-     - CI wall time in the README (pending)
+     - One nested DC sweep per temperature, and the nominal case only in a mismatch sample
+     - CI wall time in the README (exists)
 
-Second review
--------------
+Review of the first circuit
+---------------------------
 
 .. list-table::
    :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Broken at the pass drain, the loop has 32 and 28 degrees at 1 and 10 mA from an inner cascode Miller
+       loop, while the regulation loop broken at the feedback input has 86 and 83 degrees
+     - serious
+     - Measure both return ratios from 1 Hz and count the smaller; damp the inner loop
+     - loop bench (exists)
+   * - 14
+     - The unbounded 20x driver outputs fire a 45 to 58 MHz limit cycle, VOUT 0.2 to 3.2 V
+     - serious
+     - Driver linear above its dead zone, bounded only as a large-signal limit, damped by the Cc path
+     - loadstep bench (exists)
+   * - 15
+     - The error amplifier alone undershoots 308 mV
+     - serious
+     - About 83 mS from VOUT to the pass current within 10 to 20 ns
+     - loadstep bench (exists)
+   * - 16
+     - An EN edge raises READY before the bias runs, and at slow_cold READY falls again at 2.5 us
+     - serious
+     - READY from the bias current itself, rising once
+     - bias bench (exists; its edge count is pending)
+   * - 17
+     - The pass-current copy fed the reference diode, so the fold-node currents moved with load
+     - serious
+     - The copy's share goes into the tail and half into each folding sink
+     - a run broken at the copy's drain (pending)
+   * - 18
+     - Folding sinks at Vds 0.13 to 0.22 V at slow_cold and 10 mA
+     - serious
+     - Cascode gate bias keeps the sinks at Vds ≥ Vdsat + 0.1 V
+     - cascode bench (exists); psrr bench at slow_cold (exists)
+   * - 19
+     - A detector node reaches 4.32 V during the limit cycle
+     - serious
+     - No two terminals of an hv device differ by more than 3.6 V, no node leaves the rails by 0.3 V
+     - stress bench (pending)
+   * - 20
+     - The codes bench at slow_cold did not finish in 30 minutes, and two runs did not converge
+     - serious
+     - Codes and offsets from operating points, a DC path for every node in every mode
+     - CI wall time in the README; function_corners; comparator_offset (exist)
+   * - 21
+     - The gate dips 50 ns after READY and kicks VOUT to 0.39 V before the ramp
+     - minor
+     - Order the gate release and the amplifier's first decision
+     - startup bench (exists)
+   * - 22
+     - PSRR at 1 MHz near 29 dB
+     - minor
+     - A stretch row
+     - psrr bench (exists)
+   * - 23
+     - Cc alone would need Cc / C_gate ≥ 5.5 for 120 mV
+     - serious
+     - The driver supplies the integral part and Cc damps it
+     - loop, psrr and quiescent benches (exist)
+   * - 24
+     - A bounded relay-like driver limit-cycles on the double integrator of gate and load
+     - serious
+     - Linear driver with g_drv · gm_pass ≥ 8·10⁵ · C_gate and a delay within 3 ns
+     - loadstep bench (exists)
+   * - 25
+     - The load-dependent tail moves the offset after trim by 0.5 % at 3σ
+     - serious
+     - The project's row offset_load_shift holds the 3σ change from 1 to 10 mA within 0.25 %
+     - offset bench, load_shift_pct (exists)
+   * - 26
+     - A cascode branch starves while one input takes the whole tail in a slew at 10 mA
+     - serious
+     - Each cascode branch carries more than the whole 10 mA tail current at no load
+     - cascode bench (exists)
+   * - 27
+     - READY 8.3 us late at 0.6x bias leaves start-up at 20 us
+     - minor
+     - READY within 2 us of EN at every corner
+     - startup bench at slow_cold (exists)
+   * - 28
+     - The cascode-node pole decides the undershoot: 78 to 89 mV at 80 MHz, 129 to 144 mV near 10 MHz
+     - serious
+     - Cc / C_gate of 3 to 4, output-side cascode pole at 20 MHz or above
+     - loadstep bench at every corner (exists)
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
 
    * - Case
      - State
-   * - 1. The offset that trim removes at 1 mA moves with load, so the trimmed error grows at 0 and 10 mA
-     - Not built yet. The EA's sinks, loads and tail all scale with the adaptive share, which keeps their
-       ratios. The row offset_load_shift is pending.
+   * - 1. The offset that trim removes at 1 mA moves with load, so the trimmed error grows at 10 mA
+     - See the offset bench's load_shift_pct.
    * - 2. Cascode branches starve at 10 mA and slow_cold
-     - Not built yet. The folding sinks scale with the same reference as the tail. The run at slow_cold is pending.
+     - See the cascode bench.
    * - 3. The code seen after done must be the trim result, not the fuses
-     - Handled in trim_sar: code shows the trial register while busy or done and the fuses otherwise.
+     - Handled in trim_sar: code shows the trial register while busy or done and the fuse pins otherwise, and
+       reset clears done without a clock.
