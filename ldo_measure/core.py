@@ -174,6 +174,63 @@ def trim_steps(codes, vout):
     }
 
 
+def code_points(code, vout, ready, seen, supply):
+    """VOUT ordered by code, from one operating point a code.
+
+    Every point must hold READY above half of VIN and show its own code behind the level shifters.
+    """
+    arrays = [np.asarray(column, dtype=float) for column in (code, vout, ready, seen, supply)]
+    code, vout, ready, seen, supply = arrays
+    if any(column.ndim != 1 or column.shape != code.shape for column in arrays) or code.size < 2:
+        raise MeasureError("code, VOUT, READY, seen code and VIN must be equal 1-D arrays")
+    if not all(np.all(np.isfinite(column)) for column in arrays):
+        raise MeasureError("a code point holds nan or inf")
+    if np.any(code != np.round(code)):
+        raise MeasureError("codes must be whole numbers")
+    order = np.argsort(code)
+    code, vout, ready, seen, supply = (column[order] for column in arrays)
+    if np.any(code != np.arange(code.size)):
+        raise MeasureError(f"codes must run from 0 to {code.size - 1}, each once")
+    if np.any(supply <= 0):
+        raise MeasureError("VIN must be positive at every code")
+    stopped = np.nonzero(ready < supply / 2)[0]
+    if stopped.size:
+        listed = ", ".join(str(int(value)) for value in code[stopped])
+        raise MeasureError(f"READY is low at code {listed}, so the bias did not start there")
+    wrong = np.nonzero(seen != code)[0]
+    if wrong.size:
+        listed = ", ".join(f"{int(code[index])} (seen {int(seen[index])})" for index in wrong)
+        raise MeasureError(f"the divider did not get the code set on the pins at code {listed}")
+    return code.astype(int), vout
+
+
+def load_points(load, vout, ready, supply):
+    """VOUT by load current from operating points, each with READY above half of VIN."""
+    arrays = [np.asarray(column, dtype=float) for column in (load, vout, ready, supply)]
+    load, vout, ready, supply = arrays
+    if any(column.ndim != 1 or column.shape != load.shape for column in arrays) or load.size < 1:
+        raise MeasureError("load, VOUT, READY and VIN must be equal 1-D arrays")
+    if not all(np.all(np.isfinite(column)) for column in arrays):
+        raise MeasureError("a load point holds nan or inf")
+    if np.unique(load).size != load.size:
+        raise MeasureError("each load must appear once")
+    if np.any(supply <= 0):
+        raise MeasureError("VIN must be positive at every load")
+    stopped = np.nonzero(ready < supply / 2)[0]
+    if stopped.size:
+        listed = ", ".join(f"{value * 1e3:g} mA" for value in load[stopped])
+        raise MeasureError(f"READY is low at {listed}, so the bias did not start there")
+    return dict(zip(load.tolist(), vout.tolist()))
+
+
+def vout_at(points, load):
+    """VOUT at one load of a load_points result, matched to 1 nA."""
+    for current, vout in points.items():
+        if abs(current - load) < 1e-9:
+            return vout
+    raise MeasureError(f"no operating point at {load * 1e3:g} mA")
+
+
 def straddling_codes(codes, vout, target):
     """The two adjacent codes whose VOUT lies on either side of the target."""
     codes = np.asarray(codes)

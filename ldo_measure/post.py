@@ -5,11 +5,15 @@ import sys
 
 import numpy as np
 
-from .core import (MeasureError, extreme_deviation, gain_db_at, mean_between, phase_margin,
-                   read_columns, settle_time, trim_steps)
+from .core import (MeasureError, code_points, extreme_deviation, gain_db_at, load_points,
+                   mean_between, phase_margin, read_columns, settle_time, trim_steps, vout_at)
 
 ENABLE_TIME = 1e-6
 NOMINAL_CODE = 16
+CODE_COUNT = 32
+TARGET_V = 1.2
+TRIM_LOAD = 1e-3
+FULL_LOAD = 10e-3
 
 
 def run_folder():
@@ -84,18 +88,42 @@ def psrr():
             "psrr_1mhz_db": -gain_db_at(frequency, gain, 1e6)}
 
 
-def codes():
-    time, (vout,) = read_columns(os.path.join(run_folder(), "codes.txt"), 1)
+def check_direct_operating_points(name="run.log"):
+    """Reject a run whose operating point came from ngspice's transient fallback."""
+    path = os.path.join(run_folder(), name)
+    try:
+        with open(path, encoding="utf-8", errors="replace") as log:
+            text = log.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from error
+    if "Transient op started" in text:
+        raise MeasureError(f"{path}: an operating point converged only through the transient fallback")
 
-    # code k holds from 20 + 4k us, read over its last microsecond
-    levels = [mean_between(time, vout, (23 + 4 * code) * 1e-6, (24 + 4 * code) * 1e-6) for code in range(32)]
-    steps = trim_steps(np.arange(32), np.array(levels))
+
+def codes():
+    check_direct_operating_points()
+    code, (vout, ready, seen, supply) = read_columns(os.path.join(run_folder(), "codes.txt"), 4)
+    code, vout = code_points(code, vout, ready, seen, supply)
+    if code.size != CODE_COUNT:
+        raise MeasureError(f"codes.txt holds {code.size} codes, expected {CODE_COUNT}")
+    steps = trim_steps(code, vout)
     return {"range_low_pct": steps["range_low_pct"], "range_high_pct": steps["range_high_pct"],
             "lsb_pct": steps["lsb_pct"], "worst_step_error_lsb": steps["worst_step_error_lsb"],
-            "monotonic": int(steps["monotonic"]), "vout_nominal_v": levels[NOMINAL_CODE]}
+            "monotonic": int(steps["monotonic"]), "vout_nominal_v": float(vout[NOMINAL_CODE])}
 
 
-BENCHES = {"startup": startup, "loadstep": loadstep, "loop": loop, "psrr": psrr, "codes": codes}
+def offset():
+    check_direct_operating_points()
+    load, (vout, ready, supply) = read_columns(os.path.join(run_folder(), "offset.txt"), 3)
+    points = load_points(load, vout, ready, supply)
+    trim_point = vout_at(points, TRIM_LOAD)
+    full_load = vout_at(points, FULL_LOAD)
+    return {"vout_error_pct": 100.0 * (trim_point / TARGET_V - 1.0),
+            "load_shift_pct": 100.0 * (full_load - trim_point) / trim_point}
+
+
+BENCHES = {"startup": startup, "loadstep": loadstep, "loop": loop, "psrr": psrr, "codes": codes,
+           "offset": offset}
 
 
 def main(arguments):

@@ -1,10 +1,17 @@
 # Waveform measurement tests
 
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from ldo_measure import post
 from ldo_measure.core import (
     MeasureError,
+    code_points,
+    load_points,
+    vout_at,
     extreme_deviation,
     gain_db_at,
     mean_between,
@@ -15,6 +22,9 @@ from ldo_measure.core import (
     trim_steps,
     value_at,
 )
+
+
+CASES = Path(__file__).parent / "cases"
 
 
 def two_pole_loop(frequency, dc_gain, pole1, pole2):
@@ -219,3 +229,148 @@ def test_read_columns_empty(tmp_path):
     path.write_text("")
     with pytest.raises(MeasureError):
         read_columns(path, 1)
+
+
+# code points from operating points
+
+def code_table(lsb_pct=0.7, supply=3.3):
+    codes, vout = ideal_codes(lsb_pct)
+    return codes.astype(float), vout, np.full(32, supply), codes.astype(float), np.full(32, supply)
+
+
+def test_code_points_orders_and_passes_trim_steps():
+    code, vout, ready, seen, supply = code_table()
+    order = np.arange(32)[::-1]
+    ordered_code, ordered_vout = code_points(code[order], vout[order], ready[order], seen[order], supply[order])
+    assert list(ordered_code) == list(range(32))
+    result = trim_steps(ordered_code, ordered_vout)
+    assert result["range_low_pct"] == pytest.approx(-11.2)
+    assert result["range_high_pct"] == pytest.approx(10.5)
+
+
+def test_code_points_ready_low_fails():
+    code, vout, ready, seen, supply = code_table()
+    ready[7] = 0.0
+    with pytest.raises(MeasureError, match="READY is low at code 7"):
+        code_points(code, vout, ready, seen, supply)
+
+
+def test_code_points_ready_scales_with_supply():
+    code, vout, ready, seen, supply = code_table(supply=1.8)
+    ready[3] = 1.0
+    code_points(code, vout, ready, seen, supply)
+    ready[3] = 0.8
+    with pytest.raises(MeasureError, match="code 3"):
+        code_points(code, vout, ready, seen, supply)
+
+
+def test_code_points_wrong_code_behind_shifters_fails():
+    code, vout, ready, seen, supply = code_table()
+    seen[[4, 5]] = seen[[5, 4]]
+    with pytest.raises(MeasureError, match=r"4 \(seen 5\), 5 \(seen 4\)"):
+        code_points(code, vout, ready, seen, supply)
+
+
+def test_code_points_missing_or_repeated_code_fails():
+    code, vout, ready, seen, supply = code_table()
+    code[31] = 30
+    seen[31] = 30
+    with pytest.raises(MeasureError, match="each once"):
+        code_points(code, vout, ready, seen, supply)
+    with pytest.raises(MeasureError, match="equal"):
+        code_points(code[:-1], vout, ready, seen, supply)
+
+
+def test_code_points_nan_fails():
+    code, vout, ready, seen, supply = code_table()
+    vout[16] = np.nan
+    with pytest.raises(MeasureError, match="nan"):
+        code_points(code, vout, ready, seen, supply)
+
+
+# load points from operating points
+
+def test_load_points_and_shift_sign():
+    points = load_points([10e-3, 1e-3], [1.1988, 1.2000], [3.3, 3.3], [3.3, 3.3])
+    assert vout_at(points, 1e-3) == pytest.approx(1.2000)
+    assert vout_at(points, 10e-3) == pytest.approx(1.1988)
+    with pytest.raises(MeasureError, match="no operating point at 0.1 mA"):
+        vout_at(points, 0.1e-3)
+
+
+def test_load_points_ready_low_fails():
+    with pytest.raises(MeasureError, match="READY is low at 10 mA"):
+        load_points([1e-3, 10e-3], [1.2, 0.0], [3.3, 0.2], [3.3, 3.3])
+
+
+def test_load_points_repeated_load_fails():
+    with pytest.raises(MeasureError, match="once"):
+        load_points([1e-3, 1e-3], [1.2, 1.2], [3.3, 3.3], [3.3, 3.3])
+
+
+# bench posts on files
+
+def write_wrdata(path, scale, columns):
+    rows = []
+    for index, x in enumerate(scale):
+        rows.append(" ".join(f"{x:.10e} {column[index]:.10e}" for column in columns))
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
+    return tmp_path
+
+
+def test_codes_post_reads_a_simulated_table(run_folder):
+    shutil.copy(CASES / "codes_tt.txt", run_folder / "codes.txt")
+    figures = post.codes()
+    print(f"codes_tt.txt: {figures}")
+    assert figures["range_low_pct"] == pytest.approx(-11.2, abs=0.05)
+    assert figures["range_high_pct"] == pytest.approx(10.5, abs=0.05)
+    assert figures["lsb_pct"] == pytest.approx(0.70, abs=0.01)
+    assert figures["monotonic"] == 1
+
+
+def test_codes_post_rejects_a_short_table(run_folder):
+    code, vout, ready, seen, supply = code_table()
+    write_wrdata(run_folder / "codes.txt", code[:31], [vout[:31], ready[:31], seen[:31], supply[:31]])
+    with pytest.raises(MeasureError, match="31 codes"):
+        post.codes()
+
+
+def test_codes_post_rejects_transient_fallback(run_folder):
+    shutil.copy(CASES / "codes_tt.txt", run_folder / "codes.txt")
+    (run_folder / "run.log").write_text("Warning: True gmin stepping failed\nTransient op started\n")
+    with pytest.raises(MeasureError, match="transient fallback"):
+        post.codes()
+
+
+def test_codes_post_without_log_fails(run_folder):
+    shutil.copy(CASES / "codes_tt.txt", run_folder / "codes.txt")
+    (run_folder / "run.log").unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
+        post.codes()
+
+
+def test_offset_post_known_shift(run_folder):
+    write_wrdata(run_folder / "offset.txt", [1e-3, 10e-3], [[1.212, 1.20594], [3.3, 3.3], [3.3, 3.3]])
+    figures = post.offset()
+    assert figures["vout_error_pct"] == pytest.approx(1.0)
+    assert figures["load_shift_pct"] == pytest.approx(-0.5)
+
+
+def test_offset_post_loads_in_either_order(run_folder):
+    write_wrdata(run_folder / "offset.txt", [10e-3, 1e-3], [[1.2012, 1.2], [3.3, 3.3], [3.3, 3.3]])
+    figures = post.offset()
+    assert figures["vout_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["load_shift_pct"] == pytest.approx(0.1)
+
+
+def test_offset_post_garbled_file_fails(run_folder):
+    (run_folder / "offset.txt").write_text("1e-3 1.2 1e-3 3.3 1e-3\n")
+    with pytest.raises(MeasureError, match="columns"):
+        post.offset()
