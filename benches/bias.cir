@@ -7,7 +7,7 @@ Xldo vin vout 0 dvdd vref en t4 t3 t2 t1 t0 tm vtarget ck cmp_out ldo
 
 .save v(vin) v(xldo.xmacro.ready) v(xldo.xmacro.xcore.xbias.pb) v(xldo.xmacro.xcore.xbias.nb)
 .control
-tran 2n 12.5u
+tran 10n 12.5u
 let ready_share = v(xldo.xmacro.ready)/v(vin)
 meas tran ready_us when ready_share=0.5 rise=1
 meas tran vgs_n find v(xldo.xmacro.xcore.xbias.nb) at=11u

@@ -5,11 +5,19 @@ regulation at the nominal code
 .param iload=1m
 
 Xldo vin vout 0 dvdd vref en t4 t3 t2 t1 t0 tm vtarget ck cmp_out ldo
+
+* start the operating point in the disabled state
+* At slow_cold the operating point fails gmin and source stepping, and the
+* transient fallback only converges from this guess.
+.nodeset v(vout)=0 v(xldo.xmacro.ready)=0 v(xldo.xmacro.readyb)={vdd} v(xldo.xmacro.vref_ss)=0
 Bload vout 0 I={iload}*tanh(max(v(vout), 0)/0.1)
 
 .save v(vout)
 .control
-tran 2n 30u
+* settle with steps up to 20 ns
+* A 20 ns print step stops at the EN edge with "timestep too small", so the
+* print step stays at 2 ns and the last argument caps the internal step.
+tran 2n 30u 0 20n
 meas tran vout_v avg v(vout) from=28u to=30u
 .endc
 .end

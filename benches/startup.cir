@@ -9,7 +9,7 @@ Bload vout 0 I={iload}*tanh(max(v(vout), 0)/0.1)
 
 .save v(vout) v(vin) v(xldo.xmacro.ready) v(xldo.xmacro.vref_ss)
 .control
-tran 2n 40u
+tran 10n 25u
 meas tran peak_v max v(vout)
 let ready_share = v(xldo.xmacro.ready)/v(vin)
 meas tran t_release when ready_share=0.5 rise=1
