@@ -9,6 +9,9 @@ Bload vout 0 I={iload}*tanh(max(v(vout), 0)/0.1)
 
 .save v(vout) v(vin) v(xldo.xmacro.ready) v(xldo.xmacro.vref_ss)
 .control
+* run 24 us from EN
+* The post settles VOUT on the last 2 us, so the window holds the 20 us limit
+* with 4 us to spare.
 tran 10n 25u
 meas tran peak_v max v(vout)
 let ready_share = v(xldo.xmacro.ready)/v(vin)
