@@ -19,7 +19,7 @@ XRtop12 VOUT SENSE GND rppd w=1u l=60u b=0
 XRtop13 VOUT SENSE GND rppd w=1u l=60u b=0
 XRtop14 VOUT SENSE GND rppd w=1u l=60u b=0
 XRtop15 VOUT SENSE GND rppd w=1u l=60u b=0
-XRbottom1 SENSE BOTTOM1 GND rppd w=1u l=60u b=0
+XRbottom1 LEG BOTTOM1 GND rppd w=1u l=60u b=0
 XRbottom2 BOTTOM1 BOTTOM2 GND rppd w=1u l=60u b=0
 XRbottom3 BOTTOM2 BOTTOM3 GND rppd w=1u l=60u b=0
 XRbottom4 BOTTOM3 BOTTOM4 GND rppd w=1u l=60u b=0
@@ -37,11 +37,17 @@ XRbottom15 BOTTOM14 BOTTOM15 GND rppd w=1u l=60u b=0
 XRbottom16 BOTTOM15 BOTTOM16 GND rppd w=1u l=60u b=0
 XRbottom17 BOTTOM16 BOTTOM17 GND rppd w=1u l=60u b=0
 XRbottom18 BOTTOM17 BOTTOM18 GND rppd w=1u l=60u b=0
-XRbottom19 BOTTOM18 FOOT GND rppd w=1u l=60u b=0
+XRbottom19 BOTTOM18 GND GND rppd w=1u l=60u b=0
 
 * attenuator switch
-* In the bottom leg its on-resistance moves the ratio by only 0.35 % of its share of the leg.
-XMfoot FOOT TRIM_MODE GND GND sg13_lv_nmos w=2u l=0.13u ng=1 $ a few hundred ohm on, 0.1 % of the 298 kohm leg
+* The switch sits at the top of the bottom leg, whose foot is grounded, so with the
+* attenuator off the leg rests at ground and SENSE at VOUT, each through its own
+* resistors and with no current. A switch at the foot left the leg floating at VOUT.
+* It must pass about 1.2 V, so it is a PMOS with its n-well on SENSE. Off, its gate is
+* at DVDD, at most 0.12 V below its source (slow_cold), deep in subthreshold.
+XMmode_p MODE_B TRIM_MODE DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum logic
+XMmode_n MODE_B TRIM_MODE GND GND sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum logic
+XMleg LEG MODE_B SENSE SENSE sg13_lv_pmos w=4u l=0.13u ng=2 $ under 1 kohm on at slow_cold, 0.3 % of the 298 kohm leg
 
 * input filters
 * The pair's gates take up to 150 fC each as the tail falls. Matched 20 kohm and 2 pF on both
@@ -113,7 +119,8 @@ XCwsense SENSE GND cparasitic c=5f $ tap to the filter
 XCwtarget VTARGET GND cparasitic c=5f $ pin route to the filter
 XCwsg SENSE_GATE GND cparasitic c=3f
 XCwtg TARGET_GATE GND cparasitic c=3f
-XCwfoot FOOT GND cparasitic c=2f
+XCwleg LEG GND cparasitic c=2f
+XCwmodeb MODE_B GND cparasitic c=2f
 XCwtail TAIL GND cparasitic c=3f
 XCwds DRAIN_SENSE GND cparasitic c=3f
 XCwdt DRAIN_TARGET GND cparasitic c=3f
