@@ -96,7 +96,7 @@ def trim_deck(run, scale, data):
     ])
 
 
-def hold_deck(run, scale, code, codes, codes_file, sweep_files):
+def hold_deck(run, scale, code, codes, sweep_files):
     """Held code: VOUT at the trim conditions over a range of codes, then the sweeps at one code."""
     lines = [
         deck_head(f"held code, VREF x {scale}", run, "trim_hold.spice"),
@@ -106,13 +106,21 @@ def hold_deck(run, scale, code, codes, codes_file, sweep_files):
         f"option temp={TRIM_TEMP}",
         f"alter vin dc={TRIM_VIN}",
         f"alter vref dc={VREF * scale:.6f}",
-
-        # codes at the trim conditions
-        f"dc vcode {codes[0]} {codes[-1]} 1",
-        f"wrdata {codes_file} v(vout) v(xldo.xmacro.ready) v(vin) v(t4) v(t3) v(t2) v(t1) v(t0)",
-        "destroy all",
-        f"alter vcode dc={code}",
     ]
+
+    # codes at the trim conditions, one operating point each
+    # A DC sweep of the code lost its way when a shifter flipped between two points, and
+    # ngspice's transient fallback then settled in a wrong state, so each code starts afresh.
+    for point in codes:
+        lines += [f"alter vcode dc={point}",
+                  "op",
+                  "let point_vout = v(vout)",
+                  "let point_ready = v(xldo.xmacro.ready)",
+                  "let point_vin = v(vin)",
+                  "let point_pins = vecmax(abs(v(t4) + v(t3) + v(t2) + v(t1) + v(t0)))",
+                  f'echo "point {point} $&point_vout $&point_ready $&point_vin $&point_pins"',
+                  "destroy all"]
+    lines += [f"alter vcode dc={code}"]
 
     # sweeps at the held code
     start, stop, step = SWEEP_VIN
@@ -208,20 +216,31 @@ def read_trim(path, dvdd):
     return code_at(-1), code_at(before), float(vout[before])
 
 
-def read_codes(path, dvdd, expected):
-    """VOUT of each code at the trim conditions, checked started and with the pins at each code."""
-    level, (vout, ready, vin, *pins) = read_columns(path, 8)
-    codes = np.rint(level).astype(int)
-    if codes.tolist() != list(expected):
-        raise MeasureError(f"{path}: the sweep holds codes {codes.tolist()}, expected {list(expected)}")
-    if np.any(ready < 0.5 * vin):
-        code = int(codes[np.argmin(ready / vin)])
-        raise MeasureError(f"{path}: READY is low at code {code}, so the bias did not start")
-    for pin, bit in zip(pins, (4, 3, 2, 1, 0)):
-        expected = ((codes >> bit) & 1) * dvdd
-        if np.any(np.abs(pin - expected) > 0.05 * dvdd):
-            raise MeasureError(f"{path}: TRIM{bit} does not follow the swept code")
-    return {int(code): float(value) for code, value in zip(codes, vout)}
+def read_points(text, dvdd, expected):
+    """VOUT of each code from the 'point CODE VOUT READY VIN PINS' lines of a log, checked started."""
+    points = {}
+    for line in text.splitlines():
+        if not line.startswith("point"):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 6:
+                raise ValueError("six fields expected")
+            code = int(fields[1])
+            vout, ready, vin, pins = (float(field) for field in fields[2:])
+        except ValueError as error:
+            raise MeasureError(f"unreadable operating point line '{line.strip()}' ({error})") from error
+        if not np.all(np.isfinite((vout, ready, vin, pins))):
+            raise MeasureError(f"unreadable operating point line '{line.strip()}'")
+        if ready < 0.5 * vin:
+            raise MeasureError(f"READY is {ready:.3f} V at the operating point of code {code}, so the bias did not start")
+        # the pin levels add up to DVDD times the number of ones in the code
+        if abs(pins - bin(code).count("1") * dvdd) > 0.05 * dvdd:
+            raise MeasureError(f"the TRIM pins do not show code {code} at its operating point")
+        points[code] = vout
+    if sorted(points) != list(expected):
+        raise MeasureError(f"operating points for codes {sorted(points)}, expected {list(expected)}")
+    return points
 
 
 def read_sweep(path):
@@ -276,12 +295,10 @@ def run_case(run, suffix, scale):
     # held code
     name = f"{label}_hold"
     codes = window(code - 1, code + 1)
-    codes_file = f"{label}_codes.txt"
     sweep_files = [f"{label}_sweep_{temp}.txt".replace("-", "m") for temp in SWEEP_TEMPS]
-    deck = hold_deck(run, scale, code, codes, codes_file, sweep_files)
-    text = run_ngspice(folder, name, deck, [codes_file] + sweep_files)
-    check_temps(text, [TRIM_TEMP] + list(SWEEP_TEMPS), name)
-    points = read_codes(os.path.join(folder, codes_file), run["dvdd"], codes)
+    text = run_ngspice(folder, name, hold_deck(run, scale, code, codes, sweep_files), sweep_files)
+    check_temps(text, [TRIM_TEMP] * len(codes) + list(SWEEP_TEMPS), name)
+    points = read_points(text, run["dvdd"], codes)
 
     # the trim run and the held-code run must see one circuit and one mismatch draw
     if before_code in points and abs(points[before_code] - before_vout) > CONSISTENCY_V:
@@ -298,10 +315,9 @@ def run_case(run, suffix, scale):
         else:
             break
         name = f"{label}_search_{codes[0]}"
-        codes_file = f"{name}.txt"
-        text = run_ngspice(folder, name, hold_deck(run, scale, code, codes, codes_file, []), [codes_file])
-        check_temps(text, [TRIM_TEMP], name)
-        points.update(read_codes(os.path.join(folder, codes_file), run["dvdd"], codes))
+        text = run_ngspice(folder, name, hold_deck(run, scale, code, codes, []), [])
+        check_temps(text, [TRIM_TEMP] * len(codes), name)
+        points.update(read_points(text, run["dvdd"], codes))
 
     correct, pair = code_correct(code, points)
     sweeps = [read_sweep(os.path.join(folder, sweep)) for sweep in sweep_files]

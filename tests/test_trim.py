@@ -78,38 +78,40 @@ def test_read_trim_rejects_missing_file(tmp_path):
 
 # codes at the trim conditions
 
-def codes_table(path, codes, vout, ready=3.3):
-    codes = np.asarray(codes, dtype=float)
-    pins = np.array([pin_levels(int(code)) for code in codes]).T
-    return write_table(path, [codes, np.asarray(vout, dtype=float), np.full_like(codes, ready),
-                              np.full_like(codes, 3.3), *pins])
+def point_line(code, vout, ready=3.3, pins=None):
+    pins = bin(code).count("1") * DVDD if pins is None else pins
+    return f"point {code} {vout} {ready} 3.3 {pins}"
 
 
-def test_read_codes(tmp_path):
+def test_read_points(tmp_path):
     print("checking VOUT per code at the trim conditions")
-    path = codes_table(tmp_path / "codes.txt", [15, 16, 17], [1.1919, 1.2003, 1.2087])
-    assert trim.read_codes(path, DVDD, [15, 16, 17]) == {15: 1.1919, 16: 1.2003, 17: 1.2087}
+    text = "\n".join(["Doing analysis at TEMP = 27.000000", point_line(15, 1.1919), point_line(16, 1.2003),
+                      point_line(17, 1.2087)])
+    assert trim.read_points(text, DVDD, [15, 16, 17]) == {15: 1.1919, 16: 1.2003, 17: 1.2087}
 
 
-def test_read_codes_rejects_unstarted_bias(tmp_path):
-    path = codes_table(tmp_path / "codes.txt", [15, 16, 17], [1.19, 1.20, 1.21], ready=0.2)
+def test_read_points_rejects_unstarted_bias():
     with pytest.raises(MeasureError, match="did not start"):
-        trim.read_codes(path, DVDD, [15, 16, 17])
+        trim.read_points(point_line(16, 1.2, ready=0.2), DVDD, [16])
 
 
-def test_read_codes_rejects_wrong_codes(tmp_path):
-    path = codes_table(tmp_path / "codes.txt", [15, 16], [1.19, 1.20])
+def test_read_points_rejects_missing_code():
+    text = "\n".join([point_line(15, 1.19), point_line(16, 1.20)])
     with pytest.raises(MeasureError, match="expected"):
-        trim.read_codes(path, DVDD, [15, 16, 17])
+        trim.read_points(text, DVDD, [15, 16, 17])
 
 
-def test_read_codes_rejects_pins_off_code(tmp_path):
-    path = codes_table(tmp_path / "codes.txt", [15, 16, 17], [1.19, 1.20, 1.21])
-    table = np.loadtxt(path)
-    table[:, 7] = 0.0  # TRIM4 stuck low
-    np.savetxt(path, table)
-    with pytest.raises(MeasureError, match="TRIM4"):
-        trim.read_codes(path, DVDD, [15, 16, 17])
+def test_read_points_rejects_pins_off_code():
+    # code 16 with one pin too many high
+    with pytest.raises(MeasureError, match="TRIM pins"):
+        trim.read_points(point_line(16, 1.2, pins=2 * DVDD), DVDD, [16])
+
+
+def test_read_points_rejects_garbled_line():
+    with pytest.raises(MeasureError, match="unreadable"):
+        trim.read_points("point 16 1.2003 3.3 3.3", DVDD, [16])
+    with pytest.raises(MeasureError, match="unreadable"):
+        trim.read_points("point 16 v(vout) 3.3 3.3 1.2", DVDD, [16])
 
 
 # decision
