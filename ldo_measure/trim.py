@@ -17,7 +17,7 @@ TRIM_VIN = 3.3
 VREF = 0.600
 LAST_CODE = 31
 SWEEP_TEMPS = (-40, 27, 85)
-SWEEP_VIN = (1.8, 3.6, 0.3)
+SWEEP_VIN = (3.6, 1.8, -0.3)
 REQUIRED_VIN = (1.8, 3.3, 3.6)
 REQUIRED_LOAD_MA = (0.0, 1.0, 10.0)
 LAST_EDGE = 51e-6
@@ -148,15 +148,16 @@ def write_spiceinit(folder):
 
 
 def check_log(text, name):
-    """Raise on any ngspice error in a log, and return a note for a transient fallback."""
+    """Raise on any ngspice error in a log, or on an operating point left to the transient fallback."""
     for line in text.splitlines():
         if line.startswith("OSDI(debug)"):
             continue
         if ERROR_PATTERN.search(line):
             raise SimulationError(f"{name}: ngspice reports '{line.strip()}'")
+
+    # The fallback has settled in a wrong state of the regulator, and once a few mV off, so it is not trusted.
     if "Transient op started" in text:
-        return f"{name}: an operating point converged only through ngspice's transient fallback"
-    return None
+        raise SimulationError(f"{name}: an operating point converged only through ngspice's transient fallback")
 
 
 def check_temps(text, expected, name):
@@ -180,9 +181,7 @@ def run_ngspice(folder, name, deck, outputs):
         handle.write(text)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
-    note = check_log(text, name)
-    if note:
-        print(f"note: {note}", file=sys.stderr)
+    check_log(text, name)
     for output in outputs:
         if not os.path.isfile(os.path.join(folder, output)):
             raise SimulationError(f"{name}: ngspice wrote no {output}")

@@ -189,7 +189,7 @@ def test_read_sweep_rejects_unstarted_bias(tmp_path):
 # logs
 
 def test_check_log_passes_clean_log():
-    assert trim.check_log(open(os.path.join(CASES, "trim_clean.log")).read(), "run") is None
+    trim.check_log(open(os.path.join(CASES, "trim_clean.log")).read(), "run")
 
 
 def test_check_log_rejects_failed_analysis():
@@ -197,9 +197,9 @@ def test_check_log_rejects_failed_analysis():
         trim.check_log(open(os.path.join(CASES, "trim_failed.log")).read(), "run")
 
 
-def test_check_log_notes_transient_fallback():
-    note = trim.check_log("Note: Transient op started\nNote: Transient op finished successfully\n", "run")
-    assert "fallback" in note
+def test_check_log_rejects_transient_fallback():
+    with pytest.raises(trim.SimulationError, match="fallback"):
+        trim.check_log("Note: Transient op started\nNote: Transient op finished successfully\n", "run")
 
 
 def test_check_temps_rejects_missing_temperature():
