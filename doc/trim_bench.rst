@@ -57,3 +57,26 @@ code, code_high, code_low  returned codes
 straddle_below, _above     the straddling pair of each case (with _high or _low)
 error_nominal_pct etc.     worst error of each case
 =========================  ==============================================================
+
+Results
+-------
+
+Each row comes from the schematic, from one run of ``signoff sim signoff/ldo.toml trim --corner CORNER
+--samples 0`` at commit "Refuse the transient fallback and start each sweep at 3.6 V". CPU time is the
+command's own, against the 3 minutes that a bench run may take.
+
+===========  ==========  ===============  =============  ==================  ========
+Corner       Codes       Straddling       All correct    vout_error_pct      CPU time
+===========  ==========  ===============  =============  ==================  ========
+tt           16, 6, 28   15-16, 5-6,      yes            0.771 (low VREF)    146 s
+                         27-28
+slow_cold    16, 6, 28   15-16, 6-7,      yes            0.723 (low VREF)    148 s
+                         27-28
+fast_hot     16, 6, 28   15-16, 5-6,      yes            0.831 (low VREF)    122 s
+                         27-28
+===========  ==========  ===============  =============  ==================  ========
+
+Codes and pairs are listed as nominal, high and low. The specification allows 2.5 %. Two tt mismatch
+samples were run by hand with the kit's mismatch libraries (seeds 1 and 2, nominal case only). They returned
+codes 17 and 16, both correct, with vout_error_pct of 0.554 and 0.497 and about 40 s of CPU time each. The
+10-sample row through signoff was not run.
