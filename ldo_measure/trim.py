@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -174,7 +173,6 @@ def run_ngspice(folder, name, deck, outputs):
         if os.path.exists(os.path.join(folder, output)):
             os.remove(os.path.join(folder, output))
     print(f"trim: running {name}", file=sys.stderr, flush=True)
-    started = time.process_time()
     result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
