@@ -1,4 +1,4 @@
-loop gain by Tian's method at the pass drain
+Loop gain by Tian's method at the feedback input and at the pass drain
 .include spice/ldo.spice
 .include benches/fixture.spice
 .include benches/enable.spice
@@ -6,21 +6,44 @@ loop gain by Tian's method at the pass drain
 
 * enabled at DC for the operating point
 Ven_dc en_dc 0 {dvdd}
-Xldo vin vout drain 0 dvdd vref en_dc t4 t3 t2 t1 t0 tm vtarget ck cmp_out ldo_open
-Iload vout 0 {iload}
+Xldo vin vout drain tap vfb 0 dvdd vref en_dc t4 t3 t2 t1 t0 tm vtarget ck cmp_out ldo_open
+Iload vout 0 dc {iload} ac 0
 Ren_idle en 0 1meg
 
+* probe between the divider tap and the error amplifier's input
+Vprobe_fb tap vfb dc 0 ac 0
+Iinject_fb 0 tap dc 0 ac 0
+
 * probe between the pass drain and VOUT
-Vprobe drain vout dc 0 ac 1
-Iinject 0 drain dc 0 ac 0
+Vprobe_drain drain vout dc 0 ac 0
+Iinject_drain 0 drain dc 0 ac 0
 
 .control
 op
 wrdata loop_op.txt v(xldo.ready)
-ac dec 20 100 1g
-alter @vprobe[acmag] = 0
-alter @iinject[acmag] = 1
-ac dec 20 100 1g
-wrdata loop_v.txt ac1.v(drain) ac1.vprobe#branch ac2.v(drain) ac2.vprobe#branch
+
+* break at the feedback input, voltage then current
+alter @vprobe_fb[acmag] = 1
+ac dec 20 0.1 1g
+alter @vprobe_fb[acmag] = 0
+alter @iinject_fb[acmag] = 1
+ac dec 20 0.1 1g
+alter @iinject_fb[acmag] = 0
+
+* break at the pass drain, voltage then current
+alter @vprobe_drain[acmag] = 1
+ac dec 20 0.1 1g
+alter @vprobe_drain[acmag] = 0
+alter @iinject_drain[acmag] = 1
+ac dec 20 0.1 1g
+alter @iinject_drain[acmag] = 0
+
+* closed-loop output impedance
+alter @iload[acmag] = 1
+ac dec 20 0.1 1g
+
+wrdata loop_fb.txt ac1.v(tap) ac1.vprobe_fb#branch ac2.v(tap) ac2.vprobe_fb#branch
+wrdata loop_drain.txt ac3.v(drain) ac3.vprobe_drain#branch ac4.v(drain) ac4.vprobe_drain#branch
+wrdata loop_zout.txt ac5.v(vout)
 .endc
 .end

@@ -10,6 +10,10 @@ from .core import (MeasureError, extreme_deviation, gain_db_at, mean_between, ph
 
 ENABLE_TIME = 1e-6
 NOMINAL_CODE = 16
+STEP_WINDOW = 5.5e-6
+FINAL_SPAN = 0.5e-6
+STOP_LEVEL = 1.6
+LOAD_CAPACITANCE = 50e-12
 
 
 def run_folder():
@@ -19,11 +23,19 @@ def run_folder():
     return folder
 
 
+def supply_voltage():
+    try:
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+    if not np.isfinite(supply) or supply <= 0:
+        raise MeasureError(f"SIGNOFF_VDD is {supply}, not a supply voltage")
+    return supply
+
+
 def check_started(name):
     _, (ready,) = read_columns(os.path.join(run_folder(), name), 1)
-    supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not np.isfinite(supply):
-        raise MeasureError("SIGNOFF_VDD is not set")
+    supply = supply_voltage()
     if ready[-1] < supply / 2:
         raise MeasureError(f"READY is {ready[-1]:.3f} V at the operating point, so the bias did not start")
 
@@ -48,33 +60,119 @@ def startup():
     return {"settle_us": settle * 1e6, "final_v": final}
 
 
+def load_edges(time, load):
+    """Start times of the rising and the falling load edge, from the load current itself.
+
+    The falling edge is None when the trace ends before the load falls.
+    """
+    low, high = float(np.min(load)), float(np.max(load))
+    if high <= 2 * low or high <= 0:
+        raise MeasureError(f"the load runs only from {low:.3g} to {high:.3g}, so it holds no step")
+    moved = 0.01 * (high - low)
+    raised = np.nonzero(load > low + moved)[0]
+    if raised[0] == 0:
+        raise MeasureError("the load does not start at its low level")
+    lowered = np.nonzero((load < high - moved) & (time > time[np.argmax(load)]))[0]
+    fall = float(time[lowered[0] - 1]) if lowered.size else None
+    return float(time[raised[0] - 1]), fall
+
+
 def loadstep():
-    time, (vout,) = read_columns(os.path.join(run_folder(), "loadstep.txt"), 1)
-    rise, fall, end = 30e-6, 40e-6, time[-1]
-    before = mean_between(time, vout, rise - 2e-6, rise)
-    undershoot = extreme_deviation(time, vout, rise, fall, before, -1)
-    high_final = mean_between(time, vout, fall - 1e-6, fall)
-    low_final = mean_between(time, vout, end - 1e-6, end)
-    overshoot = extreme_deviation(time, vout, fall, end, low_final, 1)
-    settle_rise = settle_time(time, vout, rise, fall, 0.01 * high_final, high_final)
-    settle_fall = settle_time(time, vout, fall, end, 0.01 * low_final, low_final)
-    return {"undershoot_mv": undershoot * 1e3, "overshoot_mv": overshoot * 1e3,
-            "settle_rise_us": settle_rise * 1e6, "settle_fall_us": settle_fall * 1e6,
-            "settle_us": max(settle_rise, settle_fall) * 1e6}
+    time, (vout, ready, load) = read_columns(os.path.join(run_folder(), "loadstep.txt"), 3)
+    supply = supply_voltage()
+    if ready[0] < supply / 2:
+        raise MeasureError(f"READY is {ready[0]:.3f} V at the start, so the bias did not start")
+    rise, fall = load_edges(time, load)
+    end = time[-1]
+
+    # The deck stops the run once VOUT passes STOP_LEVEL, which only a runaway does.
+    stopped = vout[-1] >= STOP_LEVEL
+    windows = [(rise, fall if fall is not None else end)]
+    if fall is not None:
+        windows.append((fall, end))
+    for start, stop in windows:
+        if stop - start < STEP_WINDOW and not stopped:
+            raise MeasureError(f"the edge at {start * 1e6:.2f} us has {(stop - start) * 1e6:.2f} us to settle, "
+                               f"less than the {STEP_WINDOW * 1e6:g} us that the bench needs")
+
+    # excursions against the level before each edge
+    before = mean_between(time, vout, time[0], rise)
+    undershoot = extreme_deviation(time, vout, rise, windows[0][1], before, -1)
+    figures = {"undershoot_mv": undershoot * 1e3, "peak_v": float(np.max(vout[time >= rise]))}
+    if stopped:
+        print(f"loadstep: the run stopped at {end * 1e6:.2f} us with VOUT at {vout[-1]:.3f} V; the undershoot "
+              f"covers the trace up to there, and settle_us is the {STEP_WINDOW * 1e6:g} us window, "
+              f"a lower bound", file=sys.stderr)
+        figures["settle_us"] = STEP_WINDOW * 1e6
+        figures["settled"] = 0
+        return figures
+    high_final = mean_between(time, vout, fall - FINAL_SPAN, fall)
+    low_final = mean_between(time, vout, end - FINAL_SPAN, end)
+    figures["overshoot_mv"] = extreme_deviation(time, vout, fall, end, before, 1) * 1e3
+
+    # A window that ends outside the band gives its own length, a lower bound that fails.
+    settled = 1
+    for name, (start, stop), final in (("rise", windows[0], high_final), ("fall", windows[1], low_final)):
+        try:
+            settle = settle_time(time, vout, start, stop, 0.01 * final, final)
+        except MeasureError:
+            settle = None
+        # A trace must hold the band over the final span, or its last exit is only a sample of a ring.
+        if settle is None or start + settle > stop - FINAL_SPAN:
+            settle = stop - start
+            settled = 0
+            print(f"loadstep: VOUT has not settled within 1 % by {stop * 1e6:.2f} us after the {name} edge",
+                  file=sys.stderr)
+        figures[f"settle_{name}_us"] = settle * 1e6
+    figures["settle_us"] = max(figures["settle_rise_us"], figures["settle_fall_us"])
+    figures["settled"] = settled
+    return figures
+
+
+def tian_return_ratio(voltage_run, current_run):
+    """Return ratio from Tian's two runs at one break.
+
+    Each run gives the node on the return side of the break and the current through the probe,
+    which runs from that node to the forward side. The first run puts 1 V across the probe and
+    the second pushes 1 A into the return-side node.
+    """
+    voltage_v, current_v = voltage_run
+    _, current_i = current_run
+    if np.any(voltage_v - 1.0 == 0) or np.any(current_i == 0):
+        raise MeasureError("a probe run gives a zero where Tian's ratios divide")
+    voltage_ratio = -voltage_v / (voltage_v - 1.0)
+    current_ratio = -(current_i - 1.0) / current_i
+    return (voltage_ratio * current_ratio - 1.0) / (voltage_ratio + current_ratio + 2.0)
+
+
+def output_impedance_peak(frequency, impedance, load_capacitance):
+    """Largest ratio of |Zout| to the bare load capacitance's impedance, and its frequency."""
+    ratio = np.abs(impedance) * 2 * np.pi * frequency * load_capacitance
+    index = int(np.argmax(ratio))
+    return float(ratio[index]), float(frequency[index])
 
 
 def loop():
     check_started("loop_op.txt")
-    frequency, (voltage_v, current_v, voltage_i, current_i) = read_complex("loop_v.txt", 4)
+    figures = {}
+    margins = []
+    for name, file in (("regulation", "loop_fb.txt"), ("drain", "loop_drain.txt")):
+        frequency, (voltage_v, current_v, voltage_i, current_i) = read_complex(file, 4)
+        if frequency[0] > 1.0:
+            raise MeasureError(f"{file}: the sweep starts at {frequency[0]:g} Hz, above the 1 Hz it needs")
+        loop_gain = tian_return_ratio((voltage_v, current_v), (voltage_i, current_i))
+        margin, crossover = phase_margin(frequency, loop_gain)
+        figures[f"pm_{name}_deg"] = margin
+        figures[f"crossover_{name}_mhz"] = crossover * 1e-6
+        figures[f"dc_gain_{name}_db"] = float(20 * np.log10(abs(loop_gain[0])))
+        margins.append(margin)
+    figures["pm_deg"] = min(margins)
 
-    # Middlebrook's double injection, as Tian solved it, at the drain
-    # The probe is 1 V from DRAIN to VOUT in the first run, and 1 A is pushed into DRAIN in the second.
-    voltage_ratio = -voltage_v / (voltage_v - 1.0)
-    current_ratio = -(current_i - 1.0) / current_i
-    loop_gain = (voltage_ratio * current_ratio - 1.0) / (voltage_ratio + current_ratio + 2.0)
-    margin, crossover = phase_margin(frequency, loop_gain)
-    return {"pm_deg": margin, "crossover_mhz": crossover * 1e-6,
-            "dc_gain_db": float(20 * np.log10(abs(loop_gain[0])))}
+    frequency, (vout,) = read_complex("loop_zout.txt", 1)
+    peak, at = output_impedance_peak(frequency, vout, LOAD_CAPACITANCE)
+    figures["zout_peak_ratio"] = peak
+    figures["zout_peak_mhz"] = at * 1e-6
+    return figures
 
 
 def psrr():

@@ -6,8 +6,8 @@
 .include softstart.spice
 .include comparator.spice
 
-* macro with the pass drain brought out, for loop breaking
-.subckt ldo_open VIN VOUT DRAIN GND DVDD VREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIM_MODE VTARGET CMP_CLK CMP_OUT
+* macro with the pass drain and the feedback tap brought out, for loop breaking
+.subckt ldo_open VIN VOUT DRAIN TAP VFB GND DVDD VREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIM_MODE VTARGET CMP_CLK CMP_OUT
 
 * level shifters
 Xsh_en DVDD VIN GND EN EN_HV EN_HVB ldo_shifter
@@ -20,7 +20,7 @@ Xsh_t0 DVDD VIN GND TRIM0 T0 T0B ldo_shifter
 * regulator
 Xcore VIN GND EN_HV EN_HVB VREF_SS VFB GATE VOUT READY READYB IBP ldo_core
 Xpass VIN GND VOUT DRAIN GATE READY IBP ldo_pass
-Xdiv VOUT GND VFB T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B ldo_divider
+Xdiv VOUT GND TAP T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B ldo_divider
 Xss GND VREF VREF_SS READY READYB ldo_softstart
 
 * trim comparator
@@ -35,5 +35,5 @@ XCw_trim T4 GND cparasitic c=5f
 .ends ldo_open
 
 .subckt ldo VIN VOUT GND DVDD VREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIM_MODE VTARGET CMP_CLK CMP_OUT
-Xmacro VIN VOUT VOUT GND DVDD VREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIM_MODE VTARGET CMP_CLK CMP_OUT ldo_open
+Xmacro VIN VOUT VOUT FB FB GND DVDD VREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIM_MODE VTARGET CMP_CLK CMP_OUT ldo_open
 .ends ldo
