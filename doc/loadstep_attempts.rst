@@ -40,5 +40,8 @@ with g_drv · gm_pass of 8·10⁵ · C_gate and a delay of 3 ns or less has not 
 comes from the release edge, where the gate pull-up is limited to the output branch current.
 
 The error amplifier of attempts 1 to 3 regulates in the loop and load-step benches, which start from an
-enabled operating point, but the regulation bench, which starts from EN, ends at 2.99 V. Its start-up
-has not been debugged, so the circuit in spice/ is still the first one.
+enabled operating point, but the regulation bench, which starts from EN, ends at 2.99 V (tt, schematic,
+copy of the circuit with attempt 1). In that run VOUT overshoots the soft-start ramp to 1.3 V by 4 us and then
+sits between 2.2 and 3.2 V, while the gate swings between 2.3 and 3.2 V and the first driver's pull-down
+node reaches 0.83 V. The first driver is in its limit cycle again, now set off by the start-up ramp, so the
+circuit in spice/ is still the first one until the driver is replaced.
