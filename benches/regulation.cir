@@ -14,10 +14,10 @@ Bload vout 0 I={iload}*tanh(max(v(vout), 0)/0.1)
 
 .save v(vout)
 .control
-* settle with steps up to 20 ns
-* A 20 ns print step stops at the EN edge with "timestep too small", so the
-* print step stays at 2 ns and the last argument caps the internal step.
-tran 2n 30u 0 20n
+* settle with 4 ns steps
+* A larger cap on the internal step stops at the EN edge with "timestep too
+* small" at tt, so the step stays at 4 ns.
+tran 4n 30u
 meas tran vout_v avg v(vout) from=28u to=30u
 .endc
 .end
