@@ -7,8 +7,8 @@ Xldo vin vout 0 dvdd vref en t4 t3 t2 t1 t0 tm vtarget ck cmp_out ldo
 
 .save i(vin) i(vdvdd)
 .control
-* settle with steps up to 50 ns
-tran 50n 30u
+* settle with 4 ns steps, which pass the EN edge
+tran 4n 30u
 meas tran iin avg i(vin) from=26u to=30u
 meas tran idvdd avg i(vdvdd) from=26u to=30u
 let iq = -1e6*(iin + idvdd)
