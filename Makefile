@@ -3,9 +3,9 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all logic regulation test clean
+.PHONY: all logic typical test clean
 
-all: logic regulation
+all: logic typical
 
 # build the trim logic for d_cosim
 logic: $(BUILD)/trim_sar
@@ -15,8 +15,8 @@ $(BUILD)/trim_sar: rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 	iverilog -g2012 -o $@ $^
 
 # run the whole regulator at tt
-regulation:
-	signoff sim signoff/ldo.toml regulation --corner tt
+typical: logic
+	signoff sim signoff/ldo.toml regulation quiescent loop loadstep psrr startup trim --corner tt --samples 0
 
 test: logic
 	$(PYTHON) -m pytest -q tests
