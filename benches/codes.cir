@@ -3,14 +3,17 @@ VOUT at every trim code
 .include benches/fixture.spice
 .param iload=1m
 
-* enabled, code held on the pins
+* enabled, nominal code at the operating point
+* Then every code from 0 to 31 is held for 2 us from 1 us on. One transient
+* walks the codes, because separate operating points let ngspice's transient
+* fallback land at slow_cold in a second state with VOUT near VIN.
 Ven en_source 0 {dvdd}
 Ren en_source en 1k
-Vt4 t4_source 0 0
-Vt3 t3_source 0 0
-Vt2 t2_source 0 0
-Vt1 t1_source 0 0
-Vt0 t0_source 0 0
+Vt4 t4_source 0 pwl(0 {dvdd} 1u {dvdd} 1.005u 0 33u 0 33.005u {dvdd})
+Vt3 t3_source 0 pulse(0 {dvdd} 17u 5n 5n 15.995u 32u)
+Vt2 t2_source 0 pulse(0 {dvdd} 9u 5n 5n 7.995u 16u)
+Vt1 t1_source 0 pulse(0 {dvdd} 5u 5n 5n 3.995u 8u)
+Vt0 t0_source 0 pulse(0 {dvdd} 3u 5n 5n 1.995u 4u)
 Rt4 t4_source t4 1k
 Rt3 t3_source t3 1k
 Rt2 t2_source t2 1k
@@ -22,57 +25,14 @@ Rck ck 0 1k
 Xldo vin vout 0 dvdd vref en t4 t3 t2 t1 t0 tm vtarget ck cmp_out ldo
 
 * start the operating point near the enabled state
-* Without this guess a few slow_cold mismatch samples fail gmin and source
-* stepping and fall back to a transient operating point of minutes.
 .nodeset v(vout)=1.2 v(xldo.xmacro.ready)={vdd} v(xldo.xmacro.readyb)=0
-.nodeset v(xldo.xmacro.vref_ss)=0.6 v(xldo.xmacro.vfb)=0.6
+.nodeset v(xldo.xmacro.vref_ss)=0.6 v(xldo.fb)=0.6
 Iout vout 0 {iload}
 
+.save v(vout) v(vin) v(xldo.xmacro.ready) v(xldo.xmacro.t4) v(xldo.xmacro.t3) v(xldo.xmacro.t2) v(xldo.xmacro.t1) v(xldo.xmacro.t0)
 .control
-* collect one operating point per code
-* The result vectors start at zero, so a code whose operating point fails
-* leaves READY at 0 V and the post rejects the run.
-setplot new
-set results = "$curplot"
-let code = vector(32)
-let code_vout = 0*code
-let code_ready = 0*code
-let code_seen = 0*code
-let code_vin = 0*code
-let logic_high = @vdvdd[dc]
-let index = 0
-while index < 32
-  * set the pins
-  let bit4 = floor(index/16)
-  let bit3 = floor(index/8) - 2*floor(index/16)
-  let bit2 = floor(index/4) - 2*floor(index/8)
-  let bit1 = floor(index/2) - 2*floor(index/4)
-  let bit0 = index - 2*floor(index/2)
-  alter vt4 dc = bit4*logic_high
-  alter vt3 dc = bit3*logic_high
-  alter vt2 dc = bit2*logic_high
-  alter vt1 dc = bit1*logic_high
-  alter vt0 dc = bit0*logic_high
-  op
-
-  * read VOUT, READY and the code behind the shifters
-  let half = 0.5*v(vin)
-  let point_vout = v(vout)
-  let point_ready = v(xldo.xmacro.ready)
-  let point_seen = 16*(v(xldo.xmacro.t4) gt half) + 8*(v(xldo.xmacro.t3) gt half) + 4*(v(xldo.xmacro.t2) gt half) + 2*(v(xldo.xmacro.t1) gt half) + (v(xldo.xmacro.t0) gt half)
-  let point_vin = v(vin)
-  set point = "$curplot"
-  setplot $results
-  let code_vout[index] = {$point}.point_vout
-  let code_ready[index] = {$point}.point_ready
-  let code_seen[index] = {$point}.point_seen
-  let code_vin[index] = {$point}.point_vin
-  destroy $point
-  let index = index + 1
-end
-
-setplot $results
-setscale code
-wrdata codes.txt code_vout code_ready code_seen code_vin
+* walk the codes with steps that follow the 1 us code settling
+tran 10n 65u 0 20n
+wrdata codes.txt v(vout) v(xldo.xmacro.ready) v(vin) v(xldo.xmacro.t4) v(xldo.xmacro.t3) v(xldo.xmacro.t2) v(xldo.xmacro.t1) v(xldo.xmacro.t0)
 .endc
 .end

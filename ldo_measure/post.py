@@ -6,11 +6,13 @@ import sys
 import numpy as np
 
 from .core import (MeasureError, code_points, extreme_deviation, gain_db_at, load_points,
-                   mean_between, phase_margin, read_columns, settle_time, trim_steps, vout_at)
+                   mean_between, phase_margin, read_columns, settle_time, trim_steps, value_at, vout_at)
 
 ENABLE_TIME = 1e-6
 NOMINAL_CODE = 16
 CODE_COUNT = 32
+CODE_START = 1e-6
+CODE_HOLD = 2e-6
 TARGET_V = 1.2
 TRIM_LOAD = 1e-3
 FULL_LOAD = 10e-3
@@ -200,10 +202,20 @@ def check_direct_operating_points(name="run.log"):
 
 def codes():
     check_direct_operating_points()
-    code, (vout, ready, seen, supply) = read_columns(os.path.join(run_folder(), "codes.txt"), 4)
-    code, vout = code_points(code, vout, ready, seen, supply)
-    if code.size != CODE_COUNT:
-        raise MeasureError(f"codes.txt holds {code.size} codes, expected {CODE_COUNT}")
+    time, (vout, ready, supply, *bits) = read_columns(os.path.join(run_folder(), "codes.txt"), 8)
+
+    # read code k late in its hold, clear of the next code's edge
+    levels, ready_at, seen, supply_at = [], [], [], []
+    for code in range(CODE_COUNT):
+        stop = CODE_START + (code + 1) * CODE_HOLD
+        window = (stop - CODE_HOLD / 4, stop - CODE_HOLD / 20)
+        levels.append(mean_between(time, vout, *window))
+        ready_at.append(value_at(time, ready, window[1]))
+        supply_at.append(value_at(time, supply, window[1]))
+        high = [value_at(time, bit, window[1]) > supply_at[-1] / 2 for bit in bits]
+        seen.append(sum(weight for weight, level in zip((16, 8, 4, 2, 1), high) if level))
+    code, vout = code_points(np.arange(CODE_COUNT), np.array(levels), np.array(ready_at), np.array(seen),
+                             np.array(supply_at))
     steps = trim_steps(code, vout)
     return {"range_low_pct": steps["range_low_pct"], "range_high_pct": steps["range_high_pct"],
             "lsb_pct": steps["lsb_pct"], "worst_step_error_lsb": steps["worst_step_error_lsb"],

@@ -325,34 +325,81 @@ def run_folder(tmp_path, monkeypatch):
     return tmp_path
 
 
-def test_codes_post_reads_a_simulated_table(run_folder):
-    shutil.copy(CASES / "codes_tt.txt", run_folder / "codes.txt")
+def code_walk(lsb_pct=0.7, wrong_code=None, ready_drop=None, stop=65e-6):
+    """A codes.txt trace: code 16 until 1 us, then every code for 2 us, each bit on its own column."""
+    time = np.arange(0.0, stop + 1e-12, 10e-9)
+    code = np.where(time < 1e-6, 16, np.clip(np.floor((time - 1e-6) / 2e-6), 0, 31)).astype(int)
+    vout = 1.2 * (1 + lsb_pct / 100 * (code - 16))
+    ready = np.full(time.size, 3.3)
+    if ready_drop is not None:
+        ready[code == ready_drop] = 0.2
+    shown = code.copy()
+    if wrong_code is not None:
+        shown[code == wrong_code] = wrong_code ^ 1
+    bits = [3.3 * ((shown >> bit) & 1) for bit in (4, 3, 2, 1, 0)]
+    return time, [vout, ready, np.full(time.size, 3.3), *bits]
+
+
+def test_codes_post_known_steps(run_folder):
+    time, columns = code_walk(0.7)
+    write_wrdata(run_folder / "codes.txt", time, columns)
     figures = post.codes()
-    print(f"codes_tt.txt: {figures}")
-    assert figures["range_low_pct"] == pytest.approx(-11.2, abs=0.05)
-    assert figures["range_high_pct"] == pytest.approx(10.5, abs=0.05)
-    assert figures["lsb_pct"] == pytest.approx(0.70, abs=0.01)
+    print(f"ideal 0.7 % walk: {figures}")
+    assert figures["range_low_pct"] == pytest.approx(-11.2, abs=1e-3)
+    assert figures["range_high_pct"] == pytest.approx(10.5, abs=1e-3)
+    assert figures["lsb_pct"] == pytest.approx(0.70, abs=1e-4)
+    assert figures["vout_nominal_v"] == pytest.approx(1.2)
     assert figures["monotonic"] == 1
 
 
-def test_codes_post_rejects_a_short_table(run_folder):
-    code, vout, ready, seen, supply = code_table()
-    write_wrdata(run_folder / "codes.txt", code[:31], [vout[:31], ready[:31], seen[:31], supply[:31]])
-    with pytest.raises(MeasureError, match="31 codes"):
+def test_codes_post_catches_double_step(run_folder):
+    time, columns = code_walk(1.4)
+    write_wrdata(run_folder / "codes.txt", time, columns)
+    figures = post.codes()
+    assert figures["range_low_pct"] == pytest.approx(-22.4, abs=1e-3)
+    assert figures["lsb_pct"] == pytest.approx(1.40, abs=1e-4)
+
+
+def test_codes_post_rejects_a_short_trace(run_folder):
+    time, columns = code_walk(stop=60e-6)
+    write_wrdata(run_folder / "codes.txt", time, columns)
+    with pytest.raises(MeasureError, match="outside the trace"):
+        post.codes()
+
+
+def test_codes_post_rejects_a_wrong_code(run_folder):
+    time, columns = code_walk(wrong_code=7)
+    write_wrdata(run_folder / "codes.txt", time, columns)
+    with pytest.raises(MeasureError, match="7 \\(seen 6\\)"):
+        post.codes()
+
+
+def test_codes_post_rejects_ready_low(run_folder):
+    time, columns = code_walk(ready_drop=30)
+    write_wrdata(run_folder / "codes.txt", time, columns)
+    with pytest.raises(MeasureError, match="READY is low at code 30"):
         post.codes()
 
 
 def test_codes_post_rejects_transient_fallback(run_folder):
-    shutil.copy(CASES / "codes_tt.txt", run_folder / "codes.txt")
+    time, columns = code_walk()
+    write_wrdata(run_folder / "codes.txt", time, columns)
     (run_folder / "run.log").write_text("Warning: True gmin stepping failed\nTransient op started\n")
     with pytest.raises(MeasureError, match="transient fallback"):
         post.codes()
 
 
 def test_codes_post_without_log_fails(run_folder):
-    shutil.copy(CASES / "codes_tt.txt", run_folder / "codes.txt")
+    time, columns = code_walk()
+    write_wrdata(run_folder / "codes.txt", time, columns)
     (run_folder / "run.log").unlink()
     with pytest.raises(MeasureError, match="cannot read"):
+        post.codes()
+
+
+def test_codes_post_rejects_garbled_file(run_folder):
+    (run_folder / "codes.txt").write_text("0.0 1.2 0.0 three\n")
+    with pytest.raises(MeasureError):
         post.codes()
 
 
