@@ -16,3 +16,13 @@ Each code now gets its own operating point with a nodeset of VOUT at 1.2 V, and 
 fast_hot then converges in about 2 s without the fallback. Note that a state with VOUT near VIN and READY high
 is a real DC solution of the regulator netlist. It was not traced further, and the trim bench prints a note
 whenever an operating point needed the transient fallback.
+
+The codes bench met the same state at slow_cold. With one operating point per code, code 24 (in one run) and
+code 30 (after a change of the nodeset) needed the transient fallback and settled at VOUT 1.728 V and 1.706 V
+with VIN at 1.8 V, while their neighbours sat on the 0.7 % line (`signoff sim signoff/ldo.toml codes --corner
+slow_cold`, schematic). The codes bench now walks every code in one transient from an operating point at the
+nominal code, holding each code for 2 us, so the regulator never leaves its normal state. It gives −11.19 to
+−11.21 % and +10.50 % at the three corners, in 49 CPU-seconds at slow_cold.
+
+Whether a disturbance in use can carry the regulator into this state has not been simulated. It stands in the
+pending list until its cause is traced.
