@@ -2,12 +2,6 @@
 
 .subckt ldo_ea VIN GND INP INN OUT CASC GATE IBIAS_N
 
-* load sense
-* The copy drains into the reference diode, so every current below scales
-* with the bias plus the load share, 3.5x at 10 mA. Sinks, loads and tail
-* keep their ratios, which holds the offset nearly constant with load.
-XMcopy IBIAS_N GATE VIN VIN sg13_hv_pmos w=0.6u l=0.5u ng=1 $ 1:2000 of the pass device, same L and finger length class
-
 * reference diodes
 XMnd IBIAS_N IBIAS_N GND GND sg13_hv_nmos w=21u l=10u ng=2 $ 2 uA from ldo_bias, sink density
 XMpf PD IBIAS_N GND GND sg13_hv_nmos w=5.2u l=10u ng=1 $ 0.5 uA
