@@ -16,13 +16,13 @@ XMnref NBIAS NBIAS GND GND sg13_hv_nmos w=20u l=2u ng=2 $ 2 uA
 * undershoot detector
 * The detector is four times XMref with 10 kohm of rppd in its source, so above a few
 * microamperes its current follows the VOUT error about linearly instead of exponentially.
-* It rests near 1.6 uA against a 1.7 uA sink, which holds PULLD at ground for the first
+* It rests near 1.6 uA against a 2.4 uA sink, which holds PULLD at ground for the first
 * 20 mV or so of error and keeps the driver out of the small-signal loop.
 XCu VOUT DETU cap_cmim w=36.5u l=36.5u $ 2 pF against 0.2 pF of detector gate
 XRu IBP DETU GND rppd w=1u l=48u b=3 $ 51 kohm, 100 ns so the soft-start ramp stays inside the dead zone
 XRsu VIN SRCU GND rppd w=1u l=36u b=0 $ 10 kohm, sets the slope above the dead zone
 XMdetu PULLD DETU SRCU SRCU sg13_hv_pmos w=40u l=2u ng=4 $ copy of XMref, own n-well on its source
-XMsinku PULLD NBIAS GND GND sg13_hv_nmos w=17u l=2u ng=2 $ 0.85 of XMnref, just above the detector's rest current
+XMsinku PULLD NBIAS GND GND sg13_hv_nmos w=24u l=2u ng=2 $ 2.4 uA, 1.5 times the detector at rest
 
 * pull-down output
 XMdiodu PULLD PULLD GND GND sg13_hv_nmos w=4u l=0.5u ng=1 $ output ratio 10
@@ -33,13 +33,16 @@ XCo VOUT DETO cap_cmim w=36.5u l=36.5u $ 2 pF
 XRo NBIAS DETO GND rppd w=1u l=48u b=3 $ 51 kohm
 XRso SRCO GND GND rppd w=1u l=36u b=0 $ 10 kohm
 XMdeto PULLU DETO SRCO GND sg13_hv_nmos w=20u l=2u ng=2 $ copy of XMnref, rests near 1.6 uA
-XMsrco PULLU IBP VIN VIN sg13_hv_pmos w=36u l=2u ng=4 $ 1.8 uA, above the detector's rest current
+XMsrco PULLU IBP VIN VIN sg13_hv_pmos w=48u l=2u ng=4 $ 2.4 uA, 1.5 times the detector at rest
 
 * pull-up output
-* The pull-up mirrors 5x, not 10x. With 80 um of output the regulation bench stopped with
-* "timestep too small" at the EN edge at tt.
 XMdiodo PULLU PULLU VIN VIN sg13_hv_pmos w=8u l=0.5u ng=1
-XMpullu GATE PULLU VIN VIN sg13_hv_pmos w=40u l=0.5u ng=5
+XMpullu GATE PULLU VIN VIN sg13_hv_pmos w=80u l=0.5u ng=10 $ 10x
+
+* pull-up off until READY
+* While disabled, PULLU has no path but the unbiased diode, and the regulation bench stopped
+* with "timestep too small" at the EN edge. The switch holds it at VIN until READY.
+XMoffu PULLU READY VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 
 * wire loads
 XCwgate GATE GND cparasitic c=60f $ gate bus along the pass array
