@@ -21,7 +21,7 @@ XMnref NBIAS NBIAS GND GND sg13_hv_nmos w=20u l=2u ng=2 $ 2 uA
 XCu VOUT DETU cap_cmim w=36.5u l=36.5u $ 2 pF against 0.2 pF of detector gate
 XRu IBP DETU GND rppd w=1u l=48u b=3 $ 51 kohm, 100 ns so the soft-start ramp stays inside the dead zone
 XRsu VIN SRCU GND rppd w=1u l=36u b=0 $ 10 kohm, sets the slope above the dead zone
-XMdetu PULLD DETU SRCU SRCU sg13_hv_pmos w=40u l=2u ng=4 $ copy of XMref, own n-well on its source
+XMdetu PULLD DETU SRCU VIN sg13_hv_pmos w=40u l=2u ng=4 $ copy of XMref
 XMsinku PULLD NBIAS GND GND sg13_hv_nmos w=24u l=2u ng=2 $ 2.4 uA, 1.5 times the detector at rest
 
 * pull-down output
