@@ -7,7 +7,9 @@ broken at the pass drain, which also holds the inner cascode Miller loop. The be
 (``pm_regulation_deg``, ``pm_drain_deg``) with their crossovers, and ``pm_deg`` is the smaller. Every run
 below is on the schematic at tt, made with
 ``signoff sim signoff/ldo.toml loop --corner tt --at iload=0,1e-4,1e-3,1e-2``. Attempts 1 to 3 were made on a
-copy of the circuit and are not in spice/.
+copy of the circuit. Attempts 4 to 6 carry the linear driver of the load step attempts, and attempt 6 is the
+circuit in spice/. The driver rests inside its dead zone at every operating point of this bench, so it adds
+nothing to these margins.
 
 .. list-table:: Margin at the pass drain, in degrees (crossover in MHz)
    :header-rows: 1
@@ -17,7 +19,7 @@ copy of the circuit and are not in spice/.
      - 0.1 mA
      - 1 mA
      - 10 mA
-   * - First circuit (in spice/)
+   * - First circuit
      - 64.9 (2.8)
      - 45.9 (8.4)
      - 32.0 (19.4)
@@ -37,6 +39,21 @@ copy of the circuit and are not in spice/.
      -
      -
      - 29.5 (70.5)
+   * - 4: as 1 with the load share kept and the linear driver
+     -
+     -
+     - 39.2 (34.9)
+     - not measured, positive at DC
+   * - 5: as 4 without the load share
+     -
+     -
+     - 36.9 (32.5)
+     - 25.3 (63.3)
+   * - 6 (in spice/): load step attempt 6
+     - 71.2 (3.4)
+     - 60.9 (12.9)
+     - 36.6 (32.5)
+     - 25.0 (63.2)
 
 The regulation loop holds 78 to 86 degrees at 0.6 to 0.8 MHz in every run, so the drain margin is the one
 that counts. Cc with the 36 uA cascode at 8 pF gave 22.4 degrees at 10 mA, and Cc 6.5 pF with only the first
@@ -49,3 +66,14 @@ integral, and the loop is left with little damping. A larger Cc helps the load s
 while a smaller one does the reverse. Holding 45 degrees at 10 mA needs the cascode-node pole well above
 the present 15 to 20 MHz, for example a regulated cascode, which does not fit the headroom at slow_cold
 without more work.
+
+In attempt 4 the post of the loop bench rejected the 10 mA run because the return ratio sat at −180 degrees
+at 0.1 Hz. The 1:2000 copy of the pass current into the reference diode scales the 3:1 fold and mirror of
+the faster error amplifier, and with those ratios the copy path closes positive feedback at DC. Attempts 5
+and 6 leave the share out, as attempts 1 to 3 did. With it out the regulation loop holds 78 to 86 degrees at
+0.6 MHz, and the regulation bench gives 1.2095 V at tt.
+
+Attempt 6 at slow_cold gave 71.1 degrees (3.6 MHz) at no load and 28.7 degrees (54.4 MHz) at 10 mA
+(``signoff sim signoff/ldo.toml loop --corner slow_cold --at iload=0,1e-2``, schematic). The margins that
+miss 45 degrees at 1 and 10 mA are those of attempt 1, since the driver is not in this loop. They still need
+the faster cascode-node pole described above.
