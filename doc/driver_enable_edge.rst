@@ -17,4 +17,5 @@ At slow_cold the load step bench then failed its operating point ("Transient op 
 small") while the first driver's circuit converged. The undershoot detector had its n-well on its own
 source, behind the 10 kohm rppd. With the n-well on VIN instead, the operating point converges and the bench
 gives 136 mV of undershoot (``signoff sim signoff/ldo.toml loadstep --corner slow_cold``, schematic). The
-body effect of the 16 mV across that resistor moves the detector's rest current by less than 10 %.
+body effect of the 16 mV across that resistor lowers the detector's rest current from 1.58 to 1.44 uA (driver alone, ideal 2 uA IBP, tt, a deck
+outside the repository).

@@ -8,8 +8,8 @@ broken at the pass drain, which also holds the inner cascode Miller loop. The be
 below is on the schematic at tt, made with
 ``signoff sim signoff/ldo.toml loop --corner tt --at iload=0,1e-4,1e-3,1e-2``. Attempts 1 to 3 were made on a
 copy of the circuit. Attempts 4 to 6 carry the linear driver of the load step attempts, and attempt 6 is the
-circuit in spice/. The driver rests inside its dead zone at every operating point of this bench, so it adds
-nothing to these margins.
+circuit in spice/. Attempts 5 and 6 differ only in the driver and their margins agree to within
+0.4 degrees, so the resting driver adds little to them.
 
 .. list-table:: Margin at the pass drain, in degrees (crossover in MHz)
    :header-rows: 1
