@@ -74,6 +74,7 @@ and 6 leave the share out, as attempts 1 to 3 did. With it out the regulation lo
 0.6 MHz, and the regulation bench gives 1.2095 V at tt.
 
 Attempt 6 at slow_cold gave 71.1 degrees (3.6 MHz) at no load and 28.7 degrees (54.4 MHz) at 10 mA
-(``signoff sim signoff/ldo.toml loop --corner slow_cold --at iload=0,1e-2``, schematic). The margins that
+(``signoff sim signoff/ldo.toml loop --corner slow_cold --at iload=0,1e-2``, schematic), and at fast_hot
+71.5 degrees (3.2 MHz) and 27.0 degrees (67.1 MHz) with ``--corner fast_hot``. The margins that
 miss 45 degrees at 1 and 10 mA are those of attempt 1, since the driver is not in this loop. They still need
 the faster cascode-node pole described above.
