@@ -16,8 +16,9 @@ XMnref NBIAS NBIAS GND GND sg13_hv_nmos w=20u l=2u ng=2 $ 2 uA
 * undershoot detector
 * The detector is four times XMref with 10 kohm of rppd in its source, so above a few
 * microamperes its current follows the VOUT error about linearly instead of exponentially.
-* It rests near 1.6 uA against a 2.4 uA sink, which holds PULLD at ground for the first
-* 20 mV or so of error and keeps the driver out of the small-signal loop.
+* It rests near 1.4 uA against a 2.4 uA sink, so PULLD stays at ground until the detector
+* gate has fallen by about 60 mV at tt. That dead zone is wider than the 20 mV aimed for,
+* because a narrower one left the pull-down on after the release edge.
 XCu VOUT DETU cap_cmim w=36.5u l=36.5u $ 2 pF against 0.2 pF of detector gate
 XRu IBP DETU GND rppd w=1u l=48u b=3 $ 51 kohm, 100 ns so the soft-start ramp stays inside the dead zone
 XRsu VIN SRCU GND rppd w=1u l=36u b=0 $ 10 kohm, sets the slope above the dead zone
