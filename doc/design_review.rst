@@ -102,7 +102,7 @@ Review of the first circuit
      - The unbounded 20x driver outputs fire a 45 to 58 MHz limit cycle, VOUT 0.2 to 3.2 V
      - serious
      - Driver linear above its dead zone, bounded only as a large-signal limit, damped by the Cc path
-     - loadstep bench (exists)
+     - loadstep bench (exists; the limit cycle is gone, the undershoot still misses)
    * - 15
      - The error amplifier alone undershoots 308 mV
      - serious
@@ -112,12 +112,13 @@ Review of the first circuit
      - An EN edge raises READY before the bias runs, and at slow_cold READY falls again at 2.5 us
      - serious
      - READY from the bias current itself, rising once
-     - bias bench (exists; its edge count is pending)
+     - bias bench (exists; the edge count and the fix are pending)
    * - 17
      - The pass-current copy fed the reference diode, so the fold-node currents moved with load
      - serious
      - The copy's share goes into the tail and half into each folding sink
-     - a run broken at the copy's drain (pending)
+     - loop bench at 10 mA, which rejected the routed share as positive at DC; the share is out of the
+       circuit and the run broken at the copy's drain is pending
    * - 18
      - Folding sinks at Vds 0.13 to 0.22 V at slow_cold and 10 mA
      - serious
@@ -137,7 +138,7 @@ Review of the first circuit
      - The gate dips 50 ns after READY and kicks VOUT to 0.39 V before the ramp
      - minor
      - Order the gate release and the amplifier's first decision
-     - startup bench (exists)
+     - startup bench (exists; the monotonic rise is not checked yet)
    * - 22
      - PSRR at 1 MHz near 29 dB
      - minor
@@ -184,9 +185,17 @@ Second review of the plan
    * - Case
      - State
    * - 1. The offset that trim removes at 1 mA moves with load, so the trimmed error grows at 10 mA
-     - See the offset bench's load_shift_pct.
+     - The offset bench prints load_shift_pct, the change of VOUT from 1 to 10 mA at a fixed code in each
+       mismatch sample, and the project's row offset_load_shift holds its 3σ band within 0.25 %. With the
+       load-proportional tail share of the first amplifier it gave −0.242 to +0.029 % at tt (30 samples) and
+       −0.337 % at slow_cold (10 samples), so the case held at slow_cold. The present amplifier has no share,
+       and gives −0.158 to −0.120 % at tt. Its slow_cold run is pending.
    * - 2. Cascode branches starve at 10 mA and slow_cold
-     - See the cascode bench.
+     - The cascode bench prints each cascode branch's current and the folding sinks' headroom. In the first
+       amplifier the copy fed the reference diode, so the branches grew with load (27.5 uA against a
+       10.6 uA tail at slow_cold and 10 mA) and the case did not hold for the circuit as built. The present
+       amplifier has no share, so its tail stays constant. The sinks sit 0.033 V above Vdsat at slow_cold,
+       short of the 0.1 V row, which is pending.
    * - 3. The code seen after done must be the trim result, not the fuses
      - Handled in trim_sar: code shows the trial register while busy or done and the fuse pins otherwise, and
        reset clears done without a clock.

@@ -58,8 +58,8 @@ The error amplifier of attempts 1 to 3 regulates in the loop and load-step bench
 enabled operating point, but the regulation bench, which starts from EN, ends at 2.99 V (tt, schematic,
 copy of the circuit with attempt 1). In that run VOUT overshoots the soft-start ramp to 1.3 V by 4 us and then
 sits between 2.2 and 3.2 V, while the gate swings between 2.3 and 3.2 V and the first driver's pull-down
-node reaches 0.83 V. The first driver is in its limit cycle again, now set off by the start-up ramp, so the
-circuit in spice/ is still the first one until the driver is replaced. With the driver's two outputs
+node reaches 0.83 V. The first driver is in its limit cycle again, now set off by the start-up ramp, so attempts 1 to 3
+could not land with that driver. With the driver's two outputs
 removed, the same copy starts up and regulates at 1.2095 V (regulation bench, tt), 9 mV above the first
 circuit, which points at the systematic offset of the 3:1 fold and mirror ratios. Without those outputs the
 load step gives 165 mV of undershoot and a peak of 1.447 V.

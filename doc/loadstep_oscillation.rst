@@ -16,6 +16,6 @@ form a double integrator, on which any all-or-nothing or exponential drive limit
 
 The limit cycle stops once the cascode Miller path is made fast enough to damp the loop. With 36 uA in the
 output-side cascode branch and Cc at 6.5 pF, the same driver gives 143 mV of undershoot, a peak of 1.330 V and
-settling within 0.67 us (schematic, tt). The driver itself is still the exponential class-B circuit, so
-the undershoot and the peak still miss, and the error amplifier with that branch does not yet start up
-(see the load step attempts).
+settling within 0.67 us (schematic, tt), but that driver then limit-cycles on the start-up ramp. The
+driver in spice/ now has degenerated detectors, a wider dead zone and 10x outputs, and gives 136 to 153 mV
+of undershoot with no limit cycle at the three corners (see the load step attempts).

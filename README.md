@@ -2,8 +2,9 @@
 
 berth-trim-ldo is a capacitor-less LDO hard macro in IHP SG13G2. It turns a 1.8 to 3.6 V battery rail into a
 trimmed 1.20 V for the frequency synthesizer of an FSK transceiver, at 0 to 10 mA into 50 pF of on-chip load. A
-transient driver beside the pass device answers fast load steps outside the small-signal loop, and a 5-bit
-divider trim set by an on-chip successive-approximation controller removes the untrimmed offset in production.
+transient driver beside the pass device answers fast load steps together with the cascode Miller path of the
+error amplifier, and a 5-bit divider trim set by an on-chip successive-approximation controller removes the
+untrimmed offset in production.
 
 ```
  VIN ──┬──────────────┬────────────────────────────┬───────────────────┐
@@ -20,32 +21,59 @@ divider trim set by an on-chip successive-approximation controller removes the u
 
 ## Results
 
-Every figure below comes from the schematic, at the tt corner (tt, VIN 3.3 V, 27 °C), each from one run of
-`signoff sim signoff/ldo.toml BENCH --corner tt`. The slow and fast corners and the mismatch runs are not run yet.
+Every figure below comes from the schematic (no block is drawn yet), from one whole run of
+`signoff run -j 7 --out build/signoff/full2 signoff/ldo.toml` on the circuit of this commit, at the corners
+tt (VIN 3.3 V, 27 °C), slow_cold (ss, 1.8 V, −40 °C, wcs passives) and fast_hot (ff, 3.6 V, 85 °C, bcs
+passives). The figure is the worst corner's, and the mismatch rows use their fixed seeds at tt.
 
-| Row | Limit | Figure | Run |
-| --- | --- | --- | --- |
-| function_typical | 1.17 to 1.23 V | 1.2003 V | regulation |
-| quiescent_current | ≤ 120 uA | 52.6 uA | quiescent |
-| psrr_10khz | ≥ 40 dB | 65.1 dB | psrr |
-| psrr_1mhz (stretch) | ≥ 30 dB | 29.6 dB, missed | psrr |
-| startup_time | ≤ 20 us | 10.5 us at 0 mA, 10.3 us at 10 mA | startup |
-| startup_peak | ≤ 1.32 V | 1.203 V at 0 mA, 1.199 V at 10 mA | startup |
-| bias_startup | 1 | 1, READY 18 ns after EN | bias |
-| trim_range_low | ≤ −10 % | −11.22 % | codes |
-| trim_range_high | ≥ 10 % | +10.50 % | codes |
-| phase_margin | ≥ 45° | 64.9° at 0 mA, 32.0° at 1 mA, 28.4° at 10 mA, missed | loop |
-| load_step_undershoot, load_step_settling | ≤ 120 mV, ≤ 5 us | no figure: VOUT oscillates between 1.2 and 3 V after the step | loadstep |
+| Row | Limit | Worst figure | Where | Bench | State |
+| --- | --- | --- | --- | --- | --- |
+| function_typical | 1.17 to 1.23 V | 1.2095 V | tt | regulation | met |
+| function_corners | 1.17 to 1.23 V | 1.2051 to 1.2137 V | fast_hot | regulation | met |
+| vout_after_trim | ≤ 2.5 % | 1.08 % | fast_hot | trim | met |
+| vout_after_trim_mismatch | ≤ 2.5 % | 1.39 % | tt, 10 samples | trim | met |
+| trim_code_typical, _offset_high, _offset_low | 1 | 1, 1, 1 | every corner | trim | met |
+| trim_range_low | ≤ −10 % | −11.18 % | slow_cold | codes | met |
+| trim_range_high | ≥ 10 % | +10.50 % | fast_hot | codes | met |
+| phase_margin | ≥ 45° | 25.0° at 10 mA (71.2° at 0 mA, 36.6° at 1 mA) | tt | loop | missed |
+| quiescent_current | ≤ 120 µA | 84.0 µA | tt | quiescent | met |
+| load_step_undershoot | ≤ 120 mV | 153 mV | fast_hot | loadstep | missed |
+| load_step_settling | ≤ 5 µs | 0.54 µs | slow_cold | loadstep | met |
+| psrr_10khz | ≥ 40 dB | 48.2 dB | fast_hot | psrr | met |
+| psrr_1mhz (stretch) | ≥ 30 dB | 14.5 dB | slow_cold | psrr | missed, gates nothing |
+| startup_time | ≤ 20 µs | 15.0 µs | slow_cold, 10 mA | startup | met |
+| startup_peak | ≤ 1.32 V | 1.221 V | fast_hot, 0 mA | startup | met |
+| bias_startup | 1 | 1 | every corner | bias | met |
+| offset_3sigma | ± 7.5 % | −0.98 to +2.79 % | tt, 30 samples | offset | met |
+| comparator_offset | σ ≤ 4 mV | 1.75 mV | tt, 30 samples | comparator | met |
+| model_undershoot, logic_bench, logic_reset, flow rows | | no figure | | | not built |
 
-The trim, offset, comparator, model, logic and flow rows have no figure yet. signoff/pending lists each row
-that is not met, with its reason.
+The project's own rows:
+
+| Row | Limit | Worst figure | Where | Bench | State |
+| --- | --- | --- | --- | --- | --- |
+| load_step_peak | ≤ 1.32 V | 1.366 V | fast_hot | loadstep | missed |
+| phase_margin_light_load (0.1 mA) | ≥ 45° | 55.7° | slow_cold | loop | met |
+| offset_load_shift (1 to 10 mA, 3σ) | ± 0.25 % | −0.158 to −0.120 % | tt, 30 samples | offset | met |
+| cascode_branch_current (10 mA) | ≥ 0 µA over the tail | 5.9 µA | slow_cold | cascode | met |
+| cascode_sink_headroom | ≥ 0.1 V | 0.033 V | slow_cold, 0 mA | cascode | missed |
+
+signoff/pending lists every row that is not met, with its figure and reason, and the parts that are not built
+yet. The notes in doc/ record each design failure and each attempt at a missed row, and doc/design_review.rst
+keeps the findings of the design reviews with the bench that covers each.
 
 ## Use
 
-You need ngspice 45, Icarus Verilog, Python 3.11 and the `signoff` sign-off tool, with the IHP SG13G2 kit under
-`$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+You need ngspice 45, Icarus Verilog, Python 3.11 with numpy and scipy, and the `signoff` sign-off tool, with
+the IHP SG13G2 kit under `$PDK_ROOT`. signoff is a tool the project needs and does not contain. Only a last line
+of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in
+signoff/pending.
 
-    make        # builds the trim logic and runs the whole regulator at tt
-    .ci/run     # installs the Python packages and runs make test: the Python tests, signoff run, the pending list
+    make        # builds the trim logic and runs the main benches of the whole regulator at tt
+    .ci/run     # installs the packages and runs make test: the Python tests, signoff run, the pending list
 
-A clean clone ran .ci/run in 19 min 54 s of wall time on 8 cores (77 CPU-minutes), ending in SIGNOFF OPEN.
+`make` exits non-zero while a row it runs is missed. One bench at one corner runs with
+`signoff sim signoff/ldo.toml BENCH --corner tt`.
+
+The whole run above took 6 min of wall time and 40 CPU-minutes on 8 cores. A clean clone ran .ci/run in
+CI_WALL of wall time on 8 cores, ending in SIGNOFF OPEN.
