@@ -75,5 +75,6 @@ signoff/pending.
 `make` exits non-zero while a row it runs is missed. One bench at one corner runs with
 `signoff sim signoff/ldo.toml BENCH --corner tt`.
 
-The whole run above took 6 min of wall time and 40 CPU-minutes on 8 cores. A clean clone ran .ci/run in
-CI_WALL of wall time on 8 cores, ending in SIGNOFF OPEN.
+The whole run above took 6 min of wall time and 40 CPU-minutes on 8 cores. A clean clone of the same circuit
+ran .ci/run in 5 min 16 s of wall time on 8 cores with an empty HOME, ending in SIGNOFF OPEN with the same
+figures.
