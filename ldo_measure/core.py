@@ -10,6 +10,10 @@ class MeasureError(ValueError):
     """A waveform that cannot give the figure asked for."""
 
 
+# ngspice's log line when an operating point was left to its transient fallback
+FALLBACK_MARK = "Transient op started"
+
+
 def read_columns(path, count):
     """Read an ngspice wrdata file and return its x column and `count` y columns."""
     try:
@@ -175,9 +179,9 @@ def trim_steps(codes, vout):
 
 
 def code_points(code, vout, ready, seen, supply):
-    """VOUT ordered by code, from one operating point a code.
+    """VOUT ordered by code, one reading a code.
 
-    Every point must hold READY above half of VIN and show its own code behind the level shifters.
+    Every reading must hold READY above half of VIN and show its own code behind the level shifters.
     """
     arrays = [np.asarray(column, dtype=float) for column in (code, vout, ready, seen, supply)]
     code, vout, ready, seen, supply = arrays

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from .core import (MeasureError, code_points, extreme_deviation, gain_db_at, load_points,
+from .core import (FALLBACK_MARK, MeasureError, code_points, extreme_deviation, gain_db_at, load_points,
                    mean_between, phase_margin, read_columns, settle_time, trim_steps, value_at, vout_at)
 
 ENABLE_TIME = 1e-6
@@ -196,7 +196,7 @@ def check_direct_operating_points(name="run.log"):
             text = log.read()
     except OSError as error:
         raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from error
-    if "Transient op started" in text:
+    if FALLBACK_MARK in text:
         raise MeasureError(f"{path}: an operating point converged only through the transient fallback")
 
 

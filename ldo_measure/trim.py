@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from .core import MeasureError, read_columns, straddling_codes
+from .core import FALLBACK_MARK, MeasureError, read_columns, straddling_codes
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TARGET = 1.200
@@ -155,7 +155,7 @@ def check_log(text, name):
             raise SimulationError(f"{name}: ngspice reports '{line.strip()}'")
 
     # The fallback has settled in a wrong state of the regulator, and once a few mV off, so it is not trusted.
-    if "Transient op started" in text:
+    if FALLBACK_MARK in text:
         raise SimulationError(f"{name}: an operating point converged only through ngspice's transient fallback")
 
 
