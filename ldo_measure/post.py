@@ -232,7 +232,40 @@ def offset():
             "load_shift_pct": 100.0 * (full_load - trim_point) / trim_point}
 
 
-BENCHES = {"startup": startup, "loadstep": loadstep, "loop": loop, "psrr": psrr, "codes": codes,
+READY_LIMIT = 2e-6
+BIAS_SETTLE_SPAN = 1e-6
+
+
+def ready_rises(time, ready, supply):
+    """Times at which READY crosses half the supply upwards."""
+    above = ready > supply / 2
+    if above[0]:
+        raise MeasureError("READY is high at the start of the run, before EN")
+    index = np.nonzero(above[1:] & ~above[:-1])[0] + 1
+    return [float(time[k - 1] + (time[k] - time[k - 1]) * (supply / 2 - ready[k - 1]) / (ready[k] - ready[k - 1]))
+            for k in index]
+
+
+def bias():
+    time, (ready, bias_ua) = read_columns(os.path.join(run_folder(), "bias.txt"), 2)
+    supply = supply_voltage()
+    rises = ready_rises(time, ready, supply)
+    final = mean_between(time, bias_ua, time[-1] - 0.1e-6, time[-1])
+    earlier = mean_between(time, bias_ua, time[-1] - BIAS_SETTLE_SPAN - 0.1e-6, time[-1] - BIAS_SETTLE_SPAN)
+    if final <= 0:
+        raise MeasureError(f"the bias current ends at {final:.3g} uA, so the bias never started")
+    figures = {"ready_rises": len(rises), "bias_final_ua": final}
+    if rises:
+        figures["ready_delay_us"] = (rises[0] - ENABLE_TIME) * 1e6
+        figures["bias_share_at_ready"] = value_at(time, bias_ua, rises[0]) / final
+    settled = abs(final - earlier) <= 0.02 * final
+    # started: READY rose once, within its limit, with the bias at half its settled value or more
+    figures["started"] = int(len(rises) == 1 and rises[0] - ENABLE_TIME <= READY_LIMIT
+                             and figures["bias_share_at_ready"] >= 0.5 and settled and ready[-1] > supply / 2)
+    return figures
+
+
+BENCHES = {"bias": bias, "startup": startup, "loadstep": loadstep, "loop": loop, "psrr": psrr, "codes": codes,
            "offset": offset}
 
 

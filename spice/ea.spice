@@ -22,7 +22,7 @@ XMsb FB IBIAS_N GND GND sg13_hv_nmos w=140u l=10u ng=14 $ 13.3 uA, above the 10 
 
 * cascode gate biases
 XMnb1 NCB PD VIN VIN sg13_hv_pmos w=21u l=2u ng=2 $ 0.5 uA
-XMnb2 NCB NCB GND GND sg13_hv_nmos w=1u l=8u ng=1 $ puts the sinks about 0.3 V above ground
+XMnb2 NCB NCB GND GND sg13_hv_nmos w=1u l=20u ng=1 $ sinks 0.15 V above Vdsat at slow_cold
 XMpb1 PCB IBIAS_N GND GND sg13_hv_nmos w=5.2u l=10u ng=1 $ 0.5 uA
 XMpb2 PCB PCB VIN VIN sg13_hv_pmos w=1u l=2u ng=1 $ leaves about 0.2 V across the loads
 

@@ -8,7 +8,7 @@ XEA VIN GND VREF_SS VFB GATE CASC GATE IBIAS_N ldo_ea
 XBIAS VIN GND EN_HV EN_HVB IBIAS_N IBP READY READYB ldo_bias
 
 * cascode Miller compensation
-XCc VOUT CASC cap_cmim w=66u l=66u $ about 6.5 pF, three to four times the pass gate
+XCc CASC VOUT cap_cmim w=66u l=66u $ about 6.5 pF, three to four times the pass gate, bottom plate on VOUT
 
 * wire loads
 XCw1 IBIAS_N GND cparasitic c=20f $ bias route between the two blocks
