@@ -421,3 +421,72 @@ def test_offset_post_garbled_file_fails(run_folder):
     (run_folder / "offset.txt").write_text("1e-3 1.2 1e-3 3.3 1e-3\n")
     with pytest.raises(MeasureError, match="columns"):
         post.offset()
+
+
+def bias_start(ready_at=(1.4e-6,), ready_falls=(), bias_at_ready=2.0, final=2.0, stop=12.5e-6):
+    """A bias.txt trace: READY rising at the given times, the bias current reaching `final`."""
+    time = np.arange(0.0, stop + 1e-12, 10e-9)
+    ready = np.zeros(time.size)
+    for rise in ready_at:
+        ready[time >= rise] = 3.3
+    for fall in ready_falls:
+        ready[(time >= fall) & (time < fall + 0.2e-6)] = 0.0
+    # the current ramps to its value at the first rise, then settles to its final value
+    first = ready_at[0] if ready_at else 1.2e-6
+    bias = np.where(time < 1e-6, 0.0, np.interp(time, [1e-6, first, first + 2e-6], [0.0, bias_at_ready, final]))
+    return time, [ready, bias]
+
+
+def test_bias_post_clean_start(run_folder):
+    time, columns = bias_start()
+    write_wrdata(run_folder / "bias.txt", time, columns)
+    figures = post.bias()
+    assert figures["started"] == 1
+    assert figures["ready_rises"] == 1
+    assert figures["ready_delay_us"] == pytest.approx(0.4, abs=0.02)
+    assert figures["bias_share_at_ready"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_bias_post_counts_a_glitch(run_folder):
+    time, columns = bias_start(ready_at=(1.02e-6,), ready_falls=(1.5e-6,))
+    write_wrdata(run_folder / "bias.txt", time, columns)
+    figures = post.bias()
+    assert figures["ready_rises"] == 2
+    assert figures["started"] == 0
+
+
+def test_bias_post_early_ready_with_low_bias_fails(run_folder):
+    time, columns = bias_start(bias_at_ready=0.9, final=2.0)
+    write_wrdata(run_folder / "bias.txt", time, columns)
+    figures = post.bias()
+    assert figures["bias_share_at_ready"] == pytest.approx(0.45, abs=0.02)
+    assert figures["started"] == 0
+
+
+def test_bias_post_late_ready_fails(run_folder):
+    time, columns = bias_start(ready_at=(3.2e-6,))
+    write_wrdata(run_folder / "bias.txt", time, columns)
+    figures = post.bias()
+    assert figures["ready_delay_us"] == pytest.approx(2.2, abs=0.02)
+    assert figures["started"] == 0
+
+
+def test_bias_post_ready_never_rises(run_folder):
+    time, columns = bias_start(ready_at=())
+    write_wrdata(run_folder / "bias.txt", time, columns)
+    figures = post.bias()
+    assert figures["ready_rises"] == 0
+    assert figures["started"] == 0
+
+
+def test_bias_post_ready_high_before_enable_fails(run_folder):
+    time, columns = bias_start(ready_at=(0.0,))
+    write_wrdata(run_folder / "bias.txt", time, columns)
+    with pytest.raises(post.MeasureError, match="high at the start"):
+        post.bias()
+
+
+def test_bias_post_garbled_file_fails(run_folder):
+    (run_folder / "bias.txt").write_text("0 0 0 x\n")
+    with pytest.raises(post.MeasureError):
+        post.bias()
