@@ -78,3 +78,20 @@ Attempt 6 at slow_cold gave 71.1 degrees (3.6 MHz) at no load and 28.7 degrees (
 71.5 degrees (3.2 MHz) and 27.0 degrees (67.1 MHz) with ``--corner fast_hot``. The margins that
 miss 45 degrees at 1 and 10 mA are those of attempt 1, since the driver is not in this loop. They still need
 the faster cascode-node pole described above.
+
+Attempt 7 was made by analysis only and was not built. The inner loop's return ratio is about
+(Cc / C_gate) · gm_pass / (s · C_L) up to the cascode-node pole gm_c / (2π · (Cc + C_x)), which with
+1.1 mS and 6.5 pF lies near 27 MHz, and falls as a double integrator above it. At 10 mA the first factor
+alone would cross near 350 MHz, so 45 degrees needs that pole near 245 MHz, which is a cascode gm near
+10 mS, about ten times the present branch current. A regulated cascode would multiply gm_c by the gain of
+its auxiliary amplifier, but an NMOS common-source auxiliary stage puts the cascode source at its own Vgs,
+about 0.6 V at slow_cold, and the gate could then not fall below about 0.7 V, while the pass device needs
+0.57 V at slow_cold, 1.8 V and 10 mA. Widening the pass device to raise that gate voltage adds gate
+capacitance, which lowers Cc / C_gate and with it the undershoot margin. The thin-oxide devices that would
+fit the headroom cannot stand VIN. A PMOS source follower in front of the auxiliary stage would lift its
+input off the cascode source and remove the headroom limit, but the boost only helps where the auxiliary
+loop still has gain, near 100 MHz, and with the gate capacitance of the 320 um cascode that takes tens of
+microamperes in the auxiliary stage, beyond the amplifier's 55 uA budget. It has not been built or
+simulated. The row therefore stays missed at 1 and 10 mA with the figures of attempt 6, and the sinks' 0.15 V of headroom that the cascode gate bias now gives (XMnb2 at L = 20 um)
+leaves those margins unchanged: 72.2, 61.6, 37.0 and 25.2 degrees at 0, 0.1, 1 and 10 mA at tt
+(``signoff sim signoff/ldo.toml loop --corner tt --at iload=0,1e-4,1e-3,1e-2``, schematic).

@@ -13,11 +13,12 @@ XM4 PB NB GND GND sg13_hv_nmos w=4u l=8u ng=1
 XM5 IBIAS_N PB VIN VIN sg13_hv_pmos w=40u l=1.5u ng=4 $ 2 uA into the ea reference diode
 XM6 IBP NB GND GND sg13_hv_nmos w=8u l=8u ng=2 $ 2 uA out of ldo_pass
 
-* reference line boost until READY
+* reference line boost during the kick
 * The EA's sink gates put tens of picofarads on IBIAS_N, which 2 uA would take about
-* 15 us to charge at slow_cold. Eight times the bias current charges it until READY.
-XM24 BST READY VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1
-XM23 IBIAS_N PB BST VIN sg13_hv_pmos w=80u l=1.5u ng=8 $ eight times XM1
+* 15 us to charge at slow_cold. 24 times the bias current charges it while SU is high.
+* The switch is an NMOS on SU, so it closes no loop through READY at DC.
+XM23 BST PB VIN VIN sg13_hv_pmos w=240u l=1.5u ng=24 $ 24 times XM1
+XM24 BST SU IBIAS_N GND sg13_hv_nmos w=2u l=0.6u ng=1
 
 * hold off while disabled
 XM7 PB EN_HV VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
@@ -33,8 +34,8 @@ XM10b P1 GND P2 VIN sg13_hv_pmos w=0.5u l=25u ng=1
 XM10c P2 GND P3 VIN sg13_hv_pmos w=0.5u l=25u ng=1
 XM10d P3 GND VIN VIN sg13_hv_pmos w=0.5u l=25u ng=1
 XM11 SU NB GND GND sg13_hv_nmos w=4u l=8u ng=1 $ 1 uA when the bias runs
-XM12 PB SU KICK GND sg13_hv_nmos w=1u l=5u ng=1 $ start-up kick into the diode
-XM13 KICK EN_HV GND GND sg13_hv_nmos w=1u l=0.6u ng=1
+XM13 PB EN_HV KICK GND sg13_hv_nmos w=1u l=0.6u ng=1
+XM12 KICK SU GND GND sg13_hv_nmos w=1u l=50u ng=1 $ below XM13, so KICK sits at ground while disabled
 
 * ready sense
 * A copy of the EA reference current discharges SR against a PMOS copy of half its
