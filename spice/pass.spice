@@ -5,40 +5,64 @@
 * pass device
 XMpass DRAIN GATE VIN VIN sg13_hv_pmos w=1200u l=0.5u ng=120 $ 10 mA with the gate near 0.57 V at slow_cold, 1.8 V
 
+* gate to drain capacitor
+* The capacitor across the pass device lowers the inner cascode Miller loop's crossover at
+* high load, which lifts the drain margin at 10 mA from 25 to 36 degrees at tt, and it
+* offsets the driver's resting gain at no load. Keep it near 300 fF, because a larger one
+* slows the gate and takes the load step at fast_hot over its limits.
+XCm GATE DRAIN cap_cmim w=14.1u l=14.1u $ 300 fF
+
 * gate pull-up until READY
 XMready GATE READY VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 $ turns the pass off within 1 us of EN falling
 
 * driver bias from IBP
-XMref IBP IBP VIN VIN sg13_hv_pmos w=40u l=2u ng=4 $ 2 uA, weak inversion
-XMnfeed NBIAS IBP VIN VIN sg13_hv_pmos w=40u l=2u ng=4
-XMnref NBIAS NBIAS GND GND sg13_hv_nmos w=20u l=2u ng=2 $ 2 uA
+* Each current source of the driver has the detectors' 2.5 kohm of rppd in its source, so
+* the detectors' resting currents track their sinks at every corner.
+XRref VIN SREF GND rppd w=1u l=9u b=0
+XMref IBP IBP SREF VIN sg13_hv_pmos w=20u l=1u ng=1 $ 2 uA, weak inversion
+XRnf VIN SNF GND rppd w=1u l=9u b=0
+XMnfeed NBIAS IBP SNF VIN sg13_hv_pmos w=20u l=1u ng=1
+XRnr SNR GND GND rppd w=1u l=9u b=0
+XMnref NBIAS NBIAS SNR GND sg13_hv_nmos w=10u l=1u ng=1 $ 2 uA
 
 * undershoot detector
-* The detector is four times XMref with 10 kohm of rppd in its source, so above a few
-* microamperes its current follows the VOUT error about linearly instead of exponentially.
-* It rests near 1.4 uA against a 2.4 uA sink, so PULLD stays at ground until the detector
-* gate has fallen by about 60 mV at tt. That dead zone is wider than the 20 mV aimed for,
-* because a narrower one left the pull-down on after the release edge.
-XCu VOUT DETU cap_cmim w=36.5u l=36.5u $ 2 pF against 0.2 pF of detector gate
+XCu VOUT DETU cap_cmim w=36.5u l=36.5u $ 2 pF against 0.1 pF of detector gate
 XRu IBP DETU GND rppd w=1u l=48u b=3 $ 51 kohm, 100 ns so the soft-start ramp stays inside the dead zone
-XRsu VIN SRCU GND rppd w=1u l=36u b=0 $ 10 kohm, sets the slope above the dead zone
-XMdetu PULLD DETU SRCU VIN sg13_hv_pmos w=40u l=2u ng=4 $ copy of XMref
-XMsinku PULLD NBIAS GND GND sg13_hv_nmos w=24u l=2u ng=2 $ 2.4 uA, 1.5 times the detector at rest
+XRsu VIN SRCU GND rppd w=1u l=9u b=0 $ 2.5 kohm, sets the slope
+XCsu VIN SRCU cap_cmim w=22u l=22u $ 0.7 pF, passes the first nanoseconds of an error undegenerated
+XMdetu PULLD DETU SRCU VIN sg13_hv_pmos w=20u l=1u ng=1 $ copy of XMref, L = 1 um for speed
+XRsk SSK GND GND rppd w=1u l=9u b=0
+XMsinku PULLD NBIAS SSK GND sg13_hv_nmos w=12.5u l=1u ng=1 $ 1.25 times XMnref
+
+* pull-down clamp
+* The clamp holds PULLD a little below the point where the output starts to conduct,
+* instead of letting the sink pull it to ground, so the pull-down acts within a few
+* nanoseconds of the dead zone. The follower is four times weaker than its replica to keep
+* the resting pull-down below 30 nA, because every resting nanoampere into the gate
+* offsets the error amplifier.
+XRkf VIN SKF GND rppd w=1u l=72u b=0
+XMkfeed VBK IBP SKF VIN sg13_hv_pmos w=5u l=1u ng=1 $ 0.5 uA
+XMclr VBK VBK RK GND sg13_hv_nmos w=2u l=1u ng=1
+XMdrep RK RK GND GND sg13_hv_nmos w=40u l=0.5u ng=1 $ 40 times XMdiodu
+XMcl VIN VBK PULLD GND sg13_hv_nmos w=0.5u l=4u ng=1
 
 * pull-down output
-XMdiodu PULLD PULLD GND GND sg13_hv_nmos w=4u l=0.5u ng=1 $ output ratio 10
-XMpulld GATE PULLD GND GND sg13_hv_nmos w=40u l=0.5u ng=10 $ PULLD stays below 1.2 V, so L = 0.5 um
+* A 15x output took the regulation bench into a limit cycle at the EN edge, so keep 10x.
+XMdiodu PULLD PULLD GND GND sg13_hv_nmos w=1u l=0.5u ng=1 $ small, so PULLD is fast
+XMpulld GATE PULLD GND GND sg13_hv_nmos w=10u l=0.5u ng=2 $ 10x, PULLD stays below 1.2 V, so L = 0.5 um
 
 * overshoot detector
 XCo VOUT DETO cap_cmim w=36.5u l=36.5u $ 2 pF
 XRo NBIAS DETO GND rppd w=1u l=48u b=3 $ 51 kohm
-XRso SRCO GND GND rppd w=1u l=36u b=0 $ 10 kohm
-XMdeto PULLU DETO SRCO GND sg13_hv_nmos w=20u l=2u ng=2 $ copy of XMnref, rests near 1.6 uA
-XMsrco PULLU IBP VIN VIN sg13_hv_pmos w=48u l=2u ng=4 $ 2.4 uA, 1.5 times the detector at rest
+XRso SRCO GND GND rppd w=1u l=9u b=0 $ 2.5 kohm
+XCso SRCO GND cap_cmim w=22u l=22u $ 0.7 pF
+XMdeto PULLU DETO SRCO GND sg13_hv_nmos w=10u l=1u ng=1 $ copy of XMnref, runs higher with its drain near VIN
+XRsc VIN SSC GND rppd w=1u l=9u b=0
+XMsrco PULLU IBP SSC VIN sg13_hv_pmos w=44u l=1u ng=1 $ 2.2 times XMref, holds PULLU near VIN through the soft-start ramp
 
 * pull-up output
-XMdiodo PULLU PULLU VIN VIN sg13_hv_pmos w=8u l=0.5u ng=1
-XMpullu GATE PULLU VIN VIN sg13_hv_pmos w=80u l=0.5u ng=10 $ 10x
+XMdiodo PULLU PULLU VIN VIN sg13_hv_pmos w=4u l=0.5u ng=1
+XMpullu GATE PULLU VIN VIN sg13_hv_pmos w=80u l=0.5u ng=8 $ 20x
 
 * pull-up off until READY
 * While disabled, PULLU has no path but the unbiased diode, and the regulation bench stopped
@@ -56,5 +80,6 @@ XCwsu SRCU GND cparasitic c=3f
 XCwso SRCO GND cparasitic c=3f
 XCwibp IBP GND cparasitic c=10f
 XCwnb NBIAS GND cparasitic c=5f
+XCwbk VBK GND cparasitic c=3f
 
 .ends ldo_pass
