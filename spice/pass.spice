@@ -37,7 +37,7 @@ XMsinku PULLD NBIAS SSK GND sg13_hv_nmos w=12.5u l=1u ng=1 $ 1.25 times XMnref
 * pull-down clamp
 * The clamp holds PULLD a little below the point where the output starts to conduct,
 * instead of letting the sink pull it to ground, so the pull-down acts within a few
-* nanoseconds of the dead zone. The follower is four times weaker than its replica to keep
+* nanoseconds of the dead zone. The follower is 16 times weaker than its replica to keep
 * the resting pull-down below 30 nA, because every resting nanoampere into the gate
 * offsets the error amplifier.
 XRkf VIN SKF GND rppd w=1u l=72u b=0
