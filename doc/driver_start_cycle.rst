@@ -7,16 +7,17 @@ that deck cut to 8 us (outside the repository, tt, schematic), PULLD rose to 0.6
 READY while VOUT still sat at −25 mV, and VOUT jumped to 0.28 V ahead of the soft-start. From 2.8 us the
 two outputs fired in turn and VOUT swung between 0.2 and 0.8 V at about 5 MHz.
 
-NBIAS biases the pull-down sink and also charges Co through Ro, so after READY it needs about 0.6 us to
-reach its 0.65 V, while the undershoot detector and the clamp run from IBP at once. Until NBIAS is up the
-sink is weak, and the excess reaches the pull-down. The driver of attempt 7 does the same and recovers
-after one or two swings. A 15x pull-down alone turned those swings into the limit cycle. A 40x pull-up
+NBIAS biases the pull-down sink and also charges Co through Ro, so it rises slowly after READY (0.16 V
+of its 0.65 V about 0.4 us after READY with the driver of attempt 7), while the undershoot detector and the
+clamp run from IBP at once. Until NBIAS is up the sink is weak, and the excess reaches the pull-down. The
+driver of attempt 7 does the same and recovers within about 2 us. A 15x pull-down alone turned those swings into the limit cycle. A 40x pull-up
 also held the gate against the soft-start ramp, because the 100 ns high-pass turns the ramp into an
 offset of about 10 mV at DETO, and VOUT lagged the ramp by 0.15 V at 8 us.
 
 Attempt 9 keeps a 10x pull-down and a 20x pull-up and sets the overshoot source at 2.2 times XMref. The
 regulation bench gives 1.2098, 1.2052 and 1.2142 V at tt, slow_cold and fast_hot, within 51 CPU-seconds
-at tt. The pull-down still fires once after READY, so treat a stronger output as a change that needs the
-regulation bench at every corner. Feeding DETO from its own bias diode removed the late sink, but it cost
+at tt. In the 8 us copy the pull-down still fires after READY and the outputs swing once more near 3 us
+before VOUT follows the ramp, so treat a stronger output as a change that needs the regulation bench at
+every corner. Feeding DETO from its own bias diode removed the late sink, but it cost
 10 mV of undershoot at tt, because NBIAS no longer dips through Co during a load step and the sink no
 longer weakens with the error.
