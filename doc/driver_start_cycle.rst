@@ -21,3 +21,10 @@ before VOUT follows the ramp, so treat a stronger output as a change that needs 
 every corner. Feeding DETO from its own bias diode removed the late sink, but it cost
 10 mV of undershoot at tt, because NBIAS no longer dips through Co during a load step and the sink no
 longer weakens with the error.
+
+The pull-up also slows the start-up at slow_cold. The startup bench there settles in 18.9 us at no load
+and 15.4 us at 10 mA, against 13.9 and 15.0 us with attempt 6 (``signoff sim signoff/ldo.toml startup
+--corner slow_cold``, schematic). With Ro at 25 kohm the ramp's offset at DETO halves and the no-load
+start-up took 14.4 us, but the peak after the release edge at fast_hot rose to 1.328 V. An overshoot source
+of 1.9 times XMref brought that peak to 1.314 V, and then the startup bench at slow_cold and 10 mA failed
+its operating point, so Ro stays at 51 kohm.

@@ -161,7 +161,8 @@ their limits. With ``signoff sim signoff/ldo.toml loop --corner tt --at iload=0,
 holds 79.6 to 87.0 degrees. The regulation bench gives 1.2098, 1.2052 and 1.2142 V at tt, slow_cold and
 fast_hot, the
 quiescent bench 86.6 uA, and the startup bench settles within 10.4 us with a peak of 1.212 V (all at tt
-unless named). The margins at 1 and 10 mA still miss 45 degrees.
+unless named). With ``--corner slow_cold --at iload=0,1e-2`` the drain margins are 72.7 and 41.7 degrees,
+and with ``--corner fast_hot`` 71.4 and 37.1 degrees. The margins at 1 and 10 mA still miss 45 degrees.
 
 Driven alone from an ideal 2 uA IBP with the gate held at 2.5, 1.0 and 2.9 V (tt, slow_cold and fast_hot,
 schematic, a deck outside the repository), the driver of attempt 9 reaches 10 uA 3.0, 2.7 and 3.6 ns after
