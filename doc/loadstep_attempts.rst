@@ -164,6 +164,11 @@ quiescent bench 86.6 uA, and the startup bench settles within 10.4 us with a pea
 unless named). With ``--corner slow_cold --at iload=0,1e-2`` the drain margins are 72.7 and 41.7 degrees,
 and with ``--corner fast_hot`` 71.4 and 37.1 degrees. The margins at 1 and 10 mA still miss 45 degrees.
 
+The gate to drain capacitor costs supply rejection. The psrr bench gives 54.3 dB at 10 kHz and 15.4 dB
+at 1 MHz at tt, and 49.9 and 13.2 dB at slow_cold, against 59.0, 17.3, 52.0 and 14.5 dB with attempt 6
+(``signoff sim signoff/ldo.toml psrr --corner tt``, then ``slow_cold``, schematic). Without the capacitor
+attempt 9 gives 57.7 dB at 10 kHz at tt.
+
 Driven alone from an ideal 2 uA IBP with the gate held at 2.5, 1.0 and 2.9 V (tt, slow_cold and fast_hot,
 schematic, a deck outside the repository), the driver of attempt 9 reaches 10 uA 3.0, 2.7 and 3.6 ns after
 a 100 mV step of VOUT, against 26, 36 and 21 ns for attempt 6. It gives 2 to 3 uA after a 20 mV step and
