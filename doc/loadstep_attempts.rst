@@ -105,34 +105,33 @@ Fast detectors
 --------------
 
 In attempt 6 the first dip at tt came 16 ns into the edge, before the pull-down had started, and the ring
-that followed lasted through the edge (the copy of the load step deck described below). Two things made
-the driver late. Its detectors and sinks were 2 um long,
-and its sink pulled PULLD to 35 mV, so the excess detector current had to charge the 10x output's gate
-from near ground. Attempt 7 shortens the detectors and their sources to 1 um, shrinks the mirrors, and
-holds PULLD with a source follower (XMcl) about 0.1 V below the point where the output conducts. The
-follower's gate comes from a replica of the clamp over a diode 40 times XMdiodu. Every current source of
-the driver has the same rppd in its source as the detectors, so the dead zones follow the detectors at
-every corner. A clamp that rested PULLD closer to conduction gave 102 mV at tt, but it left about 0.9 uA of
-pull-down on the gate at rest, and VOUT before the step rose to 1.249 V because the error amplifier had to
-supply that current (a copy of the load step deck outside the repository, 3 us per edge, schematic, see
-the note on the driver's resting current).
+that followed lasted through the edge (the copy of the load step deck described below). Two things made the
+driver late. Its detectors and sinks were 2 um long, and its sink pulled PULLD to 35 mV, so the excess
+detector current had to charge the 10x output's gate from near ground. Attempt 7 shortens the detectors and
+their sources to 1 um, shrinks the mirrors, and holds PULLD with a source follower (XMcl) about 0.1 V below
+the point where the output conducts. The follower's gate comes from a replica of the clamp over a diode 40
+times XMdiodu. Every current source of the driver has the same rppd in its source as the detectors, so the
+dead zones follow the detectors at every corner. A clamp that rested PULLD closer to conduction gave 102 mV
+at tt, but it left about 0.9 uA of pull-down on the gate at rest, and VOUT before the step rose to 1.249 V
+because the error amplifier had to supply that current (a copy of the load step deck outside the repository,
+3 us per edge, schematic, see the note on the driver's resting current).
 
-Attempt 7 gave 110, 113 and 118 mV, peaks of 1.302, 1.303 and 1.310 V, and settling within 0.26 us at
-tt, slow_cold and fast_hot, and at tt 1.2100 V from the regulation bench, 86.5 uA of quiescent current and a
+Attempt 7 gave 110, 113 and 118 mV, peaks of 1.302, 1.303 and 1.310 V, and settling within 0.26 us at tt,
+slow_cold and fast_hot, and at tt 1.2100 V from the regulation bench, 86.5 uA of quiescent current and a
 start-up within 10.5 us. It missed because the loop bench at tt gave 69.8, 60.3, 36.3 and 24.8 degrees at
 the pass drain at 0, 0.1, 1 and 10 mA, each below attempt 6. Moving the pull-down's drain off the gate gave
 71.3 degrees at no load, so the cost came from the resting gain of the clamped pull-down.
 
-Attempt 8 adds a capacitor from the gate to the pass drain. At tt, 200 fF raised the four drain margins of
-a comparable driver to 72.1, 63.6, 41.2 and 32.7 degrees, and 800 fF to 73.6, 71.2, 53.9 and 53.2 degrees,
-but with 800 fF fast_hot gave 125 mV and 1.331 V in the copy of the load step deck, because the gate has
-to move the capacitor's charge as well. The sources of the two detectors are bypassed with 0.7 pF, so the
-first nanoseconds of an error reach the output undegenerated. Attempt 8 met every load step row (109, 110 and 117 mV, peaks up to
-1.297 V) and gave 71.6, 66.1, 45.7 and 40.2 degrees, but the regulation bench at tt ended in a limit cycle
-at 1.8196 V and ran 6.6 CPU-minutes (see the note on the driver at start-up).
+Attempt 8 adds a capacitor from the gate to the pass drain. At tt, 200 fF raised the four drain margins of a
+comparable driver to 72.1, 63.6, 41.2 and 32.7 degrees, and 800 fF to 73.6, 71.2, 53.9 and 53.2 degrees, but
+with 800 fF fast_hot gave 125 mV and 1.331 V in the copy of the load step deck, because the gate has to move
+the capacitor's charge as well. The sources of the two detectors are bypassed with 0.7 pF, so the first
+nanoseconds of an error reach the output undegenerated. Attempt 8 met every load step row (109, 110 and 117
+mV, peaks up to 1.297 V) and gave 71.6, 66.1, 45.7 and 40.2 degrees, but the regulation bench at tt ended in
+a limit cycle at 1.8196 V and ran 6.6 CPU-minutes (see the note on the driver at start-up).
 
-Attempt 9 goes back to a 10x pull-down and a 20x pull-up, raises the overshoot source to 2.2 times XMref
-and uses 300 fF. The table below gives its figures, all from the schematic.
+Attempt 9 goes back to a 10x pull-down and a 20x pull-up, raises the overshoot source to 2.2 times XMref and
+uses 300 fF. The table below gives its figures, all from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -154,25 +153,24 @@ and uses 300 fF. The table below gives its figures, all from the schematic.
      - 1.315 V
      - 0.20 us
 
-These come from ``signoff sim signoff/ldo.toml loadstep --corner tt``, then ``slow_cold`` and
-``fast_hot``, each run within 48 CPU-seconds. At fast_hot the undershoot is 2 mV and the peak 5 mV inside
-their limits. With ``signoff sim signoff/ldo.toml loop --corner tt --at iload=0,1e-4`` and then
-``--at iload=1e-3,1e-2``, the drain margins are 71.7, 64.8, 43.4 and 36.5 degrees, and the regulation loop
-holds 79.6 to 87.0 degrees. The regulation bench gives 1.2098, 1.2052 and 1.2142 V at tt, slow_cold and
-fast_hot, the
-quiescent bench 86.6 uA, and the startup bench settles within 10.4 us with a peak of 1.212 V (all at tt
-unless named). With ``--corner slow_cold --at iload=0,1e-2`` the drain margins are 72.7 and 41.7 degrees,
-and with ``--corner fast_hot`` 71.4 and 37.1 degrees. The margins at 1 and 10 mA still miss 45 degrees.
+These come from ``signoff sim signoff/ldo.toml loadstep --corner tt``, then ``slow_cold`` and ``fast_hot``,
+each run within 48 CPU-seconds. At fast_hot the undershoot is 2 mV and the peak 5 mV inside their limits.
+With ``signoff sim signoff/ldo.toml loop --corner tt --at iload=0,1e-4`` and then ``--at iload=1e-3,1e-2``,
+the drain margins are 71.7, 64.8, 43.4 and 36.5 degrees, and the regulation loop holds 79.6 to 87.0 degrees.
+The regulation bench gives 1.2098, 1.2052 and 1.2142 V at tt, slow_cold and fast_hot, the quiescent bench
+86.6 uA, and the startup bench settles within 10.4 us with a peak of 1.212 V (all at tt unless named). With
+``--corner slow_cold --at iload=0,1e-2`` the drain margins are 72.7 and 41.7 degrees, and with
+``--corner fast_hot`` 71.4 and 37.1 degrees. The margins at 1 and 10 mA still miss 45 degrees.
 
-The gate to drain capacitor costs supply rejection. The psrr bench gives 54.3 dB at 10 kHz and 15.4 dB
-at 1 MHz at tt, and 49.9 and 13.2 dB at slow_cold, against 59.0, 17.3, 52.0 and 14.5 dB with attempt 6
+The gate to drain capacitor costs supply rejection. The psrr bench gives 54.3 dB at 10 kHz and 15.4 dB at 1
+MHz at tt, and 49.9 and 13.2 dB at slow_cold, against 59.0, 17.3, 52.0 and 14.5 dB with attempt 6
 (``signoff sim signoff/ldo.toml psrr --corner tt``, then ``slow_cold``, schematic). Without the capacitor
 attempt 9 gives 57.7 dB at 10 kHz at tt.
 
 Driven alone from an ideal 2 uA IBP with the gate held at 2.5, 1.0 and 2.9 V (tt, slow_cold and fast_hot,
-schematic, a deck outside the repository), the driver of attempt 9 reaches 10 uA 3.0, 2.7 and 3.6 ns after
-a 100 mV step of VOUT, against 26, 36 and 21 ns for attempt 6. It gives 2 to 3 uA after a 20 mV step and
-about 10 uA after 40 mV, so its onset lies near 20 mV. Its slope between 40 and 100 mV is 0.57, 0.39 and
-0.63 mS, and it rests at 8, 1 and 14 nA into the gate. The slope does not fall with the pass current, so
-the gain schedule of the plan is still not built. The capacitor across the pass device damps the ring
-instead, and it also offsets the resting gain, which at 3.4 MHz is 2.3 uS against 0.46 uS for attempt 6.
+schematic, a deck outside the repository), the driver of attempt 9 reaches 10 uA 3.0, 2.7 and 3.6 ns after a
+100 mV step of VOUT, against 26, 36 and 21 ns for attempt 6. It gives 2 to 3 uA after a 20 mV step and about
+10 uA after 40 mV, so its onset lies near 20 mV. Its slope between 40 and 100 mV is 0.57, 0.39 and 0.63 mS,
+and it rests at 8, 1 and 14 nA into the gate. The slope does not fall with the pass current, so the gain
+schedule of the plan is still not built. The capacitor across the pass device damps the ring instead, and it
+also offsets the resting gain, which at 3.4 MHz is 2.3 uS against 0.46 uS for attempt 6.
