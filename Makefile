@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all logic typical test clean
+.PHONY: all logic layout typical test clean
 
 all: logic typical
 
@@ -14,11 +14,21 @@ $(BUILD)/trim_sar: rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $^
 
+# draw ldo_core in Magic from the kit's device generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/ldo_core.gds
+
+$(BUILD)/layout/ldo_core.gds: layout/ldo_core.tcl layout/place.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ldo_core.tcl < /dev/null
+	test -f $@
+
 # run the whole regulator at tt
 typical: logic
 	signoff sim signoff/ldo.toml regulation quiescent loop loadstep psrr startup trim --corner tt --samples 0
 
-test: logic
+test: logic layout
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|*/corners.toml) continue;; esac; \

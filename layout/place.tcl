@@ -1,0 +1,224 @@
+# ldo_core placement and wiring helpers
+
+# Each device exits on metal4 stubs into the channel above its row, where one
+# metal3 track a net runs to that net's metal4 trunk at the right. Metal5 and
+# above are left to Cc.
+set stub_pitch 0.9
+set track_pitch 0.7
+set terminals {}
+set tracks {}
+set device_count 0
+set right_edge 0
+
+proc snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+# paint a via stack centred on a point, each metal 0.05 um past the cut area
+proc stack {x y vias} {
+    set metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}}
+    foreach via $vias {
+        foreach metal [dict get $metals $via] {
+            rect $metal [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
+    }
+    foreach via $vias {
+        rect $via [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+}
+
+proc hline {layer x1 x2 y {half 0.2}} {
+    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
+    rect $layer [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
+}
+
+proc vline {layer x y1 y2 {half 0.2}} {
+    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
+    rect $layer [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
+}
+
+# start a row of devices at a height
+proc row {name y} {
+    global cursor row_name row_y row_top
+    set row_name $name
+    set row_y $y
+    set row_top $y
+    set cursor 0
+}
+
+proc gap {width} {
+    global cursor
+    set cursor [expr {$cursor + $width}]
+}
+
+proc terminal {net x y} {
+    global terminals row_name
+    lappend terminals [list $row_name $net $x $y]
+}
+
+# Place one kit device with its strips, gates and ring tied to nets.
+# strips: nf+1 nets, left to right (drain first); gates: one net, or one a finger.
+proc device {kind w l nf strips gates body} {
+    global cursor row_y row_top stub_pitch device_count right_edge
+
+    set pitch [expr {$l + 0.38}]
+    if {[llength $gates] == 1} {
+        set gates [lrepeat $nf $gates]
+    }
+
+    # generate the kit cell
+    box values [snap $cursor] [snap $row_y] [snap $cursor] [snap $row_y]
+    incr device_count
+    magic::gencell sg13g2::sg13_hv_$kind d$device_count w $w l $l nf $nf guard 1 topc 1 botc 1 \
+        conn_gates 0 doports 0
+    lassign [box values] x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set top [expr {$cy + $w / 2.0}]
+    set bottom [expr {$cy - $w / 2.0}]
+
+    set xs {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend xs [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+    }
+
+    # collect the nets in order of first use
+    set sdnets {}
+    foreach net $strips {
+        if {$net ni $sdnets} {lappend sdnets $net}
+    }
+    set gatenets {}
+    foreach net $gates {
+        if {$net ni $gatenets} {lappend gatenets $net}
+    }
+    # source and drain straps on metal3 inside the diffusion, each net's stub on its first strip
+    set k 0
+    foreach net $sdnets {
+        if {$w < 2.5} {
+            set y $cy
+        } else {
+            set y [expr {$top - 0.35 - $k * 0.75}]
+        }
+        set first {}
+        set last {}
+        foreach x $xs netx $strips {
+            if {$netx ne $net} continue
+            rect via2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.2}]
+            if {$first eq {}} {set first $x}
+            set last $x
+        }
+        if {$w < 2.5 && $first != $last} {
+            error "device of w $w has net $net on two strips"
+        }
+        hline metal3 $first $last $y 0.25
+        stack $first $y {via3}
+        terminal $net $first $y
+        incr k
+    }
+
+    # gates rise on metal2 above the ring to one metal3 line a net
+    set right [expr {[lindex $xs end] + 0.9}]
+    set j 0
+    foreach net $gatenets {
+        set y [expr {$top + 1.1 + $j * 0.8}]
+        set xmin 1e9
+        for {set f 0} {$f < $nf} {incr f} {
+            if {[lindex $gates $f] ne $net} continue
+            set x [expr {([lindex $xs $f] + [lindex $xs [expr {$f + 1}]]) / 2.0}]
+            rect metal2 [expr {$x - 0.1}] [expr {$top + 0.33}] [expr {$x + 0.1}] $y
+            rect metal2 [expr {$x - 0.1}] [expr {$bottom - 0.9}] [expr {$x + 0.1}] [expr {$bottom - 0.33}]
+            stack $x $y {via2}
+            set xmin [expr {min($xmin, $x)}]
+        }
+        set stub [expr {$right + $j * $stub_pitch}]
+        hline metal3 $xmin $stub $y
+        stack $stub $y {via3}
+        terminal $net $stub $y
+        set row_top [expr {max($row_top, $y + 0.2)}]
+        incr j
+    }
+
+    # ring tap on metal1 to the left of the ring
+    set x0 [lindex $xs 0]
+    set stub [expr {$x0 - 1.5}]
+    rect metal1 [expr {$x0 - 1.75}] [expr {$cy - 0.15}] [expr {$x0 - 0.59}] [expr {$cy + 0.15}]
+    stack $stub $cy {via1 via2 via3}
+    terminal $body $stub $cy
+
+    set row_top [expr {max($row_top, $y2)}]
+    set cursor [expr {max($x2, $right + $j * $stub_pitch)}]
+    set right_edge [expr {max($right_edge, $cursor)}]
+    return [list $cx $cy]
+}
+
+# close a row: one track a net in the channel above it, returns the next row's height
+proc endrow {} {
+    global terminals row_name row_top track_pitch tracks
+    set base [expr {$row_top + 0.5}]
+    set t 0
+    foreach term $terminals {
+        lassign $term row net x y
+        if {$row ne $row_name || [dict exists $tracks $row $net]} continue
+        dict set tracks $row $net [expr {$base + $t * $track_pitch}]
+        incr t
+    }
+    return [expr {$base + ($t - 1) * $track_pitch + 1.4}]
+}
+
+# Route every net: stubs up to its track, tracks right to the trunks, trunks up to the top.
+# Nets of one row that are no port end on their track.
+proc route {trunk_x ports top} {
+    global terminals tracks
+    set rows_of {}
+    foreach term $terminals {
+        lassign $term row net x y
+        if {![dict exists $rows_of $net] || $row ni [dict get $rows_of $net]} {
+            dict lappend rows_of $net $row
+        }
+    }
+    set trunk_of {}
+    set j 0
+    dict for {net rows} $rows_of {
+        if {[llength $rows] > 1 || $net in $ports} {
+            dict set trunk_of $net [expr {$trunk_x + $j * 0.6}]
+            incr j
+        }
+    }
+    set xmins {}
+    set xmaxs {}
+    foreach term $terminals {
+        lassign $term row net x y
+        set yt [dict get $tracks $row $net]
+        vline metal4 $x $y $yt 0.15
+        stack $x $yt {via3}
+        if {![dict exists $xmins $row,$net] || $x < [dict get $xmins $row,$net]} {
+            dict set xmins $row,$net $x
+        }
+        if {![dict exists $xmaxs $row,$net] || $x > [dict get $xmaxs $row,$net]} {
+            dict set xmaxs $row,$net $x
+        }
+    }
+    set spans {}
+    dict for {row nets} $tracks {
+        dict for {net yt} $nets {
+            set xmin [dict get $xmins $row,$net]
+            if {[dict exists $trunk_of $net]} {
+                set xt [dict get $trunk_of $net]
+                hline metal3 $xmin $xt $yt
+                stack $xt $yt {via3}
+                dict lappend spans $net $yt
+            } else {
+                hline metal3 $xmin [dict get $xmaxs $row,$net] $yt
+            }
+        }
+    }
+    dict for {net ys} $spans {
+        vline metal4 [dict get $trunk_of $net] [tcl::mathfunc::min {*}$ys] $top 0.15
+    }
+    return $trunk_of
+}
