@@ -1,9 +1,10 @@
 # berth-trim-ldo build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 BUILD := build
 
-.PHONY: all logic layout typical test clean
+.PHONY: all logic layout picture typical test clean
 
 all: logic typical
 
@@ -19,10 +20,15 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(BUILD)/layout/ldo_core.gds
 
-$(BUILD)/layout/ldo_core.gds: layout/ldo_core.tcl layout/place.tcl
+$(BUILD)/layout/ldo_core.gds: layout/ldo_core.tcl layout/place.tcl layout/extblock.py
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ldo_core.tcl < /dev/null
 	test -f $@
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# picture of the drawn core for the layout notes
+picture: $(BUILD)/layout/ldo_core.gds
+	$(PYTHON_EXE) layout/render.py $< doc/ldo_core_layout.png
 
 # run the whole regulator at tt
 typical: logic

@@ -17,56 +17,63 @@ proc sinks {pattern nf} {
 set y 0
 foreach {pattern nf} {baabaabaaa 18 aaabaabaab 18 aabaaabaa 17} {
     row sinks$y $y
-    gap 2
     sinks $pattern $nf
     set y [endrow]
 }
 
 # NMOS cascodes XMca and XMcb in groups of eight and four, reference diodes, tail and biases
 row middle $y
-gap 2
 foreach group {a b a a b a} {
     if {$group eq "a"} {
         device nmos 10 1 8 {GATE CASC GATE CASC GATE CASC GATE CASC GATE} NCB GND
     } else {
         device nmos 10 1 4 {DB FB DB FB DB} NCB GND
     }
-    gap 1.5
 }
 device nmos 10.5 10 2 {IBIAS_N GND IBIAS_N} IBIAS_N GND
-gap 1.5
 device nmos 5.2 10 1 {PD GND} IBIAS_N GND
-gap 1.5
 device nmos 5.2 10 1 {PCB GND} IBIAS_N GND
-gap 1.5
 device nmos 1 8 1 {NCB GND} NCB GND
-gap 3
 device pmos 10.67 2 12 {CS VIN CS VIN CS VIN CS VIN CS VIN CS VIN CS} PD VIN
-gap 1.5
 device pmos 10.5 2 2 {PD VIN PD} PD VIN
-gap 1.5
 device pmos 10.5 2 2 {NCB VIN NCB} PD VIN
-gap 1.5
 device pmos 1 2 1 {PCB VIN} PCB VIN
 set y [endrow]
 
 # PMOS mirror loads XMla and XMlb interdigitated, cascodes XMpa and XMpbc in groups, input pair
 row loads $y
-gap 2
 device pmos 11 2 20 {XA VIN XA VIN XA VIN XB VIN XA VIN XA VIN XA VIN XB VIN XA VIN XA VIN XB} DB VIN
 foreach group {a b a b a} {
-    gap 1.5
     if {$group eq "a"} {
         device pmos 10 1 8 {GATE XA GATE XA GATE XA GATE XA GATE} PCB VIN
     } else {
         device pmos 10 1 4 {DB XB DB XB DB} PCB VIN
     }
 }
-gap 4
 
 # input pair XMinp (p) and XMinn (n) as p p n n n n p p between two dummies tied to CS
 device pmos 7.5 1.5 10 {CS CS CASC CS FB CS FB CS CASC CS CS} \
     {CS VREF_SS VREF_SS VFB VFB VFB VFB VREF_SS VREF_SS CS} CS
+set y [endrow]
+
+# beta multiplier: R1 in 28 segments, XM2 in its own well on RS, XM1 and XM5 interleaved
+row bias $y
+resistor 1 10 28 VIN RS
+device pmos 10 1.5 8 {NB RS NB RS NB RS NB RS NB} PB RS
+device pmos 10 1.5 6 {PB VIN IBIAS_N VIN IBIAS_N VIN PB} PB VIN
+device pmos 1 0.5 1 {PB VIN} EN_HV VIN
+device pmos 1 0.5 1 {SU VIN} EN_HV VIN
+device pmos 1 0.5 1 {READY VIN} SU VIN
+device pmos 1 0.5 1 {READYB VIN} READY VIN
+
+# NMOS mirror XM3, XM4 and XM6 in one device, then the switches and the ready sense
+device nmos 4 8 4 {NB GND IBP GND PB} NB GND
+device nmos 2 8 1 {SU GND} NB GND
+device nmos 1 0.6 1 {NB GND} EN_HVB GND
+device nmos 1 2 1 {PB KICK} SU GND
+device nmos 1 0.6 1 {KICK GND} EN_HV GND
+device nmos 0.5 0.6 1 {READY GND} SU GND
+device nmos 0.5 0.6 1 {READYB GND} READY GND
 set y [endrow]
 
 # trunks, port labels on metal4 at the top edge
@@ -103,7 +110,8 @@ select top cell
 puts "ldo_core: bounding box [box values]"
 drc check
 drc catchup
-puts "ldo_core: Magic DRC errors [drc count total]"
+puts [drc listall why]
+puts "ldo_core: Magic DRC errors [drc list count total]"
 file mkdir build/layout
 gds write build/layout/ldo_core.gds
 quit -noprompt

@@ -3,8 +3,8 @@
 # Each device exits on metal4 stubs into the channel above its row, where one
 # metal3 track a net runs to that net's metal4 trunk at the right. Metal5 and
 # above are left to Cc.
-set stub_pitch 0.9
-set track_pitch 0.7
+set stub_pitch 0.7
+set track_pitch 0.6
 set terminals {}
 set tracks {}
 set device_count 0
@@ -20,7 +20,7 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # paint a via stack centred on a point, each metal 0.05 um past the cut area
-proc stack {x y vias} {
+proc stack {x y vias {cut 0.15}} {
     set metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}}
     foreach via $vias {
         foreach metal [dict get $metals $via] {
@@ -28,7 +28,7 @@ proc stack {x y vias} {
         }
     }
     foreach via $vias {
-        rect $via [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        rect $via [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
     }
 }
 
@@ -44,11 +44,26 @@ proc vline {layer x y1 y2 {half 0.2}} {
 
 # start a row of devices at a height
 proc row {name y} {
-    global cursor row_name row_y row_top
+    global cursor row_name row_y row_top last_well
     set row_name $name
     set row_y $y
     set row_top $y
-    set cursor 0
+    set cursor 1.0
+    set last_well {}
+}
+
+# space to the previous device: wells of one net may sit close, other wells need 0.62 um
+proc spacing {well} {
+    global cursor last_well
+    if {$last_well eq {}} {
+        set space 0
+    } elseif {$well eq $last_well} {
+        set space [expr {[string match pmos* $well] ? 1.5 : 1.0}]
+    } else {
+        set space 2.5
+    }
+    set cursor [expr {$cursor + $space}]
+    set last_well $well
 }
 
 proc gap {width} {
@@ -66,6 +81,7 @@ proc terminal {net x y} {
 proc device {kind w l nf strips gates body} {
     global cursor row_y row_top stub_pitch device_count right_edge
 
+    spacing $kind$body
     set pitch [expr {$l + 0.38}]
     if {[llength $gates] == 1} {
         set gates [lrepeat $nf $gates]
@@ -106,9 +122,10 @@ proc device {kind w l nf strips gates body} {
         }
         set first {}
         set last {}
+        set tall [expr {min(0.2, $w / 2.0 - 0.075)}]
         foreach x $xs netx $strips {
             if {$netx ne $net} continue
-            rect via2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.2}]
+            rect via2 [expr {$x - 0.1}] [expr {$y - $tall}] [expr {$x + 0.1}] [expr {$y + $tall}]
             if {$first eq {}} {set first $x}
             set last $x
         }
@@ -116,13 +133,22 @@ proc device {kind w l nf strips gates body} {
             error "device of w $w has net $net on two strips"
         }
         hline metal3 $first $last $y 0.25
-        stack $first $y {via3}
+        stack $first $y {via3} [expr {min(0.15, $tall - 0.05)}]
         terminal $net $first $y
         incr k
     }
 
+    # narrow strips get metal2 outward for its minimum area
+    if {$w < 1} {
+        set x0 [lindex $xs 0]
+        set xn [lindex $xs end]
+        set half [expr {$w / 2.0 - 0.075}]
+        rect metal2 [expr {$x0 - 0.7}] [expr {$cy - $half}] [expr {$x0 - 0.1}] [expr {$cy + $half}]
+        rect metal2 [expr {$xn + 0.1}] [expr {$cy - $half}] [expr {$xn + 0.7}] [expr {$cy + $half}]
+    }
+
     # gates rise on metal2 above the ring to one metal3 line a net
-    set right [expr {[lindex $xs end] + 0.9}]
+    set right [expr {[lindex $xs end] + $stub_pitch}]
     set j 0
     foreach net $gatenets {
         set y [expr {$top + 1.1 + $j * 0.8}]
@@ -154,6 +180,45 @@ proc device {kind w l nf strips gates body} {
     set cursor [expr {max($x2, $right + $j * $stub_pitch)}]
     set right_edge [expr {max($right_edge, $cursor)}]
     return [list $cx $cy]
+}
+
+# Place an rppd of n straight segments in series, both ends at the bottom.
+# Magic writes no EXTBlock for these, so layout/extblock.py adds it to the GDS.
+proc resistor {w l n net_a net_b} {
+    global cursor row_y row_top device_count right_edge
+    spacing rppd
+    set pitch [expr {$w + 0.6}]
+    set half [expr {$w / 2.0 - 0.07}]
+    set x0 [expr {$cursor + 1.0}]
+    for {set i 0} {$i < $n} {incr i} {
+        incr device_count
+        set x [expr {$x0 + $i * $pitch}]
+        box values [snap $x] [snap $row_y] [snap $x] [snap $row_y]
+        magic::gencell sg13g2::rppd d$device_count w $w l $l nx 1 bar 0 guard 0 doports 0
+        lassign [box values] x1 y1 x2 y2
+        set cx [expr {($x1 + $x2) / 2.0}]
+        set cy [expr {($y1 + $y2) / 2.0}]
+        set top [expr {$cy + $l / 2.0 + 0.24}]
+        set bottom [expr {$cy - $l / 2.0 - 0.24}]
+        if {$i > 0} {
+            set y [expr {$i % 2 ? $top : $bottom}]
+            rect metal2 [expr {$previous + $half}] [expr {$y - 0.14}] [expr {$cx - $half}] [expr {$y + 0.14}]
+        }
+        if {$i == 0 || $i == $n - 1} {
+            set net [expr {$i == 0 ? $net_a : $net_b}]
+            rect via2 [expr {$cx - 0.1}] [expr {$bottom - 0.13}] [expr {$cx + 0.1}] [expr {$bottom + 0.13}]
+            rect metal3 [expr {$cx - 0.2}] [expr {$bottom - 0.2}] [expr {$cx + 0.2}] [expr {$bottom + 0.2}]
+            stack $cx $bottom {via3}
+            terminal $net $cx $bottom
+        }
+        set previous $cx
+        set row_top [expr {max($row_top, $y2)}]
+    }
+    if {$n % 2} {
+        error "resistor of $n segments ends at the top"
+    }
+    set cursor [expr {$x0 + $n * $pitch}]
+    set right_edge [expr {max($right_edge, $cursor)}]
 }
 
 # close a row: one track a net in the channel above it, returns the next row's height
@@ -209,11 +274,11 @@ proc route {trunk_x ports top} {
             set xmin [dict get $xmins $row,$net]
             if {[dict exists $trunk_of $net]} {
                 set xt [dict get $trunk_of $net]
-                hline metal3 $xmin $xt $yt
+                hline metal3 $xmin $xt $yt 0.15
                 stack $xt $yt {via3}
                 dict lappend spans $net $yt
             } else {
-                hline metal3 $xmin [dict get $xmaxs $row,$net] $yt
+                hline metal3 $xmin [dict get $xmaxs $row,$net] $yt 0.15
             }
         }
     }
