@@ -15,8 +15,9 @@ proc sinks {pattern nf} {
 }
 
 set y 0
+set index 0
 foreach {pattern nf} {baabaabaaa 18 aaabaabaab 18 aabaaabaa 17} {
-    row sinks$y $y
+    row sinks[incr index] $y
     sinks $pattern $nf
     set y [endrow]
 }

@@ -9,6 +9,7 @@ set terminals {}
 set tracks {}
 set device_count 0
 set right_edge 0
+set lift 0
 
 proc snap {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
@@ -79,7 +80,7 @@ proc terminal {net x y} {
 # Place one kit device with its strips, gates and ring tied to nets.
 # strips: nf+1 nets, left to right (drain first); gates: one net, or one a finger.
 proc device {kind w l nf strips gates body} {
-    global cursor row_y row_top stub_pitch device_count right_edge
+    global cursor row_y row_top stub_pitch device_count right_edge lift
 
     spacing $kind$body
     set pitch [expr {$l + 0.38}]
@@ -88,7 +89,8 @@ proc device {kind w l nf strips gates body} {
     }
 
     # generate the kit cell
-    box values [snap $cursor] [snap $row_y] [snap $cursor] [snap $row_y]
+    set y0 [expr {$row_y + $lift}]
+    box values [snap $cursor] [snap $y0] [snap $cursor] [snap $y0]
     incr device_count
     magic::gencell sg13g2::sg13_hv_$kind d$device_count w $w l $l nf $nf guard 1 topc 1 botc 1 \
         conn_gates 0 doports 0
@@ -113,8 +115,10 @@ proc device {kind w l nf strips gates body} {
         if {$net ni $gatenets} {lappend gatenets $net}
     }
     # source and drain straps on metal3 inside the diffusion, each net's stub on its first strip
+    # (a net named _X joins two fingers on their shared strip and is not routed)
     set k 0
     foreach net $sdnets {
+        if {[string index $net 0] eq "_"} continue
         if {$w < 2.5} {
             set y $cy
         } else {
@@ -223,7 +227,7 @@ proc resistor {w l n net_a net_b} {
 
 # close a row: one track a net in the channel above it, returns the next row's height
 proc endrow {} {
-    global terminals row_name row_top track_pitch tracks
+    global terminals row_name row_y row_top track_pitch tracks cursor
     set base [expr {$row_top + 0.5}]
     set t 0
     foreach term $terminals {
@@ -232,7 +236,9 @@ proc endrow {} {
         dict set tracks $row $net [expr {$base + $t * $track_pitch}]
         incr t
     }
-    return [expr {$base + ($t - 1) * $track_pitch + 1.4}]
+    set next [expr {$base + ($t - 1) * $track_pitch + 1.4}]
+    puts [format "ldo_core: row %s, %.1f um long, %.1f um high, %d tracks" $row_name $cursor [expr {$next - $row_y}] $t]
+    return $next
 }
 
 # Route every net: stubs up to its track, tracks right to the trunks, trunks up to the top.
