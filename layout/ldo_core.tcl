@@ -6,23 +6,33 @@ source [file join [file dirname [info script]] place.tcl]
 load ldo_core -force
 
 # folding sinks XMsa (a) and XMsb (b), interdigitated by drain strip over three rows
-proc sinks {pattern nf} {
+proc sinks {pattern args} {
     set strips {}
     foreach side [split $pattern {}] {
         lappend strips [dict get {a CASC b FB} $side] GND
     }
-    device nmos 10 10 $nf [lrange $strips 0 $nf] IBIAS_N GND
+    if {$args eq {}} {
+        set strips [lrange $strips 0 end-1]
+    }
+    set strips [concat $strips $args]
+    device nmos 10 10 [expr {[llength $strips] - 1}] $strips IBIAS_N GND
 }
 
 set y 0
-set index 0
-foreach {pattern nf} {baabaabaaa 18 aaabaabaab 18 aabaaabaa 17} {
-    row sinks[incr index] $y
-    sinks $pattern $nf
-    set y [endrow]
-}
+row sinks1 $y
+sinks baabaabaaa
+set y [endrow]
 
-# NMOS cascodes XMca and XMcb in groups of eight and four, reference diodes, tail and biases
+row sinks2 $y
+sinks aaabaabaab
+set y [endrow]
+
+# the third row ends in XM19, the ready sense's copy of the reference diode
+row sinks3 $y
+sinks aabaaabaa SR
+set y [endrow]
+
+# NMOS cascodes XMca and XMcb in groups of eight and four, then reference and bias NMOS
 row middle $y
 foreach group {a b a a b a} {
     if {$group eq "a"} {
@@ -32,16 +42,18 @@ foreach group {a b a a b a} {
     }
 }
 device nmos 10.5 10 2 {IBIAS_N GND IBIAS_N} IBIAS_N GND
-device nmos 5.2 10 1 {PD GND} IBIAS_N GND
-device nmos 5.2 10 1 {PCB GND} IBIAS_N GND
-device nmos 1 8 1 {NCB GND} NCB GND
-device pmos 10.67 2 12 {CS VIN CS VIN CS VIN CS VIN CS VIN CS VIN CS} PD VIN
-device pmos 10.5 2 2 {PD VIN PD} PD VIN
-device pmos 10.5 2 2 {NCB VIN NCB} PD VIN
-device pmos 1 2 1 {PCB VIN} PCB VIN
+device nmos 5.2 10 2 {PD GND PCB} IBIAS_N GND
+device nmos 1 20 1 {NCB GND} NCB GND
+
+# bias switches, kick and ready buffers of ldo_bias
+device nmos 1 5 1 {PB KICK} SU GND
+device nmos 1 0.6 2 {NB GND KICK} {EN_HVB EN_HV} GND
+device nmos 0.5 0.6 1 {SRB GND} SR GND
+device nmos 0.5 0.6 1 {READYB GND} SRB GND
+device nmos 0.5 0.6 1 {READY GND} READYB GND
 set y [endrow]
 
-# PMOS mirror loads XMla and XMlb interdigitated, cascodes XMpa and XMpbc in groups, input pair
+# PMOS mirror loads XMla and XMlb interdigitated, cascodes XMpa and XMpbc in groups
 row loads $y
 device pmos 11 2 20 {XA VIN XA VIN XA VIN XB VIN XA VIN XA VIN XA VIN XB VIN XA VIN XA VIN XB} DB VIN
 foreach group {a b a b a} {
@@ -52,29 +64,37 @@ foreach group {a b a b a} {
     }
 }
 
+# tail, then XMpd and XMnb1 in one device, and the PMOS cascode bias
+device pmos 10.67 2 12 {CS VIN CS VIN CS VIN CS VIN CS VIN CS VIN CS} PD VIN
+device pmos 10.5 2 4 {PD VIN NCB VIN PD} PD VIN
+device pmos 1 2 1 {PCB VIN} PCB VIN
+
 # input pair XMinp (p) and XMinn (n) as p p n n n n p p between two dummies tied to CS
 device pmos 7.5 1.5 10 {CS CS CASC CS FB CS FB CS CASC CS CS} \
     {CS VREF_SS VREF_SS VFB VFB VFB VFB VREF_SS VREF_SS CS} CS
 set y [endrow]
 
-# beta multiplier: R1 in 28 segments, XM2 in its own well on RS, XM1 and XM5 interleaved
+# beta multiplier: R1 in 28 segments, XM2 in its own well on RS, XM18, XM5 and XM1 in one device
 row bias $y
 resistor 1 10 28 VIN RS
 device pmos 10 1.5 8 {NB RS NB RS NB RS NB RS NB} PB RS
-device pmos 10 1.5 6 {PB VIN IBIAS_N VIN IBIAS_N VIN PB} PB VIN
-device pmos 1 0.5 1 {PB VIN} EN_HV VIN
-device pmos 1 0.5 1 {SU VIN} EN_HV VIN
-device pmos 1 0.5 1 {READY VIN} SU VIN
-device pmos 1 0.5 1 {READYB VIN} READY VIN
+device pmos 10 1.5 7 {SR VIN IBIAS_N VIN IBIAS_N VIN PB VIN} PB VIN
+device pmos 10 1.5 8 {IBIAS_N BST IBIAS_N BST IBIAS_N BST IBIAS_N BST IBIAS_N} PB VIN
 
-# NMOS mirror XM3, XM4 and XM6 in one device, then the switches and the ready sense
+# weak pull-up XM10a to XM10d in two stacked halves, small PMOS on top in the gap between strips
+device pmos 0.5 25 2 {SU _P1 P2} GND VIN
+set base $last_x
+set step [expr {$last_height - 0.1}]
+place_at [expr {$base + 2.2}] $step pmos 0.5 25 2 {P2 _P3 VIN} GND VIN
+set x [expr {$base + 6.0}]
+set x [place_at $x [expr {2 * $step}] pmos 1 0.5 2 {PB VIN SU} EN_HV VIN]
+set x [place_at [expr {$x + 1.5}] [expr {2 * $step}] pmos 1 0.5 2 {SR VIN READY} {EN_HV READYB} VIN]
+set x [place_at [expr {$x + 1.5}] [expr {2 * $step}] pmos 1 0.5 2 {SRB VIN READYB} {SR SRB} VIN]
+set x [place_at [expr {$x + 1.5}] [expr {2 * $step}] pmos 2 0.5 1 {BST VIN} READY VIN]
+
+# NMOS mirror XM3, XM6 and XM4 in one device, XM11 on top of it
 device nmos 4 8 4 {NB GND IBP GND PB} NB GND
-device nmos 2 8 1 {SU GND} NB GND
-device nmos 1 0.6 1 {NB GND} EN_HVB GND
-device nmos 1 2 1 {PB KICK} SU GND
-device nmos 1 0.6 1 {KICK GND} EN_HV GND
-device nmos 0.5 0.6 1 {READY GND} SU GND
-device nmos 0.5 0.6 1 {READYB GND} READY GND
+place_at [expr {$last_x + 4.0}] [expr {$last_height - 0.1}] nmos 4 8 1 {SU GND} NB GND
 set y [endrow]
 
 # trunks, port labels on metal4 at the top edge

@@ -80,7 +80,7 @@ proc terminal {net x y} {
 # Place one kit device with its strips, gates and ring tied to nets.
 # strips: nf+1 nets, left to right (drain first); gates: one net, or one a finger.
 proc device {kind w l nf strips gates body} {
-    global cursor row_y row_top stub_pitch device_count right_edge lift
+    global cursor row_y row_top stub_pitch device_count right_edge lift last_x last_lift last_height
 
     spacing $kind$body
     set pitch [expr {$l + 0.38}]
@@ -90,11 +90,20 @@ proc device {kind w l nf strips gates body} {
 
     # generate the kit cell
     set y0 [expr {$row_y + $lift}]
+    set last_x $cursor
+    set last_lift $lift
     box values [snap $cursor] [snap $y0] [snap $cursor] [snap $y0]
+    set viasrc 100
+    set internal 1
+    foreach {drain source} $strips {
+        if {$source ne {} && [string index $source 0] ne "_"} {set internal 0}
+    }
+    if {$internal} {set viasrc 0}
     incr device_count
     magic::gencell sg13g2::sg13_hv_$kind d$device_count w $w l $l nf $nf guard 1 topc 1 botc 1 \
-        conn_gates 0 doports 0
+        conn_gates 0 doports 0 viasrc $viasrc
     lassign [box values] x1 y1 x2 y2
+    set last_height [expr {$y2 - $y1}]
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
     set top [expr {$cy + $w / 2.0}]
@@ -186,6 +195,23 @@ proc device {kind w l nf strips gates body} {
     return [list $cx $cy]
 }
 
+# Place a device at a given x and height within the row, as on top of a thinner one.
+# The caller keeps its stubs clear of the ones below. Returns the device's right end.
+proc place_at {x height args} {
+    global cursor lift last_well
+    set end $cursor
+    set well $last_well
+    set cursor $x
+    set last_well {}
+    set lift $height
+    device {*}$args
+    set lift 0
+    set last_well $well
+    set right $cursor
+    set cursor [expr {max($end, $cursor)}]
+    return $right
+}
+
 # Place an rppd of n straight segments in series, both ends at the bottom.
 # Magic writes no EXTBlock for these, so layout/extblock.py adds it to the GDS.
 proc resistor {w l n net_a net_b} {
@@ -197,7 +223,7 @@ proc resistor {w l n net_a net_b} {
     for {set i 0} {$i < $n} {incr i} {
         incr device_count
         set x [expr {$x0 + $i * $pitch}]
-        box values [snap $x] [snap $row_y] [snap $x] [snap $row_y]
+        box values [snap $x] [snap [expr {$row_y + 1.0}]] [snap $x] [snap [expr {$row_y + 1.0}]]
         magic::gencell sg13g2::rppd d$device_count w $w l $l nx 1 bar 0 guard 0 doports 0
         lassign [box values] x1 y1 x2 y2
         set cx [expr {($x1 + $x2) / 2.0}]
@@ -225,7 +251,8 @@ proc resistor {w l n net_a net_b} {
     set right_edge [expr {max($right_edge, $cursor)}]
 }
 
-# close a row: one track a net in the channel above it, returns the next row's height
+# close a row: one track a net in the channel above it, returns the next row's height.
+# The next row's devices start under the last tracks, since their lowest 1 um holds no metal3.
 proc endrow {} {
     global terminals row_name row_y row_top track_pitch tracks cursor
     set base [expr {$row_top + 0.5}]
@@ -236,7 +263,7 @@ proc endrow {} {
         dict set tracks $row $net [expr {$base + $t * $track_pitch}]
         incr t
     }
-    set next [expr {$base + ($t - 1) * $track_pitch + 1.4}]
+    set next [expr {$base + ($t - 1) * $track_pitch + 0.5}]
     puts [format "ldo_core: row %s, %.1f um long, %.1f um high, %d tracks" $row_name $cursor [expr {$next - $row_y}] $t]
     return $next
 }
@@ -256,7 +283,7 @@ proc route {trunk_x ports top} {
     set j 0
     dict for {net rows} $rows_of {
         if {[llength $rows] > 1 || $net in $ports} {
-            dict set trunk_of $net [expr {$trunk_x + $j * 0.6}]
+            dict set trunk_of $net [expr {$trunk_x + $j * 0.7}]
             incr j
         }
     }
