@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 BUILD := build
 
-.PHONY: all logic layout picture typical test clean
+.PHONY: all logic layout extracted picture typical test clean
 
 all: logic typical
 
@@ -26,15 +26,22 @@ $(BUILD)/layout/ldo_core.gds: layout/ldo_core.tcl layout/place.tcl layout/extblo
 	test -f $@
 	$(PYTHON_EXE) layout/extblock.py $@
 
+# Magic's netlist of ldo_core with its fingers joined, which the benches simulate
+extracted: $(BUILD)/extracted/ldo_core_merged.spice
+
+$(BUILD)/extracted/ldo_core_merged.spice: $(BUILD)/layout/ldo_core.gds spice/ldo_core.spice spice/ea.spice spice/bias.spice layout/merge_fingers.py layout/extract.toml
+	signoff extract layout/extract.toml ldo_core
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/ldo_core.spice $@
+
 # picture of the drawn core for the layout notes
 picture: $(BUILD)/layout/ldo_core.gds
 	$(PYTHON_EXE) layout/render.py $< doc/ldo_core_layout.png
 
 # run the whole regulator at tt
-typical: logic
+typical: logic extracted
 	signoff sim signoff/ldo.toml regulation quiescent loop loadstep psrr startup trim --corner tt --samples 0
 
-test: logic layout
+test: logic extracted
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|*/corners.toml) continue;; esac; \
