@@ -76,7 +76,7 @@ set y [endrow]
 
 # beta multiplier: R1 in 28 segments, XM2 in its own well on RS, XM18, XM5 and XM1 in one device
 row bias $y
-resistor 1 10 28 VIN RS
+resistor 1 9.74 28 VIN RS
 device pmos 10 1.5 8 {NB RS NB RS NB RS NB RS NB} PB RS
 device pmos 10 1.5 7 {SR VIN IBIAS_N VIN IBIAS_N VIN PB VIN} PB VIN
 device pmos 10 1.5 8 {IBIAS_N BST IBIAS_N BST IBIAS_N BST IBIAS_N BST IBIAS_N} PB VIN

@@ -5,7 +5,36 @@
 * beta multiplier
 XM1 PB PB VIN VIN sg13_hv_pmos w=20u l=1.5u ng=2 $ same density as the ea input pair, so gm tracks 1/R
 XM2 NB PB RS RS sg13_hv_pmos w=80u l=1.5u ng=8 $ K = 4, own well on RS to avoid body effect
-XR1 VIN RS GND rppd w=1u l=280u b=0 $ 1 uA a branch at tt
+* R1, 1 uA a branch at tt, in 28 straight segments as drawn. Each segment adds two contact
+* heads of 35 ohm um, so 9.74 um segments keep the 72.4 kohm of one 280 um resistor.
+XR1_1 VIN R1_1 GND rppd w=1u l=9.74u b=0
+XR1_2 R1_1 R1_2 GND rppd w=1u l=9.74u b=0
+XR1_3 R1_2 R1_3 GND rppd w=1u l=9.74u b=0
+XR1_4 R1_3 R1_4 GND rppd w=1u l=9.74u b=0
+XR1_5 R1_4 R1_5 GND rppd w=1u l=9.74u b=0
+XR1_6 R1_5 R1_6 GND rppd w=1u l=9.74u b=0
+XR1_7 R1_6 R1_7 GND rppd w=1u l=9.74u b=0
+XR1_8 R1_7 R1_8 GND rppd w=1u l=9.74u b=0
+XR1_9 R1_8 R1_9 GND rppd w=1u l=9.74u b=0
+XR1_10 R1_9 R1_10 GND rppd w=1u l=9.74u b=0
+XR1_11 R1_10 R1_11 GND rppd w=1u l=9.74u b=0
+XR1_12 R1_11 R1_12 GND rppd w=1u l=9.74u b=0
+XR1_13 R1_12 R1_13 GND rppd w=1u l=9.74u b=0
+XR1_14 R1_13 R1_14 GND rppd w=1u l=9.74u b=0
+XR1_15 R1_14 R1_15 GND rppd w=1u l=9.74u b=0
+XR1_16 R1_15 R1_16 GND rppd w=1u l=9.74u b=0
+XR1_17 R1_16 R1_17 GND rppd w=1u l=9.74u b=0
+XR1_18 R1_17 R1_18 GND rppd w=1u l=9.74u b=0
+XR1_19 R1_18 R1_19 GND rppd w=1u l=9.74u b=0
+XR1_20 R1_19 R1_20 GND rppd w=1u l=9.74u b=0
+XR1_21 R1_20 R1_21 GND rppd w=1u l=9.74u b=0
+XR1_22 R1_21 R1_22 GND rppd w=1u l=9.74u b=0
+XR1_23 R1_22 R1_23 GND rppd w=1u l=9.74u b=0
+XR1_24 R1_23 R1_24 GND rppd w=1u l=9.74u b=0
+XR1_25 R1_24 R1_25 GND rppd w=1u l=9.74u b=0
+XR1_26 R1_25 R1_26 GND rppd w=1u l=9.74u b=0
+XR1_27 R1_26 R1_27 GND rppd w=1u l=9.74u b=0
+XR1_28 R1_27 RS GND rppd w=1u l=9.74u b=0
 XM3 NB NB GND GND sg13_hv_nmos w=4u l=8u ng=1 $ long L for line rejection
 XM4 PB NB GND GND sg13_hv_nmos w=4u l=8u ng=1
 
@@ -51,13 +80,5 @@ XM16 READYB SRB VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XM17 READYB SRB GND GND sg13_hv_nmos w=0.5u l=0.6u ng=1
 XM21 READY READYB VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XM22 READY READYB GND GND sg13_hv_nmos w=0.5u l=0.6u ng=1
-
-* wire loads
-XCw1 SU GND cparasitic c=10f $ sense node wiring
-XCw6 SR GND cparasitic c=10f
-XCw2 PB GND cparasitic c=30f $ gate line to the output mirrors
-XCw3 NB GND cparasitic c=20f
-XCw4 READY GND cparasitic c=20f $ runs to ldo_pass and ldo_softstart
-XCw5 READYB GND cparasitic c=20f
 
 .ends

@@ -36,13 +36,4 @@ XMpbc DB PCB XB VIN sg13_hv_pmos w=80u l=1u ng=8
 XMla XA DB VIN VIN sg13_hv_pmos w=165u l=2u ng=15 $ three times XMlb
 XMlb XB DB VIN VIN sg13_hv_pmos w=55u l=2u ng=5 $ 12 uA
 
-* wire loads
-XCw1 OUT GND cparasitic c=30f $ output route to the pass gate
-XCw2 CASC GND cparasitic c=20f
-XCw3 DB GND cparasitic c=20f
-XCw4 CS GND cparasitic c=15f
-XCw5 IBIAS_N GND cparasitic c=40f $ gate line across the sinks
-XCw6 INN GND cparasitic c=15f
-XCw7 INP GND cparasitic c=15f
-
 .ends

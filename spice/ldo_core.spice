@@ -10,8 +10,4 @@ XBIAS VIN GND EN_HV EN_HVB IBIAS_N IBP READY READYB ldo_bias
 * cascode Miller compensation
 XCc CASC VOUT cap_cmim w=66u l=66u $ about 6.5 pF, three to four times the pass gate, bottom plate on VOUT
 
-* wire loads
-XCw1 IBIAS_N GND cparasitic c=20f $ bias route between the two blocks
-XCw2 VOUT GND cparasitic c=30f
-
 .ends
