@@ -31,7 +31,7 @@ extracted: $(BUILD)/extracted/ldo_core_merged.spice
 
 $(BUILD)/extracted/ldo_core_merged.spice: $(BUILD)/layout/ldo_core.gds spice/ldo_core.spice spice/ea.spice spice/bias.spice layout/merge_fingers.py layout/extract.toml
 	signoff extract layout/extract.toml ldo_core
-	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/ldo_core.spice $@
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/ldo_core.spice $@ spice/ldo_core.spice
 
 # picture of the drawn core for the layout notes
 picture: $(BUILD)/layout/ldo_core.gds

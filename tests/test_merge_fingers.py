@@ -53,6 +53,27 @@ def test_dummy_dropped_and_passives_kept():
     assert any(line.startswith("Cw0 ") for line in text)
 
 
+def test_schematic_names_kept():
+    print("merge: each joined transistor takes its schematic path, xin.xma and xin.xmb")
+    lines = (CASES / "extracted_fingers.spice").read_text().splitlines(True)
+    transistors = merge_fingers.read_schematic(str(CASES / "schematic_fingers.spice"), "cell")
+    text, _, _ = merge_fingers.merge(lines, transistors)
+    names = [line.split()[0] for line in text if "sg13_hv" in line]
+    assert names == ["xin.xma", "xin.xmb"]
+    assert transistors == []
+
+
+def test_unmatched_transistor_keeps_a_number():
+    print("merge: a transistor the schematic lacks stays XM<n> and the schematic's leftover is reported")
+    lines = (CASES / "extracted_fingers.spice").read_text().splitlines(True)
+    transistors = merge_fingers.read_schematic(str(CASES / "schematic_fingers.spice"), "cell")
+    transistors[0] = ("xin.xma", "sg13_hv_nmos", ["a", "g", "gnd", "gnd"], 20e-6, 1e-6)
+    text, _, _ = merge_fingers.merge(lines, transistors)
+    names = [line.split()[0] for line in text if "sg13_hv" in line]
+    assert names == ["XM1", "xin.xmb"]
+    assert [name for name, *_ in transistors] == ["xin.xma"]
+
+
 def test_garbled_value_fails():
     print("merge: an unreadable width stops with its text")
     with pytest.raises(ValueError, match="unreadable value"):
