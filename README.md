@@ -21,7 +21,7 @@ untrimmed offset in production.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one whole run of
+Every figure below comes from the schematic, before ldo_core was drawn, from one whole run of
 `signoff run -j 7 --out build/signoff/full2 signoff/ldo.toml` on the circuit of this commit, at the corners
 tt (VIN 3.3 V, 27 °C), slow_cold (ss, 1.8 V, −40 °C, wcs passives) and fast_hot (ff, 3.6 V, 85 °C, bcs
 passives). The figure is the worst corner's, and the mismatch rows use their fixed seeds at tt.
@@ -69,8 +69,12 @@ the IHP SG13G2 kit under `$PDK_ROOT`. signoff is a tool the project needs and do
 of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending.
 
-    make        # builds the trim logic and runs the main benches of the whole regulator at tt
+    make        # builds the trim logic and the drawn core, and runs the main benches of the whole regulator at tt
     .ci/run     # installs the packages and runs make test: the Python tests, signoff run, the pending list
+
+ldo_core is drawn in Magic (`make layout`, `make extracted`), and every bench simulates its extracted
+netlist. The layout notes give its floorplan, its sign-off in signoff/core.toml and the whole regulator's
+figures at tt with the extracted core. You need Magic and KLayout for these.
 
 `make` exits non-zero while a row it runs is missed. One bench at one corner runs with
 `signoff sim signoff/ldo.toml BENCH --corner tt`.
