@@ -1,5 +1,4 @@
 # ldo_core layout
-# Run from the project root: magic -dnull -noconsole -rcfile $RC layout/ldo_core.tcl
 
 random seed 1
 source [file join [file dirname [info script]] place.tcl]
@@ -97,7 +96,7 @@ device nmos 4 8 4 {NB GND IBP GND PB} NB GND
 place_at [expr {$last_x + 4.0}] [expr {$last_height - 0.1}] nmos 4 8 1 {SU GND} NB GND
 set y [endrow]
 
-# trunks, port labels on metal4 at the top edge
+# route, then label the ports on their metal4 trunks at the top edge
 set ports {VIN GND EN_HV EN_HVB VREF_SS VFB GATE VOUT READY READYB IBP}
 set trunk_x [expr {$right_edge + 1.0}]
 set trunks [route $trunk_x $ports $y]
@@ -119,6 +118,7 @@ box values [snap [expr {$x1 + 0.1}]] [snap [expr {$y1 + 0.1}]] [snap [expr {$x1 
 label VOUT c metal5
 port make
 
+# take the top plate to the CASC trunk on TopMetal1
 set casc_x [dict get $trunks CASC]
 set casc_y [expr {$y2 - 4.0}]
 rect metal6 [expr {$x2 - 3.0}] [expr {$casc_y - 1.0}] [expr {$casc_x + 1.0}] [expr {$casc_y + 1.0}]
@@ -127,11 +127,14 @@ rect metal5 [expr {$casc_x - 0.6}] [expr {$casc_y - 0.6}] [expr {$casc_x + 0.6}]
 rect via4 [expr {$casc_x - 0.15}] [expr {$casc_y - 0.15}] [expr {$casc_x + 0.15}] [expr {$casc_y + 0.15}]
 rect via5 [expr {$casc_x - 0.4}] [expr {$casc_y - 0.4}] [expr {$casc_x + 0.4}] [expr {$casc_y + 0.4}]
 
+# check Magic's own rules, then write the GDS
 select top cell
 puts "ldo_core: bounding box [box values]"
 drc check
 drc catchup
-puts [drc listall why]
+foreach {rule boxes} [drc listall why] {
+    puts "ldo_core: [llength $boxes] x $rule"
+}
 puts "ldo_core: Magic DRC errors [drc list count total]"
 file mkdir build/layout
 gds write build/layout/ldo_core.gds

@@ -1,8 +1,6 @@
 # ldo_core placement and wiring helpers
 
-# Each device exits on metal4 stubs into the channel above its row, where one
-# metal3 track a net runs to that net's metal4 trunk at the right. Metal5 and
-# above are left to Cc.
+# pitches and placement state
 set stub_pitch 0.7
 set track_pitch 0.6
 set terminals {}
@@ -53,7 +51,7 @@ proc row {name y} {
     set last_well {}
 }
 
-# space to the previous device: wells of one net may sit close, other wells need 0.62 um
+# space to the previous device, wider between wells of different nets
 proc spacing {well} {
     global cursor last_well
     if {$last_well eq {}} {
@@ -65,11 +63,6 @@ proc spacing {well} {
     }
     set cursor [expr {$cursor + $space}]
     set last_well $well
-}
-
-proc gap {width} {
-    global cursor
-    set cursor [expr {$cursor + $width}]
 }
 
 proc terminal {net x y} {
@@ -268,8 +261,9 @@ proc endrow {} {
     return $next
 }
 
-# Route every net: stubs up to its track, tracks right to the trunks, trunks up to the top.
-# Nets of one row that are no port end on their track.
+# Route every net: metal4 stubs up to its metal3 track, tracks right to the metal4 trunks,
+# trunks up to the top. Nets of one row that are no port end on their track. Metal5 and
+# above are left to Cc.
 proc route {trunk_x ports top} {
     global terminals tracks
     set rows_of {}
