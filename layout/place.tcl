@@ -81,7 +81,7 @@ proc device {kind w l nf strips gates body} {
         set gates [lrepeat $nf $gates]
     }
 
-    # generate the kit cell
+    # generate the kit cell, with no source vias where every source strip is internal
     set y0 [expr {$row_y + $lift}]
     set last_x $cursor
     set last_lift $lift
@@ -116,6 +116,7 @@ proc device {kind w l nf strips gates body} {
     foreach net $gates {
         if {$net ni $gatenets} {lappend gatenets $net}
     }
+
     # source and drain straps on metal3 inside the diffusion, each net's stub on its first strip
     # (a net named _X joins two fingers on their shared strip and is not routed)
     set k 0
