@@ -1,9 +1,10 @@
 # berth-trim-ldo build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 BUILD := build
 
-.PHONY: all logic typical test clean
+.PHONY: all logic layout extracted picture typical test clean
 
 all: logic typical
 
@@ -14,11 +15,33 @@ $(BUILD)/trim_sar: rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $^
 
+# draw ldo_core in Magic from the kit's device generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/ldo_core.gds
+
+$(BUILD)/layout/ldo_core.gds: layout/ldo_core.tcl layout/place.tcl layout/extblock.py
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ldo_core.tcl < /dev/null
+	test -f $@
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# Magic's netlist of ldo_core with its fingers joined, which the benches simulate
+extracted: $(BUILD)/extracted/ldo_core_merged.spice
+
+$(BUILD)/extracted/ldo_core_merged.spice: $(BUILD)/layout/ldo_core.gds spice/ldo_core.spice spice/ea.spice spice/bias.spice layout/merge_fingers.py layout/extract.toml
+	signoff extract layout/extract.toml ldo_core
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/ldo_core.spice $@ spice/ldo_core.spice
+
+# picture of the drawn core for the layout notes
+picture: $(BUILD)/layout/ldo_core.gds
+	$(PYTHON_EXE) layout/render.py $< doc/ldo_core_layout.png
+
 # run the whole regulator at tt
-typical: logic
+typical: logic extracted
 	signoff sim signoff/ldo.toml regulation quiescent loop loadstep psrr startup trim --corner tt --samples 0
 
-test: logic
+test: logic extracted
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|*/corners.toml) continue;; esac; \
