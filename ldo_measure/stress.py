@@ -21,6 +21,7 @@ TERMINALS = ("drain", "gate", "source", "bulk")
 
 # the kit's sg13_hv subcircuits hold one PSP instance each, named after the subcircuit
 HIGH_VOLTAGE = re.compile(r"^n\.(?P<path>.+)\.nsg13_hv_(?:nmos|pmos)$")
+HIGH_VOLTAGE_MODEL = re.compile(r"(?:^|[:.])sg13g2_hv_(?:nmos|pmos)")
 LISTING_LINE = re.compile(r"^\s*\d+\s*:\s*(?P<card>.*)$")
 
 
@@ -80,10 +81,11 @@ def read_raw(path):
 
 
 def device_nodes(card):
-    """Name and nodes of one card of an expanded ngspice listing."""
+    """Name, nodes and model of one card of an expanded ngspice listing."""
     tokens = card.split()
     name = tokens[0].lower()
     kind = name[0]
+    model = ""
     if kind in "rcl":
         nodes = tokens[1:3]
     elif kind in "nmdq":
@@ -91,18 +93,20 @@ def device_nodes(card):
         assigned = [index for index, token in enumerate(tokens) if "=" in token]
         last = (assigned[0] if assigned else len(tokens)) - 1
         nodes = tokens[1:last]
+        model = tokens[last].lower() if last > 0 else ""
     else:
         raise MeasureError(f"the listing holds {name}, a device whose terminals the stress bench cannot read")
     if len(nodes) < 2 or any("=" in node for node in nodes):
         raise MeasureError(f"cannot read the terminals of {name} in {card!r}")
-    return name, [node.lower() for node in nodes]
+    return name, [node.lower() for node in nodes], model
 
 
 def read_listing(path, macro=MACRO):
     """High-voltage devices of the macro with their four terminals, and the macro's nets.
 
     A net inside one of the kit's device subcircuits (a MIM plate behind its series resistance,
-    a resistor's thermal node) is not a net of the macro.
+    a resistor's thermal node) is not a net of the macro. Such a net is named in the subcircuit
+    that holds every device on it.
     """
     try:
         with open(path, encoding="utf-8", errors="replace") as file:
@@ -125,31 +129,34 @@ def read_listing(path, macro=MACRO):
     if not cards:
         raise MeasureError(f"{path}: no device of the macro {macro} in the listing")
 
-    # read terminals and the kit subcircuit that holds each device
+    # read terminals and the subcircuit that holds each device
     devices = []
-    nodes_of = {}
-    holders = set()
+    holders_of = {}
+    owner_of = {}
     for card in cards:
-        name, nodes = device_nodes(card)
+        name, nodes, model = device_nodes(card)
         path_name = name.split(".", 1)[1]
-        holders.add(path_name.rsplit(".", 1)[0])
-        nodes_of[name] = nodes
+        holder = path_name.rsplit(".", 1)[0]
+        for node in nodes:
+            holders_of.setdefault(node, set()).add(holder)
+            owner_of.setdefault(node, path_name)
+
+        # take a device by its kit subcircuit, or by its model where it stands alone
         match = HIGH_VOLTAGE.match(name)
-        if match:
+        if match or HIGH_VOLTAGE_MODEL.search(model):
+            device = match.group("path") if match else path_name
             if len(nodes) != 4:
-                raise MeasureError(f"{match.group('path')} has {len(nodes)} terminals, not drain, gate, source "
-                                   f"and bulk")
-            devices.append((match.group("path"), nodes))
+                raise MeasureError(f"{device} has {len(nodes)} terminals, not drain, gate, source and bulk")
+            devices.append((device, nodes))
     if not devices:
         raise MeasureError(f"{path}: no sg13_hv device of the macro {macro} in the listing")
 
     # keep the nets that the macro's own netlist names
     nets = {}
-    for name, nodes in nodes_of.items():
-        for node in nodes:
-            if node == GROUND or ("." in node and node.rsplit(".", 1)[0] in holders):
-                continue
-            nets.setdefault(node, name)
+    for node, holders in holders_of.items():
+        if node == GROUND or ("." in node and holders == {node.rsplit(".", 1)[0]}):
+            continue
+        nets[node] = owner_of[node]
     return devices, nets
 
 

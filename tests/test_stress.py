@@ -77,6 +77,18 @@ def test_listing_finds_high_voltage_devices_and_macro_nets():
     assert set(nets) == set(waveforms()) - {"time"}
 
 
+def test_listing_takes_a_bare_high_voltage_instance_by_its_model(tmp_path):
+    path = tmp_path / "listing.txt"
+    text = (CASES / "stress_listing.txt").read_text()
+    card = ("   300 : n.xldo.xmacro.nextra xldo.xmacro.gate xldo.xmacro.ibp vin vin "
+            "sg13g2_hv_pmos_psp w=    1.000000000000000e-06\n")
+    path.write_text(text + card)
+    devices, nets = stress.read_listing(path)
+    assert dict(devices)["xldo.xmacro.nextra"] == ["xldo.xmacro.gate", "xldo.xmacro.ibp", "vin", "vin"]
+    # a device placed straight in the macro's own subcircuit hides none of its nets
+    assert "xldo.xmacro.gate" in nets and "xldo.xmacro.t0b" in nets
+
+
 def test_listing_with_a_device_cut_short_fails():
     with pytest.raises(MeasureError, match="xm6 has 2 terminals"):
         stress.read_listing(CASES / "stress_listing_garbled.txt")
