@@ -62,6 +62,11 @@ for each figure that names the device and terminal pair, or the net and the side
 Note that ngspice warns once for each of the kit's long .model lines, which listing cuts short. The device
 lines are short and are read whole.
 
+At slow_cold the disabled operating point fails gmin and source stepping and takes ngspice's transient
+fallback, as in the regulation, start-up and bias benches, and signoff notes it. A nodeset toward the
+disabled state (a copy of the deck) did not avoid it. The run holds the disabled state for 1 us before EN,
+and the disabled figure there is the same 3.600 V as at the other corners.
+
 One run takes 41 CPU-seconds at tt, 85 at slow_cold and 48 at fast_hot (ngspice alone, on the run decks of
 the results below).
 
