@@ -4,8 +4,8 @@ Crossing runs
 The three corners in CI pair slow transistors with cold, low VIN, low DVDD and wcs passives, and fast
 transistors with hot, high VIN, high DVDD and bcs passives. The specification's ranges allow other
 crossings, so each block's shortest bench was run once at the crossings below, outside CI, before the corners
-count as closed. Every figure comes from the schematic, on the circuits of commit 2b3833b, the newest on main
-when the runs were made.
+count as closed. Every figure comes from the schematic, on the circuits of commit 428d00e, the newest on main
+when the runs were made. The same runs on the earlier circuits of commit 2b3833b are summed up at the end.
 
 Most cases are a CI corner with an override of ``signoff sim``. The cases with typical transistors and wcs or
 bcs passives, and the VIN ramp, need corners or a deck that CI does not have. For those you write this
@@ -54,33 +54,38 @@ level shifters must flip with the weakest pull-downs against the strongest loads
      - Command
      - Figures
      - State
-   * - level shifters (EN)
+   * - level shifters (EN) and bias
      - ``signoff sim signoff/ldo.toml bias codes --corner slow_cold --at vdd=3.6 -j 2``
-     - started 1, READY first above half of VIN 151 ns after EN
-     - met (bias_startup)
+     - no value, the disabled operating point fails
+     - **not measured** (bias_startup)
    * - level shifters (trim) and divider
      - the same run
-     - every code reached the divider, range −11.19 % and +10.49 %, LSB 0.700 %
+     - every code reached the divider, range −11.20 % and +10.49 %, LSB 0.700 %
      - met (trim_range_low, trim_range_high)
    * - comparator
-     - ``signoff sim signoff/ldo.toml comparator --corner slow_cold --at vdd=3.6 -j 2``
+     - ``signoff sim signoff/ldo.toml comparator --corner slow_cold --at vdd=3.6``
      - 29 of 30 samples give σ 7.02 mV (mean +2.05 mV, −16.0 to +13.4 mV), sample 14 fails the bench
      - **missed** (comparator_offset, σ at most 4 mV)
    * - stress
      - ``signoff sim signoff/ldo.toml stress --corner tt,slow_cold,fast_hot -j 2``
-     - terminal_max_v 3.626 V, rail_excursion_v 0.102 V
-     - **missed** and met (the project's stress rows)
+     - no value, the disabled operating point fails
+     - **not measured** (the project's stress rows)
 
-The comparator sits on DVDD alone and its bench leaves VIN unconnected, so this result holds at the
-slow_cold corner itself, where CI runs no mismatch samples. The same command at tt gives σ 1.75 mV over 30
-samples. Sample 14 ends with 11 of 12 bisection runs passing their checks, the mark of an offset outside the
-bench's ±20 mV bracket: a copy of its run deck with the bracket widened to ±60 mV gives +50.0 mV. The
-comparator's tail (0.3 um wide, 8 um long) is driven from DVDD 1.08 V, so at ss and −40 °C it runs close to
-its threshold, and the decision then rests on the latch more than on the input pair. That reading was not
-checked by a further run.
+The bias and stress benches start from the operating point with EN low, and at this crossing it fails gmin
+stepping, source stepping and ngspice's transient fallback, with every node voltage nan. Copies of the bias
+run deck reduced to that operating point fail at VIN 3.3 and 3.6 V and converge through the fallback at 3.0
+and 2.4 V. A copy whose weak pull-up stack in the bias generator (XM10a to XM10d) was replaced by one of its
+devices converged at 3.6 V through the fallback, so the stack is the first suspect. The codes bench starts
+enabled and is not affected. The circuits were not changed.
 
-The stress row is missed by 26 mV here, on the trim line T0B (the note on device stress at the top of VIN
-gives the cause).
+The comparator sits on DVDD alone and its bench leaves VIN unconnected, so its result holds at the slow_cold
+corner itself, where CI runs no mismatch samples. On commit 2b3833b, whose comparator and bench are the same,
+the same command gave the same figures, and at tt it gave σ 1.75 mV over 30 samples. A sample that ends with
+11 of 12 bisection runs passing their checks has its offset outside the bench's ±20 mV bracket: a copy of the
+run deck of sample 14 (commit 2b3833b) with the bracket widened to ±60 mV gives +50.0 mV. The comparator's
+tail (0.3 um wide, 8 um long) is driven from DVDD 1.08 V, so at ss and −40 °C it runs close to its threshold,
+and the decision then rests on the latch more than on the input pair. That reading was not checked by a
+further run.
 
 Fast and hot at the bottom of VIN
 ---------------------------------
@@ -94,61 +99,57 @@ pass leakage at no load, which the divider current must absorb, and the headroom
 
    * - Load
      - VOUT
-     - Pass gate
      - State
    * - 0 mA
-     - 1.2108 V
-     - 1.417 V, 0.383 V below VIN
+     - 1.2084 V
      - met (function_corners, 1.17 to 1.23 V)
    * - 10 mA
-     - 1.2078 V
-     - 0.754 V
+     - 1.2057 V
      - met
 
-The gate voltages come from copies of the two run decks that also saved the gate. At no load the amplifier
-holds the gate 0.383 V below VIN, 83 mV inside its VIN − 0.3 V ceiling, so the pass leakage stays within what
-the divider takes. At 10 mA the gate sits 0.45 V above the 0.3 V floor.
+VOUT holds its regulated value with no load, so the pass leakage stays within what the divider takes. On the
+earlier circuits, copies of the two run decks that also saved the gate put it at 1.417 V at no load (0.383 V
+below VIN and 83 mV inside the amplifier's VIN − 0.3 V ceiling) and at 0.754 V at 10 mA (0.45 V above the
+0.3 V floor). Those copies were not repeated on the present circuits.
 
 Typical transistors with wcs and bcs passives
 ---------------------------------------------
 
 These runs show the span of the bias current, the divider and the trim range when the rppd resistors move
 without the transistors. They used the two corners of the configuration above:
-``signoff sim build/crossings/crossing.toml bias codes --corner tt_wcs,tt_bcs -j 2``.
+``signoff sim build/crossings/crossing.toml bias codes --corner tt_wcs,tt_bcs -j 2``, and the typical
+current came from ``signoff sim signoff/ldo.toml bias --corner tt``.
 
 .. list-table::
    :header-rows: 1
 
    * - Passives
-     - Bias current
-     - bias started
+     - EA reference current, settled
+     - READY rises
      - Range
      - LSB, worst step
      - State
    * - typ (tt)
-     - 0.989 uA
+     - 2.044 uA
      - 1
      -
      -
      -
    * - wcs
-     - 0.882 uA (0.89 of typ)
+     - 1.826 uA (0.89 of typ)
      - 1
-     - −11.19 %, +10.50 %
-     - 0.700 %, 0.016 LSB
+     - −11.20 %, +10.50 %
+     - 0.700 %, 0.013 LSB
      - met
    * - bcs
-     - 1.124 uA (1.14 of typ)
+     - 2.320 uA (1.14 of typ)
      - 1
      - −11.21 %, +10.50 %
-     - 0.700 %, 0.006 LSB
+     - 0.700 %, 0.007 LSB
      - met
 
-The bias current is the drain current of XM3 in the beta multiplier, 10 us after EN, from copies of the bias
-run decks that saved it (the typ row is the same deck with the typical passives). It stays inside the 0.6 to
-1.6 times of typical that the bias generator is designed for. Note that in all three runs READY first
-crosses half of VIN 18 ns after EN, from the enable kick rather than the bias current, which the bias bench
-does not yet tell apart.
+The bias current stays inside the 0.6 to 1.6 times of typical that the bias generator is designed for, and
+READY rises once in each run (bias_startup met).
 
 VIN ramp with DVDD absent
 -------------------------
@@ -164,43 +165,54 @@ comparison. It was run with
 
    * - Corner
      - EN_HV peak
-     - Trim lines peak
      - READY peak
      - VOUT peak
      - VIN current peak
      - Shifters alone
      - VIN current at rest
    * - tt
-     - 0.117 V
-     - 0.395 V
-     - 0.122 V
-     - 57 mV
-     - 16.7 uA
+     - 3.600 V
+     - 3.600 V
+     - 1.071 V
+     - 290 uA
      - 3.0 uA
-     - 0.094 uA
+     - 87.6 uA
    * - slow_cold
-     - 0.150 V
-     - 0.342 V
-     - 0.118 V
-     - 60 mV
-     - 22.2 uA
-     - 3.7 uA
-     - 0.092 uA
+     - 3.600 V
+     - 3.600 V
+     - 1.059 V
+     - 364 uA
+     - 3.9 uA
+     - 66.5 uA
    * - fast_hot
-     - 0.077 V
-     - 0.339 V
-     - 0.117 V
-     - 69 mV
-     - 15.8 uA
-     - 1.1 uA
-     - 0.118 uA
+     - 3.600 V
+     - 3.600 V
+     - 1.079 V
+     - 276 uA
+     - 1.0 uA
+     - 112 uA
 
-EN_HV, READY and the trim lines stay low, and the pass gate follows VIN within 0.37 V, so the regulator does
-not enable. The macro draws more than the shifters alone, but as a plateau over the ramp and not as a
-spike. On copies of the tt run deck, a 40 us ramp gives 4.2 uA (shifters 1.5 uA) and a 100 us ramp 1.8 uA
-(shifters 0.8 uA), so the current follows the ramp rate and charges the macro's capacitance on VIN, with the
-pass device's subthreshold current while the gate lags VIN. Both cases are met. Note that the 100 us ramp at
-50 ns steps stopped with "timestep too small" on node vin at VIN 0.8 V, and it completed at 10 ns steps.
+Both conditions are **missed** at every corner. The EN level shifter inside the macro wakes with EN_HV high,
+while the same shifter alone on the second supply wakes low, so the bias starts, READY rises and the regulator
+turns on with DVDD absent and code 0 on the divider. In the slow_cold run EN_HV tracks VIN from about 0.9 V on
+(3.6 us), and EN_HVB stays at ground. EN_HV is the gate of the PMOS switches XM7, XM9 and XM20 in the bias
+generator, whose sources and wells are on VIN, so it is coupled up with VIN. In the earlier circuits EN_HVB
+also drove a large PMOS gate (the weak pull-up XM10, 250 um² of gate), which balanced the latch, and the
+shifter woke low there. This reading of the cause was not checked by a further run. The tt run stopped with
+"timestep too small" at 3.8 us, where the latch decides, and the figures for tt come from a copy of its run
+deck at 2 ns steps. The circuits were not changed.
+
+Earlier circuits
+----------------
+
+The same runs were first made on the circuits of commit 2b3833b. There the disabled operating point at ss,
+−40 °C and VIN 3.6 V converged through the transient fallback, the bias bench at that crossing gave started
+1, and the stress bench gave 3.626 V and 0.102 V. Regulation at ff, 85 °C, 1.8 V gave 1.2108 V (0 mA) and
+1.2078 V (10 mA), and the passives runs gave the same ranges within 0.02 %, with the beta multiplier's
+branch current at 0.89 (wcs) and 1.14 (bcs) times its typical 0.989 uA. In the VIN ramp EN_HV peaked at
+0.08 to 0.15 V, READY at 0.12 V and VOUT at 57 to 69 mV, and VIN drew 16 to 22 uA against 1.1 to 3.7 uA
+for the shifters alone, as a plateau that fell with the ramp rate (4.2 uA over a 40 us ramp and 1.8 uA over
+100 us on copies of the tt run deck) and not as a spike.
 
 Summary
 -------
@@ -209,15 +221,15 @@ Summary
    :header-rows: 1
 
    * - Crossing
-     - Missed
+     - Missed or not measured
    * - ss, −40 °C, VIN 3.6 V, DVDD 1.08 V
-     - comparator offset σ 7.02 mV against 4 mV, with one sample outside the bench's bracket; stress
-       terminal voltage 3.626 V against 3.6 V
+     - the disabled operating point fails, so the bias and stress benches give no value; comparator offset
+       σ 7.02 mV over 29 samples against 4 mV, with one sample outside the bench's bracket
    * - ff, 85 °C, VIN 1.8 V
      - none
    * - typical transistors, wcs and bcs passives
      - none
    * - VIN ramp with DVDD at 0 V
-     - none
+     - EN_HV wakes high and the regulator turns on, at every corner
 
-Neither missed case has been mended, and both stand in the pending list.
+None of these has been mended, and each stands in the pending list.

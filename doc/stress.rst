@@ -62,21 +62,16 @@ for each figure that names the device and terminal pair, or the net and the side
 Note that ngspice warns once for each of the kit's long .model lines, which listing cuts short. The device
 lines are short and are read whole.
 
-At slow_cold the disabled operating point fails gmin and source stepping and takes ngspice's transient
-fallback, as in the regulation, start-up and bias benches, and signoff notes it. A nodeset toward the
-disabled state (a copy of the deck) did not avoid it. The run holds the disabled state for 1 us before EN,
-and the disabled figure there is the same 3.600 V as at the other corners.
-
 One run takes 41 CPU-seconds at tt, 85 at slow_cold and 48 at fast_hot (ngspice alone, on the run decks of
-the results below).
+the circuits of commit 2b3833b).
 
 Results
 -------
 
 The figures come from the schematic, from
 ``signoff sim signoff/ldo.toml stress --corner tt,slow_cold,fast_hot -j 2`` on the circuits of commit
-2b3833b. Times are counted from the start of each run, and EN rises at 1.000 us. The run read 149 sg13_hv
-devices and 198 nets.
+428d00e, in which READY comes from the bias current. Times are counted from the start of each run, and EN
+rises at 1.000 us. The run read 159 sg13_hv devices and 204 nets.
 
 .. list-table::
    :header-rows: 1
@@ -87,53 +82,72 @@ devices and 198 nets.
      - rail_excursion_v
      - Worst net
    * - tt
-     - 3.680 V, missed
-     - xcore.xbias.xm6, drain to gate, start-up run at 1.028 us
-     - 0.087 V, met
-     - xcore.xbias.nb below ground, at the same time
+     - 3.929 V, missed
+     - xpass.xmdetu, gate to drain, start-up run at 1.220 us
+     - 0.340 V, **missed**
+     - xpass.detu above VIN, start-up run at 1.218 us
    * - slow_cold
-     - 3.626 V, missed
-     - xsh_t0.xmdt, drain to source, start-up run at 1.366 us
-     - 0.102 V, met
-     - xcore.xbias.nb below ground, start-up run at 1.035 us
+     - no value
+     - the disabled operating point fails
+     - no value
+     -
    * - fast_hot
-     - 3.667 V, missed
-     - xcore.xbias.xm6, drain to gate, start-up run at 1.025 us
-     - 0.072 V, met
-     - xcore.xbias.nb below ground, at the same time
+     - 3.760 V, missed
+     - xpass.xmdetu, gate to drain, start-up run at 1.236 us
+     - 0.169 V, met
+     - xpass.detu above VIN, start-up run at 1.235 us
 
-Split by phase, the largest terminal voltage is 3.600 V in the disabled state at every corner, where many
-devices hold exactly VIN. It is 3.603 V (tt), 3.608 V (slow_cold) and 3.604 V (fast_hot) in the load step
-run, on xsh_t0.xmdt, and the start-up run gives the figures above.
+Split by phase, the largest terminal voltage is 3.600 V in the disabled state (tt and fast_hot), where many
+devices hold exactly VIN, and 3.603 V (tt) and 3.604 V (fast_hot) in the load step run, on xsh_t0.xmdt.
+Everything above that comes from the first 250 ns of start-up.
 
-Causes of the missed row
-------------------------
+On the earlier circuits of commit 2b3833b the same command gave 3.680, 3.626 and 3.667 V (tt, slow_cold,
+fast_hot) and 0.087, 0.102 and 0.072 V, with XM6 and T0B as the worst devices and NB as the worst net.
 
-Three events put a net slightly outside the rails while a device across it holds the other rail. Each was
-read from the saved waveforms of the runs above.
+Causes of the missed rows
+-------------------------
 
-**Enable kick on NB.** About 17 ns after EN the start-up kick pulls PB down from VIN by 1.05 V within 11 ns
-(tt). Nothing holds NB at that moment, because the diode XM3 is still off and XM8 has just been released, and
-NB follows PB through the gate-drain capacitance of XM2 and XM4 to −87 mV (tt), −102 mV (slow_cold) and
-−72 mV (fast_hot). IBP, the drain of XM6, still sits at 3.593 V on the driver's reference diode, so XM6 sees
-3.68 V from drain to gate for about 20 ns. EN_HVB had by then fallen from 3.6 to 0.9 V with NB still within
-2 mV of ground, so the gate edge of XM8 is not the cause. The same enable edge raises READY for a moment
-about 18 ns after EN (0.36 V here, half of VIN in the bias bench).
+Each cause was read from the saved waveforms of the runs above, at tt unless stated.
 
-**VOUT below ground after READY.** Once READY rises, IBP falls from 3.59 to 2.95 V as the driver bias
-starts, and DETU follows it through its 51 kohm. XCu (2 pF) carries that step into VOUT, with a smaller share
-from CASC through Cc, and only the divider restores VOUT. VOUT sits 26 mV below ground at tt (24 mV at
-fast_hot, 5 mV at slow_cold) for about 0.4 us, and the pass device sees 3.626 V from source to drain. The
-design review saw the same dip (review of the first circuit, finding 21).
+**VOUT kick before the soft-start ramp.** READY rises 115 ns after EN. Within 90 ns the amplifier pulls
+the pass gate from VIN to 2.71 V, and VOUT jumps from −19 mV to 0.81 V within 30 ns (0.72 V at
+fast_hot) while VREF_SS is still 25 mV. XCu (2 pF) carries that jump into DETU, the undershoot detector's
+gate, which its 51 kohm from IBP cannot hold, so DETU rises 0.340 V above VIN (0.169 V at fast_hot) and
+XMdetu sees 3.93 V from gate to drain. This is the kick of the design review (review of the first circuit,
+finding 21), which with the earlier circuits reached 0.53 V. It misses both rows at tt.
+
+**Enable kick on NB.** About 5 ns after EN the start-up kick pulls PB down by 1.1 V within 15 ns. Nothing
+holds NB at that moment, because the diode XM3 is still off and XM8 has just been released, and NB follows
+PB through the gate-drain capacitance of XM2 and XM4 to −89 mV (−78 mV at fast_hot). IBP, the drain of XM6,
+still sits at 3.593 V on the driver's reference diode, so XM6 sees 3.68 V from drain to gate for about
+20 ns. The falling edge of EN_HVB on XM8's gate took NB only to −11 mV before PB moved.
+
+**Weak pull-up stack above VIN.** As EN_HV rises, P1, the first inner node of the stack XM10a to XM10d,
+rises 82 mV above VIN for a few nanoseconds (84 mV at fast_hot) while SU is kicked first up and then down.
+XM10a and XM10b, whose gates are on GND, see 3.68 V. The coupling path was not traced.
 
 **Trim lines above VIN.** T0B, T1B, T2B and T3B drive the gates of 16, 8, 4 and 2 mux switches, whose
-channels sit at the tap voltages. When the taps jump, the gate-to-channel capacitance lifts a line that is
-high faster than the shifter's load PMOS (0.5 um wide, 1 um long) pulls it back. T0B rises 18 mV (tt), 26 mV
-(slow_cold) and 23 mV (fast_hot) above VIN at the VOUT pulse that comes before the soft-start ramp, and 3 to
-8 mV at the first load edge, and the lines with fewer gates rise less in the same order. Every device on T0B
-that holds ground (the shifter's XMdt and keepers, and the switches from gate to bulk) then exceeds 3.6 V.
+channels sit at the tap voltages. When the taps jump with VOUT, the gate-to-channel capacitance lifts a line
+that is high faster than the shifter's load PMOS (0.5 um wide, 1 um long) pulls it back. T0B rises 42 mV
+above VIN at the VOUT kick (37 mV at fast_hot) and 3 to 4 mV at the first load edge, and the lines with fewer
+gates rise less in the same order. Every device on T0B that holds ground (the shifter's XMdt and keepers, and
+the switches from gate to bulk) then exceeds 3.6 V.
 
-The rail excursion row is met at every corner with a margin of 0.2 V. The terminal row is missed by 26 to
-80 mV and stands in the pending list. Its limit is unchanged, and the circuits were not changed for this
-note. A fix must hold NB during the kick, keep VOUT from being pulled below ground when the driver bias
-starts, and hold the trim lines at VIN against the mux gates.
+**VOUT below ground.** Once READY rises, IBP falls as the driver bias starts, and DETU follows it through
+its 51 kohm, so XCu pulls VOUT 19 mV below ground (23 mV at fast_hot) before the kick. The pass device then
+sees 3.62 V from source to drain.
+
+**Disabled operating point at slow_cold.** With VIN at 3.6 V, ss and −40 °C, the operating point with EN
+low fails gmin stepping, source stepping and the transient fallback (timestep too small, every node voltage
+nan), so the start-up run, and with it the figures, is missing at slow_cold. The bias bench fails the same
+way there (``signoff sim signoff/ldo.toml bias --corner slow_cold --at vdd=3.6``), and copies of its deck
+reduced to the operating point fail at VIN 3.3 V and converge through the fallback at 3.0 and 2.4 V. In a
+copy whose weak pull-up stack XM10a to XM10d was replaced by one of its devices, the operating point at
+3.6 V converged through the fallback. The earlier circuits converged there through the fallback, and a
+nodeset toward the disabled state did not avoid the fallback.
+
+The terminal row is missed by 160 to 329 mV, and the rail excursion row by 40 mV at tt. Both stand in the
+pending list. Their limits are unchanged, and the circuits were not changed for this note. A fix must order
+the gate release after the soft-start ramp has begun or keep XCu's kick off DETU, hold NB and P1 during the
+enable edge, hold the trim lines at VIN against the mux gates, and let the disabled state converge at
+slow_cold with VIN at 3.6 V.

@@ -57,18 +57,20 @@ The project's own rows:
 | offset_load_shift (1 to 10 mA, 3σ) | ± 0.25 % | −0.158 to −0.120 % | tt, 30 samples | offset | met |
 | cascode_branch_current (10 mA) | ≥ 0 µA over the tail | 5.9 µA | slow_cold | cascode | met |
 | cascode_sink_headroom | ≥ 0.1 V | 0.033 V | slow_cold, 0 mA | cascode | missed |
-| stress_terminal_voltage (VIN 3.6 V) | ≤ 3.6 V | 3.680 V | tt | stress | missed |
-| stress_rail_excursion (VIN 3.6 V) | ≤ 0.3 V | 0.102 V | slow_cold | stress | met |
+| stress_terminal_voltage (VIN 3.6 V) | ≤ 3.6 V | 3.929 V | tt | stress | missed |
+| stress_rail_excursion (VIN 3.6 V) | ≤ 0.3 V | 0.340 V | tt | stress | missed |
 
 The two stress rows came after that run. Their figures come from
-`signoff sim signoff/ldo.toml stress --corner tt,slow_cold,fast_hot -j 2` on the same circuit, and the note
-Device stress at the top of VIN in doc/ gives the device and the cause behind each.
+`signoff sim signoff/ldo.toml stress --corner tt,slow_cold,fast_hot -j 2` on the newer circuits of commit
+428d00e, and slow_cold gives no value because its disabled operating point fails at VIN 3.6 V. The note
+Device stress at the top of VIN in doc/ gives the device and the cause behind each figure.
 
 The crossings that the specification's ranges allow beyond the three corners (slow and cold at VIN 3.6 V,
 fast and hot at VIN 1.8 V, typical transistors with wcs and with bcs passives, and a VIN ramp with DVDD at
-0 V) were run once outside CI on the same circuit, and the note Crossing runs in doc/ records each. Two rows
-are missed there: the comparator's offset σ is 7.02 mV against 4 mV at ss, −40 °C and DVDD 1.08 V, and the
-stress terminal voltage is 3.626 V against 3.6 V.
+0 V) were run once outside CI on the circuits of commit 428d00e, and the note Crossing runs in doc/ records
+each. Three cases fail there: the disabled operating point at ss, −40 °C and VIN 3.6 V does not converge,
+the comparator's offset σ at ss, −40 °C and DVDD 1.08 V exceeds 4 mV, and with DVDD absent the EN level
+shifter wakes high, so the regulator turns on.
 
 signoff/pending lists every row that is not met, with its figure and reason, and the parts that are not built
 yet. The notes in doc/ record each design failure and each attempt at a missed row, and doc/design_review.rst
