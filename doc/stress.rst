@@ -44,7 +44,7 @@ temperature, passives and DVDD, with VIN at 3.6 V. It makes two transients:
 
 The first microsecond of the start-up run is the disabled state. The deck moves from the first run to the
 second with ``alterparam stage=1`` and ``reset``. The peaks do not depend on the step: a copy of the tt run deck
-that took the first 2.5 us of the start-up run at 0.5 ns steps gave the same worst figures within 0.2 mV.
+(commit 2b3833b) that took the first 2.5 us of the start-up run at 0.5 ns steps gave the same worst figures within 0.2 mV.
 
 The deck saves every net voltage and none of the models' internal nodes (``.save nointernals``), writes each
 run as a binary rawfile, and writes the flat netlist with ``listing expand``. From that listing the post
