@@ -1,0 +1,153 @@
+Device stress at the top of VIN
+===============================
+
+The sg13_hv devices are rated for the 3.3 V supply with its 10 % tolerance, so no two terminals of an hv
+device may differ by more than 3.6 V, the top of VIN. A disabled pass device with VOUT at 0 V sees exactly
+VIN from gate to drain, which this bound admits. No net of the macro may leave the rails by more than 0.3 V,
+because a net driven outside them forward-biases junctions and stresses gates beyond VIN. The project holds
+both as its own rows, at VIN 3.6 V and every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - stress_terminal_voltage
+     - stress.terminal_max_v
+     - at most 3.6 V
+   * - stress_rail_excursion
+     - stress.rail_excursion_v
+     - at most 0.3 V (0 when no net leaves the rails)
+
+Testbench
+---------
+
+The stress bench runs the whole macro with the nominal code, the 50 pF load and the corner's process,
+temperature, passives and DVDD, with VIN at 3.6 V. It makes two transients:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Starts from
+     - Stimulus
+     - Window and step
+   * - start-up
+     - the operating point with EN low
+     - EN rises at 1 us, 0.1 mA load
+     - 26 us at 10 ns, as in the start-up bench
+   * - load step
+     - the operating point with EN high
+     - 0.1 to 10 mA at 0.5 us and back at 4.5 us, 100 ns edges
+     - 8.5 us at 2 ns, as in the load step bench
+
+The first microsecond of the start-up run is the disabled state. The deck moves from the first run to the
+second with ``alterparam stage=1`` and ``reset``. The peaks do not depend on the step: a copy of the tt run deck
+(commit 2b3833b) that took the first 2.5 us of the start-up run at 0.5 ns steps gave the same worst figures within 0.2 mV.
+
+The deck saves every net voltage and none of the models' internal nodes (``.save nointernals``), writes each
+run as a binary rawfile, and writes the flat netlist with ``listing expand``. From that listing the post
+(``python3 -m ldo_measure.stress``) takes:
+
+* every sg13_hv device under the macro instance, with its drain, gate, source and bulk;
+* every net on a device of the macro, except the nets inside the kit's own device subcircuits (the MIM plate
+  behind its series resistance and a resistor's thermal node).
+
+A device added later is therefore checked with no change to the bench. A device whose terminals cannot be
+read, or a net that was not saved, stops the post with an error that names it. The post also stops when the
+start-up run did not start disabled and end with READY high, or when the load step run did not start enabled
+or its load did not step. Next to the two figures it prints how many devices and nets it read, and one line
+for each figure that names the device and terminal pair, or the net and the side, with the run and the time.
+Note that ngspice warns once for each of the kit's long .model lines, which listing cuts short. The device
+lines are short and are read whole.
+
+One run takes 41 CPU-seconds at tt, 85 at slow_cold and 48 at fast_hot (ngspice alone, on the run decks of
+the circuits of commit 2b3833b).
+
+Results
+-------
+
+The figures come from the schematic, from
+``signoff sim signoff/ldo.toml stress --corner tt,slow_cold,fast_hot -j 2`` on the circuits of commit
+428d00e, in which READY comes from the bias current. Times are counted from the start of each run, and EN
+rises at 1.000 us. The run read 159 sg13_hv devices and 204 nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - terminal_max_v
+     - Worst device
+     - rail_excursion_v
+     - Worst net
+   * - tt
+     - 3.929 V, missed
+     - xpass.xmdetu, gate to drain, start-up run at 1.220 us
+     - 0.340 V, **missed**
+     - xpass.detu above VIN, start-up run at 1.218 us
+   * - slow_cold
+     - no value
+     - the disabled operating point fails
+     - no value
+     -
+   * - fast_hot
+     - 3.760 V, missed
+     - xpass.xmdetu, gate to drain, start-up run at 1.236 us
+     - 0.169 V, met
+     - xpass.detu above VIN, start-up run at 1.235 us
+
+Split by phase, the largest terminal voltage is 3.600 V in the disabled state (tt and fast_hot), where many
+devices hold exactly VIN, and 3.603 V (tt) and 3.604 V (fast_hot) in the load step run, on xsh_t0.xmdt.
+Everything above that comes from the first 250 ns of start-up.
+
+On the earlier circuits of commit 2b3833b the same command gave 3.680, 3.626 and 3.667 V (tt, slow_cold,
+fast_hot) and 0.087, 0.102 and 0.072 V, with XM6 and T0B as the worst devices and NB as the worst net.
+
+Causes of the missed rows
+-------------------------
+
+Each cause was read from the saved waveforms of the runs above, at tt unless stated.
+
+**VOUT kick before the soft-start ramp.** READY rises 115 ns after EN. Within 90 ns the amplifier pulls
+the pass gate from VIN to 2.71 V, and VOUT jumps from −19 mV to 0.81 V within 30 ns (0.72 V at
+fast_hot) while VREF_SS is still 25 mV. XCu (2 pF) carries that jump into DETU, the undershoot detector's
+gate, which its 51 kohm from IBP cannot hold, so DETU rises 0.340 V above VIN (0.169 V at fast_hot) and
+XMdetu sees 3.93 V from gate to drain. This is the kick of the design review (review of the first circuit,
+finding 21), which with the earlier circuits reached 0.53 V. It misses both rows at tt.
+
+**Enable kick on NB.** About 5 ns after EN the start-up kick pulls PB down by 1.1 V within 15 ns. Nothing
+holds NB at that moment, because the diode XM3 is still off and XM8 has just been released, and NB follows
+PB through the gate-drain capacitance of XM2 and XM4 to −89 mV (−78 mV at fast_hot). IBP, the drain of XM6,
+still sits at 3.593 V on the driver's reference diode, so XM6 sees 3.68 V from drain to gate for about
+20 ns. The falling edge of EN_HVB on XM8's gate took NB only to −11 mV before PB moved.
+
+**Weak pull-up stack above VIN.** As EN_HV rises, P1, the first inner node of the stack XM10a to XM10d,
+rises 82 mV above VIN for a few nanoseconds (84 mV at fast_hot) while SU is kicked first up and then down.
+XM10a and XM10b, whose gates are on GND, see 3.68 V. The coupling path was not traced.
+
+**Trim lines above VIN.** T0B, T1B, T2B and T3B drive the gates of 16, 8, 4 and 2 mux switches, whose
+channels sit at the tap voltages. When the taps jump with VOUT, the gate-to-channel capacitance lifts a line
+that is high faster than the shifter's load PMOS (0.5 um wide, 1 um long) pulls it back. T0B rises 42 mV
+above VIN at the VOUT kick (37 mV at fast_hot) and 3 to 4 mV at the first load edge, and the lines with fewer
+gates rise less in the same order. Every device on T0B that holds ground (the shifter's XMdt and keepers, and
+the switches from gate to bulk) then exceeds 3.6 V.
+
+**VOUT below ground.** Once READY rises, IBP falls as the driver bias starts, and DETU follows it through
+its 51 kohm, so XCu pulls VOUT 19 mV below ground (23 mV at fast_hot) before the kick. The pass device then
+sees 3.62 V from source to drain.
+
+**Disabled operating point at slow_cold.** With VIN at 3.6 V, ss and −40 °C, the operating point with EN
+low fails gmin stepping, source stepping and the transient fallback (timestep too small, every node voltage
+nan), so the start-up run, and with it the figures, is missing at slow_cold. The bias bench fails the same
+way there (``signoff sim signoff/ldo.toml bias --corner slow_cold --at vdd=3.6``), and copies of its deck
+reduced to the operating point fail at VIN 3.3 V and converge through the fallback at 3.0 and 2.4 V. In a
+copy whose weak pull-up stack XM10a to XM10d was replaced by one of its devices, the operating point at
+3.6 V converged through the fallback. The earlier circuits converged there through the fallback, and a
+nodeset toward the disabled state did not avoid the fallback.
+
+The terminal row is missed by 160 to 329 mV, and the rail excursion row by 40 mV at tt. Both stand in the
+pending list. Their limits are unchanged, and the circuits were not changed for this note. A fix must order
+the gate release after the soft-start ramp has begun or keep XCu's kick off DETU, hold NB and P1 during the
+enable edge, hold the trim lines at VIN against the mux gates, and let the disabled state converge at
+slow_cold with VIN at 3.6 V.
