@@ -45,11 +45,16 @@ device nmos 5.2 10 2 {PD GND PCB} IBIAS_N GND
 device nmos 1 20 1 {NCB GND} NCB GND
 
 # bias switches, kick and ready buffers of ldo_bias
-device nmos 1 5 1 {PB KICK} SU GND
-device nmos 1 0.6 2 {NB GND KICK} {EN_HVB EN_HV} GND
+device nmos 1 3 1 {KICK GND} SU GND
+device nmos 1 0.6 1 {NB GND} EN_HVB GND
+device nmos 1 0.6 1 {PB KICK} EN_HV GND
 device nmos 0.5 0.6 1 {SRB GND} SR GND
 device nmos 0.5 0.6 1 {READYB GND} SRB GND
 device nmos 0.5 0.6 1 {READY GND} READYB GND
+
+# XM27, the EN_HVB balance capacitance, in two halves
+device pmos 10 12.5 1 {VIN VIN} EN_HVB VIN
+device pmos 10 12.5 1 {VIN VIN} EN_HVB VIN
 set y [endrow]
 
 # PMOS mirror loads XMla and XMlb interdigitated, cascodes XMpa and XMpbc in groups
@@ -68,6 +73,7 @@ device pmos 10.67 2 12 {CS VIN CS VIN CS VIN CS VIN CS VIN CS VIN CS} PD VIN
 device pmos 10.5 2 4 {PD VIN NCB VIN PD} PD VIN
 device pmos 1 2 1 {PCB VIN} PCB VIN
 
+
 # input pair XMinp (p) and XMinn (n) as p p n n n n p p between two dummies tied to CS
 device pmos 7.5 1.5 10 {CS CS CASC CS FB CS FB CS CASC CS CS} \
     {CS VREF_SS VREF_SS VFB VFB VFB VFB VREF_SS VREF_SS CS} CS
@@ -78,22 +84,20 @@ row bias $y
 resistor 1 9.74 28 VIN RS
 device pmos 10 1.5 8 {NB RS NB RS NB RS NB RS NB} PB RS
 device pmos 10 1.5 7 {SR VIN IBIAS_N VIN IBIAS_N VIN PB VIN} PB VIN
-device pmos 10 1.5 8 {IBIAS_N BST IBIAS_N BST IBIAS_N BST IBIAS_N BST IBIAS_N} PB VIN
 
-# weak pull-up XM10a to XM10d in two stacked halves, small PMOS on top in the gap between strips
-device pmos 0.5 25 2 {SU _P1 P2} GND VIN
+
+# weak pull-up XM10, small PMOS on top of it
+device pmos 0.5 25 1 {SU VIN} GND VIN
 set base $last_x
 set step [expr {$last_height - 0.1}]
-place_at [expr {$base + 2.2}] $step pmos 0.5 25 2 {P2 _P3 VIN} GND VIN
 set x [expr {$base + 6.0}]
-set x [place_at $x [expr {2 * $step}] pmos 1 0.5 2 {PB VIN SU} EN_HV VIN]
-set x [place_at [expr {$x + 1.5}] [expr {2 * $step}] pmos 1 0.5 2 {SR VIN READY} {EN_HV READYB} VIN]
-set x [place_at [expr {$x + 1.5}] [expr {2 * $step}] pmos 1 0.5 2 {SRB VIN READYB} {SR SRB} VIN]
-set x [place_at [expr {$x + 1.5}] [expr {2 * $step}] pmos 2 0.5 1 {BST VIN} READY VIN]
+set x [place_at $x $step pmos 1 0.5 2 {PB VIN SU} EN_HV VIN]
+set x [place_at [expr {$x + 1.5}] $step pmos 1 0.5 2 {SR VIN READY} {EN_HV READYB} VIN]
+set x [place_at [expr {$x + 1.5}] $step pmos 1 0.5 2 {SRB VIN READYB} {SR SRB} VIN]
 
-# NMOS mirror XM3, XM6 and XM4 in one device, XM11 on top of it
+# NMOS mirror XM3, XM6 and XM4 in one device, then XM11
 device nmos 4 8 4 {NB GND IBP GND PB} NB GND
-place_at [expr {$last_x + 4.0}] [expr {$last_height - 0.1}] nmos 4 8 1 {SU GND} NB GND
+device nmos 8 8 4 {SU GND SU GND SU} NB GND
 set y [endrow]
 
 # route, then label the ports on their metal4 trunks at the top edge

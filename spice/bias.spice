@@ -42,36 +42,29 @@ XM4 PB NB GND GND sg13_hv_nmos w=4u l=8u ng=1
 XM5 IBIAS_N PB VIN VIN sg13_hv_pmos w=40u l=1.5u ng=4 $ 2 uA into the ea reference diode
 XM6 IBP NB GND GND sg13_hv_nmos w=8u l=8u ng=2 $ 2 uA out of ldo_pass
 
-* reference line boost during the kick
-* The EA's sink gates put tens of picofarads on IBIAS_N, which 2 uA would take about
-* 15 us to charge at slow_cold. 24 times the bias current charges it while SU is high.
-* The switch is an NMOS on SU, so it closes no loop through READY at DC.
-XM23 BST PB VIN VIN sg13_hv_pmos w=240u l=1.5u ng=24 $ 24 times XM1
-XM24 BST SU IBIAS_N GND sg13_hv_nmos w=2u l=0.6u ng=1
-
 * hold off while disabled
+* XM27 is a gate capacitance from EN_HVB to VIN, so that the EN shifter wakes with
+* EN_HV low when VIN rises while DVDD is absent.
+XM27 VIN EN_HVB VIN VIN sg13_hv_pmos w=20u l=12.5u ng=2
 XM7 PB EN_HV VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XM8 NB EN_HVB GND GND sg13_hv_nmos w=1u l=0.6u ng=1
 
 * start-up kick
 * SU is held at VIN while disabled and kept high by a weak pull-up until the bias
-* mirror pulls it down, which ends the kick. The pull-up is a stack of four long
-* devices, always on, so that no node of the stack floats while disabled.
+* mirror pulls it down, which ends the kick. The pull-up's gate is on GND, so no EN
+* edge couples into SU.
 XM9 SU EN_HV VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
-XM10a SU GND P1 VIN sg13_hv_pmos w=0.5u l=25u ng=1 $ weak pull-up, below the 1 uA sink
-XM10b P1 GND P2 VIN sg13_hv_pmos w=0.5u l=25u ng=1
-XM10c P2 GND P3 VIN sg13_hv_pmos w=0.5u l=25u ng=1
-XM10d P3 GND VIN VIN sg13_hv_pmos w=0.5u l=25u ng=1
-XM11 SU NB GND GND sg13_hv_nmos w=4u l=8u ng=1 $ 1 uA when the bias runs
+XM10 SU GND VIN VIN sg13_hv_pmos w=0.5u l=25u ng=1 $ weak pull-up, 0.3 to 4 uA over the corners
+XM11 SU NB GND GND sg13_hv_nmos w=32u l=8u ng=4 $ 8 uA when the bias runs, above the pull-up at fast_hot
 XM13 PB EN_HV KICK GND sg13_hv_nmos w=1u l=0.6u ng=1
-XM12 KICK SU GND GND sg13_hv_nmos w=1u l=50u ng=1 $ below XM13, so KICK sits at ground while disabled
+XM12 KICK SU GND GND sg13_hv_nmos w=1u l=3u ng=1 $ below XM13, so KICK sits at ground while disabled
 
 * ready sense
 * A copy of the EA reference current discharges SR against a PMOS copy of half its
 * current, so READY rises only once the bias runs and the kick, which inflates the PMOS
 * side, has ended. SR is held at VIN while disabled, so an EN edge only pushes it higher.
 XM18 SR PB VIN VIN sg13_hv_pmos w=10u l=1.5u ng=1 $ 0.5 uA, half of XM1
-XM19 SR IBIAS_N GND GND sg13_hv_nmos w=10u l=10u ng=1 $ 1 uA, half of the EA reference diode
+XM19 SR IBIAS_N GND GND sg13_hv_nmos w=10u l=10u ng=1 $ 0.95 uA, so READY trips with the line at half of nominal
 XM20 SR EN_HV VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 
 * ready buffers

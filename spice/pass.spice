@@ -46,6 +46,15 @@ XMclr VBK VBK RK GND sg13_hv_nmos w=2u l=1u ng=1
 XMdrep RK RK GND GND sg13_hv_nmos w=40u l=0.5u ng=1 $ 40 times XMdiodu
 XMcl VIN VBK PULLD GND sg13_hv_nmos w=0.5u l=4u ng=1
 
+* driver enable
+* The detectors' bias settles about a microsecond after EN through the 2 pF coupling
+* capacitors, and until then the undershoot detector reads VOUT as low. RDB holds PULLD at
+* ground while READY is low and falls only once the driver's own bias runs.
+XMrdp RDB READY VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+XMrdn RDB NBIAS GND GND sg13_hv_nmos w=1u l=1u ng=1 $ about 0.2 uA once NBIAS runs
+XCrd RDB GND cap_cmim w=10u l=10u $ 0.15 pF, about 2 us at tt
+XMoffd PULLD RDB GND GND sg13_hv_nmos w=1u l=0.6u ng=1
+
 * pull-down output
 * A 15x output took the regulation bench into a limit cycle at the EN edge, so keep 10x.
 XMdiodu PULLD PULLD GND GND sg13_hv_nmos w=1u l=0.5u ng=1 $ small, so PULLD is fast
