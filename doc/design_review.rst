@@ -63,7 +63,7 @@ Review of the plan
      - Devices on VIN see 3.6 V against the kit's gate rating
      - serious
      - Gate floor, clamped VIN-side logic, hv NMOS of L ≥ 0.6 um where Vgs can exceed 1.8 V
-     - stress bench (pending)
+     - stress bench (exists, both rows missed and pending; see the stress note)
    * - 10
      - One clock on both SAR and comparator uses a decision two steps old
      - minor
@@ -73,7 +73,8 @@ Review of the plan
      - A VIN ramp with DVDD absent enables at random
      - minor
      - Shifter latch with skewed keepers wakes with its output low
-     - VIN ramp with DVDD at 0 V, outside CI (pending)
+     - VIN ramp with DVDD at 0 V, outside CI (crossing note; EN_HV stays below 0.2 V at every corner
+       once XM27 balances EN_HVB)
    * - 12
      - CI time of the trim bench and the mismatch samples
      - minor
@@ -102,7 +103,8 @@ Review of the first circuit
      - The unbounded 20x driver outputs fire a 45 to 58 MHz limit cycle, VOUT 0.2 to 3.2 V
      - serious
      - Driver linear above its dead zone, bounded only as a large-signal limit, damped by the Cc path
-     - loadstep bench (exists; the limit cycle is gone, the undershoot still misses)
+     - loadstep bench (exists; the limit cycle is gone, and the driver of load step attempt 9 meets the
+       row at tt and slow_cold on the schematic; see the README for the extracted run)
    * - 15
      - The error amplifier alone undershoots 308 mV
      - serious
@@ -112,23 +114,25 @@ Review of the first circuit
      - An EN edge raises READY before the bias runs, and at slow_cold READY falls again at 2.5 us
      - serious
      - READY from the bias current itself, rising once
-     - bias bench (exists; the edge count and the fix are pending)
+     - bias bench (exists), which counts READY's rising edges and reads the EA reference current at the
+       first; the note on READY from the bias current; core_startup of the drawn core
    * - 17
      - The pass-current copy fed the reference diode, so the fold-node currents moved with load
      - serious
      - The copy's share goes into the tail and half into each folding sink
      - loop bench at 10 mA, which rejected the routed share as positive at DC; the share is out of the
-       circuit and the run broken at the copy's drain is pending
+       circuit, and the run broken at the copy's drain is pending (load_adaptive_bias)
    * - 18
      - Folding sinks at Vds 0.13 to 0.22 V at slow_cold and 10 mA
      - serious
      - Cascode gate bias keeps the sinks at Vds ≥ Vdsat + 0.1 V
-     - cascode bench (exists); psrr bench at slow_cold (exists)
+     - cascode bench (exists, cascode_sink_headroom met once XMnb2 went to L = 20 um); psrr bench at
+       slow_cold (exists)
    * - 19
      - A detector node reaches 4.32 V during the limit cycle
      - serious
      - No two terminals of an hv device differ by more than 3.6 V, no node leaves the rails by 0.3 V
-     - stress bench (pending)
+     - stress bench (exists, both rows missed and pending; see the stress note)
    * - 20
      - The codes bench at slow_cold did not finish in 30 minutes, and two runs did not converge
      - serious
@@ -138,7 +142,8 @@ Review of the first circuit
      - The gate dips 50 ns after READY and kicks VOUT to 0.39 V before the ramp
      - minor
      - Order the gate release and the amplifier's first decision
-     - startup bench (exists; the monotonic rise is not checked yet)
+     - startup bench (exists); VOUT still jumps to 0.5 to 0.76 V within 0.2 us of READY at tt, ahead of
+       the ramp, and the case is pending (startup_order)
    * - 22
      - PSRR at 1 MHz near 29 dB
      - minor
@@ -168,7 +173,7 @@ Review of the first circuit
      - READY 8.3 us late at 0.6x bias leaves start-up at 20 us
      - minor
      - READY within 2 us of EN at every corner
-     - startup bench at slow_cold (exists)
+     - bias bench, READY within 2 us of EN at every corner (exists); startup bench at slow_cold (exists)
    * - 28
      - The cascode-node pole decides the undershoot: 78 to 89 mV at 80 MHz, 129 to 144 mV near 10 MHz
      - serious
@@ -189,13 +194,14 @@ Second review of the plan
        mismatch sample, and the project's row offset_load_shift holds its 3σ band within 0.25 %. With the
        load-proportional tail share of the first amplifier it gave −0.242 to +0.029 % at tt (30 samples) and
        −0.337 % at slow_cold (10 samples), so the case held at slow_cold. The present amplifier has no share,
-       and gives −0.158 to −0.120 % at tt. Its slow_cold run is pending.
+       and gives −0.158 to −0.120 % at tt. At slow_cold its mismatch operating points fall back to
+       ngspice's transient operating point, so the slow_cold run is pending.
    * - 2. Cascode branches starve at 10 mA and slow_cold
      - The cascode bench prints each cascode branch's current and the folding sinks' headroom. In the first
        amplifier the copy fed the reference diode, so the branches grew with load (27.5 uA against a
        10.6 uA tail at slow_cold and 10 mA) and the case did not hold for the circuit as built. The present
-       amplifier has no share, so its tail stays constant. The sinks sit 0.033 V above Vdsat at slow_cold,
-       short of the 0.1 V row, which is pending.
+       amplifier has no share, so its tail stays constant. With the NMOS cascode gate bias raised the sinks
+       sit 0.15 V above Vdsat at slow_cold, and the row cascode_sink_headroom is met.
    * - 3. The code seen after done must be the trim result, not the fuses
      - Handled in trim_sar: code shows the trial register while busy or done and the fuse pins otherwise, and
        reset clears done without a clock.

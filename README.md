@@ -21,56 +21,58 @@ untrimmed offset in production.
 
 ## Results
 
-Every figure below comes from the schematic, before ldo_core was drawn, from one whole run of
-`signoff run -j 7 --out build/signoff/full2 signoff/ldo.toml` on the circuit of this commit, at the corners
-tt (VIN 3.3 V, 27 °C), slow_cold (ss, 1.8 V, −40 °C, wcs passives) and fast_hot (ff, 3.6 V, 85 °C, bcs
-passives). The figure is the worst corner's, and the mismatch rows use their fixed seeds at tt.
+Every figure below comes from one whole run, `signoff run -j 7 --out build/signoff/full3 signoff/ldo.toml`,
+on the circuit of this commit with ldo_core drawn and extracted (every other block is its schematic), at the
+corners tt (VIN 3.3 V, 27 °C), slow_cold (ss, 1.8 V, −40 °C, wcs passives) and fast_hot (ff, 3.6 V, 85 °C,
+bcs passives). Each line gives signoff's own text: the worst figure, its limit and where it falls. The
+mismatch rows use their fixed seeds at tt. psrr_1mhz, the stretch row, gave 12.0 to 13.9 dB.
 
-| Row | Limit | Worst figure | Where | Bench | State |
-| --- | --- | --- | --- | --- | --- |
-| function_typical | 1.17 to 1.23 V | 1.2095 V | tt | regulation | met |
-| function_corners | 1.17 to 1.23 V | 1.2051 to 1.2137 V | fast_hot | regulation | met |
-| vout_after_trim | ≤ 2.5 % | 1.08 % | fast_hot | trim | met |
-| vout_after_trim_mismatch | ≤ 2.5 % | 1.39 % | tt, 10 samples | trim | met |
-| trim_code_typical, _offset_high, _offset_low | 1 | 1, 1, 1 | every corner | trim | met |
-| trim_range_low | ≤ −10 % | −11.18 % | slow_cold | codes | met |
-| trim_range_high | ≥ 10 % | +10.50 % | fast_hot | codes | met |
-| phase_margin | ≥ 45° | 25.0° at 10 mA (71.2° at 0 mA, 36.6° at 1 mA) | tt | loop | missed |
-| quiescent_current | ≤ 120 µA | 84.0 µA | tt | quiescent | met |
-| load_step_undershoot | ≤ 120 mV | 153 mV | fast_hot | loadstep | missed |
-| load_step_settling | ≤ 5 µs | 0.54 µs | slow_cold | loadstep | met |
-| psrr_10khz | ≥ 40 dB | 48.2 dB | fast_hot | psrr | met |
-| psrr_1mhz (stretch) | ≥ 30 dB | 14.5 dB | slow_cold | psrr | missed, gates nothing |
-| startup_time | ≤ 20 µs | 15.0 µs | slow_cold, 10 mA | startup | met |
-| startup_peak | ≤ 1.32 V | 1.221 V | fast_hot, 0 mA | startup | met |
-| bias_startup | 1 | 1 | every corner | bias | met |
-| offset_3sigma | ± 7.5 % | −0.98 to +2.79 % | tt, 30 samples | offset | met |
-| comparator_offset | σ ≤ 4 mV | 1.75 mV | tt, 30 samples | comparator | met |
-| model_undershoot, logic_bench, logic_reset, flow rows | | no figure | | | not built |
+| Row | Worst figure (extracted core, run full3) | State |
+| --- | --- | --- |
+| function_typical | 1.208155 V (at least 1.17, at most 1.23) at tt | met |
+| function_corners | 1.21175 V (at least 1.17, at most 1.23) at fast_hot; 3 values from 1.2037 to 1.2118 | met |
+| vout_after_trim | 1 of 3 runs gave no value: at tt, the command of bench trim exited with 1: error: trim: trim_high_hold: ngspice reports 'Error: Transient op failed, timestep too small' | no value at some corner |
+| vout_after_trim_mismatch | 1.1204 % (at most 2.5) at tt sample 6; 10 values from 0.5196 to 1.1204 | met |
+| trim_code_typical | 1 of 3 runs gave no value: at tt, the command of bench trim exited with 1: error: trim: trim_high_hold: ngspice reports 'Error: Transient op failed, timestep too small' | no value at some corner |
+| trim_code_offset_high | 1 of 3 runs gave no value: at tt, the command of bench trim exited with 1: error: trim: trim_high_hold: ngspice reports 'Error: Transient op failed, timestep too small' | no value at some corner |
+| trim_code_offset_low | 1 of 3 runs gave no value: at tt, the command of bench trim exited with 1: error: trim: trim_high_hold: ngspice reports 'Error: Transient op failed, timestep too small' | no value at some corner |
+| trim_range_low | -9.9257 % (at most -10) at slow_cold; 3 values from -11.161 to -9.9257, 1 outside | missed |
+| trim_range_high | 10.497 % (at least 10) at tt; 3 values from 10.497 to 10.5 | met |
+| phase_margin | 38.2886 deg (at least 45) at tt iload=0.01; 9 values from 38.289 to 74.898, 5 outside | missed |
+| quiescent_current | 89.0777 uA (at most 120) at tt | met |
+| load_step_undershoot | 120.427 mV (at most 120) at fast_hot; 3 values from 110.22 to 120.43, 1 outside | missed |
+| load_step_settling | 2.86707 us (at most 5) at slow_cold; 3 values from 0.21999 to 2.8671 | met |
+| psrr_10khz | 48.1907 dB (at least 40) at slow_cold; 3 values from 48.191 to 53.11 | met |
+| startup_time | 2 of 6 runs gave no value: at tt iload=0, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 7 more | no value at some corner |
+| startup_peak | 2 of 6 runs gave no value: at tt iload=0, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 7 more | no value at some corner |
+| bias_startup | 1 (at least 1) at tt; 3 values from 1 to 1 | met |
+| offset_3sigma | 2.88206 % (at least -7.5, at most 7.5) at tt, 3sigma of 30 samples; 2 values from -1.1885 to 2.8821 | met |
+| comparator_offset | 1.751852 mV (at most 4) at tt, sigma of 30 samples | met |
+| model_undershoot | there is no [[bench]] named model yet | not built |
+| logic_bench | there is no [[bench]] named logic yet | not built |
+| logic_reset | there is no [[bench]] named logic yet | not built |
+| flow_setup_slack | there is no [[bench]] named flow yet | not built |
+| flow_hold_slack | there is no [[bench]] named flow yet | not built |
+| flow_route | there is no [[bench]] named flow yet | not built |
 
-The project's own rows:
+The project's own rows, from the same run:
 
-| Row | Limit | Worst figure | Where | Bench | State |
-| --- | --- | --- | --- | --- | --- |
-| load_step_peak | ≤ 1.32 V | 1.366 V | fast_hot | loadstep | missed |
-| phase_margin_light_load (0.1 mA) | ≥ 45° | 55.7° | slow_cold | loop | met |
-| offset_load_shift (1 to 10 mA, 3σ) | ± 0.25 % | −0.158 to −0.120 % | tt, 30 samples | offset | met |
-| cascode_branch_current (10 mA) | ≥ 0 µA over the tail | 5.9 µA | slow_cold | cascode | met |
-| cascode_sink_headroom | ≥ 0.1 V | 0.033 V | slow_cold, 0 mA | cascode | missed |
-| stress_terminal_voltage (VIN 3.6 V) | ≤ 3.6 V | 3.929 V | tt | stress | missed |
-| stress_rail_excursion (VIN 3.6 V) | ≤ 0.3 V | 0.340 V | tt | stress | missed |
+| Row | Worst figure (extracted core, run full3) | State |
+| --- | --- | --- |
+| offset_load_shift | -0.1208854 % (at least -0.25, at most 0.25) at tt, 3sigma of 30 samples; 2 values from -0.12089 to -0.074132 | met |
+| cascode_branch_current | 5.98141 uA (at least 0) at slow_cold iload=0.01; 3 values from 5.9814 to 12.143 | met |
+| cascode_sink_headroom | 0.149562 V (at least 0.1) at slow_cold iload=0; 6 values from 0.14956 to 0.2515 | met |
+| load_step_peak | 1.31655 V (at most 1.32) at fast_hot; 3 values from 1.2882 to 1.3166 | met |
+| phase_margin_light_load | 61.3818 deg (at least 45) at slow_cold iload=0.0001; 3 values from 61.382 to 71.444 | met |
+| stress_terminal_voltage | 1 of 3 runs gave no value: at tt vdd=3.6, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more | no value at some corner |
+| stress_rail_excursion | 1 of 3 runs gave no value: at tt vdd=3.6, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more | no value at some corner |
 
-The two stress rows came after that run. Their figures come from
-`signoff sim signoff/ldo.toml stress --corner tt,slow_cold,fast_hot -j 2` on the newer circuits of commit
-428d00e, and slow_cold gives no value because its disabled operating point fails at VIN 3.6 V. The note
-Device stress at the top of VIN in doc/ gives the device and the cause behind each figure.
+The drawn core passes its own sign-off, `signoff run signoff/core.toml` (DRC, LVS, extraction and the
+core_bias_startup row at every corner), with an area of 24,353 µm². The layout notes give its floorplan.
 
-The crossings that the specification's ranges allow beyond the three corners (slow and cold at VIN 3.6 V,
-fast and hot at VIN 1.8 V, typical transistors with wcs and with bcs passives, and a VIN ramp with DVDD at
-0 V) were run once outside CI on the circuits of commit 428d00e, and the note Crossing runs in doc/ records
-each. Three cases fail there: the disabled operating point at ss, −40 °C and VIN 3.6 V does not converge,
-the comparator's offset σ at ss, −40 °C and DVDD 1.08 V exceeds 4 mV, and with DVDD absent the EN level
-shifter wakes high, so the regulator turns on.
+The crossings that the specification's ranges allow beyond the three corners were run once outside CI, on
+an earlier circuit (commit 428d00e) except the VIN ramp with DVDD at 0 V, which was repeated on the present
+bias. The note Crossing runs in doc/ records each.
 
 signoff/pending lists every row that is not met, with its figure and reason, and the parts that are not built
 yet. The notes in doc/ record each design failure and each attempt at a missed row, and doc/design_review.rst
