@@ -240,6 +240,7 @@ VIN ramp on the present bias
 The bias now carries XM27, a gate capacitance from EN_HVB to VIN that takes the place of the long pull-up's
 gate, whose coupling used to wake the EN shifter low. The VIN ramp deck was run again on the schematic of
 the present circuit with the core's layout keys taken out of the configuration, at VIN 3.6 V. EN_HV peaked
-at 0.150, 0.192 and 0.101 V at tt, slow_cold and fast_hot, VOUT stayed below 0.07 V at tt and slow_cold and
-0.16 V at fast_hot, and the regulator stayed off, so this case now holds. The other crossings were not
+at 0.150 and 0.192 V at tt and slow_cold, VOUT stayed below 0.07 V, and the regulator stayed off. At
+fast_hot the run was made with XM27 at half its present width and gave 0.101 V on EN_HV and 0.06 V on
+VOUT. The case holds in these runs. The other crossings were not
 repeated on the present circuit.

@@ -95,6 +95,6 @@ figures at tt with the extracted core. You need Magic and KLayout for these.
 `make` exits non-zero while a row it runs is missed. One bench at one corner runs with
 `signoff sim signoff/ldo.toml BENCH --corner tt`.
 
-The whole run above took 6 min of wall time and 40 CPU-minutes on 8 cores. A clean clone of the same circuit
-ran .ci/run in 5 min 16 s of wall time on 8 cores with an empty HOME, ending in SIGNOFF OPEN with the same
-figures.
+The whole run above took 11 min 51 s of wall time and 70 CPU-minutes on 8 cores. A clean clone of commit
+e75792a ran .ci/run in 11 min 52 s of wall time on 8 cores with an empty HOME. signoff/core.toml ended in
+SIGNOFF PASS and signoff/ldo.toml in SIGNOFF OPEN, with the same verdicts row by row.
