@@ -10,6 +10,10 @@ Xldo vin vout drain tap vfb 0 dvdd vref en_dc t4 t3 t2 t1 t0 tm vtarget ck cmp_o
 Iload vout 0 dc {iload} ac 0
 Ren_idle en 0 1meg
 
+* start the operating point near the enabled state
+.nodeset v(vout)=1.2 v(xldo.ready)={vdd} v(xldo.readyb)=0
+.nodeset v(xldo.vref_ss)=0.6 v(vfb)=0.6
+
 * probe between the divider tap and the error amplifier's input
 Vprobe_fb tap vfb dc 0 ac 0
 Iinject_fb 0 tap dc 0 ac 0

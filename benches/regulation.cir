@@ -14,6 +14,9 @@ Bload vout 0 I={iload}*tanh(max(v(vout), 0)/0.1)
 
 .save v(vout)
 .control
+* The disabled operating point comes from a power-up: ngspice ramps every source
+* from zero over 10 us and runs 10 us more with EN low (see the operating point notes).
+optran 0 0 0 50n 20u 10u
 * settle with 4 ns steps
 * A larger cap on the internal step stops at the EN edge with "timestep too
 * small" at tt, so the step stays at 4 ns.

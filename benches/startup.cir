@@ -9,6 +9,10 @@ Bload vout 0 I={iload}*tanh(max(v(vout), 0)/0.1)
 
 .save v(vout) v(vin) v(xldo.xmacro.ready) v(xldo.xmacro.vref_ss)
 .control
+* The disabled operating point comes from a power-up: ngspice ramps every source
+* from zero over 10 us and runs 10 us more with EN low, so no Newton solve starts
+* from all-zero nodes (see the operating point notes).
+optran 0 0 0 50n 20u 10u
 * run 24 us from EN
 * The post settles VOUT on the last 2 us, so the window holds the 20 us limit
 * with 4 us to spare.

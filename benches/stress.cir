@@ -29,6 +29,10 @@ Bload vout 0 I=v(step)*tanh(max(v(vout), 0)/0.1)
 .save nointernals
 
 .control
+* The disabled operating point comes from a power-up: ngspice ramps every source
+* from zero over 10 us and runs 10 us more with EN low, so no Newton solve starts
+* from all-zero nodes (see the operating point notes).
+optran 0 0 0 50n 20u 10u
 set filetype=binary
 
 * write the flat netlist for the device list
@@ -40,6 +44,8 @@ tran 10n 26u
 write stress_startup.raw
 
 * both load edges from the enabled operating point, 4 us each, at the load step bench's steps
+* the enabled operating point by ngspice's usual order of methods
+optran 1 1 1 100n 10u 0
 alterparam stage=1
 reset
 tran 2n 8.5u

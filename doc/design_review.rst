@@ -63,7 +63,8 @@ Review of the plan
      - Devices on VIN see 3.6 V against the kit's gate rating
      - serious
      - Gate floor, clamped VIN-side logic, hv NMOS of L ≥ 0.6 um where Vgs can exceed 1.8 V
-     - stress bench (exists, both rows missed and pending; see the stress note)
+     - stress bench (exists; the rail excursion row is met and the terminal row is missed and pending, see
+       the stress note)
    * - 10
      - One clock on both SAR and comparator uses a decision two steps old
      - minor
@@ -132,12 +133,16 @@ Review of the first circuit
      - A detector node reaches 4.32 V during the limit cycle
      - serious
      - No two terminals of an hv device differ by more than 3.6 V, no node leaves the rails by 0.3 V
-     - stress bench (exists, both rows missed and pending; see the stress note)
+     - stress bench (exists; the rail excursion row is met and the terminal row is missed and pending, see
+       the stress note)
    * - 20
      - The codes bench at slow_cold did not finish in 30 minutes, and two runs did not converge
      - serious
-     - Codes and offsets from operating points, a DC path for every node in every mode
-     - CI wall time in the README; function_corners; comparator_offset (exist)
+     - Codes and offsets from operating points, a DC path for every node in every mode; the disabled
+       benches start from a power-up, and the enabled ones from a .nodeset guess (see the operating point
+       notes)
+     - CI wall time in the README; function_corners; comparator_offset; trim and start-up rows at every
+       corner (exist)
    * - 21
      - The gate dips 50 ns after READY and kicks VOUT to 0.39 V before the ramp
      - minor

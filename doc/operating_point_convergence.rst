@@ -41,3 +41,63 @@ tt then converged, but the loop bench at slow_cold, 0 and 0.1 mA, settled in a s
 printed a margin of −5.9 degrees, and the trim bench's held-code operating point at tt still failed.
 Without it (``signoff run -j 7 --out build/signoff/full3 signoff/ldo.toml``) the start-up bench at tt fails
 its disabled operating point with the extracted core, which stands in the pending list.
+
+Operating points with the extracted core
+----------------------------------------
+
+With the extracted core, which differs from the schematic at DC only in its device geometry, the same
+decks failed at different places: the held-code operating point of the trim bench at tt, and the disabled
+operating point of the start-up and stress benches at tt. Every failed solve shows either a singular matrix
+at an rppd node (the comparator's bottom leg, the divider's low string, or the internal node of an r3_cmc
+segment) or a NaN in every node voltage, after which the transient fallback stops with "timestep too
+small". Which runs fail changes with any small change to the circuit or to ngspice's options: with
+``rshunt`` at 1e14 the trim and start-up benches at tt converged and the stress bench did not, at 1e13 and
+1e12 the stress bench converged, and at 1e15 the loop bench at slow_cold and 0.1 mA fell back to a
+transient operating point in a state without loop gain. No single global option therefore serves every
+bench, and each bench now reaches its operating point as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Benches
+     - Starting state
+     - Operating point
+   * - regulation, quiescent, startup, bias, stress (first run)
+     - disabled
+     - a power-up: ``optran 0 0 0 50n 20u 10u`` ramps every source from zero over 10 us and runs 10 us
+       more, so no Newton solve starts from all-zero nodes
+   * - stress (second run)
+     - enabled
+     - ngspice's usual order of methods, restored with ``optran 1 1 1 100n 10u 0``
+   * - loop
+     - enabled
+     - a .nodeset guess of VOUT, READY, READYB, VREF_SS and VFB, as the codes, offset and cascode benches
+       already had
+   * - codes
+     - enabled, code 16
+     - the .nodeset guess and 100 Tohm from every node to ground (``.option rshunt=1e14``)
+   * - trim, held codes
+     - enabled
+     - the .nodeset guess and 1e14 ohm from every node to ground; a deck that still fails is run again
+       with 1e12 ohm and then with no shunt, and the log names the shunt that served
+
+The power-up is the disabled state that the macro reaches in use, so its figures need no trust in the
+fallback. Note that ngspice's optran logs "Transient op started", which signoff reports as a fallback on
+those benches. The shunts leak at most 3.6 pA per node, below the leakage of the devices they sit beside.
+On the codes bench at slow_cold the shunted operating point gave VOUT = 1.20384 V at code 16, the value the
+same run's walk later settles to at code 16, while the unshunted deck ran 271 CPU-seconds and failed. On the
+loop bench at slow_cold and 10 mA the guess took the operating point from a failure after 98 CPU-seconds to a
+direct solve in 5 s (VOUT 1.20314 V).
+
+A power-up was also tried for the enabled codes bench and left out. Its VOUT at code 16 came out 1.20337,
+1.20364, 1.20586 and 1.20587 V for final times of 20, 30, 40 and 80 us, against 1.20384 V from the walk, and
+the cause was not traced (the deck's code sources are time-dependent). The disabled benches check their own
+starting state: the stress post stops when READY is high at the start, and the bias post when READY is high
+before EN.
+
+The trim bench first tried its held codes without a shunt. In the whole run
+``signoff run -j 8 --out build/signoff/full6 signoff/ldo.toml`` five of its nine held-code decks failed that
+way, each after about 100 CPU-seconds, and converged with the 1e14 ohm shunt, so the bench took 199 to 399 s
+a corner. With the shunt tried first (``signoff sim signoff/ldo.toml trim -j 3 --samples 0``) every deck
+converged at once, each corner took about 127 CPU-seconds, and the figures were those of run full6.
+

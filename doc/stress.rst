@@ -65,8 +65,49 @@ lines are short and are read whole.
 One run takes 41 CPU-seconds at tt, 85 at slow_cold and 48 at fast_hot (ngspice alone, on the run decks of
 the circuits of commit 2b3833b).
 
-Results
--------
+Results with the extracted core
+-------------------------------
+
+The whole run ``signoff run -j 8 --out build/signoff/full6 signoff/ldo.toml`` (extracted core, every other
+block as its schematic) read 162 sg13_hv devices and 236 nets. Its start-up run now begins from a ramped
+power-up with EN low (see the operating point notes), so it gives a figure at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - terminal_max_v
+     - rail_excursion_v
+     - Worst device and net
+   * - tt
+     - 3.810 V, missed
+     - 0.210 V, met
+     - xbias.xm10 source to gate, and SU above VIN, start-up run at 1.103 us
+   * - slow_cold
+     - 3.804 V, missed
+     - 0.204 V, met
+     - the same, at 1.128 us
+   * - fast_hot
+     - 3.803 V, missed
+     - 0.203 V, met
+     - the same, at 1.090 us
+
+**EN_HV above VIN.** With the core drawn, the EN_HV wire runs beside READY (18 fF), SRB (14 fF) and PB
+(14 fF), which swing by VIN as the bias starts, and only the shifter's narrow load PMOS holds EN_HV high. In
+the first run with the extracted core (``signoff sim signoff/ldo.toml stress startup bias -j 8``) EN_HV rose
+0.43 V above VIN 155 ns after EN at every corner, and the shifter's pull-down saw 4.03 V from drain to gate.
+The shifter now carries about 0.45 pF of thick-oxide gate from its output to ground (XMhold), which is
+inverted while the output is high, and EN_HV then stays within 0.11 V of VIN.
+
+**SU above VIN.** As EN_HV rises, XM13 passes the kick current from PB into KICK, and KICK rises to 1.47 V
+within 60 ns. XM12, whose gate is SU, sits below it in its linear region, so its gate-to-channel capacitance
+lifts SU, which only the weak pull-up XM10 holds, 0.21 V above VIN. XM10, whose gate is on ground, then sees
+3.81 V. This cause is read from the tt waveform of the run above. A fix must hold SU against that step, for
+example with a capacitance on SU or a kick device that does not bootstrap its own gate, and it changes the
+drawn core, so it is left for a later change. The terminal row stays in the pending list.
+
+Results on the schematic
+------------------------
 
 The figures come from the schematic, from
 ``signoff sim signoff/ldo.toml stress --corner tt,slow_cold,fast_hot -j 2`` on the circuits of commit

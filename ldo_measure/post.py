@@ -11,7 +11,8 @@ from .core import (FALLBACK_MARK, MeasureError, code_points, extreme_deviation, 
 ENABLE_TIME = 1e-6
 NOMINAL_CODE = 16
 CODE_COUNT = 32
-CODE_START = 1e-6
+# code k is read late in the span from CODE_START + k CODE_HOLD; code 0 starts 2 us earlier, at 1 us
+CODE_START = 3e-6
 CODE_HOLD = 2e-6
 TARGET_V = 1.2
 TRIM_LOAD = 1e-3

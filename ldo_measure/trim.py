@@ -22,6 +22,11 @@ REQUIRED_LOAD_MA = (0.0, 1.0, 10.0)
 LAST_EDGE = 51e-6
 STOP = 51.5e-6
 CONSISTENCY_V = 1e-3
+# Shunt from every node to ground, tried in turn until a held-code operating point converges.
+# Without one, Newton meets a singular matrix at the rppd strings in about half the decks, and
+# each failure costs 100 CPU-seconds (see the operating point notes). 1e12 ohm leaks 3.6 pA at
+# 3.6 V, below the devices' own leakage, so each try still gives the circuit's DC point.
+SHUNTS = (1e14, 1e12, None)
 
 # name suffix and VREF scale of each case
 CASES = (("", 1.0), ("_high", 1.075), ("_low", 0.925))
@@ -95,11 +100,17 @@ def trim_deck(run, scale, data):
     ])
 
 
-def hold_deck(run, scale, code, codes, sweep_files):
+def hold_deck(run, scale, code, codes, sweep_files, shunt=None):
     """Held code: VOUT at the trim conditions over a range of codes, then the sweeps at one code."""
     lines = [
         deck_head(f"held code, VREF x {scale}", run, "trim_hold.spice"),
-        f".nodeset v(vout)={TARGET}",
+        # start near the enabled, regulating state; VOUT alone left some codes to a failed solve
+        f".nodeset v(vout)={TARGET} v(xldo.xmacro.ready)={TRIM_VIN} v(xldo.xmacro.readyb)=0",
+        f".nodeset v(xldo.xmacro.vref_ss)={VREF * scale:.6f} v(xldo.fb)={VREF * scale:.6f}",
+    ]
+    if shunt is not None:
+        lines.append(f".option rshunt={shunt:g}")
+    lines += [
         ".save v(vout) v(xldo.xmacro.ready) v(vin) i(vload_meter) v(t4) v(t3) v(t2) v(t1) v(t0)",
         ".control",
         f"option temp={TRIM_TEMP}",
@@ -185,6 +196,25 @@ def run_ngspice(folder, name, deck, outputs):
             raise SimulationError(f"{name}: ngspice wrote no {output}")
     print(f"trim: {name} done", file=sys.stderr, flush=True)
     return text
+
+
+def run_held(run, name, make_deck, outputs, temps, codes):
+    """A held-code deck, tried with each shunt in turn; its log and the operating points of its codes."""
+    failures = []
+    for shunt in SHUNTS:
+        tried = name if shunt is None else f"{name}_shunt_{shunt:g}"
+        try:
+            text = run_ngspice(run["folder"], tried, make_deck(shunt), outputs)
+            check_temps(text, temps, tried)
+            points = read_points(text, run["dvdd"], codes)
+        except (SimulationError, MeasureError) as error:
+            failures.append(str(error))
+            print(f"trim: {tried} failed: {error}", file=sys.stderr)
+            continue
+        shunt_text = "no shunt" if shunt is None else f"a {shunt:g} ohm shunt at every node"
+        print(f"trim: {name} converged with {shunt_text}", file=sys.stderr)
+        return text, points
+    raise SimulationError(f"{name}: every shunt failed: " + "; ".join(failures))
 
 
 # parsing and decisions
@@ -293,9 +323,8 @@ def run_case(run, suffix, scale):
     name = f"{label}_hold"
     codes = window(code - 1, code + 1)
     sweep_files = [f"{label}_sweep_{temp}.txt".replace("-", "m") for temp in SWEEP_TEMPS]
-    text = run_ngspice(folder, name, hold_deck(run, scale, code, codes, sweep_files), sweep_files)
-    check_temps(text, [TRIM_TEMP] * len(codes) + list(SWEEP_TEMPS), name)
-    points = read_points(text, run["dvdd"], codes)
+    text, points = run_held(run, name, lambda shunt: hold_deck(run, scale, code, codes, sweep_files, shunt),
+                            sweep_files, [TRIM_TEMP] * len(codes) + list(SWEEP_TEMPS), codes)
 
     # the trim run and the held-code run must see one circuit and one mismatch draw
     if before_code in points and abs(points[before_code] - before_vout) > CONSISTENCY_V:
@@ -312,9 +341,9 @@ def run_case(run, suffix, scale):
         else:
             break
         name = f"{label}_search_{codes[0]}"
-        text = run_ngspice(folder, name, hold_deck(run, scale, code, codes, []), [])
-        check_temps(text, [TRIM_TEMP] * len(codes), name)
-        points.update(read_points(text, run["dvdd"], codes))
+        text, found = run_held(run, name, lambda shunt, codes=codes: hold_deck(run, scale, code, codes, [], shunt),
+                               [], [TRIM_TEMP] * len(codes), codes)
+        points.update(found)
 
     correct, pair = code_correct(code, points)
     sweeps = [read_sweep(os.path.join(folder, sweep)) for sweep in sweep_files]

@@ -325,10 +325,10 @@ def run_folder(tmp_path, monkeypatch):
     return tmp_path
 
 
-def code_walk(lsb_pct=0.7, wrong_code=None, ready_drop=None, stop=65e-6):
-    """A codes.txt trace: code 16 until 1 us, then every code for 2 us, each bit on its own column."""
+def code_walk(lsb_pct=0.7, wrong_code=None, ready_drop=None, stop=67e-6):
+    """A codes.txt trace: code 16 until 1 us, code 0 until 5 us, then every code for 2 us, each bit on its own column."""
     time = np.arange(0.0, stop + 1e-12, 10e-9)
-    code = np.where(time < 1e-6, 16, np.clip(np.floor((time - 1e-6) / 2e-6), 0, 31)).astype(int)
+    code = np.where(time < 1e-6, 16, np.clip(np.floor((time - 3e-6) / 2e-6), 0, 31)).astype(int)
     vout = 1.2 * (1 + lsb_pct / 100 * (code - 16))
     ready = np.full(time.size, 3.3)
     if ready_drop is not None:
@@ -361,7 +361,7 @@ def test_codes_post_catches_double_step(run_folder):
 
 
 def test_codes_post_rejects_a_short_trace(run_folder):
-    time, columns = code_walk(stop=60e-6)
+    time, columns = code_walk(stop=62e-6)
     write_wrdata(run_folder / "codes.txt", time, columns)
     with pytest.raises(MeasureError, match="outside the trace"):
         post.codes()

@@ -208,3 +208,46 @@ def test_check_temps_rejects_missing_temperature():
     trim.check_temps(text, [27, -40], "run")
     with pytest.raises(trim.SimulationError, match="expected"):
         trim.check_temps(text, [27, -40, 85], "run")
+
+
+# held-code runs tried with each shunt
+
+def held_run(tmp_path):
+    return {"folder": str(tmp_path), "dvdd": DVDD}
+
+
+def good_points_text(codes):
+    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"] * len(codes)
+    lines += [f"point {code} 1.2 3.3 3.3 {bin(code).count('1') * DVDD}" for code in codes]
+    return "\n".join(lines)
+
+
+def test_run_held_tries_the_next_shunt(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(folder, name, deck, outputs):
+        decks.append((name, deck))
+        if len(decks) == 1:
+            raise trim.SimulationError(f"{name}: ngspice reports 'Error: Transient op failed, timestep too small'")
+        return good_points_text([5, 6])
+
+    monkeypatch.setattr(trim, "run_ngspice", fake_run)
+    text, points = trim.run_held(held_run(tmp_path), "hold", lambda shunt: f"shunt {shunt:g}" if shunt else "no shunt", [], [27, 27], [5, 6])
+    assert points == {5: 1.2, 6: 1.2}
+    assert [deck for _, deck in decks] == ["shunt 1e+14", "shunt 1e+12"]
+    assert [name for name, _ in decks] == ["hold_shunt_1e+14", "hold_shunt_1e+12"]
+
+
+def test_run_held_fails_when_every_shunt_fails(tmp_path, monkeypatch):
+    def fake_run(folder, name, deck, outputs):
+        return "point 6    "
+
+    monkeypatch.setattr(trim, "run_ngspice", fake_run)
+    with pytest.raises(trim.SimulationError, match="every shunt failed"):
+        trim.run_held(held_run(tmp_path), "hold", lambda shunt: "", [], [], [6])
+
+
+def test_hold_deck_shunt_line():
+    run = {"header": "h.spice", "netlist": "n.spice"}
+    assert ".option rshunt" not in trim.hold_deck(run, 1.0, 16, [16], [])
+    assert ".option rshunt=1e+12" in trim.hold_deck(run, 1.0, 16, [16], [], 1e12)
