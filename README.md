@@ -97,6 +97,7 @@ figures at tt with the extracted core. You need Magic and KLayout for these.
 `make` exits non-zero while a row it runs is missed. One bench at one corner runs with
 `signoff sim signoff/ldo.toml BENCH --corner tt`.
 
-The whole run above took 11 min 51 s of wall time and 70 CPU-minutes on 8 cores. A clean clone of commit
-e75792a ran .ci/run in 11 min 52 s of wall time on 8 cores with an empty HOME. signoff/core.toml ended in
-SIGNOFF PASS and signoff/ldo.toml in SIGNOFF OPEN, with the same verdicts row by row.
+The whole run above took 7 min 8 s of wall time and 44 CPU-minutes on 8 cores. A clean clone of commit
+23f6f2a ran .ci/run in 5 min 26 s of wall time and 34 CPU-minutes on 8 cores with an empty HOME.
+signoff/core.toml ended in SIGNOFF PASS and signoff/ldo.toml in SIGNOFF OPEN, with every figure equal to
+run full6.
