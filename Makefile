@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 BUILD := build
 
-.PHONY: all logic layout extracted picture typical test clean
+.PHONY: all logic layout extracted picture plots typical test clean
 
 all: logic typical
 
@@ -36,6 +36,11 @@ $(BUILD)/extracted/ldo_core_merged.spice: $(BUILD)/layout/ldo_core.gds spice/ldo
 # picture of the drawn core for the layout notes
 picture: $(BUILD)/layout/ldo_core.gds
 	$(PYTHON_EXE) layout/render.py $< doc/ldo_core_layout.png
+
+# datasheet curves from a whole run of signoff/ldo.toml (make test leaves one in build/signoff/ldo)
+RUN ?= $(BUILD)/signoff/ldo
+plots:
+	$(PYTHON) -m ldo_measure.plots $(RUN) --out doc
 
 # run the whole regulator at tt
 typical: logic extracted

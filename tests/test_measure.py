@@ -490,3 +490,29 @@ def test_bias_post_garbled_file_fails(run_folder):
     (run_folder / "bias.txt").write_text("0 0 0 x\n")
     with pytest.raises(post.MeasureError):
         post.bias()
+
+
+# datasheet curves
+
+def test_plots_reject_a_missing_run(tmp_path, capsys):
+    from ldo_measure import plots
+    assert plots.main([str(tmp_path / "none")]) == 1
+    assert "is not a folder" in capsys.readouterr().err
+
+
+def test_plots_reject_a_run_without_the_bench(tmp_path):
+    from ldo_measure import plots
+    with pytest.raises(MeasureError, match="no loadstep bench at tt"):
+        plots.load_step(str(tmp_path))
+
+
+def test_plots_read_the_load_step_of_each_corner(tmp_path):
+    from ldo_measure import plots
+    time = np.linspace(0, 12.5e-6, 11)
+    for corner, level in zip(plots.CORNERS, (1.20, 1.19, 1.21)):
+        folder = tmp_path / "spec" / "loadstep" / corner
+        folder.mkdir(parents=True)
+        write_wrdata(folder / "loadstep.txt", time, [np.full(11, level), np.full(11, 3.3), np.full(11, 1e-4)])
+    curves = plots.load_step(str(tmp_path))
+    assert curves["slow_cold"][1][0] == pytest.approx(1.19)
+    assert curves["tt"][0][-1] == pytest.approx(12.5)

@@ -1,0 +1,236 @@
+berth-trim-ldo datasheet
+========================
+
+berth-trim-ldo is a capacitor-less low-dropout regulator for IHP SG13G2. It turns a battery rail of 1.8 to
+3.6 V into a trimmed 1.20 V for the frequency synthesizer of an FSK transceiver, at 0 to 10 mA into the
+50 pF that the load brings on chip. A folded-cascode error amplifier drives the pass gate, Cc from VOUT into
+the amplifier's NMOS cascode source compensates the loop, and a transient driver beside the pass device
+answers fast load steps. A 5-bit divider trim, set once in production by an on-chip successive-approximation
+controller, removes the untrimmed offset.
+
+Unless a line says otherwise, every figure below comes from the whole run
+``signoff run -j 8 --out build/signoff/full6 signoff/ldo.toml``, with ldo_core (error amplifier, bias and Cc)
+drawn and extracted and every other block as its schematic. The corners are tt (VIN 3.3 V, 27 °C), slow_cold
+(ss, 1.8 V, −40 °C, wcs passives, DVDD 1.08 V) and fast_hot (ff, 3.6 V, 85 °C, bcs passives, DVDD 1.32 V).
+Figures marked *model* come from the Verilog-A model, described in the model notes.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VIN
+     - supply
+     - 1.8 to 3.6 V
+     - battery input
+   * - VOUT
+     - output
+     - 1.20 V
+     - regulated output, 0 to 10 mA, 50 pF on chip
+   * - GND
+     - ground
+     - 0 V
+     -
+   * - DVDD
+     - supply
+     - 1.08 to 1.32 V
+     - logic supply for the pins, level shifters and trim comparator
+   * - VREF
+     - input
+     - 0.6 V
+     - reference, capacitive load only
+   * - EN
+     - input
+     - DVDD
+     - enable, active high
+   * - TRIM[4:0]
+     - input
+     - DVDD
+     - tap code, 16 is nominal, a higher code raises VOUT
+   * - TRIM_MODE
+     - input
+     - DVDD
+     - high while the trim controller is busy; turns on the comparator's attenuator
+   * - VTARGET
+     - input
+     - 1.200 V
+     - trim target, forced by the tester
+   * - CMP_CLK
+     - input
+     - DVDD
+     - comparator clock, evaluates while high
+   * - CMP_OUT
+     - output
+     - DVDD
+     - high when VOUT · (1 − LSB/2) was below VTARGET at the last evaluation
+
+Electrical characteristics
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - VOUT, untrimmed code 16
+     - 1 mA
+     - 1.2082 V
+     - 1.2037 V
+     - 1.2118 V
+     - 1.17 to 1.23 V
+   * - VOUT error after trim
+     - VIN 1.8 to 3.6 V, 0 to 10 mA, −40 to 85 °C, VREF ± 7.5 %
+     - 0.726 %
+     - 0.924 %
+     - 0.712 %
+     - 2.5 %
+   * - Quiescent current
+     - no load
+     - 89.1 µA
+     -
+     -
+     - 120 µA
+   * - Load-step undershoot
+     - 0.1 to 10 mA, 100 ns edges
+     - 111.2 mV
+     - 112.3 mV
+     - 120.4 mV (missed)
+     - 120 mV
+   * - Load-step peak
+     - either edge
+     - 1.307 V
+     - 1.296 V
+     - 1.317 V
+     - 1.32 V (project)
+   * - Load-step settling to 1 %
+     - either edge
+     - 0.24 µs
+     - 0.35 µs
+     - 0.22 µs
+     - 5 µs
+   * - PSRR
+     - 10 kHz, 10 mA
+     - 52.1 dB
+     - 48.2 dB
+     - 53.1 dB
+     - 40 dB
+   * - PSRR
+     - 1 MHz, 10 mA
+     - 13.4 dB
+     - 12.0 dB
+     - 13.9 dB
+     - 30 dB (stretch, missed)
+   * - Phase margin, smaller of two breaks
+     - 0 / 0.1 / 1 / 10 mA
+     - 73 / 67 / 45 / 38° (missed)
+     - 75 / 61 / 42 / 43° (missed)
+     - 72 / 71 / 48 / 39° (missed)
+     - 45°
+   * - Start-up to 2 %
+     - from EN, 10 mA
+     - 10.6 µs
+     - 12.7 µs
+     - 8.7 µs
+     - 20 µs
+   * - Start-up peak
+     - 0 and 10 mA
+     - 1.210 V
+     - 1.203 V
+     - 1.217 V
+     - 1.32 V
+   * - Trim range
+     - code 0 / code 31
+     - −11.21 / +10.50 %
+     - −11.21 / +10.49 %
+     - −11.21 / +10.50 %
+     - beyond ± 10 %
+   * - Trim step (LSB)
+     - mean of codes 0 to 31
+     - 0.700 %
+     - 0.700 %
+     - 0.700 %
+     -
+   * - Untrimmed offset, 3σ
+     - 30 samples at tt
+     - −1.64 to +3.14 %
+     -
+     -
+     - ± 7.5 %
+   * - VOUT change, 1 to 10 mA, 3σ
+     - fixed code, 30 samples at tt
+     - −0.127 %
+     -
+     -
+     - ± 0.25 % (project)
+   * - Comparator offset, σ
+     - 30 samples at tt
+     - 1.75 mV
+     -
+     -
+     - 4 mV
+
+The phase margin is missed at 1 and 10 mA, where the inner cascode Miller loop crosses above the
+cascode-node pole, and the undershoot by 0.4 mV at fast_hot. Both stand in the pending list, and the loop and
+load step notes record every attempt. At VIN 3.6 V one node of the bias start-up (SU) rises 0.21 V above VIN
+for about 70 ns after EN, so a device holding ground sees 3.81 V (see the stress note).
+
+Curves
+------
+
+.. figure:: datasheet_load_step.png
+
+   Load step from 0.1 to 10 mA and back, 100 ns edges, 50 pF (extracted core, run full6).
+
+.. figure:: datasheet_start_up.png
+
+   Start-up from EN at 10 mA (extracted core, run full6).
+
+.. figure:: datasheet_psrr.png
+
+   Supply rejection at 10 mA (extracted core, run full6).
+
+.. figure:: datasheet_loop.png
+
+   Return ratio at the pass drain at tt, with every loop closed through the pass device (extracted core,
+   run full6).
+
+.. figure:: datasheet_codes.png
+
+   VOUT over the trim codes at tt and 1 mA (extracted core, run full6).
+
+``make plots RUN=build/signoff/full6`` draws these from a whole run (it needs matplotlib).
+
+Area
+----
+
+The drawn core, ldo_core, covers 24,353 µm² (``signoff run signoff/core.toml``, within its 25,000 µm²
+goal). The pass device, driver, divider, soft-start, level shifters and comparator are not drawn yet, so the
+macro's area is not known.
+
+Trim procedure
+--------------
+
+Trim runs once in production at 27 °C, VIN 3.3 V and a 1 mA load.
+
+1. Enable the regulator and wait for start-up (20 µs).
+2. Force 1.200 V on VTARGET and pulse start of the trim controller. It raises TRIM_MODE (busy), which
+   switches in the comparator's attenuator of 1 − LSB/2.
+3. The controller steps TRIM[4:0] from the MSB down at 100 kHz. The comparator decides 5 µs after each step,
+   and the controller keeps or clears each bit from CMP_OUT. Six cycles, 60 µs, give the code nearest
+   1.200 V.
+4. After done rises, read TRIM[4:0] (code shows the result while busy or done is high) and blow it into the
+   fuses.
+5. Reset the controller. done clears without a clock, and code then shows the fuse pins, so the blown code
+   can be read back through the same path.
+
+The trim bench runs this procedure on the whole regulator with the controller's RTL in the loop and returns
+a code that straddles 1.200 V at every corner and with VREF moved by ± 7.5 %.
