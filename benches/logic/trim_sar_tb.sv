@@ -81,9 +81,12 @@ module trim_sar_tb;
         endcase
     endfunction
 
-    // Pass the outputs through an argument, because Icarus 13 reports some concatenations of nets as unknown
+    // Compare bit by bit, because $isunknown in Icarus 13 reports some concatenations of nets as unknown.
     function automatic logic unknown(input logic [7:0] bits);
-        return $isunknown(bits);
+        for (int bit_index = 0; bit_index < 8; bit_index++)
+            if (bits[bit_index] !== 1'b0 && bits[bit_index] !== 1'b1)
+                return 1'b1;
+        return 1'b0;
     endfunction
 
     // regulator at one code
@@ -98,7 +101,7 @@ module trim_sar_tb;
             expected_probe = 5'b10000;
         end
         evaluations++;
-        if ($isunknown(code)) begin
+        if (unknown({3'b000, code})) begin
             fail("code unknown at a comparator evaluation");
             decision = 1'bx;
         end else begin
@@ -117,7 +120,7 @@ module trim_sar_tb;
     // check that cmp_clk moves only with the matching clock edge or a reset
     always @(cmp_clk) begin
         if (armed) begin
-            if ($isunknown(cmp_clk))
+            if (unknown({7'd0, cmp_clk}))
                 fail("cmp_clk unknown");
             else if ($realtime == last_cmp_edge)
                 fail("cmp_clk glitched, two edges in one instant");
