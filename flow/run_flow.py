@@ -1,0 +1,125 @@
+# trim_sar through the stock OpenROAD flow
+
+import os
+import shutil
+import subprocess
+import sys
+import time
+
+from flow.reports import ReportError, corner_slack, route_violations
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = os.path.join(ROOT, "flow", "config.mk")
+SDC = os.path.join(ROOT, "flow", "constraint.sdc")
+SLACK_TCL = os.path.join(ROOT, "flow", "slack.tcl")
+WORK = os.path.join(ROOT, "build", "flow")
+CORNERS = ("slow", "fast")
+CORES = 2
+FLOW_SECONDS = 900
+STA_SECONDS = 300
+
+
+def fail(message):
+    print(f"flow: FAILED: {message}", flush=True)
+    sys.exit(1)
+
+
+def read(path):
+    if not os.path.isfile(path):
+        fail(f"missing report {path}")
+    with open(path, errors="replace") as handle:
+        return handle.read()
+
+
+def run(command, log, seconds, env=None):
+    with open(log, "w") as handle:
+        try:
+            done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                  env=env, timeout=seconds)
+        except subprocess.TimeoutExpired:
+            fail(f"{command[0]} ran past {seconds} s; see {log}")
+    if done.returncode != 0:
+        with open(log, errors="replace") as handle:
+            tail = handle.read().splitlines()[-15:]
+        print("\n".join(tail))
+        fail(f"{' '.join(command[:3])} ... exited with {done.returncode}; see {log}")
+
+
+def make_arguments(flow_home):
+    return ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", f"NUM_CORES={CORES}"]
+
+
+def flow_variables(flow_home, names):
+    """Values that ORFS derives from the design config, so the paths and Liberty have one source."""
+    done = subprocess.run(make_arguments(flow_home) + ["-s"] + [f"print-{name}" for name in names],
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=120)
+    if done.returncode != 0:
+        fail(f"ORFS would not print its variables: {done.stderr.strip()[-500:]}")
+    found = {}
+    for line in done.stdout.splitlines():
+        name, colon, value = line.partition(": ")
+        if colon and name in names:
+            found[name] = value.strip()
+    for name in names:
+        if not found.get(name):
+            fail(f"ORFS gave no value for {name}")
+    return found
+
+
+def main():
+    started = time.monotonic()
+
+    # check the tools
+    flow_home = os.environ.get("FLOW_HOME", "")
+    if not os.path.isfile(os.path.join(flow_home, "Makefile")):
+        fail(f"FLOW_HOME ({flow_home or 'unset'}) holds no ORFS Makefile")
+    for tool in ("make", "yosys", "openroad"):
+        if not shutil.which(tool):
+            fail(f"{tool} is not on PATH")
+
+    # start from an empty work folder
+    shutil.rmtree(WORK, ignore_errors=True)
+    os.makedirs(WORK)
+    names = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR"] + [f"{corner.upper()}_LIB_FILES" for corner in CORNERS]
+    variables = flow_variables(flow_home, names)
+    results, reports, logs = variables["RESULTS_DIR"], variables["REPORTS_DIR"], variables["LOG_DIR"]
+
+    # run ORFS from synthesis to the final report
+    print(f"flow: ORFS ihp-sg13g2 on rtl/trim_sar.sv into {os.path.relpath(WORK, ROOT)}", flush=True)
+    run(make_arguments(flow_home) + ["finish"], os.path.join(WORK, "orfs.log"), FLOW_SECONDS)
+    print(f"flow: ORFS done after {time.monotonic() - started:.0f} s", flush=True)
+
+    # count what the detailed router left
+    try:
+        violations = route_violations(read(os.path.join(logs, "5_2_route.log")),
+                                      read(os.path.join(reports, "5_route_drc.rpt")))
+    except ReportError as error:
+        fail(str(error))
+
+    # time the routed block at one corner a session
+    setup, hold = [], []
+    for corner in CORNERS:
+        log = os.path.join(WORK, f"slack_{corner}.log")
+        env = dict(os.environ, CORNER_LIBS=variables[f"{corner.upper()}_LIB_FILES"],
+                   FINAL_ODB=os.path.join(results, "6_final.odb"), FINAL_SPEF=os.path.join(results, "6_final.spef"),
+                   FLOW_SDC=SDC)
+        for name in ("FINAL_ODB", "FINAL_SPEF"):
+            if not os.path.isfile(env[name]):
+                fail(f"missing {env[name]}")
+        run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", SLACK_TCL], log, STA_SECONDS, env)
+        try:
+            corner_setup, corner_hold = corner_slack(read(log), corner)
+        except ReportError as error:
+            fail(str(error))
+        print(f"flow: {corner}: setup slack {corner_setup:.4f} ns, hold slack {corner_hold:.4f} ns", flush=True)
+        setup.append(corner_setup)
+        hold.append(corner_hold)
+
+    print(f"flow: finished in {time.monotonic() - started:.0f} s", flush=True)
+    print(f"setup_slack_ns = {min(setup):.4f}")
+    print(f"hold_slack_ns = {min(hold):.4f}")
+    print(f"route_violations = {violations}")
+
+
+if __name__ == "__main__":
+    main()
