@@ -1,6 +1,8 @@
 # trim_sar through the stock OpenROAD flow
 
+import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -45,13 +47,24 @@ def run(command, log, seconds, env=None):
         fail(f"{' '.join(command[:3])} ... exited with {done.returncode}; see {log}")
 
 
-def make_arguments(flow_home):
-    return ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", f"NUM_CORES={CORES}"]
+def make_arguments(flow_home, sdc):
+    return ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", f"NUM_CORES={CORES}", f"SDC_FILE={sdc}"]
 
 
-def flow_variables(flow_home, names):
+def sdc_at_period(period):
+    """A copy of the constraints with another clock period, for runs outside the bench."""
+    text, count = re.subn(r"(?m)^set clk_period \S+$", f"set clk_period {period:g}", read(SDC))
+    if count != 1:
+        fail(f"{SDC} holds {count} 'set clk_period' lines, not one")
+    path = os.path.join(WORK, "constraint.sdc")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def flow_variables(flow_home, sdc, names):
     """Values that ORFS derives from the design config, so the paths and Liberty have one source."""
-    done = subprocess.run(make_arguments(flow_home) + ["-s"] + [f"print-{name}" for name in names],
+    done = subprocess.run(make_arguments(flow_home, sdc) + ["-s"] + [f"print-{name}" for name in names],
                           capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=120)
     if done.returncode != 0:
         fail(f"ORFS would not print its variables: {done.stderr.strip()[-500:]}")
@@ -66,7 +79,10 @@ def flow_variables(flow_home, names):
     return found
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="trim_sar through ORFS on ihp-sg13g2")
+    parser.add_argument("--period", type=float, help="clock period in ns in place of the constraints' own")
+    options = parser.parse_args(arguments)
     started = time.monotonic()
 
     # check the tools
@@ -80,13 +96,15 @@ def main():
     # start from an empty work folder
     shutil.rmtree(WORK, ignore_errors=True)
     os.makedirs(WORK)
+    sdc = sdc_at_period(options.period) if options.period else SDC
     names = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR"] + [f"{corner.upper()}_LIB_FILES" for corner in CORNERS]
-    variables = flow_variables(flow_home, names)
+    variables = flow_variables(flow_home, sdc, names)
     results, reports, logs = variables["RESULTS_DIR"], variables["REPORTS_DIR"], variables["LOG_DIR"]
 
     # run ORFS from synthesis to the final report
-    print(f"flow: ORFS ihp-sg13g2 on rtl/trim_sar.sv into {os.path.relpath(WORK, ROOT)}", flush=True)
-    run(make_arguments(flow_home) + ["finish"], os.path.join(WORK, "orfs.log"), FLOW_SECONDS)
+    print(f"flow: ORFS ihp-sg13g2 on rtl/trim_sar.sv with {os.path.relpath(sdc, ROOT)} into {os.path.relpath(WORK, ROOT)}",
+          flush=True)
+    run(make_arguments(flow_home, sdc) + ["finish"], os.path.join(WORK, "orfs.log"), FLOW_SECONDS)
     print(f"flow: ORFS done after {time.monotonic() - started:.0f} s", flush=True)
 
     # count what the detailed router left
@@ -102,7 +120,7 @@ def main():
         log = os.path.join(WORK, f"slack_{corner}.log")
         env = dict(os.environ, CORNER_LIBS=variables[f"{corner.upper()}_LIB_FILES"],
                    FINAL_ODB=os.path.join(results, "6_final.odb"), FINAL_SPEF=os.path.join(results, "6_final.spef"),
-                   FLOW_SDC=SDC)
+                   FLOW_SDC=sdc)
         for name in ("FINAL_ODB", "FINAL_SPEF"):
             if not os.path.isfile(env[name]):
                 fail(f"missing {env[name]}")

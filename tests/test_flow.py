@@ -115,7 +115,7 @@ def test_flow_home_without_orfs_stops_the_run(tmp_path, monkeypatch, capsys):
     from flow import run_flow
     monkeypatch.setenv("FLOW_HOME", str(tmp_path))
     with pytest.raises(SystemExit) as stop:
-        run_flow.main()
+        run_flow.main([])
     assert stop.value.code == 1
     output = capsys.readouterr().out
     assert "no ORFS Makefile" in output
