@@ -6,6 +6,8 @@ import pytest
 
 from flow.reports import ReportError, corner_slack, latch_margin, route_violations
 
+# The cases are outputs of python3 -m flow.run_flow at 1000 ns (flow_slack_slow.log is the slow corner's
+# slack.tcl log). flow_route_dirty is the same block's detailed routing stopped after its second iteration.
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
