@@ -91,7 +91,7 @@ slow setup / hold           98.954 / 0.305
 fast setup / hold           99.446 / 0.097
 ==========================  ==============  =================================================
 
-The run took 56 s of wall time and 66 s of CPU time (user and system) on two cores.
+Three such runs took 50 to 56 s of wall time and 61 to 67 s of CPU time (user and system) on two cores.
 
 The routed block holds 95 cells on 1,393 um² (26 % of the core), besides 1,105 fill cells. The table is
 ORFS's cell type report in 6_report.log of the same run.
@@ -132,4 +132,3 @@ Tool traps
   crashes openroad with signal 11. flow/slack.tcl takes the latch pins first.
 - The platform's power grid (rings and TopMetal stripes at a 75.6 um pitch) does not fit a core of
   55 um (PDN-0185). The core is 75 um wide.
-- The empty 5_route_drc.rpt of a clean route is still required, so a run that skipped routing fails.

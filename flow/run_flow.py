@@ -4,6 +4,7 @@ import argparse
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -35,16 +36,20 @@ def read(path):
 
 def run(command, log, seconds, env=None):
     with open(log, "w") as handle:
+        # Start a session of its own, so a time-out stops the tools that make started too.
+        process = subprocess.Popen(command, stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                   env=env, start_new_session=True)
         try:
-            done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                  env=env, timeout=seconds)
+            code = process.wait(timeout=seconds)
         except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
             fail(f"{command[0]} ran past {seconds} s; see {log}")
-    if done.returncode != 0:
+    if code != 0:
         with open(log, errors="replace") as handle:
             tail = handle.read().splitlines()[-15:]
         print("\n".join(tail))
-        fail(f"{' '.join(command[:3])} ... exited with {done.returncode}; see {log}")
+        fail(f"{' '.join(command[:3])} ... exited with {code}; see {log}")
 
 
 def make_arguments(flow_home, sdc):
