@@ -121,7 +121,8 @@ Period      Setup (ns)     Hold (ns)     Route violations
 ==========  =============  ============  ======================
 
 At 10 ns the worst path is rst_n through the gate latch to cmp_clk. It has half a period between its two
-port budgets, so it is the first to fail as the period shrinks. The logic itself is far from its limit.
+port budgets, so it is the first to fail as the period shrinks. Every other end at the slow corner kept at
+least 1.97 ns in that run.
 
 Tool traps
 ----------
