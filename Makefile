@@ -4,9 +4,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 BUILD := build
 
-.PHONY: all logic layout extracted picture typical test clean
+.PHONY: all logic model layout extracted picture typical test clean
 
-all: logic typical
+all: logic model typical
 
 # build the trim logic for d_cosim
 logic: $(BUILD)/trim_sar
@@ -14,6 +14,13 @@ logic: $(BUILD)/trim_sar
 $(BUILD)/trim_sar: rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $^
+
+# compile the Verilog-A model and the pushing module for ngspice
+model: $(BUILD)/ldo.osdi $(BUILD)/pushing.osdi
+
+$(BUILD)/%.osdi: model/%.va
+	mkdir -p $(BUILD)
+	openvaf $< -o $@
 
 # draw ldo_core in Magic from the kit's device generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -41,7 +48,7 @@ picture: $(BUILD)/layout/ldo_core.gds
 typical: logic extracted
 	signoff sim signoff/ldo.toml regulation quiescent loop loadstep psrr startup trim --corner tt --samples 0
 
-test: logic extracted
+test: logic model extracted
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|*/corners.toml) continue;; esac; \

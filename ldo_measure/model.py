@@ -1,0 +1,584 @@
+# Model bench
+
+import json
+import os
+import resource
+import subprocess
+import sys
+
+import numpy as np
+from scipy import optimize
+
+from .core import MeasureError, extreme_deviation, gain_db_at, mean_between, phase_margin, read_columns
+from .post import tian_return_ratio
+from .trim import SimulationError, check_log, deck_head, read_points, write_spiceinit
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL_SOURCES = {"ldo": "model/ldo.va", "pushing": "model/pushing.va"}
+VREF = 0.600
+NOMINAL_CODE = 16
+CODES = (0, 16, 31)
+LOADS = (0.0, 1e-4, 1e-3, 1e-2)
+TRIM_LOAD = 1e-3
+FULL_LOAD = 1e-2
+PSRR_FREQUENCY = 1e4
+SHUNTS = (1e14, 1e12, None)
+
+# load step on the rising edge alone, 0.1 to 10 mA in 100 ns
+STEP_START = 0.3e-6
+STEP_EDGE = 100e-9
+STEP_STOP = 2.0e-6
+STEP_LOW = 1e-4
+STEP_HIGH = 1e-2
+
+# fast-path fit band, against the drain loop's crossover
+BAND_LOW = 0.2
+BAND_HIGH = 3.0
+FIT_RMS_LIMIT = 0.25
+
+# ripple for the pushing figure
+RIPPLE_V = 0.01
+RIPPLE_FREQUENCY = 1e6
+KPUSH_HZ_PER_V = 1e6
+
+
+def log(text):
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+def settings():
+    """Read the run's settings from signoff's environment and find the compiled model."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DVDD", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not set, so the run cannot be set up")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(os.environ[name]):
+            raise MeasureError(f"{name} names {os.environ[name]}, which does not exist")
+    try:
+        dvdd = float(os.environ["SIGNOFF_DVDD"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError as error:
+        raise MeasureError(f"SIGNOFF_DVDD or SIGNOFF_VDD is not a number ({error})") from error
+    compiled = {}
+    for name, source in MODEL_SOURCES.items():
+        path = os.path.join(ROOT, "build", f"{name}.osdi")
+        if not os.path.isfile(path):
+            raise MeasureError(f"{path} is missing: build it with make model")
+        if os.path.getmtime(os.path.join(ROOT, source)) > os.path.getmtime(path):
+            raise MeasureError(f"{path} is older than {source}: rebuild it with make model")
+        compiled[name] = path
+    return {"folder": os.environ["SIGNOFF_DIR"], "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"], "dvdd": dvdd, "vdd": vdd, "osdi": compiled}
+
+
+# transistor decks
+
+def pins(code):
+    """Trim pin sources of one code, each through 1 kohm."""
+    lines = []
+    for bit, name in zip((4, 3, 2, 1, 0), ("t4", "t3", "t2", "t1", "t0")):
+        level = "{dvdd}" if (code >> bit) & 1 else "0"
+        lines += [f"V{name} {name}_source 0 {level}", f"R{name} {name}_source {name} 1k"]
+    return lines
+
+
+def loop_deck(run, load, name, with_psrr):
+    """Both Tian breaks at one load, and the supply ripple and the load capacitance at full load."""
+    lines = [
+        f"loop at {load * 1e3:g} mA",
+        f".include {run['header']}",
+        f".include {run['netlist']}",
+        f".include {os.path.join(ROOT, 'spice', 'ldo.spice')}",
+        f".include {os.path.join(ROOT, 'benches', 'fixture.spice')}",
+        "Ven en_source 0 {dvdd}",
+        "Ren en_source en 1k",
+        *pins(NOMINAL_CODE),
+        "Rtm tm 0 1k",
+        "Rck ck 0 1k",
+        "Xldo vin_ldo vout drain tap vfb 0 dvdd vref en t4 t3 t2 t1 t0 tm vtarget ck cmp_out ldo_open",
+        "Vripple vin_ldo vin dc 0 ac 0",
+        f"Iload vout 0 dc {load:g} ac 0",
+        "Vprobe_fb tap vfb dc 0 ac 0",
+        "Iinject_fb 0 tap dc 0 ac 0",
+        "Vprobe_drain drain vout dc 0 ac 0",
+        "Iinject_drain 0 drain dc 0 ac 0",
+        ".nodeset v(vout)=1.2 v(xldo.ready)={vdd} v(xldo.readyb)=0",
+        ".nodeset v(xldo.vref_ss)=0.6 v(vfb)=0.6",
+    ]
+    if with_psrr:
+        # a copy of the load capacitor bank on its own node, to read its value at this corner
+        lines += [f"Xcm{index} cmeter 0 cap_cmim w=57.7u l=57.7u" for index in range(1, 11)]
+        lines += ["Imeter 0 cmeter dc 0 ac 0", "Rmeter cmeter 0 1e12"]
+    lines += [
+        ".save v(vout) v(tap) v(drain) vprobe_fb#branch vprobe_drain#branch v(xldo.ready) v(vin)"
+        + (" v(cmeter)" if with_psrr else ""),
+        ".control",
+        "op",
+        "let op_vout = v(vout)",
+        "let op_ready = v(xldo.ready)",
+        "let op_vin = v(vin)",
+        'echo "op $&op_vout $&op_ready $&op_vin"',
+        "alter @vprobe_fb[acmag] = 1",
+        "ac dec 20 1 1g",
+        "alter @vprobe_fb[acmag] = 0",
+        "alter @iinject_fb[acmag] = 1",
+        "ac dec 20 1 1g",
+        "alter @iinject_fb[acmag] = 0",
+        "alter @vprobe_drain[acmag] = 1",
+        "ac dec 20 1 1g",
+        "alter @vprobe_drain[acmag] = 0",
+        "alter @iinject_drain[acmag] = 1",
+        "ac dec 20 1 1g",
+        "alter @iinject_drain[acmag] = 0",
+        f"wrdata {name}_fb.txt ac1.v(tap) ac1.vprobe_fb#branch ac2.v(tap) ac2.vprobe_fb#branch",
+        f"wrdata {name}_drain.txt ac3.v(drain) ac3.vprobe_drain#branch ac4.v(drain) ac4.vprobe_drain#branch",
+    ]
+    if with_psrr:
+        lines += [
+            "alter @vripple[acmag] = 1",
+            "alter @imeter[acmag] = 1",
+            "ac dec 20 100 100meg",
+            f"wrdata {name}_psrr.txt ac5.v(vout) ac5.v(cmeter)",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def dc_deck(run, shunt):
+    """VOUT at each code at the trim load, then at each load at the nominal code."""
+    lines = [
+        deck_head("codes and loads", run, "trim_hold.spice"),
+        ".nodeset v(vout)=1.2 v(xldo.xmacro.ready)={vdd} v(xldo.xmacro.readyb)=0",
+        f".nodeset v(xldo.xmacro.vref_ss)={VREF} v(xldo.fb)={VREF}",
+    ]
+    if shunt is not None:
+        lines.append(f".option rshunt={shunt:g}")
+    lines += [".save v(vout) v(xldo.xmacro.ready) v(vin) i(vload_meter) v(t4) v(t3) v(t2) v(t1) v(t0)", ".control"]
+
+    # trim_common.spice picks 0, 1 or 10 mA by the level 0, 1 or 2 of vstep
+    points = [(code, 1) for code in CODES] + [(NOMINAL_CODE, 0), (NOMINAL_CODE, 2)]
+    for code, level in points:
+        tag = "point" if level == 1 else "other"
+        lines += [f"alter vcode dc={code}",
+                  f"alter vstep dc={level}",
+                  "op",
+                  "let point_vout = v(vout)",
+                  "let point_ready = v(xldo.xmacro.ready)",
+                  "let point_vin = v(vin)",
+                  "let point_pins = abs(v(t4) + v(t3) + v(t2) + v(t1) + v(t0))",
+                  "let point_load = i(vload_meter)",
+                  f'echo "{tag} {code} $&point_vout $&point_ready $&point_vin $&point_pins"',
+                  f'echo "load {code} $&point_load $&point_vout $&point_ready $&point_vin"',
+                  "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def step_lines(stop):
+    return [
+        f"Vstep step 0 pwl(0 {STEP_LOW:g} {STEP_START:g} {STEP_LOW:g} {STEP_START + STEP_EDGE:g} {STEP_HIGH:g})",
+        "Rstep step 0 1",
+        "Bload vout 0 I=v(step)*tanh(max(v(vout), 0)/0.1)",
+        ".save v(vout) v(step)",
+        ".control",
+        f"tran 2n {stop:g}",
+    ]
+
+
+def transistor_step_deck(run):
+    return "\n".join([
+        "load step on the transistors",
+        f".include {run['header']}",
+        f".include {run['netlist']}",
+        f".include {os.path.join(ROOT, 'spice', 'ldo.spice')}",
+        f".include {os.path.join(ROOT, 'benches', 'fixture.spice')}",
+        "Ven_dc en 0 {dvdd}",
+        *pins(NOMINAL_CODE),
+        "Rtm tm 0 1k",
+        "Rck ck 0 1k",
+        "Xldo vin vout 0 dvdd vref en t4 t3 t2 t1 t0 tm vtarget ck cmp_out ldo",
+        *step_lines(STEP_STOP),
+        "wrdata step_transistor.txt v(vout) v(step)",
+        ".endc", ".end", ""])
+
+
+def model_lines(run, parameters):
+    return [
+        f".include {run['header']}",
+        f".include {os.path.join(ROOT, 'benches', 'fixture.spice')}",
+        f".include {parameters}",
+        "Ven_dc en 0 {dvdd}",
+        *pins(NOMINAL_CODE),
+        "Rtm tm 0 1k",
+        "Rck ck 0 1k",
+        "Nldo vin_ldo vout 0 dvdd vref en t4 t3 t2 t1 t0 tm vtarget ck cmp_out ldo_fitted",
+    ]
+
+
+def model_step_deck(run, parameters):
+    return "\n".join([
+        "load step on the model",
+        *model_lines(run, parameters),
+        "Vsupply vin_ldo vin dc 0",
+        *step_lines(STEP_STOP),
+        "wrdata step_model.txt v(vout) v(step)",
+        ".endc", ".end", ""])
+
+
+def model_ac_deck(run, parameters):
+    """VOUT at the trim load and the ripple at full load on the model, with the pushing module on VOUT."""
+    return "\n".join([
+        "supply ripple on the model",
+        *model_lines(run, parameters),
+        "Vripple vin_ldo vin dc 0 ac 1",
+        f"Iload vout 0 dc {TRIM_LOAD:g} ac 0",
+        f".model vco_pushing ldo_pushing kpush={KPUSH_HZ_PER_V:g}",
+        "Npush vout 0 deviation vco_pushing",
+        ".control",
+        "op",
+        "let op_vout = v(vout)",
+        'echo "model_op $&op_vout"',
+        f"alter iload dc={FULL_LOAD:g}",
+        "ac dec 20 100 100meg",
+        "wrdata model_ac.txt v(vout) v(deviation)",
+        ".endc", ".end", ""])
+
+
+# running ngspice
+
+def run_ngspice(folder, name, deck, outputs):
+    """Run one deck; returns its log and the CPU seconds that ngspice took."""
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    for output in outputs:
+        if os.path.exists(os.path.join(folder, output)):
+            os.remove(os.path.join(folder, output))
+    log(f"running {name}")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(text)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+    check_log(text, name)
+    for output in outputs:
+        if not os.path.isfile(os.path.join(folder, output)):
+            raise SimulationError(f"{name}: ngspice wrote no {output}")
+    log(f"{name} done in {seconds:.1f} CPU-seconds")
+    return text, seconds
+
+
+# reading results
+
+def read_complex(path, count):
+    """Frequency and `count` complex vectors from a wrdata file of AC vectors."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from error
+    if data.size == 0 or data.shape[1] != 3 * count:
+        raise MeasureError(f"{path}: {data.shape[1] if data.size else 0} columns, expected {3 * count}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds nan or inf")
+    return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
+
+
+def read_tagged(text, tag, count):
+    """Numbers of every log line that starts with `tag`, `count` to a line."""
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != tag:
+            continue
+        try:
+            if len(fields) != count + 1:
+                raise ValueError(f"{count} numbers expected")
+            values = [float(field) for field in fields[1:]]
+        except ValueError as error:
+            raise MeasureError(f"unreadable line '{line.strip()}' ({error})") from error
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"unreadable line '{line.strip()}'")
+        rows.append(values)
+    return rows
+
+
+def read_loads(text):
+    """Load current and VOUT at the nominal code from the DC deck's log."""
+    rows = [row for row in read_tagged(text, "load", 5) if int(row[0]) == NOMINAL_CODE]
+    for _, load, _, ready, vin in rows:
+        if ready < 0.5 * vin:
+            raise MeasureError(f"READY is {ready:.3f} V at {load * 1e3:g} mA, so the bias did not start")
+    loads = np.array([row[1] for row in rows])
+    vout = np.array([row[2] for row in rows])
+    for wanted in (0.0, TRIM_LOAD, FULL_LOAD):
+        if not np.any(np.abs(loads - wanted) < 0.01 * wanted + 1e-7):
+            raise MeasureError(f"no operating point at {wanted * 1e3:g} mA in the DC run")
+    return loads, vout
+
+
+def undershoot(time, vout, start):
+    """Fall of VOUT below its level before the load edge."""
+    before = mean_between(time, vout, time[0] + 0.5 * (start - time[0]), start)
+    return extreme_deviation(time, vout, start, time[-1], before, -1)
+
+
+# fits
+
+def fit_load_regulation(loads, vout):
+    """Output resistance and the no-load VOUT from a straight line through VOUT against load."""
+    loads = np.asarray(loads, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if loads.ndim != 1 or loads.shape != vout.shape or np.unique(loads).size < 2:
+        raise MeasureError("load regulation needs VOUT at two loads or more")
+    if not np.all(np.isfinite(loads)) or not np.all(np.isfinite(vout)):
+        raise MeasureError("a load point holds nan or inf")
+    slope, intercept = np.polyfit(loads, vout, 1)
+    return float(-slope), float(intercept)
+
+
+def fit_codes(codes, target, vref=VREF):
+    """G16 and LSB of target = VREF G16 (1 + LSB (code - 16)), by least squares."""
+    codes = np.asarray(codes, dtype=float)
+    target = np.asarray(target, dtype=float)
+    if codes.ndim != 1 or codes.shape != target.shape or np.unique(codes).size < 2:
+        raise MeasureError("the code fit needs VOUT at two codes or more")
+    if not np.all(np.isfinite(codes)) or not np.all(np.isfinite(target)):
+        raise MeasureError("a code point holds nan or inf")
+    slope, intercept = np.polyfit(codes - NOMINAL_CODE, target, 1)
+    if intercept <= 0 or slope <= 0:
+        raise MeasureError(f"VOUT does not rise with code (slope {slope:.3g} V a code)")
+    return float(intercept / vref), float(slope / intercept)
+
+
+def fast_path(frequency, gm, f2, fu):
+    """Pass current over VOUT error of the model: gm (1 + wu / s) / (1 + s / w2)."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return gm * (1 + 2 * np.pi * fu / s) / (1 + s / (2 * np.pi * f2))
+
+
+def fit_fast_path(frequency, loop_gain, capacitance, fu):
+    """gm and second pole of the model's fast path from the drain return ratio.
+
+    The drain return ratio is the fast path's transadmittance times the load capacitance's impedance,
+    fitted in log magnitude and phase over a band around its crossover. Returns gm, f2, the
+    crossover and the fit's RMS residual.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != loop_gain.shape or frequency.size < 4:
+        raise MeasureError("frequency and loop gain must be equal 1-D arrays")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(loop_gain)):
+        raise MeasureError("the loop gain holds nan or inf")
+    if capacitance <= 0 or fu <= 0:
+        raise MeasureError("the load capacitance and the crossover must be positive")
+    _, crossover = phase_margin(frequency, loop_gain)
+    band = (frequency >= BAND_LOW * crossover) & (frequency <= BAND_HIGH * crossover)
+    if np.count_nonzero(band) < 4:
+        raise MeasureError(f"fewer than four points around the {crossover:.3g} Hz crossover")
+    measured = loop_gain[band] * 2j * np.pi * frequency[band] * capacitance
+
+    def residual(logs):
+        ratio = measured / fast_path(frequency[band], np.exp(logs[0]), np.exp(logs[1]), fu)
+        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
+
+    start = [np.log(np.abs(measured[0])), np.log(crossover)]
+    result = optimize.least_squares(residual, start, method="lm")
+    if not result.success:
+        raise MeasureError(f"the fast-path fit did not converge ({result.message})")
+    rms = float(np.sqrt(np.mean(result.fun ** 2)))
+    return float(np.exp(result.x[0])), float(np.exp(result.x[1])), float(crossover), rms
+
+
+def fit_gm(loads, gm):
+    """gm0, gmax and ic of gm = gm0 + gmax I / (I + ic), by least squares in log."""
+    loads = np.asarray(loads, dtype=float)
+    gm = np.asarray(gm, dtype=float)
+    if loads.ndim != 1 or loads.shape != gm.shape or np.unique(loads).size < 3:
+        raise MeasureError("the gm fit needs three loads or more")
+    if np.any(gm <= 0) or np.any(loads < 0) or not np.all(np.isfinite(gm)):
+        raise MeasureError("gm must be positive and the loads not negative")
+
+    def law(logs):
+        gm0, gmax, ic = np.exp(logs)
+        return gm0 + gmax * loads / (loads + ic)
+
+    def residual(logs):
+        return np.log(law(logs) / gm)
+
+    low = gm[np.argmin(loads)]
+    high = gm[np.argmax(loads)]
+    start = np.log([low, max(high - low, 0.1 * low), np.median(loads[loads > 0])])
+    result = optimize.least_squares(residual, start, method="trf")
+    if not result.success:
+        raise MeasureError(f"the gm fit did not converge ({result.message})")
+    return tuple(float(value) for value in np.exp(result.x)) + (float(np.sqrt(np.mean(result.fun ** 2))),)
+
+
+def fit_second_pole(loads, f2):
+    """p2_0 and k of f2 = p2_0 + k I, by least squares."""
+    loads = np.asarray(loads, dtype=float)
+    f2 = np.asarray(f2, dtype=float)
+    if loads.ndim != 1 or loads.shape != f2.shape or np.unique(loads).size < 2:
+        raise MeasureError("the second-pole fit needs two loads or more")
+    if np.any(f2 <= 0) or not np.all(np.isfinite(f2)):
+        raise MeasureError("every second pole must be positive")
+    slope, intercept = np.polyfit(loads, f2, 1)
+    return float(intercept), float(slope)
+
+
+def model_ripple(frequency, capacitance, gm, f2, fu, kft):
+    """VOUT over VIN of the model: kft L / (1 + L (1 + wu / s)), with L the fast loop gm Z / (1 + s / w2)."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    fast = gm / (1 + s / (2 * np.pi * f2)) / (s * capacitance)
+    return kft * fast / (1 + fast * (1 + 2 * np.pi * fu / s))
+
+
+def fit_feedthrough(psrr_db, frequency, capacitance, gm, f2, fu):
+    """Supply feed-through into the pass control that gives the measured PSRR through the model's loop."""
+    if not np.isfinite(psrr_db):
+        raise MeasureError("the PSRR is not a number")
+    return float(10 ** (-psrr_db / 20) / np.abs(model_ripple(frequency, capacitance, gm, f2, fu, 1.0)))
+
+
+# parameters
+
+def parameter_card(parameters):
+    order = ("g16", "lsb", "rout", "fu", "gm0", "gmax", "ic", "p2_0", "kp2", "kft")
+    return ".model ldo_fitted ldo " + " ".join(f"{name}={parameters[name]:.8g}" for name in order) + "\n"
+
+
+def main():
+    try:
+        run = settings()
+        folder = run["folder"]
+        write_spiceinit(folder)
+        with open(os.path.join(folder, ".spiceinit"), "a") as handle:
+            for path in run["osdi"].values():
+                handle.write(f"osdi {path}\n")
+        cpu = {}
+
+        # codes and loads at DC
+        failures = []
+        for shunt in SHUNTS:
+            name = "dc" if shunt is None else f"dc_shunt_{shunt:g}"
+            try:
+                text, cpu[name] = run_ngspice(folder, name, dc_deck(run, shunt), [])
+                points = read_points(text, run["dvdd"], list(CODES))
+                loads, load_vout = read_loads(text)
+            except (SimulationError, MeasureError) as error:
+                failures.append(str(error))
+                log(f"{name} failed: {error}")
+                continue
+            break
+        else:
+            raise SimulationError("the DC deck failed with every shunt: " + "; ".join(failures))
+        rout, _ = fit_load_regulation(loads, load_vout)
+        targets = [points[code] + rout * TRIM_LOAD for code in CODES]
+        g16, lsb = fit_codes(CODES, targets)
+        log(f"rout {rout:.4g} ohm, g16 {g16:.6f}, lsb {lsb * 100:.4f} %")
+
+        # loops at each load
+        fast, crossovers = [], []
+        for load in LOADS:
+            name = f"loop_{load * 1e3:g}ma"
+            full = load == FULL_LOAD
+            outputs = [f"{name}_fb.txt", f"{name}_drain.txt"] + ([f"{name}_psrr.txt"] if full else [])
+            text, cpu[name] = run_ngspice(folder, name, loop_deck(run, load, name, full), outputs)
+            ops = read_tagged(text, "op", 3)
+            if len(ops) != 1:
+                raise MeasureError(f"{name}: {len(ops)} operating point lines, expected one")
+            vout, ready, vin = ops[0]
+            if ready < 0.5 * vin or abs(vout - 1.2) > 0.1:
+                raise MeasureError(f"{name}: READY {ready:.3f} V and VOUT {vout:.4f} V, so the regulator is not running")
+            frequency, (voltage_v, current_v, voltage_i, current_i) = read_complex(os.path.join(folder, f"{name}_fb.txt"), 4)
+            _, crossover = phase_margin(frequency, tian_return_ratio((voltage_v, current_v), (voltage_i, current_i)))
+            crossovers.append(crossover)
+            frequency, (voltage_v, current_v, voltage_i, current_i) = read_complex(os.path.join(folder, f"{name}_drain.txt"), 4)
+            fast.append((frequency, tian_return_ratio((voltage_v, current_v), (voltage_i, current_i))))
+            if full:
+                psrr_frequency, (ripple, meter) = read_complex(os.path.join(folder, f"{name}_psrr.txt"), 2)
+        fu = float(np.median(crossovers))
+
+        # load capacitance from the meter, 1 / (2 pi f |Z|) at 1 MHz
+        capacitance = float(np.interp(6.0, np.log10(psrr_frequency), 1 / (2 * np.pi * psrr_frequency * np.abs(meter))))
+        if not 30e-12 < capacitance < 80e-12:
+            raise MeasureError(f"the load capacitor bank reads {capacitance * 1e12:.1f} pF, not near 50 pF")
+
+        gms, poles = [], []
+        for load, (frequency, loop_gain) in zip(LOADS, fast):
+            gm, f2, crossover, rms = fit_fast_path(frequency, loop_gain, capacitance, fu)
+            if rms > FIT_RMS_LIMIT:
+                raise MeasureError(f"the fast path at {load * 1e3:g} mA fits with an RMS residual of {rms:.3f}, "
+                                   f"above {FIT_RMS_LIMIT}")
+            log(f"{load * 1e3:g} mA: drain crossover {crossover / 1e6:.2f} MHz, gm {gm * 1e3:.3f} mS, "
+                f"f2 {f2 / 1e6:.2f} MHz, rms {rms:.3f}")
+            gms.append(gm)
+            poles.append(f2)
+        gm0, gmax, ic, gm_rms = fit_gm(LOADS, gms)
+        p2_0, kp2 = fit_second_pole(LOADS, poles)
+        psrr_db = -gain_db_at(psrr_frequency, ripple, PSRR_FREQUENCY)
+        full_index = LOADS.index(FULL_LOAD)
+        kft = fit_feedthrough(psrr_db, PSRR_FREQUENCY, capacitance, gms[full_index], poles[full_index], fu)
+
+        # parameter file
+        parameters = {"g16": g16, "lsb": lsb, "rout": rout, "fu": fu, "gm0": gm0, "gmax": gmax, "ic": ic,
+                      "p2_0": p2_0, "kp2": kp2, "kft": kft}
+        card = os.path.join(folder, "ldo_fitted.spice")
+        with open(card, "w") as handle:
+            handle.write(parameter_card(parameters))
+        with open(os.path.join(folder, "ldo_fitted.json"), "w") as handle:
+            json.dump({**parameters, "capacitance": capacitance, "loads": list(LOADS), "gm": gms, "f2": poles,
+                       "regulation_crossover": crossovers, "psrr_10khz_db": psrr_db}, handle, indent=2)
+
+        # load step on both
+        text, cpu["step_model"] = run_ngspice(folder, "step_model", model_step_deck(run, card), ["step_model.txt"])
+        time, (vout, _) = read_columns(os.path.join(folder, "step_model.txt"), 2)
+        undershoot_model = undershoot(time, vout, STEP_START)
+        text, cpu["step_transistor"] = run_ngspice(folder, "step_transistor", transistor_step_deck(run),
+                                                   ["step_transistor.txt"])
+        time, (vout, _) = read_columns(os.path.join(folder, "step_transistor.txt"), 2)
+        undershoot_transistor = undershoot(time, vout, STEP_START)
+
+        # ripple and pushing on the model
+        text, cpu["ripple_model"] = run_ngspice(folder, "ripple_model", model_ac_deck(run, card), ["model_ac.txt"])
+        model_op = read_tagged(text, "model_op", 1)
+        if len(model_op) != 1:
+            raise MeasureError("the model's AC run printed no operating point")
+        frequency, (model_ripple, deviation) = read_complex(os.path.join(folder, "model_ac.txt"), 2)
+        deviation_hz = RIPPLE_V * 10 ** (gain_db_at(frequency, deviation, RIPPLE_FREQUENCY) / 20)
+    except (MeasureError, SimulationError, OSError) as error:
+        print(f"error: model: {error}", file=sys.stderr)
+        return 1
+
+    # figures
+    figures = {
+        "undershoot_error_mv": abs(undershoot_model - undershoot_transistor) * 1e3,
+        "undershoot_model_mv": undershoot_model * 1e3,
+        "undershoot_transistor_mv": undershoot_transistor * 1e3,
+        "cpu_model_s": cpu["step_model"],
+        "cpu_transistor_s": cpu["step_transistor"],
+        "cpu_total_s": sum(cpu.values()),
+        "pushing_deviation_hz": deviation_hz,
+        "kpush_hz_per_v": KPUSH_HZ_PER_V,
+        "psrr_10khz_transistor_db": psrr_db,
+        "psrr_10khz_model_db": -gain_db_at(frequency, model_ripple, PSRR_FREQUENCY),
+        "psrr_1mhz_transistor_db": -gain_db_at(psrr_frequency, ripple, RIPPLE_FREQUENCY),
+        "psrr_1mhz_model_db": -gain_db_at(frequency, model_ripple, RIPPLE_FREQUENCY),
+        "vout_trim_load_transistor_v": points[NOMINAL_CODE],
+        "vout_trim_load_model_v": model_op[0][0],
+        "load_capacitance_pf": capacitance * 1e12,
+        "gm_fit_rms": gm_rms,
+        **{name: value for name, value in parameters.items()},
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,101 @@
+// Behavioural model of ldo
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module ldo(VIN, VOUT, GND, DVDD, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TRIM_MODE, VTARGET, CMP_CLK, CMP_OUT);
+    inout VIN, VOUT, GND, DVDD, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TRIM_MODE, VTARGET, CMP_CLK, CMP_OUT;
+    electrical VIN, VOUT, GND, DVDD, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TRIM_MODE, VTARGET, CMP_CLK, CMP_OUT;
+
+    // reference, amplifier command, second-pole state and pass current in mA
+    electrical refss, command, drive, pass;
+
+    // output against code
+    parameter real g16 = 2.0 from (0:inf);
+    parameter real lsb = 0.007 from [0:0.1);
+    parameter real voff = 0.0;
+
+    // load regulation
+    parameter real rout = 0.0;
+
+    // regulation loop crossover
+    parameter real fu = 0.5e6 from (0:inf);
+
+    // pass transconductance against pass current
+    parameter real gm0 = 1e-3 from (0:inf);
+    parameter real gmax = 20e-3 from [0:inf);
+    parameter real ic = 1e-3 from (0:inf);
+
+    // second pole against pass current
+    parameter real p2_0 = 20e6 from (0:inf);
+    parameter real kp2 = 3e9;
+    parameter real p2_min = 1e6 from (0:inf);
+
+    // supply feed-through
+    parameter real kft = 0.0;
+
+    // disabled state and soft start
+    parameter real roff = 10e3 from (0:inf);
+    parameter real tss = 2.5e-6 from (0:inf);
+
+    // logic pins
+    parameter real vlogic = 0.02 from (0:inf);
+    parameter real vdecide = 1e-3 from (0:inf);
+    parameter real rcmp = 1e3 from (0:inf);
+
+    real vd, en, code, gain, target, error, ipass, g, c, arg, excess, x_of_i, w2, low;
+
+    analog function real level;
+        input v, threshold, width;
+        real v, threshold, width;
+        begin
+            level = 0.5 * (1.0 + tanh((v - threshold) / width));
+        end
+    endfunction
+
+    analog begin
+        // enable and code from the logic pins
+        vd = V(DVDD, GND);
+        en = level(V(EN, GND), 0.5 * vd, vlogic);
+        code = 16.0 * level(V(TRIM4, GND), 0.5 * vd, vlogic)
+             + 8.0 * level(V(TRIM3, GND), 0.5 * vd, vlogic)
+             + 4.0 * level(V(TRIM2, GND), 0.5 * vd, vlogic)
+             + 2.0 * level(V(TRIM1, GND), 0.5 * vd, vlogic)
+             + level(V(TRIM0, GND), 0.5 * vd, vlogic);
+
+        // soft-started reference, discharged while disabled
+        I(refss) <+ V(refss) - en * V(VREF, GND) + tss * ddt(V(refss));
+
+        // target and error
+        gain = g16 * (1.0 + lsb * (code - 16.0));
+        target = V(refss) * gain + en * voff;
+        ipass = 1e-3 * V(pass);
+        error = target - rout * ipass - V(VOUT, GND);
+
+        // regulation loop integrator, relaxed to ground while disabled
+        I(command) <+ ddt(V(command)) / (`M_TWO_PI * fu) - en * error + (1.0 - en) * V(command);
+
+        // second pole that follows the pass current, with the supply fed through to the pass control
+        w2 = `M_TWO_PI * (p2_0 + kp2 * ipass);
+        w2 = 0.5 * (w2 + sqrt(w2 * w2 + pow(`M_TWO_PI * p2_min, 2)));
+        I(drive) <+ V(drive) - (V(command) - V(VOUT, GND) + kft * V(VIN, GND)) + ddt(V(drive)) / w2;
+
+        // pass characteristic x(I), whose slope is 1 / gm(I) with gm = gm0 + gmax I / (I + ic)
+        g = gm0 + gmax;
+        c = gm0 * ic;
+        arg = (g * ipass + c) / c;
+        arg = 0.5 * (arg + sqrt(arg * arg + 1e-6));
+        x_of_i = ipass / g + (ic - c / g) / g * ln(arg);
+        I(pass) <+ 1e3 * gm0 * (x_of_i - V(drive));
+
+        // pass stage into VOUT
+        I(VIN, VOUT) <+ en * ipass;
+
+        // output pulled down while disabled
+        I(VOUT, GND) <+ (1.0 - en) * V(VOUT, GND) / roff;
+
+        // untimed trim comparator
+        low = level(V(VTARGET, GND) - V(VOUT, GND) * (1.0 - 0.5 * lsb), 0.0, vdecide);
+        I(CMP_OUT, GND) <+ (V(CMP_OUT, GND) - low * vd) / rcmp;
+    end
+endmodule
