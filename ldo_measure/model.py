@@ -9,7 +9,7 @@ import sys
 import numpy as np
 from scipy import optimize
 
-from .core import MeasureError, extreme_deviation, gain_db_at, mean_between, phase_margin, read_columns
+from .core import MeasureError, extreme_deviation, gain_db_at, mean_between, read_columns
 from .post import tian_return_ratio
 from .trim import SimulationError, check_log, deck_head, read_points, write_spiceinit
 
@@ -110,6 +110,8 @@ def loop_deck(run, load, name, with_psrr):
         # a copy of the load capacitor bank on its own node, to read its value at this corner
         lines += [f"Xcm{index} cmeter 0 cap_cmim w=57.7u l=57.7u" for index in range(1, 11)]
         lines += ["Imeter 0 cmeter dc 0 ac 0", "Rmeter cmeter 0 1e12"]
+    # The regulation loop is read only at its crossover near 0.5 MHz and the drain loop from a fifth of
+    # its crossover upward, so neither sweep starts at 1 Hz; the loop bench holds the low-frequency phase.
     lines += [
         ".save v(vout) v(tap) v(drain) vprobe_fb#branch vprobe_drain#branch v(xldo.ready) v(vin)"
         + (" v(cmeter)" if with_psrr else ""),
@@ -120,16 +122,16 @@ def loop_deck(run, load, name, with_psrr):
         "let op_vin = v(vin)",
         'echo "op $&op_vout $&op_ready $&op_vin"',
         "alter @vprobe_fb[acmag] = 1",
-        "ac dec 20 1 1g",
+        "ac dec 20 1k 100meg",
         "alter @vprobe_fb[acmag] = 0",
         "alter @iinject_fb[acmag] = 1",
-        "ac dec 20 1 1g",
+        "ac dec 20 1k 100meg",
         "alter @iinject_fb[acmag] = 0",
         "alter @vprobe_drain[acmag] = 1",
-        "ac dec 20 1 1g",
+        "ac dec 20 100k 1g",
         "alter @vprobe_drain[acmag] = 0",
         "alter @iinject_drain[acmag] = 1",
-        "ac dec 20 1 1g",
+        "ac dec 20 100k 1g",
         "alter @iinject_drain[acmag] = 0",
         f"wrdata {name}_fb.txt ac1.v(tap) ac1.vprobe_fb#branch ac2.v(tap) ac2.vprobe_fb#branch",
         f"wrdata {name}_drain.txt ac3.v(drain) ac3.vprobe_drain#branch ac4.v(drain) ac4.vprobe_drain#branch",
@@ -361,6 +363,20 @@ def fast_path(frequency, gm, f2, fu):
     return gm * (1 + 2 * np.pi * fu / s) / (1 + s / (2 * np.pi * f2))
 
 
+def unity_crossing(frequency, loop_gain):
+    """First frequency at which |T| falls to 1, interpolated on log scales."""
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain is {magnitude[0]:.3g} at the lowest frequency, not above 1")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls to 1")
+    index = below[0]
+    level0, level1 = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
+    share = level0 / (level0 - level1) if level0 != level1 else 1.0
+    return float(10 ** (np.log10(frequency[index - 1]) + share * np.log10(frequency[index] / frequency[index - 1])))
+
+
 def fit_fast_path(frequency, loop_gain, capacitance, fu):
     """gm and second pole of the model's fast path from the drain return ratio.
 
@@ -376,7 +392,7 @@ def fit_fast_path(frequency, loop_gain, capacitance, fu):
         raise MeasureError("the loop gain holds nan or inf")
     if capacitance <= 0 or fu <= 0:
         raise MeasureError("the load capacitance and the crossover must be positive")
-    _, crossover = phase_margin(frequency, loop_gain)
+    crossover = unity_crossing(frequency, loop_gain)
     band = (frequency >= BAND_LOW * crossover) & (frequency <= BAND_HIGH * crossover)
     if np.count_nonzero(band) < 4:
         raise MeasureError(f"fewer than four points around the {crossover:.3g} Hz crossover")
@@ -391,6 +407,8 @@ def fit_fast_path(frequency, loop_gain, capacitance, fu):
     if not result.success:
         raise MeasureError(f"the fast-path fit did not converge ({result.message})")
     rms = float(np.sqrt(np.mean(result.fun ** 2)))
+    if rms > FIT_RMS_LIMIT:
+        raise MeasureError(f"the fast path fits its drain loop with an RMS residual of {rms:.3f}, above {FIT_RMS_LIMIT}")
     return float(np.exp(result.x[0])), float(np.exp(result.x[1])), float(crossover), rms
 
 
@@ -461,6 +479,7 @@ def main():
             for path in run["osdi"].values():
                 handle.write(f"osdi {path}\n")
         cpu = {}
+        start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
         # codes and loads at DC
         failures = []
@@ -496,7 +515,7 @@ def main():
             if ready < 0.5 * vin or abs(vout - 1.2) > 0.1:
                 raise MeasureError(f"{name}: READY {ready:.3f} V and VOUT {vout:.4f} V, so the regulator is not running")
             frequency, (voltage_v, current_v, voltage_i, current_i) = read_complex(os.path.join(folder, f"{name}_fb.txt"), 4)
-            _, crossover = phase_margin(frequency, tian_return_ratio((voltage_v, current_v), (voltage_i, current_i)))
+            crossover = unity_crossing(frequency, tian_return_ratio((voltage_v, current_v), (voltage_i, current_i)))
             crossovers.append(crossover)
             frequency, (voltage_v, current_v, voltage_i, current_i) = read_complex(os.path.join(folder, f"{name}_drain.txt"), 4)
             fast.append((frequency, tian_return_ratio((voltage_v, current_v), (voltage_i, current_i))))
@@ -511,10 +530,10 @@ def main():
 
         gms, poles = [], []
         for load, (frequency, loop_gain) in zip(LOADS, fast):
-            gm, f2, crossover, rms = fit_fast_path(frequency, loop_gain, capacitance, fu)
-            if rms > FIT_RMS_LIMIT:
-                raise MeasureError(f"the fast path at {load * 1e3:g} mA fits with an RMS residual of {rms:.3f}, "
-                                   f"above {FIT_RMS_LIMIT}")
+            try:
+                gm, f2, crossover, rms = fit_fast_path(frequency, loop_gain, capacitance, fu)
+            except MeasureError as error:
+                raise MeasureError(f"at {load * 1e3:g} mA: {error}") from error
             log(f"{load * 1e3:g} mA: drain crossover {crossover / 1e6:.2f} MHz, gm {gm * 1e3:.3f} mS, "
                 f"f2 {f2 / 1e6:.2f} MHz, rms {rms:.3f}")
             gms.append(gm)
@@ -551,6 +570,7 @@ def main():
             raise MeasureError("the model's AC run printed no operating point")
         frequency, (model_ripple, deviation) = read_complex(os.path.join(folder, "model_ac.txt"), 2)
         deviation_hz = RIPPLE_V * 10 ** (gain_db_at(frequency, deviation, RIPPLE_FREQUENCY) / 20)
+        end = resource.getrusage(resource.RUSAGE_CHILDREN)
     except (MeasureError, SimulationError, OSError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
@@ -562,7 +582,7 @@ def main():
         "undershoot_transistor_mv": undershoot_transistor * 1e3,
         "cpu_model_s": cpu["step_model"],
         "cpu_transistor_s": cpu["step_transistor"],
-        "cpu_total_s": sum(cpu.values()),
+        "cpu_simulations_s": (end.ru_utime - start.ru_utime) + (end.ru_stime - start.ru_stime),
         "pushing_deviation_hz": deviation_hz,
         "kpush_hz_per_v": KPUSH_HZ_PER_V,
         "psrr_10khz_transistor_db": psrr_db,
