@@ -58,7 +58,7 @@ drawn core extracted and every other block as its schematic. It runs these decks
      - operating points at codes 0, 16 and 31 at 1 mA, and at 0 and 10 mA at code 16, from the trim
        bench's held-code deck, with a 1e14 Ω shunt tried first, then 1e12 Ω, then none
      - G16, LSB, Rout
-   * - loop_0ma, loop_0.1ma, loop_1ma, loop_10ma
+   * - loop_0ma, loop_1ma, loop_10ma
      - Tian's breaks at the feedback input and at the pass drain, as in the loop bench
      - fu, and gm and f2 at each load
    * - loop_10ma
@@ -71,10 +71,12 @@ drawn core extracted and every other block as its schematic. It runs these decks
      - the model with the pushing module, VOUT at 1 mA, and VIN ripple at 10 mA
      - model PSRR, pushing deviation
 
-fu is the median of the regulation loop's crossovers at the four loads. At each load the drain return
+fu is the median of the regulation loop's crossovers at the three loads. At each load the drain return
 ratio times j·ω·C_L is fitted by gm · (1 + 2π·fu/s) / (1 + s/2πf2) in log magnitude and phase over 0.2 to
 3 times its crossover, and a fit with an RMS residual above 0.25 stops the bench. gm0, gmax and ic are
-then fitted to the four values of gm, and p2_0 and kp2 to the four values of f2 by a straight line.
+then fitted to the three values of gm, which they meet exactly, and p2_0 and kp2 to the three values of f2
+by a straight line. A run with 0.1 mA as a fourth load took 174 CPU-seconds of simulation at slow_cold,
+too close to the 3 minute limit, so the step's starting load is not fitted.
 Rout is the slope of a straight line through VOUT at 0, 1 and 10 mA. G16 and LSB come from a straight line
 through the target at the three codes (VOUT plus Rout times 1 mA). kft is chosen so that the model's
 PSRR at 10 kHz and 10 mA equals the transistors'. The fitted card is written to ldo_fitted.spice and, with
@@ -91,7 +93,85 @@ Results
 The figures below come from ``signoff sim signoff/ldo.toml model --corner X --out build/sim_model_X`` for
 each corner, with the drawn core extracted and the other blocks as schematics.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - undershoot, transistors (mV)
+     - 111.16
+     - 112.32
+     - 120.43
+   * - undershoot, model (mV)
+     - 436.8
+     - 480.66
+     - 463.62
+   * - undershoot_error_mv (limit 15)
+     - 325.64
+     - 368.34
+     - 343.2
+   * - step CPU seconds, transistors / model
+     - 4.61 / 0.160
+     - 7.96 / 0.158
+     - 4.62 / 0.164
+   * - CPU seconds of all simulations of the run
+     - 48.3
+     - 143.5
+     - 79.9
+   * - VOUT at 1 mA, transistors and model (V)
+     - 1.2082
+     - 1.2038
+     - 1.2118
+   * - PSRR at 10 kHz, both (dB)
+     - 52.15
+     - 48.19
+     - 53.11
+   * - PSRR at 1 MHz, transistors / model (dB)
+     - 13.42 / 18.14
+     - 11.99 / 15.64
+     - 13.93 / 17.91
+   * - pushing_deviation_hz (10 mV at 1 MHz, kpush 1 MHz/V)
+     - 1239
+     - 1652
+     - 1272
+   * - C_L read from the bank (pF)
+     - 50.03
+     - 55.01
+     - 45.05
+   * - G16
+     - 2.0140
+     - 2.0066
+     - 2.0206
+   * - LSB (%)
+     - 0.6999
+     - 0.7000
+     - 0.6996
+   * - Rout (Ω)
+     - 0.212
+     - 0.100
+     - 0.611
+   * - fu (kHz)
+     - 575.8
+     - 464.7
+     - 698.0
+   * - gm0 / gmax (mS), ic (mA)
+     - 0.920 / 30.9, 1.73
+     - 1.085 / 24.0, 1.01
+     - 0.775 / 29.4, 1.94
+   * - p2_0 (MHz), kp2 (MHz/mA)
+     - 29.4, 2.15
+     - 23.8, 2.76
+     - 38.6, 1.78
+   * - kft
+     - 0.142
+     - 0.181
+     - 0.154
+
+The model runs the 2 us step about 29 to 50 times faster than the transistors (CPU seconds of the step
+alone, ngspice with one thread). The slow_cold run has the most CPU time because its DC deck failed with
+the 1e14 Ω shunt through ngspice's transient fallback and was run again with 1e12 Ω.
 
 Known limits
 ------------
