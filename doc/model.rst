@@ -169,7 +169,7 @@ each corner, with the drawn core extracted and the other blocks as schematics.
      - 0.181
      - 0.154
 
-The model runs the 2 us step about 29 to 50 times faster than the transistors (CPU seconds of the step
+The model runs the 2 us step about 28 to 50 times faster than the transistors (CPU seconds of the step
 alone, ngspice with one thread). The slow_cold run has the most CPU time because its DC deck failed with
 the 1e14 Ω shunt through ngspice's transient fallback and was run again with 1e12 Ω.
 
