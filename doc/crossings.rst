@@ -242,5 +242,52 @@ gate, whose coupling used to wake the EN shifter low. The VIN ramp deck was run 
 the present circuit with the core's layout keys taken out of the configuration, at VIN 3.6 V. EN_HV peaked
 at 0.150 and 0.192 V at tt and slow_cold, VOUT stayed below 0.07 V, and the regulator stayed off. At
 fast_hot the run was made with XM27 at half its present width and gave 0.101 V on EN_HV and 0.06 V on
-VOUT. The case holds in these runs. The other crossings were not
-repeated on the present circuit.
+VOUT. The case holds in these runs.
+
+Crossings on the present circuit
+--------------------------------
+
+Every crossing was run again on the circuit of commit 498e4be, with ldo_core extracted and every other block
+as its schematic, by the commands of the sections above with ``--out build/crossings/NAME``. The disabled
+benches now start from a ramped power-up (see the operating point notes), so the bias bench gives a figure at
+ss, −40 °C and VIN 3.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bench
+     - Figures
+     - State
+   * - ss, −40 °C, VIN 3.6 V, DVDD 1.08 V
+     - bias, codes
+     - READY rises once 0.181 us after EN, bias current 1.46 uA settled; code 0 at −11.216 %, code 31 at
+       +10.492 %, monotonic
+     - met
+   * - ss, −40 °C, VIN 3.6 V, DVDD 1.08 V
+     - comparator, 30 samples
+     - σ 7.02 mV over 29 samples (mean 2.05 mV, −16.0 to +13.4 mV); sample 14 stops with 11 of 12 runs
+       passing the bench's checks, outside its 20 mV bracket
+     - **missed** (limit 4 mV); the comparator is unchanged since the first run of this crossing
+   * - ss, −40 °C, VIN 3.6 V, DVDD 1.08 V
+     - stress (the CI corner slow_cold at VIN 3.6 V)
+     - 3.804 V across xbias.xm10, 0.204 V of SU above VIN (run full6)
+     - terminal row missed, rail row met
+   * - ff, 85 °C, VIN 1.8 V
+     - regulation at 0 and 10 mA
+     - 1.2087 and 1.2059 V
+     - met
+   * - typical transistors, wcs and bcs passives
+     - bias, codes
+     - bias current 1.83 uA (wcs) and 2.31 uA (bcs); READY rises once in each; code 0 at −11.217 and
+       −11.211 %, code 31 at +10.498 and +10.492 %
+     - met
+   * - VIN ramp with DVDD at 0 V, VIN 3.6 V
+     - vin_ramp
+     - EN_HV peaks at 0.073, 0.093 and 0.056 V (tt, slow_cold, fast_hot), READY at 0.42, 0.49 and 0.35 V,
+       VOUT at 0.195, 0.098 and 0.252 V; VIN draws 82, 45 and 67 uA at its peak against 0.18, 0.29 and
+       0.11 uA for the shifters alone, and 0.84, 2.5 and 0.24 uA at rest
+     - EN_HV stays low and the regulator stays off; the VIN current peak is above the shifters' own
+
+The VIN current peak of the ramp was not traced to its device. At rest the macro draws under 3 uA from VIN
+with DVDD absent.
