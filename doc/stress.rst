@@ -99,12 +99,23 @@ the first run with the extracted core (``signoff sim signoff/ldo.toml stress sta
 The shifter now carries about 0.45 pF of thick-oxide gate from its output to ground (XMhold), which is
 inverted while the output is high, and EN_HV then stays within 0.11 V of VIN.
 
-**SU above VIN.** As EN_HV rises, XM13 passes the kick current from PB into KICK, and KICK rises to 1.47 V
-within 60 ns. XM12, whose gate is SU, sits below it in its linear region, so its gate-to-channel capacitance
-lifts SU, which only the weak pull-up XM10 holds, 0.21 V above VIN. XM10, whose gate is on ground, then sees
-3.81 V. This cause is read from the tt waveform of the run above. A fix must hold SU against that step, for
-example with a capacitance on SU or a kick device that does not bootstrap its own gate, and it changes the
-drawn core, so it is left for a later change. The terminal row stays in the pending list.
+**SU above VIN.** SU, the gate of the kick device XM12, is held at VIN by XM9 while disabled and by the weak
+pull-up XM10 (0.3 to 4 uA) once EN_HV turns XM9 off. Between 1.04 and 1.10 us, while EN_HV passes XM9's
+threshold and NB rises from 0 to 0.6 V as the bias starts, SU rises 0.21 V above VIN at tt, and XM10, whose
+gate is on ground, sees 3.81 V. Two charges arrive on SU there: the channel charge that XM9 releases as it
+turns off, and NB's rise through the gate-to-drain overlap of XM11, 32 um wide, whose drain is SU. Only XM10
+restores SU.
+
+The first reading of the cause was XM12's own gate capacitance, lifted by KICK as KICK rose to 1.5 V below it.
+To test it, XM12 and XM13 were swapped in the schematic and the layout script on a copy of the design, so
+that XM12 sits above the EN switch and KICK falls instead of rising. The copy passed ``signoff run
+signoff/core.toml`` (DRC, LVS, core_bias_startup), and ``signoff sim signoff/ldo.toml stress bias startup
+--samples 0 -j 3`` gave SU 0.181, 0.204 and 0.195 V above VIN (tt, slow_cold, fast_hot) and 3.781 to
+3.804 V on XM10, with every start-up and bias figure unchanged. The swap therefore removes little, and it was
+not kept. A fix must hold SU at VIN while XM9 turns off and NB rises, for example with a capacitance on SU
+far above XM11's overlap. Because the row bounds the terminal voltage at VIN itself, any excursion of SU above
+VIN misses it, and the next worst nets of the earlier runs (the trim lines, 3 mV above VIN at the load
+edges) would then decide it. The terminal row stays in the pending list.
 
 Results on the schematic
 ------------------------
