@@ -26,6 +26,22 @@ VOUT. The load capacitance is outside the model, so with the 50 pF of the benche
 gm / (s · C_L) / (1 + s / 2πf2) crosses near the transistors' drain-loop crossover, and the regulation
 loop crosses at fu.
 
+The transient driver has its own term. Its detector compares VOUT with a copy of VOUT through a
+first-order low-pass of time constant thp, so it sees only fast errors e (positive when VOUT falls).
+Beyond a smooth dead zone it gives the current
+
+   i = gdrv · sp(e − vdz) + gdrv2 · sp(e − vdz)² − gup · sp(−e − vdzu) − gdrv2 · sp(−e − vdzu)²
+
+where sp(x) = vsoft · ln(1 + exp(x / vsoft)), less its small value at e = 0, bounded by idmax through a
+tanh and delayed by a first-order lag tdrv. The current slews the pass gate, whose capacitance is cgate,
+so the pass current rises at gm_pass(I) · i / cgate, with the pass device's own transconductance
+
+   gm_pass(I) = 2 · I / (gp_vt · (1 + √(1 + 4 · I / gp_is)))
+
+The model adds this slew to the pass control as its own state, outside the second pole, because the
+driver acts on the gate directly. The state is handed over to the regulation integrator at fhand
+(50 kHz), well below the crossover fu.
+
 Supply ripple reaches VOUT through kft, a feed-through into the pass control, divided by the loop:
 
    VOUT / VIN = kft · L / (1 + L · (1 + 2π · fu / s)),   L = gm / (1 + s / 2πf2) / (s · C_L)
@@ -64,6 +80,12 @@ drawn core extracted and every other block as its schematic. It runs these decks
    * - loop_10ma
      - VIN ripple at 10 mA, and the bench's load capacitor bank on its own node
      - kft, C_L
+   * - driver
+     - ldo_pass beside the core, the pass gate and the core's output held by sources at the rest gate of
+       the 1 mA loop run, the pass drain and the core's VOUT pin held at that run's VOUT, and the
+       detectors' VOUT pin pulled 20, 40, 80, 150, 300 and 600 mV below rest with 10 ns edges
+     - the driver's current into the held gate, the pass current against the gate (swept by 10 mV),
+       cgate at 1 MHz
    * - step_transistor, step_model
      - 0.1 to 10 mA with a 100 ns edge at 0.3 us, run to 2 us, same load and 50 pF bank
      - undershoot of each
@@ -79,7 +101,14 @@ by a straight line. A run with 0.1 mA as a fourth load took 174 CPU-seconds of s
 too close to the 3 minute limit, so the step's starting load is not fitted.
 Rout is the slope of a straight line through VOUT at 0, 1 and 10 mA. G16 and LSB come from a straight line
 through the target at the three codes (VOUT plus Rout times 1 mA). kft is chosen so that the model's
-PSRR at 10 kHz and 10 mA equals the transistors'. The fitted card is written to ldo_fitted.spice and, with
+PSRR at 10 kHz and 10 mA equals the transistors'.
+
+The driver's eight parameters (thp, tdrv, gdrv, vdz, vsoft, gdrv2, gup, vdzu) are fitted to its
+current in the driver deck over the pulses of 300 mV and less, each pulse weighted by its own peak, so
+the small pulses near the dead zone count as much as the large ones. A weighted RMS residual above 0.3
+stops the bench. The 600 mV pulse is only compared. gp_vt and gp_is are fitted in log to dI/dV of the
+swept pass current between 20 µA and 20 mA, and cgate is the imaginary part of both gate sources'
+admittance at 1 MHz. idmax is left at 1 mA, because no limit shows in the block run. The fitted card is written to ldo_fitted.spice and, with
 the values at each load, to ldo_fitted.json in the run folder.
 
 The bench prints ``undershoot_error_mv`` (the figure of the specification's row), the two undershoots,
@@ -90,8 +119,9 @@ of VIN ripple at 1 MHz.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/ldo.toml model --corner X --out build/sim_model_X`` for
-each corner, with the drawn core extracted and the other blocks as schematics.
+The figures below come from the model bench, ``signoff sim signoff/ldo.toml model --corner X --out
+build/sim_model_X`` for each corner, with the drawn core extracted and the other blocks as schematics.
+The three corners ran at the same time, one ngspice thread each.
 
 .. list-table::
    :header-rows: 1
@@ -105,101 +135,133 @@ each corner, with the drawn core extracted and the other blocks as schematics.
      - 112.32
      - 120.43
    * - undershoot, model (mV)
-     - 436.8
-     - 480.66
-     - 463.62
+     - 148.41
+     - 157.62
+     - 155.57
    * - undershoot_error_mv (limit 15)
-     - 325.64
-     - 368.34
-     - 343.2
+     - 37.25
+     - 45.30
+     - 35.14
    * - step CPU seconds, transistors / model
-     - 4.61 / 0.160
-     - 7.96 / 0.158
-     - 4.62 / 0.164
+     - 4.48 / 0.158
+     - 7.99 / 0.162
+     - 4.46 / 0.159
    * - CPU seconds of all simulations of the run
-     - 48.3
-     - 143.5
-     - 79.9
-   * - VOUT at 1 mA, transistors and model (V)
-     - 1.2082
-     - 1.2038
-     - 1.2118
-   * - PSRR at 10 kHz, both (dB)
-     - 52.15
-     - 48.19
-     - 53.11
+     - 48.9
+     - 143.0
+     - 80.6
+   * - driver deck CPU seconds
+     - 4.6
+     - 5.5
+     - 4.7
+   * - PSRR at 10 kHz, transistors / model (dB)
+     - 52.15 / 52.10
+     - 48.19 / 48.19
+     - 53.11 / 53.09
    * - PSRR at 1 MHz, transistors / model (dB)
-     - 13.42 / 18.14
+     - 13.42 / 21.63
      - 11.99 / 15.64
-     - 13.93 / 17.91
+     - 13.93 / 21.18
    * - pushing_deviation_hz (10 mV at 1 MHz, kpush 1 MHz/V)
-     - 1239
+     - 828
      - 1652
-     - 1272
-   * - C_L read from the bank (pF)
-     - 50.03
-     - 55.01
-     - 45.05
-   * - G16
-     - 2.0140
-     - 2.0066
-     - 2.0206
-   * - LSB (%)
-     - 0.6999
-     - 0.7000
-     - 0.6996
-   * - Rout (Ω)
-     - 0.212
-     - 0.100
-     - 0.611
-   * - fu (kHz)
-     - 575.8
-     - 464.7
-     - 698.0
+     - 873
+   * - G16, LSB (%), Rout (Ω), fu (kHz)
+     - 2.0140, 0.6999, 0.212, 575.8
+     - 2.0066, 0.7000, 0.100, 464.7
+     - 2.0206, 0.6996, 0.611, 698.0
    * - gm0 / gmax (mS), ic (mA)
      - 0.920 / 30.9, 1.73
      - 1.085 / 24.0, 1.01
      - 0.775 / 29.4, 1.94
-   * - p2_0 (MHz), kp2 (MHz/mA)
-     - 29.4, 2.15
-     - 23.8, 2.76
-     - 38.6, 1.78
-   * - kft
-     - 0.142
-     - 0.181
-     - 0.154
+   * - p2_0 (MHz), kp2 (MHz/mA), kft
+     - 29.4, 2.15, 0.142
+     - 23.8, 2.76, 0.181
+     - 38.6, 1.78, 0.154
+   * - thp (ns), tdrv (ns)
+     - 337, 1.91
+     - 424, 1.19
+     - 232, 2.45
+   * - gdrv, gup (mS), gdrv2 (mA/V²)
+     - 0.445, 2.55, 0.734
+     - 0.211, 1.69, 0.946
+     - 0.543, 2.37, 0.626
+   * - vdz, vdzu, vsoft (mV)
+     - 15.0, 24.6, 3.67
+     - 12.2, 21.1, 0.014
+     - 18.3, 28.1, 4.23
+   * - driver fit weighted RMS
+     - 0.174
+     - 0.153
+     - 0.174
+   * - cgate (pF), gp_vt (mV), gp_is (mA)
+     - 3.41, 37.9, 0.250
+     - 3.64, 27.7, 0.135
+     - 3.31, 45.7, 0.333
+   * - driver peak at 80 / 150 / 300 / 600 mV, block run (µA)
+     - 34.2 / 77.8 / 202 / 548
+     - 20.3 / 50.7 / 151 / 466
+     - 37.4 / 85.8 / 215 / 563
+   * - the same, fitted driver (µA)
+     - 29.0 / 66.3 / 168 / 456
+     - 17.1 / 42.6 / 125 / 403
+     - 31.6 / 72.9 / 179 / 463
 
 The model runs the 2 us step about 28 to 50 times faster than the transistors (CPU seconds of the step
 alone, ngspice with one thread). The slow_cold run has the most CPU time because its DC deck failed with
-the 1e14 Ω shunt through ngspice's transient fallback and was run again with 1e12 Ω.
+the 1e14 Ω shunt through ngspice's transient fallback and was run again with 1e12 Ω. It stays within
+the 3 minute limit by 37 s.
+
+The driver also acts on supply ripple above its dead zone's softness, so the model's PSRR at 1 MHz moved
+from 18.1 to 21.6 dB at tt and from 17.9 to 21.2 dB at fast_hot (the runs without the driver, recorded
+before in these notes). This widens the model's PSRR error at 1 MHz to about 7 to 8 dB and lowers the
+pushing deviation at those corners. At slow_cold the fitted softness is 14 µV, so the driver is silent
+for 10 mV of ripple.
+
+Second attempt at the undershoot row
+------------------------------------
+
+The driver term above is the second attempt at the model_undershoot row. Every one of its parameters
+comes from the driver deck, none from the load step. It brings the model's undershoot from 437 to 481
+mV down to 148 to 158 mV, and undershoot_error_mv from 326 to 368 mV down to 35 to 45 mV, so the row is
+still missed at every corner. The model reaches its lowest VOUT about 17 ns into the edge, as the
+transistors do.
+
+The model's undershoot stays high for these known reasons:
+
+- The fitted driver gives 10 to 18 % less peak current than the block run on every pulse. The block
+  run's peak comes at the end of each 10 ns edge, from the 0.7 pF across the detector's source
+  resistor, which passes the first nanoseconds undegenerated. The model's detector has one time
+  constant and no such fast zero, so the fit trades the peak for the tail.
+- The fitted thp (232 to 424 ns) is two to four times the 100 ns of the detector's coupling network,
+  for the same reason.
+- cgate is 3.3 to 3.6 pF, measured with the pass drain and the core's VOUT pin held. In the closed loop
+  the Cc path moves the gate as well, and the model's proportional path is the gm fitted to the drain
+  loop at 0, 1 and 10 mA, interpolated to 0.1 mA. Neither was checked against a block run of the Cc
+  path alone.
+
+A detector with a second, fast branch fitted to the same deck, and a block run of the Cc path (the core
+with its VOUT pin stepped and its output held), are the next steps.
 
 Known limits
 ------------
 
-The model misses the specification's 15 mV agreement on undershoot by a wide margin at every corner. The
-transistors reach their lowest VOUT about 15 ns into the edge and recover while the load is still rising,
-because the transient driver pulls the pass gate down once the error passes its dead zone. At the
-operating point where the loops are broken the driver sits inside its dead zone, so neither AC break
-sees it, and the fitted model has only the proportional fast path and the slow regulation integrator.
-Its pass current then needs an error of about gm-weighted 0.4 V to reach 10 mA, and its undershoot is
-three to four times the transistors'. A driver term (an AC-coupled error beyond a dead zone, integrated
-into the pass control) was tried by hand at tt with gains of 8e5 to 3e7 A/(V·s). It gave undershoots of
-46 to 297 mV, one run stuck near 1.3 V, and no value came from a block simulation, so it was left out.
-A driver characterised by its own block simulation (ldo_pass with its VOUT pin stepped and its gate
-held) is the open step.
-
-Further limits:
+The model also has these limits:
 
 - The regulation integrator is ideal, so the model has no DC line regulation and no finite DC loop gain.
 - The drain loop of the transistors is flat near 2.6 mS from 1 to 100 kHz at 1 and 10 mA, while the model's
   fast path rises as 1/f there, so the model's drain return ratio is too high below the regulation
   crossover. The regulation loop and the 10 kHz PSRR are right by construction.
-- The model's PSRR at 1 MHz is 3.6 to 4.0 dB better than the transistors'.
+- The model's PSRR at 1 MHz is 3.6 to 8.2 dB better than the transistors'.
 - The sign of kft is taken positive (more VIN gives more pass current). The fit uses only its magnitude.
 - The pass current can sink only a few tens of microamperes (the floor of the gm law), and the release
   edge and overshoot were not compared.
-- The comparator output is not clocked, and the driver's large-signal limit, start-up order and
-  dropout at low VIN are not modelled.
+- The comparator output is not clocked, and start-up order and dropout at low VIN are not modelled.
+- The block run shows no large-signal limit of the driver up to 600 mV (466 to 563 µA), so idmax is
+  a 1 mA default, not a fitted value. The driver was characterised at the rest gate of 1 mA only,
+  because its bias does not follow the load.
+- The pull-up side (gup, vdzu) is fitted to the return edges of the pulses, and the release edge was
+  not compared.
 
 Fault
 -----

@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 import numpy as np
-from scipy import optimize
+from scipy import optimize, signal
 
 from .core import MeasureError, extreme_deviation, gain_db_at, mean_between, read_columns
 from .post import tian_return_ratio
@@ -35,6 +35,18 @@ STEP_HIGH = 1e-2
 BAND_LOW = 0.2
 BAND_HIGH = 3.0
 FIT_RMS_LIMIT = 0.25
+
+# driver block run, VOUT pulled below rest by each depth with 10 ns edges
+DRIVER_DEPTHS = (0.02, 0.04, 0.08, 0.15, 0.3, 0.6)
+DRIVER_FIT_DEPTH = 0.3
+DRIVER_EDGE = 10e-9
+DRIVER_HOLD = 40e-9
+DRIVER_PERIOD = 310e-9
+DRIVER_LEAD = 50e-9
+DRIVER_SAMPLE = 0.25e-9
+DRIVER_FIT_LIMIT = 0.3
+GATE_WIRE = 25e-15
+GATE_FREQUENCY = 1e6
 
 # ripple for the pushing figure
 RIPPLE_V = 0.01
@@ -113,14 +125,15 @@ def loop_deck(run, load, name, with_psrr):
     # The regulation loop is read only at its crossover near 0.5 MHz and the drain loop from a fifth of
     # its crossover upward, so neither sweep starts at 1 Hz; the loop bench holds the low-frequency phase.
     lines += [
-        ".save v(vout) v(tap) v(drain) vprobe_fb#branch vprobe_drain#branch v(xldo.ready) v(vin)"
+        ".save v(vout) v(tap) v(drain) vprobe_fb#branch vprobe_drain#branch v(xldo.ready) v(vin) v(xldo.gate)"
         + (" v(cmeter)" if with_psrr else ""),
         ".control",
         "op",
         "let op_vout = v(vout)",
         "let op_ready = v(xldo.ready)",
         "let op_vin = v(vin)",
-        'echo "op $&op_vout $&op_ready $&op_vin"',
+        "let op_gate = v(xldo.gate)",
+        'echo "op $&op_vout $&op_ready $&op_vin $&op_gate"',
         "alter @vprobe_fb[acmag] = 1",
         "ac dec 20 1k 100meg",
         "alter @vprobe_fb[acmag] = 0",
@@ -145,6 +158,57 @@ def loop_deck(run, load, name, with_psrr):
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def driver_wave(rest):
+    """PWL of the detector input: one pulse below rest for each depth."""
+    points = [(0.0, rest), (DRIVER_LEAD, rest)]
+    for index, depth in enumerate(DRIVER_DEPTHS):
+        start = DRIVER_LEAD + index * DRIVER_PERIOD
+        points += [(start + DRIVER_EDGE, rest - depth), (start + DRIVER_EDGE + DRIVER_HOLD, rest - depth),
+                   (start + 2 * DRIVER_EDGE + DRIVER_HOLD, rest), (start + DRIVER_PERIOD, rest)]
+    return points
+
+
+def driver_deck(run, gate, vout, sweep):
+    """ldo_pass beside the core, its gate and drain held by sources and its detectors driven from a third."""
+    wave = " ".join(f"{time:.6g} {value:.6g}" for time, value in driver_wave(vout))
+    stop = DRIVER_LEAD + len(DRIVER_DEPTHS) * DRIVER_PERIOD
+    low, high = sweep
+    return "\n".join([
+        "transient driver block",
+        f".include {run['header']}",
+        f".include {run['netlist']}",
+        "Vin vin 0 {vdd}",
+        "Ven en_hv 0 {vdd}",
+        "Venb en_hvb 0 0",
+        f"Vss vref_ss 0 {VREF}",
+        f"Vfb vfb 0 {VREF}",
+        "Xcore vin 0 en_hv en_hvb vref_ss vfb gate_core vout_rest ready readyb ibp ldo_core",
+        "Xpass vin 0 detector drain gate ready ibp ldo_pass",
+        f"XCw_gate gate 0 cparasitic c={GATE_WIRE:g}",
+        f"Vgate gate 0 dc {gate:.6f} ac 0",
+        f"Vgate_core gate_core 0 dc {gate:.6f} ac 0",
+        f"Vdrain drain 0 dc {vout:.6f}",
+        f"Vrest vout_rest 0 dc {vout:.6f}",
+        f"Vdetector detector 0 dc {vout:.6f} pwl({wave})",
+        ".nodeset v(ready)={vdd} v(readyb)=0",
+        ".control",
+        f"dc vgate {low:.4f} {high:.4f} 0.01",
+        "wrdata driver_dc.txt i(vdrain)",
+        f"alter vgate dc={gate:.6f}",
+        "op",
+        "let op_ready = v(ready)",
+        'echo "driver_op $&op_ready"',
+        "alter @vgate[acmag] = 1",
+        "alter @vgate_core[acmag] = 1",
+        f"ac lin 1 {GATE_FREQUENCY:g} {GATE_FREQUENCY:g}",
+        "wrdata driver_ac.txt i(vgate) i(vgate_core)",
+        "alter @vgate[acmag] = 0",
+        "alter @vgate_core[acmag] = 0",
+        f"tran 0.5n {stop:g}",
+        "wrdata driver_tran.txt v(detector) i(vgate)",
+        ".endc", ".end", ""])
 
 
 def dc_deck(run, shunt):
@@ -449,6 +513,117 @@ def fit_second_pole(loads, f2):
     return float(intercept), float(slope)
 
 
+def gm_pass_law(current, vt, ispec):
+    """Pass transconductance against its current, from weak to strong inversion."""
+    current = np.asarray(current, dtype=float)
+    return 2 * current / (vt * (1 + np.sqrt(1 + 4 * current / ispec)))
+
+
+def fit_pass_law(gate, current, low=20e-6, high=20e-3):
+    """vt and ispec of the pass gm law from the drain current against the held gate."""
+    gate = np.asarray(gate, dtype=float)
+    current = np.abs(np.asarray(current, dtype=float))
+    if gate.ndim != 1 or gate.shape != current.shape or gate.size < 5:
+        raise MeasureError("the pass sweep needs five gate points or more")
+    if not np.all(np.isfinite(gate)) or not np.all(np.isfinite(current)):
+        raise MeasureError("the pass sweep holds nan or inf")
+    gm = np.abs(np.gradient(current, gate))
+    use = (current >= low) & (current <= high) & (gm > 0)
+    if np.count_nonzero(use) < 5:
+        raise MeasureError(f"fewer than five sweep points between {low * 1e6:g} uA and {high * 1e3:g} mA")
+
+    def residual(logs):
+        return np.log(gm_pass_law(current[use], *np.exp(logs)) / gm[use])
+
+    result = optimize.least_squares(residual, np.log([0.05, 1e-3]), method="lm")
+    if not result.success:
+        raise MeasureError(f"the pass gm fit did not converge ({result.message})")
+    vt, ispec = np.exp(result.x)
+    return float(vt), float(ispec), float(np.sqrt(np.mean(result.fun ** 2)))
+
+
+def gate_capacitance(current_pass, current_core, frequency=GATE_FREQUENCY):
+    """Gate capacitance from the AC currents of both held gate sources at 1 V."""
+    admittance = -(complex(current_pass) + complex(current_core))
+    capacitance = admittance.imag / (2 * np.pi * frequency)
+    if not np.isfinite(capacitance) or capacitance <= 0:
+        raise MeasureError(f"the pass gate reads {capacitance:.3g} F, not a capacitance")
+    return float(capacitance)
+
+
+def softplus(x, width):
+    return width * np.logaddexp(0, np.asarray(x, dtype=float) / width)
+
+
+def first_order(values, tau, step):
+    """Exact first-order low-pass of a uniformly sampled signal, starting at rest."""
+    decay = np.exp(-step / tau)
+    return signal.lfilter([1 - decay], [1, -decay], values, zi=[decay * values[0]])[0]
+
+
+DRIVER_NAMES = ("thp", "tdrv", "gdrv", "vdz", "vsoft", "gdrv2", "gup", "vdzu")
+
+
+def driver_response(values, step, parameters):
+    """Driver current of the model for a sampled detector input."""
+    p = dict(zip(DRIVER_NAMES, parameters)) if not isinstance(parameters, dict) else parameters
+    error = first_order(values, p["thp"], step) - values
+    under = softplus(error - p["vdz"], p["vsoft"])
+    over = softplus(-error - p["vdzu"], p["vsoft"])
+    drive = p["gdrv"] * under + p["gdrv2"] * under ** 2 - p["gup"] * over - p["gdrv2"] * over ** 2
+    return first_order(drive, p["tdrv"], step)
+
+
+def fit_driver(time, values, current, pulses, step=DRIVER_SAMPLE):
+    """Driver parameters from its current into the held gate, each pulse weighted by its own peak.
+
+    `pulses` lists (start, stop) of the pulses to fit. Returns the parameters and the weighted RMS residual.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.shape != current.shape or time.size < 10:
+        raise MeasureError("the driver run must give equal 1-D time, VOUT and current")
+    if not np.all(np.isfinite(values)) or not np.all(np.isfinite(current)) or np.any(np.diff(time) <= 0):
+        raise MeasureError("the driver run holds nan, inf or a time that does not rise")
+    grid = np.arange(time[0], time[-1], step)
+    wave = np.interp(grid, time, values)
+    measured = np.interp(grid, time, current)
+    weight = np.zeros_like(grid)
+    for start, stop in pulses:
+        inside = (grid >= start) & (grid < stop)
+        if not np.any(inside):
+            raise MeasureError(f"no driver samples between {start:.3g} and {stop:.3g} s")
+        weight[inside] = 1 / (5e-6 + 0.3 * np.max(np.abs(measured[inside])))
+    if np.max(np.abs(measured)) < 1e-6:
+        raise MeasureError("the driver gave under 1 uA on every pulse")
+
+    def residual(logs):
+        return (driver_response(wave, step, np.exp(logs)) - measured) * weight
+
+    start = np.log([100e-9, 2e-9, 0.5e-3, 0.02, 0.01, 1e-3, 0.5e-3, 0.03])
+    result = optimize.least_squares(residual, start, method="trf", max_nfev=400)
+    if result.status <= 0:
+        raise MeasureError(f"the driver fit did not converge ({result.message})")
+    rms = float(np.sqrt(np.sum(result.fun ** 2) / np.count_nonzero(weight)))
+    if rms > DRIVER_FIT_LIMIT:
+        raise MeasureError(f"the driver fits its block run with a weighted RMS residual of {rms:.3f}, "
+                           f"above {DRIVER_FIT_LIMIT}")
+    return dict(zip(DRIVER_NAMES, (float(value) for value in np.exp(result.x)))), rms
+
+
+def driver_peaks(time, current, driver, values, step=DRIVER_SAMPLE):
+    """Peak pull-down of the block run and of the fitted driver in each pulse, in uA."""
+    grid = np.arange(time[0], time[-1], step)
+    measured = np.interp(grid, time, current)
+    fitted = driver_response(np.interp(grid, time, values), step, driver)
+    peaks = []
+    for k in range(len(DRIVER_DEPTHS)):
+        inside = (grid >= DRIVER_LEAD + k * DRIVER_PERIOD) & (grid < DRIVER_LEAD + (k + 1) * DRIVER_PERIOD)
+        peaks.append((float(measured[inside].max() * 1e6), float(fitted[inside].max() * 1e6)))
+    return peaks
+
+
 def model_ripple(frequency, capacitance, gm, f2, fu, kft):
     """VOUT over VIN of the model: kft L / (1 + L (1 + wu / s)), with L the fast loop gm Z / (1 + s / w2)."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
@@ -466,7 +641,8 @@ def fit_feedthrough(psrr_db, frequency, capacitance, gm, f2, fu):
 # parameters
 
 def parameter_card(parameters):
-    order = ("g16", "lsb", "rout", "fu", "gm0", "gmax", "ic", "p2_0", "kp2", "kft")
+    order = ("g16", "lsb", "rout", "fu", "gm0", "gmax", "ic", "p2_0", "kp2", "kft", *DRIVER_NAMES,
+             "cgate", "gp_vt", "gp_is")
     return ".model ldo_fitted ldo " + " ".join(f"{name}={parameters[name]:.8g}" for name in order) + "\n"
 
 
@@ -502,16 +678,17 @@ def main():
         log(f"rout {rout:.4g} ohm, g16 {g16:.6f}, lsb {lsb * 100:.4f} %")
 
         # loops at each load
-        fast, crossovers = [], []
+        fast, crossovers, rests = [], [], []
         for load in LOADS:
             name = f"loop_{load * 1e3:g}ma"
             full = load == FULL_LOAD
             outputs = [f"{name}_fb.txt", f"{name}_drain.txt"] + ([f"{name}_psrr.txt"] if full else [])
             text, cpu[name] = run_ngspice(folder, name, loop_deck(run, load, name, full), outputs)
-            ops = read_tagged(text, "op", 3)
+            ops = read_tagged(text, "op", 4)
             if len(ops) != 1:
                 raise MeasureError(f"{name}: {len(ops)} operating point lines, expected one")
-            vout, ready, vin = ops[0]
+            vout, ready, vin, gate = ops[0]
+            rests.append((vout, gate))
             if ready < 0.5 * vin or abs(vout - 1.2) > 0.1:
                 raise MeasureError(f"{name}: READY {ready:.3f} V and VOUT {vout:.4f} V, so the regulator is not running")
             frequency, (voltage_v, current_v, voltage_i, current_i) = read_complex(os.path.join(folder, f"{name}_fb.txt"), 4)
@@ -544,15 +721,40 @@ def main():
         full_index = LOADS.index(FULL_LOAD)
         kft = fit_feedthrough(psrr_db, PSRR_FREQUENCY, capacitance, gms[full_index], poles[full_index], fu)
 
+        # driver, pass law and gate capacitance, held at the gate of the trim load
+        vout_rest, gate_rest = rests[LOADS.index(TRIM_LOAD)]
+        sweep = (rests[LOADS.index(FULL_LOAD)][1] - 0.3, rests[LOADS.index(0.0)][1] + 0.2)
+        outputs = ["driver_dc.txt", "driver_ac.txt", "driver_tran.txt"]
+        text, cpu["driver"] = run_ngspice(folder, "driver", driver_deck(run, gate_rest, vout_rest, sweep), outputs)
+        ready = read_tagged(text, "driver_op", 1)
+        if len(ready) != 1 or ready[0][0] < 0.5 * run["vdd"]:
+            raise MeasureError("driver: READY did not rise, so the driver's bias did not start")
+        sweep_gate, (sweep_current,) = read_columns(os.path.join(folder, "driver_dc.txt"), 1)
+        gp_vt, gp_is, pass_rms = fit_pass_law(sweep_gate, sweep_current)
+        _, (gate_current, core_current) = read_complex(os.path.join(folder, "driver_ac.txt"), 2)
+        cgate = gate_capacitance(gate_current[0], core_current[0])
+        driver_time, (driver_vout, driver_current) = read_columns(os.path.join(folder, "driver_tran.txt"), 2)
+        pulses = [(DRIVER_LEAD + k * DRIVER_PERIOD, DRIVER_LEAD + (k + 1) * DRIVER_PERIOD)
+                  for k, depth in enumerate(DRIVER_DEPTHS) if depth <= DRIVER_FIT_DEPTH]
+        # the held source takes the pull-down current, so its branch current is negative
+        driver, driver_rms = fit_driver(driver_time, driver_vout, -driver_current, pulses)
+        peaks = driver_peaks(driver_time, -driver_current, driver, driver_vout)
+        log(f"driver {', '.join(f'{name} {value:.4g}' for name, value in driver.items())}, rms {driver_rms:.3f}")
+        log(f"pass gm law vt {gp_vt:.4g} V, ispec {gp_is * 1e3:.4g} mA, rms {pass_rms:.3f}; "
+            f"gate {cgate * 1e12:.3f} pF")
+
         # parameter file
         parameters = {"g16": g16, "lsb": lsb, "rout": rout, "fu": fu, "gm0": gm0, "gmax": gmax, "ic": ic,
-                      "p2_0": p2_0, "kp2": kp2, "kft": kft}
+                      "p2_0": p2_0, "kp2": kp2, "kft": kft, **driver, "cgate": cgate, "gp_vt": gp_vt,
+                      "gp_is": gp_is}
         card = os.path.join(folder, "ldo_fitted.spice")
         with open(card, "w") as handle:
             handle.write(parameter_card(parameters))
         with open(os.path.join(folder, "ldo_fitted.json"), "w") as handle:
             json.dump({**parameters, "capacitance": capacitance, "loads": list(LOADS), "gm": gms, "f2": poles,
-                       "regulation_crossover": crossovers, "psrr_10khz_db": psrr_db}, handle, indent=2)
+                       "regulation_crossover": crossovers, "psrr_10khz_db": psrr_db,
+                       "rest_vout_gate": rests, "driver_rms": driver_rms, "pass_gm_rms": pass_rms,
+                       "driver_peaks_ua": peaks}, handle, indent=2)
 
         # load step on both
         text, cpu["step_model"] = run_ngspice(folder, "step_model", model_step_deck(run, card), ["step_model.txt"])
@@ -593,6 +795,9 @@ def main():
         "vout_trim_load_model_v": model_op[0][0],
         "load_capacitance_pf": capacitance * 1e12,
         "gm_fit_rms": gm_rms,
+        "driver_fit_rms": driver_rms,
+        **{f"driver_peak_{depth * 1e3:g}mv_ua": measured for depth, (measured, _) in zip(DRIVER_DEPTHS, peaks)},
+        **{f"driver_peak_{depth * 1e3:g}mv_model_ua": fitted for depth, (_, fitted) in zip(DRIVER_DEPTHS, peaks)},
         **{name: value for name, value in parameters.items()},
     }
     for name, value in figures.items():

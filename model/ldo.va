@@ -10,6 +10,9 @@ module ldo(VIN, VOUT, GND, DVDD, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TR
     // reference, amplifier command, second-pole state and pass current in mA
     electrical refss, command, drive, pass;
 
+    // detector's slow copy of VOUT, driver current in uA and the driver's share of the pass control
+    electrical detector, driver, charge;
+
     // output against code
     parameter real g16 = 2.0 from (0:inf);
     parameter real lsb = 0.007 from [0:0.1);
@@ -31,6 +34,23 @@ module ldo(VIN, VOUT, GND, DVDD, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TR
     parameter real kp2 = 3e9;
     parameter real p2_min = 1e6 from (0:inf);
 
+    // transient driver into the pass gate
+    parameter real thp = 100e-9 from (0:inf);
+    parameter real tdrv = 2e-9 from (0:inf);
+    parameter real gdrv = 0.0 from [0:inf);
+    parameter real gdrv2 = 0.0 from [0:inf);
+    parameter real gup = 0.0 from [0:inf);
+    parameter real vdz = 0.02 from [0:inf);
+    parameter real vdzu = 0.02 from [0:inf);
+    parameter real vsoft = 5e-3 from (0:inf);
+    parameter real idmax = 1e-3 from (0:inf);
+    parameter real fhand = 50e3 from (0:inf);
+
+    // pass gate capacitance and the pass device's own gm law
+    parameter real cgate = 2e-12 from (0:inf);
+    parameter real gp_vt = 0.05 from (0:inf);
+    parameter real gp_is = 1e-3 from (0:inf);
+
     // supply feed-through
     parameter real kft = 0.0;
 
@@ -43,13 +63,21 @@ module ldo(VIN, VOUT, GND, DVDD, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TR
     parameter real vdecide = 1e-3 from (0:inf);
     parameter real rcmp = 1e3 from (0:inf);
 
-    real vd, en, code, gain, target, error, ipass, g, c, arg, excess, x_of_i, w2, low;
+    real vd, en, verror, rest, under, over, idrive, ifloor, gm_pass, gm_path, lift, code, gain, target, error, ipass, g, c, arg, excess, x_of_i, w2, low;
 
     analog function real level;
         input v, threshold, width;
         real v, threshold, width;
         begin
             level = 0.5 * (1.0 + tanh((v - threshold) / width));
+        end
+    endfunction
+
+    analog function real softplus;
+        input x, width;
+        real x, width;
+        begin
+            softplus = max(x, 0.0) + width * ln(1.0 + exp(-abs(x) / width));
         end
     endfunction
 
@@ -72,6 +100,33 @@ module ldo(VIN, VOUT, GND, DVDD, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TR
         ipass = 1e-3 * V(pass);
         error = target - rout * ipass - V(VOUT, GND);
 
+        // driver error, VOUT against its own high-passed copy
+        I(detector) <+ V(detector) - V(VOUT, GND) + thp * ddt(V(detector));
+        verror = V(detector) - V(VOUT, GND);
+
+        // pull-down beyond the dead zone less the pull-up, limited and delayed
+        under = softplus(verror - vdz, vsoft);
+        over = softplus(-verror - vdzu, vsoft);
+        idrive = gdrv * under + gdrv2 * under * under - gup * over - gdrv2 * over * over;
+
+        // take off the resting current of the soft dead zone, so the driver is silent at rest
+        under = softplus(-vdz, vsoft);
+        over = softplus(-vdzu, vsoft);
+        rest = gdrv * under + gdrv2 * under * under - gup * over - gdrv2 * over * over;
+        idrive = idrive - rest;
+        idrive = idmax * tanh(idrive / idmax);
+        I(driver) <+ V(driver) - 1e6 * en * idrive + tdrv * ddt(V(driver));
+
+        // gate slew times the pass gm, taken into the command through the fast path's gm
+        ifloor = 0.5 * (1e-3 * V(pass) + sqrt(1e-6 * V(pass) * V(pass) + 1e-12));
+        gm_pass = 2.0 * ifloor / (gp_vt * (1.0 + sqrt(1.0 + 4.0 * ifloor / gp_is)));
+        gm_path = gm0 + gmax * ifloor / (ifloor + ic);
+        lift = gm_pass / gm_path * 1e-6 * V(driver) / cgate;
+
+        // The driver's charge acts on the pass control directly, not through the second pole, because
+        // the driver drives the gate itself. It is handed to the regulation integrator at fhand.
+        I(charge) <+ ddt(V(charge)) / (`M_TWO_PI * fhand) - lift / (`M_TWO_PI * fhand) + V(charge);
+
         // regulation loop integrator, relaxed to ground while disabled
         I(command) <+ ddt(V(command)) / (`M_TWO_PI * fu) - en * error + (1.0 - en) * V(command);
 
@@ -86,7 +141,7 @@ module ldo(VIN, VOUT, GND, DVDD, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TR
         arg = (g * ipass + c) / c;
         arg = 0.5 * (arg + sqrt(arg * arg + 1e-6));
         x_of_i = ipass / g + (ic - c / g) / g * ln(arg);
-        I(pass) <+ 1e3 * gm0 * (x_of_i - V(drive));
+        I(pass) <+ 1e3 * gm0 * (x_of_i - V(drive) - V(charge));
 
         // pass stage into VOUT
         I(VIN, VOUT) <+ en * ipass;

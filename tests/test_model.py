@@ -168,3 +168,78 @@ def test_settings_fail_without_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(MeasureError, match="not set"):
         model.settings()
+
+
+# pass device law and gate
+
+def test_pass_law_recovered():
+    print("fitting the pass gm law to a swept gate")
+    gate = np.linspace(1.9, 2.8, 91)
+    vt, ispec = 0.04, 0.3e-3
+    # invert I(Vg) of the law numerically: gm = dI/dV, so V(I) is the integral of 1/gm
+    current = np.logspace(-7, -1.5, 4000)
+    volts = np.concatenate([[0], np.cumsum(np.diff(current) / model.gm_pass_law(current[1:], vt, ispec))])
+    swept = np.interp(2.8 - gate, volts - volts[0], current)
+    fitted_vt, fitted_ispec, rms = model.fit_pass_law(gate, swept)
+    assert fitted_vt == pytest.approx(vt, rel=0.05)
+    assert fitted_ispec == pytest.approx(ispec, rel=0.2)
+    assert rms < 0.05
+
+
+def test_pass_law_rejects_short_and_nan():
+    with pytest.raises(MeasureError):
+        model.fit_pass_law([2.0, 2.1], [1e-3, 2e-3])
+    with pytest.raises(MeasureError):
+        model.fit_pass_law(np.linspace(2, 3, 10), np.full(10, np.nan))
+
+
+def test_gate_capacitance_sign():
+    omega = 2 * np.pi * model.GATE_FREQUENCY
+    assert model.gate_capacitance(-2j * omega * 1e-12, -1j * omega * 1e-12) == pytest.approx(3e-12)
+    with pytest.raises(MeasureError, match="not a capacitance"):
+        model.gate_capacitance(2j * omega * 1e-12, 0)
+
+
+# driver
+
+def driver_run(parameters):
+    step = model.DRIVER_SAMPLE
+    time = np.arange(0, model.DRIVER_LEAD + len(model.DRIVER_DEPTHS) * model.DRIVER_PERIOD, step)
+    points = np.array(model.driver_wave(1.2))
+    values = np.interp(time, points[:, 0], points[:, 1])
+    pulses = [(model.DRIVER_LEAD + k * model.DRIVER_PERIOD, model.DRIVER_LEAD + (k + 1) * model.DRIVER_PERIOD)
+              for k, depth in enumerate(model.DRIVER_DEPTHS) if depth <= model.DRIVER_FIT_DEPTH]
+    return time, values, model.driver_response(values, step, parameters), pulses
+
+
+KNOWN_DRIVER = {"thp": 200e-9, "tdrv": 2e-9, "gdrv": 0.6e-3, "vdz": 0.02, "vsoft": 0.005, "gdrv2": 1e-3,
+                "gup": 1e-3, "vdzu": 0.03}
+
+
+def test_driver_recovered():
+    print("fitting the driver to a synthetic block run")
+    time, values, current, pulses = driver_run(KNOWN_DRIVER)
+    fitted, rms = model.fit_driver(time, values, current, pulses)
+    assert rms < 0.02
+    for name in ("thp", "gdrv", "vdz", "gup"):
+        assert fitted[name] == pytest.approx(KNOWN_DRIVER[name], rel=0.1), name
+
+
+def test_driver_catches_a_doubled_gain():
+    time, values, current, pulses = driver_run({**KNOWN_DRIVER, "gdrv": 1.2e-3})
+    fitted, _ = model.fit_driver(time, values, current, pulses)
+    assert fitted["gdrv"] > 0.9e-3
+
+
+def test_driver_rejects_a_reversed_current():
+    time, values, current, pulses = driver_run(KNOWN_DRIVER)
+    with pytest.raises(MeasureError):
+        model.fit_driver(time, values, -current, pulses)
+
+
+def test_driver_rejects_nan_and_silence():
+    time, values, current, pulses = driver_run(KNOWN_DRIVER)
+    with pytest.raises(MeasureError):
+        model.fit_driver(time, values, np.where(time > 1e-6, np.nan, current), pulses)
+    with pytest.raises(MeasureError, match="under 1 uA"):
+        model.fit_driver(time, values, 0 * current, pulses)
