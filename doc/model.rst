@@ -27,20 +27,32 @@ gm / (s · C_L) / (1 + s / 2πf2) crosses near the transistors' drain-loop cross
 loop crosses at fu.
 
 The transient driver has its own term. Its detector compares VOUT with a copy of VOUT through a
-first-order low-pass of time constant thp, so it sees only fast errors e (positive when VOUT falls).
-Beyond a smooth dead zone it gives the current
+first-order low-pass of time constant thp, so it sees only fast errors e (positive when VOUT falls). The
+pull-down side adds a fast branch, the same comparison through a second low-pass of time constant tfast
+scaled by kfast, which stands for the capacitor across the detector's source resistor:
 
-   i = gdrv · sp(e − vdz) + gdrv2 · sp(e − vdz)² − gup · sp(−e − vdzu) − gdrv2 · sp(−e − vdzu)²
+   e_down = e + kfast · (VOUT through tfast − VOUT)
+
+Both errors pass a first-order lag tdrv, and beyond a smooth dead zone they give the current
+
+   i = gdrv · sp(e_down − vdz) + gdrv2 · sp(e_down − vdz)² − gup · sp(−e − vdzu) − gdrv2 · sp(−e − vdzu)²
 
 where sp(x) = vsoft · ln(1 + exp(x / vsoft)), less its small value at e = 0, bounded by idmax through a
-tanh and delayed by a first-order lag tdrv. The current slews the pass gate, whose capacitance is cgate,
-so the pass current rises at gm_pass(I) · i / cgate, with the pass device's own transconductance
+tanh. The lag comes before the output law, as at the driver's PULLD node, so a deeper error crosses the
+dead zone sooner. The current slews the pass gate, whose capacitance is cgate, so the pass current rises
+at gm_pass(I) · i / cgate, with the pass device's own transconductance
 
    gm_pass(I) = 2 · I / (gp_vt · (1 + √(1 + 4 · I / gp_is)))
 
 The model adds this slew to the pass control as its own state, outside the second pole, because the
 driver acts on the gate directly. The state is handed over to the regulation integrator at fhand
 (50 kHz), well below the crossover fu.
+
+The cascode Miller path has its own term as well. A fall of VOUT through a lag tcas pulls the current
+ccc · dV/dt out of the gate, which moves the gate by ccc / cgate times the fall. Its transadmittance
+gm_cc = gm_pass(I) · ccc / cgate takes over the share min(gm_cc, gm) / gm of the fast path above fhand,
+so the two paths together never exceed the gm fitted to the drain loop. With ccc = 0 the term is silent,
+and the card that the bench's figure comes from sets it to 0 (see the third attempt below).
 
 Supply ripple reaches VOUT through kft, a feed-through into the pass control, divided by the loop:
 
@@ -86,9 +98,16 @@ drawn core extracted and every other block as its schematic. It runs these decks
        detectors' VOUT pin pulled 20, 40, 80, 150, 300 and 600 mV below rest with 10 ns edges
      - the driver's current into the held gate, the pass current against the gate (swept by 10 mV),
        cgate at 1 MHz
+   * - miller
+     - the core with its output held at the same rest gate and its VOUT pin pulled 25, 50 and 100 mV
+       below that run's VOUT with 10 ns edges, ldo_pass beside it with its gate, drain and detectors held
+     - the Cc path's current into the held gate
    * - step_transistor, step_model
      - 0.1 to 10 mA with a 100 ns edge at 0.3 us, run to 2 us, same load and 50 pF bank
      - undershoot of each
+   * - step_model_cc
+     - the same step on the model with the Cc term
+     - undershoot, or a note that ngspice did not finish
    * - ripple_model
      - the model with the pushing module, VOUT at 1 mA, and VIN ripple at 10 mA
      - model PSRR, pushing deviation
@@ -103,10 +122,13 @@ Rout is the slope of a straight line through VOUT at 0, 1 and 10 mA. G16 and LSB
 through the target at the three codes (VOUT plus Rout times 1 mA). kft is chosen so that the model's
 PSRR at 10 kHz and 10 mA equals the transistors'.
 
-The driver's eight parameters (thp, tdrv, gdrv, vdz, vsoft, gdrv2, gup, vdzu) are fitted to its
+The driver's ten parameters (thp, tdrv, gdrv, vdz, vsoft, gdrv2, gup, vdzu, kfast, tfast) are fitted to its
 current in the driver deck over the pulses of 300 mV and less, each pulse weighted by its own peak, so
 the small pulses near the dead zone count as much as the large ones. A weighted RMS residual above 0.3
-stops the bench. The 600 mV pulse is only compared. gp_vt and gp_is are fitted in log to dI/dV of the
+stops the bench. thp is bounded to 60 ns and more, tfast to 1 to 50 ns, so the two branches cannot swap.
+The 600 mV pulse is only compared. ccc and tcas are fitted to the current into the held gate of the
+miller deck over each falling edge and its hold, with the resting current taken off, and an RMS residual
+above 0.15 of the largest current stops the bench. gp_vt and gp_is are fitted in log to dI/dV of the
 swept pass current between 20 µA and 20 mA, and cgate is the imaginary part of both gate sources'
 admittance at 1 MHz. idmax is left at 1 mA, because no limit shows in the block run. The fitted card is written to ldo_fitted.spice and, with
 the values at each load, to ldo_fitted.json in the run folder.

@@ -46,6 +46,14 @@ DRIVER_LEAD = 50e-9
 DRIVER_SAMPLE = 0.25e-9
 DRIVER_FIT_LIMIT = 0.3
 GATE_WIRE = 25e-15
+
+# Cc path block run, the core's VOUT pin pulled below rest with its gate held
+MILLER_DEPTHS = (0.025, 0.05, 0.1)
+MILLER_EDGE = 10e-9
+MILLER_HOLD = 40e-9
+MILLER_PERIOD = 150e-9
+MILLER_LEAD = 20e-9
+MILLER_FIT_LIMIT = 0.15
 GATE_FREQUENCY = 1e6
 
 # ripple for the pushing figure
@@ -211,6 +219,51 @@ def driver_deck(run, gate, vout, sweep):
         ".endc", ".end", ""])
 
 
+def miller_wave(rest):
+    """PWL of the core's VOUT pin: one pulse below rest for each depth."""
+    points = [(0.0, rest), (MILLER_LEAD, rest)]
+    for index, depth in enumerate(MILLER_DEPTHS):
+        start = MILLER_LEAD + index * MILLER_PERIOD
+        points += [(start + MILLER_EDGE, rest - depth), (start + MILLER_EDGE + MILLER_HOLD, rest - depth),
+                   (start + 2 * MILLER_EDGE + MILLER_HOLD, rest), (start + MILLER_PERIOD, rest)]
+    return points
+
+
+def miller_windows():
+    """Falling edge and hold of each pulse, where the Cc path pulls the held gate down."""
+    return [(MILLER_LEAD + k * MILLER_PERIOD, MILLER_LEAD + k * MILLER_PERIOD + MILLER_EDGE + MILLER_HOLD)
+            for k in range(len(MILLER_DEPTHS))]
+
+
+def miller_deck(run, gate, vout):
+    """The core with its gate held at rest and its VOUT pin pulsed, ldo_pass held beside it for the bias."""
+    wave = " ".join(f"{time:.6g} {value:.6g}" for time, value in miller_wave(vout))
+    stop = MILLER_LEAD + len(MILLER_DEPTHS) * MILLER_PERIOD
+    return "\n".join([
+        "cascode miller block",
+        f".include {run['header']}",
+        f".include {run['netlist']}",
+        "Vin vin 0 {vdd}",
+        "Ven en_hv 0 {vdd}",
+        "Venb en_hvb 0 0",
+        f"Vss vref_ss 0 {VREF}",
+        f"Vfb vfb 0 {VREF}",
+        "Xcore vin 0 en_hv en_hvb vref_ss vfb gate_core vout_core ready readyb ibp ldo_core",
+        "Xpass vin 0 vout_rest vout_rest gate ready ibp ldo_pass",
+        f"Vgate gate 0 dc {gate:.6f}",
+        f"Vgate_core gate_core 0 dc {gate:.6f}",
+        f"Vrest vout_rest 0 dc {vout:.6f}",
+        f"Vcore vout_core 0 dc {vout:.6f} pwl({wave})",
+        ".nodeset v(ready)={vdd} v(readyb)=0",
+        ".control",
+        "op",
+        "let op_ready = v(ready)",
+        'echo "miller_op $&op_ready"',
+        f"tran 0.25n {stop:g}",
+        "wrdata miller_tran.txt v(vout_core) i(vgate_core)",
+        ".endc", ".end", ""])
+
+
 def dc_deck(run, shunt):
     """VOUT at each code at the trim load, then at each load at the nominal code."""
     lines = [
@@ -282,13 +335,13 @@ def model_lines(run, parameters):
     ]
 
 
-def model_step_deck(run, parameters):
+def model_step_deck(run, parameters, name="step_model"):
     return "\n".join([
         "load step on the model",
         *model_lines(run, parameters),
         "Vsupply vin_ldo vin dc 0",
         *step_lines(STEP_STOP),
-        "wrdata step_model.txt v(vout) v(step)",
+        f"wrdata {name}.txt v(vout) v(step)",
         ".endc", ".end", ""])
 
 
@@ -561,17 +614,19 @@ def first_order(values, tau, step):
     return signal.lfilter([1 - decay], [1, -decay], values, zi=[decay * values[0]])[0]
 
 
-DRIVER_NAMES = ("thp", "tdrv", "gdrv", "vdz", "vsoft", "gdrv2", "gup", "vdzu")
+DRIVER_NAMES = ("thp", "tdrv", "gdrv", "vdz", "vsoft", "gdrv2", "gup", "vdzu", "kfast", "tfast")
 
 
 def driver_response(values, step, parameters):
     """Driver current of the model for a sampled detector input."""
     p = dict(zip(DRIVER_NAMES, parameters)) if not isinstance(parameters, dict) else parameters
     error = first_order(values, p["thp"], step) - values
-    under = softplus(error - p["vdz"], p["vsoft"])
-    over = softplus(-error - p["vdzu"], p["vsoft"])
-    drive = p["gdrv"] * under + p["gdrv2"] * under ** 2 - p["gup"] * over - p["gdrv2"] * over ** 2
-    return first_order(drive, p["tdrv"], step)
+    fast = error + p["kfast"] * (first_order(values, p["tfast"], step) - values)
+
+    # lag both errors before the output law, so a deeper error crosses the dead zone sooner
+    under = softplus(first_order(fast, p["tdrv"], step) - p["vdz"], p["vsoft"])
+    over = softplus(-first_order(error, p["tdrv"], step) - p["vdzu"], p["vsoft"])
+    return p["gdrv"] * under + p["gdrv2"] * under ** 2 - p["gup"] * over - p["gdrv2"] * over ** 2
 
 
 def fit_driver(time, values, current, pulses, step=DRIVER_SAMPLE):
@@ -601,8 +656,11 @@ def fit_driver(time, values, current, pulses, step=DRIVER_SAMPLE):
     def residual(logs):
         return (driver_response(wave, step, np.exp(logs)) - measured) * weight
 
-    start = np.log([100e-9, 2e-9, 0.5e-3, 0.02, 0.01, 1e-3, 0.5e-3, 0.03])
-    result = optimize.least_squares(residual, start, method="trf", max_nfev=400)
+    # Bound the fast branch to 1 to 50 ns and the slow one to 60 ns and more, so the two cannot swap
+    start = np.log([100e-9, 2e-9, 0.5e-3, 0.02, 0.01, 1e-3, 0.5e-3, 0.03, 0.5, 20e-9])
+    low = np.log([60e-9, 0.05e-9, 1e-6, 1e-4, 1e-6, 1e-6, 1e-6, 1e-4, 1e-3, 1e-9])
+    high = np.log([2e-6, 20e-9, 1e-1, 0.2, 0.2, 1.0, 1e-1, 0.2, 10.0, 50e-9])
+    result = optimize.least_squares(residual, start, bounds=(low, high), method="trf", max_nfev=600)
     if result.status <= 0:
         raise MeasureError(f"the driver fit did not converge ({result.message})")
     rms = float(np.sqrt(np.sum(result.fun ** 2) / np.count_nonzero(weight)))
@@ -624,6 +682,53 @@ def driver_peaks(time, current, driver, values, step=DRIVER_SAMPLE):
     return peaks
 
 
+def miller_response(values, step, capacitance, tau):
+    """Pull-down into the held gate of a Cc path of `capacitance` behind a lag `tau`."""
+    return -capacitance * np.gradient(first_order(values, tau, step), step)
+
+
+def fit_miller(time, values, current, windows, step=DRIVER_SAMPLE):
+    """Cc path capacitance and lag from the current into the held gate over the falling edges.
+
+    The current is taken as a pull-down, positive when VOUT falls. Its value before the first window is
+    the resting current and is taken off. Returns the capacitance, the lag and the RMS residual as a
+    share of the largest current.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.shape != current.shape or time.size < 10:
+        raise MeasureError("the Cc path run must give equal 1-D time, VOUT and current")
+    if not np.all(np.isfinite(values)) or not np.all(np.isfinite(current)) or np.any(np.diff(time) <= 0):
+        raise MeasureError("the Cc path run holds nan, inf or a time that does not rise")
+    grid = np.arange(time[0], time[-1], step)
+    wave = np.interp(grid, time, values)
+    measured = np.interp(grid, time, current)
+    before = grid < windows[0][0]
+    if not np.any(before):
+        raise MeasureError("the Cc path run has no samples before its first pulse")
+    measured = measured - np.mean(measured[before])
+    use = np.zeros_like(grid, dtype=bool)
+    for start, stop in windows:
+        use |= (grid >= start) & (grid < stop)
+    scale = np.max(np.abs(measured[use]))
+    if scale < 1e-7:
+        raise MeasureError("the Cc path gave under 0.1 uA on every pulse")
+
+    def residual(logs):
+        return (miller_response(wave, step, *np.exp(logs)) - measured)[use] / scale
+
+    result = optimize.least_squares(residual, np.log([3e-12, 1e-9]),
+                                    bounds=(np.log([1e-14, 0.02e-9]), np.log([1e-9, 100e-9])), method="trf")
+    if result.status <= 0:
+        raise MeasureError(f"the Cc path fit did not converge ({result.message})")
+    rms = float(np.sqrt(np.mean(result.fun ** 2)))
+    if rms > MILLER_FIT_LIMIT:
+        raise MeasureError(f"the Cc path fits its block run with an RMS residual of {rms:.3f}, above {MILLER_FIT_LIMIT}")
+    capacitance, tau = np.exp(result.x)
+    return float(capacitance), float(tau), rms
+
+
 def model_ripple(frequency, capacitance, gm, f2, fu, kft):
     """VOUT over VIN of the model: kft L / (1 + L (1 + wu / s)), with L the fast loop gm Z / (1 + s / w2)."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
@@ -638,11 +743,32 @@ def fit_feedthrough(psrr_db, frequency, capacitance, gm, f2, fu):
     return float(10 ** (-psrr_db / 20) / np.abs(model_ripple(frequency, capacitance, gm, f2, fu, 1.0)))
 
 
+def swing_after(time, vout, start):
+    """Peak-to-peak VOUT over the last microsecond of a step run, to tell a ringing model from a settled one."""
+    late = time >= max(start, time[-1] - 1e-6)
+    return float(np.ptp(vout[late]))
+
+
+def cc_step_result(run, folder, card, cpu):
+    """Figures of the model step with the Cc term; a run that ngspice cannot finish counts as unstable."""
+    try:
+        _, cpu["step_model_cc"] = run_ngspice(folder, "step_model_cc", model_step_deck(run, card, "step_model_cc"),
+                                              ["step_model_cc.txt"])
+        time, (vout, _) = read_columns(os.path.join(folder, "step_model_cc.txt"), 2)
+    except (SimulationError, MeasureError) as error:
+        log(f"the model with the Cc term did not finish its step ({error})")
+        return {"cc_step_finished": 0}
+    swing = swing_after(time, vout, STEP_START)
+    log(f"the model with the Cc term swings {swing * 1e3:.2f} mV in the last microsecond")
+    return {"cc_step_finished": 1, "undershoot_model_cc_mv": undershoot(time, vout, STEP_START) * 1e3,
+            "cc_step_late_swing_mv": swing * 1e3}
+
+
 # parameters
 
 def parameter_card(parameters):
     order = ("g16", "lsb", "rout", "fu", "gm0", "gmax", "ic", "p2_0", "kp2", "kft", *DRIVER_NAMES,
-             "cgate", "gp_vt", "gp_is")
+             "cgate", "gp_vt", "gp_is", "ccc", "tcas")
     return ".model ldo_fitted ldo " + " ".join(f"{name}={parameters[name]:.8g}" for name in order) + "\n"
 
 
@@ -743,23 +869,43 @@ def main():
         log(f"pass gm law vt {gp_vt:.4g} V, ispec {gp_is * 1e3:.4g} mA, rms {pass_rms:.3f}; "
             f"gate {cgate * 1e12:.3f} pF")
 
+        # Cc path with the core's gate held at the same rest
+        text, cpu["miller"] = run_ngspice(folder, "miller", miller_deck(run, gate_rest, vout_rest), ["miller_tran.txt"])
+        ready = read_tagged(text, "miller_op", 1)
+        if len(ready) != 1 or ready[0][0] < 0.5 * run["vdd"]:
+            raise MeasureError("miller: READY did not rise, so the core's bias did not start")
+        miller_time, (miller_vout, miller_current) = read_columns(os.path.join(folder, "miller_tran.txt"), 2)
+        # the held source takes the pull-down current, so its branch current is negative
+        ccc, tcas, miller_rms = fit_miller(miller_time, miller_vout, -miller_current, miller_windows())
+        cc_gm = [float(gm_pass_law(max(load, 1e-5), gp_vt, gp_is) * ccc / cgate) for load in LOADS]
+        log(f"Cc path {ccc * 1e12:.3f} pF behind {tcas * 1e9:.3f} ns, rms {miller_rms:.3f}, "
+            f"Cc / C_gate {ccc / cgate:.3f}, its gm {', '.join(f'{value * 1e3:.2f}' for value in cc_gm)} mS "
+            f"against the drain loop's {', '.join(f'{value * 1e3:.2f}' for value in gms)} mS")
+
         # parameter file
         parameters = {"g16": g16, "lsb": lsb, "rout": rout, "fu": fu, "gm0": gm0, "gmax": gmax, "ic": ic,
                       "p2_0": p2_0, "kp2": kp2, "kft": kft, **driver, "cgate": cgate, "gp_vt": gp_vt,
-                      "gp_is": gp_is}
+                      "gp_is": gp_is, "ccc": ccc, "tcas": tcas}
+        # The Cc term as fitted makes the model's fast loop oscillate, so the figure's card leaves it out
+        # and a second card with it is stepped only for comparison.
         card = os.path.join(folder, "ldo_fitted.spice")
         with open(card, "w") as handle:
+            handle.write(parameter_card({**parameters, "ccc": 0.0}))
+        card_cc = os.path.join(folder, "ldo_fitted_cc.spice")
+        with open(card_cc, "w") as handle:
             handle.write(parameter_card(parameters))
         with open(os.path.join(folder, "ldo_fitted.json"), "w") as handle:
             json.dump({**parameters, "capacitance": capacitance, "loads": list(LOADS), "gm": gms, "f2": poles,
                        "regulation_crossover": crossovers, "psrr_10khz_db": psrr_db,
                        "rest_vout_gate": rests, "driver_rms": driver_rms, "pass_gm_rms": pass_rms,
-                       "driver_peaks_ua": peaks}, handle, indent=2)
+                       "driver_peaks_ua": peaks, "miller_rms": miller_rms, "cc_gm": cc_gm},
+                      handle, indent=2)
 
         # load step on both
         text, cpu["step_model"] = run_ngspice(folder, "step_model", model_step_deck(run, card), ["step_model.txt"])
         time, (vout, _) = read_columns(os.path.join(folder, "step_model.txt"), 2)
         undershoot_model = undershoot(time, vout, STEP_START)
+        cc_step = cc_step_result(run, folder, card_cc, cpu)
         text, cpu["step_transistor"] = run_ngspice(folder, "step_transistor", transistor_step_deck(run),
                                                    ["step_transistor.txt"])
         time, (vout, _) = read_columns(os.path.join(folder, "step_transistor.txt"), 2)
@@ -782,6 +928,7 @@ def main():
         "undershoot_error_mv": abs(undershoot_model - undershoot_transistor) * 1e3,
         "undershoot_model_mv": undershoot_model * 1e3,
         "undershoot_transistor_mv": undershoot_transistor * 1e3,
+        **cc_step,
         "cpu_model_s": cpu["step_model"],
         "cpu_transistor_s": cpu["step_transistor"],
         "cpu_simulations_s": (end.ru_utime - start.ru_utime) + (end.ru_stime - start.ru_stime),
@@ -796,6 +943,10 @@ def main():
         "load_capacitance_pf": capacitance * 1e12,
         "gm_fit_rms": gm_rms,
         "driver_fit_rms": driver_rms,
+        "miller_fit_rms": miller_rms,
+        "cc_over_cgate": ccc / cgate,
+        **{f"cc_gm_{load * 1e3:g}ma_ms": value * 1e3 for load, value in zip(LOADS, cc_gm)},
+        **{f"drain_gm_{load * 1e3:g}ma_ms": value * 1e3 for load, value in zip(LOADS, gms)},
         **{f"driver_peak_{depth * 1e3:g}mv_ua": measured for depth, (measured, _) in zip(DRIVER_DEPTHS, peaks)},
         **{f"driver_peak_{depth * 1e3:g}mv_model_ua": fitted for depth, (_, fitted) in zip(DRIVER_DEPTHS, peaks)},
         **{name: value for name, value in parameters.items()},

@@ -10,8 +10,11 @@ module ldo(VIN, VOUT, GND, DVDD, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TR
     // reference, amplifier command, second-pole state and pass current in mA
     electrical refss, command, drive, pass;
 
-    // detector's slow copy of VOUT, driver current in uA and the driver's share of the pass control
-    electrical detector, driver, charge;
+    // detector's slow and fast copies of VOUT, driver current in uA and the gate's share of the pass control
+    electrical detector, fastcopy, lagged, lagged_fast, driver, charge;
+
+    // VOUT behind the cascode, and VOUT below the handover
+    electrical cascode, handed;
 
     // output against code
     parameter real g16 = 2.0 from (0:inf);
@@ -43,6 +46,8 @@ module ldo(VIN, VOUT, GND, DVDD, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TR
     parameter real vdz = 0.02 from [0:inf);
     parameter real vdzu = 0.02 from [0:inf);
     parameter real vsoft = 5e-3 from (0:inf);
+    parameter real kfast = 0.0 from [0:inf);
+    parameter real tfast = 5e-9 from (0:inf);
     parameter real idmax = 1e-3 from (0:inf);
     parameter real fhand = 50e3 from (0:inf);
 
@@ -50,6 +55,10 @@ module ldo(VIN, VOUT, GND, DVDD, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TR
     parameter real cgate = 2e-12 from (0:inf);
     parameter real gp_vt = 0.05 from (0:inf);
     parameter real gp_is = 1e-3 from (0:inf);
+
+    // cascode Miller path into the gate
+    parameter real ccc = 0.0 from [0:inf);
+    parameter real tcas = 1e-9 from (0:inf);
 
     // supply feed-through
     parameter real kft = 0.0;
@@ -63,7 +72,7 @@ module ldo(VIN, VOUT, GND, DVDD, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TR
     parameter real vdecide = 1e-3 from (0:inf);
     parameter real rcmp = 1e3 from (0:inf);
 
-    real vd, en, verror, rest, under, over, idrive, ifloor, gm_pass, gm_path, lift, code, gain, target, error, ipass, g, c, arg, excess, x_of_i, w2, low;
+    real vd, en, verror, vfast, gm_cc, share, follow, rest, under, over, idrive, ifloor, gm_pass, gm_path, lift, code, gain, target, error, ipass, g, c, arg, excess, x_of_i, w2, low;
 
     analog function real level;
         input v, threshold, width;
@@ -104,9 +113,15 @@ module ldo(VIN, VOUT, GND, DVDD, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TR
         I(detector) <+ V(detector) - V(VOUT, GND) + thp * ddt(V(detector));
         verror = V(detector) - V(VOUT, GND);
 
-        // pull-down beyond the dead zone less the pull-up, limited and delayed
-        under = softplus(verror - vdz, vsoft);
-        over = softplus(-verror - vdzu, vsoft);
+        // fast branch of the pull-down detector
+        I(fastcopy) <+ V(fastcopy) - V(VOUT, GND) + tfast * ddt(V(fastcopy));
+        vfast = verror + kfast * (V(fastcopy) - V(VOUT, GND));
+
+        // both errors delayed, then the pull-down beyond the dead zone less the pull-up, limited
+        I(lagged_fast) <+ V(lagged_fast) - vfast + tdrv * ddt(V(lagged_fast));
+        I(lagged) <+ V(lagged) - verror + tdrv * ddt(V(lagged));
+        under = softplus(V(lagged_fast) - vdz, vsoft);
+        over = softplus(-V(lagged) - vdzu, vsoft);
         idrive = gdrv * under + gdrv2 * under * under - gup * over - gdrv2 * over * over;
 
         // take off the resting current of the soft dead zone, so the driver is silent at rest
@@ -115,13 +130,23 @@ module ldo(VIN, VOUT, GND, DVDD, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TR
         rest = gdrv * under + gdrv2 * under * under - gup * over - gdrv2 * over * over;
         idrive = idrive - rest;
         idrive = idmax * tanh(idrive / idmax);
-        I(driver) <+ V(driver) - 1e6 * en * idrive + tdrv * ddt(V(driver));
+        I(driver) <+ V(driver) - 1e6 * en * idrive;
 
         // gate slew times the pass gm, taken into the command through the fast path's gm
         ifloor = 0.5 * (1e-3 * V(pass) + sqrt(1e-6 * V(pass) * V(pass) + 1e-12));
         gm_pass = 2.0 * ifloor / (gp_vt * (1.0 + sqrt(1.0 + 4.0 * ifloor / gp_is)));
         gm_path = gm0 + gmax * ifloor / (ifloor + ic);
         lift = gm_pass / gm_path * 1e-6 * V(driver) / cgate;
+
+        // The Cc path takes over the fast path's proportional part up to its own gm, gm_pass Cc / C_gate,
+        // so the two never give more than the drain loop's gm between them.
+        I(cascode) <+ V(cascode) - V(VOUT, GND) + tcas * ddt(V(cascode));
+        I(handed) <+ V(handed) - V(VOUT, GND) + ddt(V(handed)) / (`M_TWO_PI * fhand);
+        gm_cc = gm_pass * ccc / cgate;
+        share = 0.5 * (gm_cc + gm_path - sqrt(pow(gm_cc - gm_path, 2) + pow(0.05 * gm_path, 2))) / gm_path;
+        share = max(share, 0.0);
+        follow = share * (V(VOUT, GND) - V(handed));
+        lift = lift - en * share * ddt(V(cascode));
 
         // The driver's charge acts on the pass control directly, not through the second pole, because
         // the driver drives the gate itself. It is handed to the regulation integrator at fhand.
@@ -133,7 +158,7 @@ module ldo(VIN, VOUT, GND, DVDD, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TR
         // second pole that follows the pass current, with the supply fed through to the pass control
         w2 = `M_TWO_PI * (p2_0 + kp2 * ipass);
         w2 = 0.5 * (w2 + sqrt(w2 * w2 + pow(`M_TWO_PI * p2_min, 2)));
-        I(drive) <+ V(drive) - (V(command) - V(VOUT, GND) + kft * V(VIN, GND)) + ddt(V(drive)) / w2;
+        I(drive) <+ V(drive) - (V(command) - V(VOUT, GND) + follow + kft * V(VIN, GND)) + ddt(V(drive)) / w2;
 
         // pass characteristic x(I), whose slope is 1 / gm(I) with gm = gm0 + gmax I / (I + ic)
         g = gm0 + gmax;

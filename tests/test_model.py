@@ -213,7 +213,7 @@ def driver_run(parameters):
 
 
 KNOWN_DRIVER = {"thp": 200e-9, "tdrv": 2e-9, "gdrv": 0.6e-3, "vdz": 0.02, "vsoft": 0.005, "gdrv2": 1e-3,
-                "gup": 1e-3, "vdzu": 0.03}
+                "gup": 1e-3, "vdzu": 0.03, "kfast": 1.0, "tfast": 8e-9}
 
 
 def test_driver_recovered():
@@ -221,8 +221,43 @@ def test_driver_recovered():
     time, values, current, pulses = driver_run(KNOWN_DRIVER)
     fitted, rms = model.fit_driver(time, values, current, pulses)
     assert rms < 0.02
-    for name in ("thp", "gdrv", "vdz", "gup"):
+    for name in ("thp", "gdrv", "vdz", "gup", "kfast", "tfast"):
         assert fitted[name] == pytest.approx(KNOWN_DRIVER[name], rel=0.1), name
+
+
+def test_driver_fast_branch_lifts_the_edge_peak():
+    print("checking that the fast branch adds to the pull-down peak only")
+    time, values, with_branch, _ = driver_run(KNOWN_DRIVER)
+    _, _, without_branch, _ = driver_run({**KNOWN_DRIVER, "kfast": 0.0})
+    assert with_branch.max() > 1.3 * without_branch.max()
+    assert with_branch.min() == pytest.approx(without_branch.min(), rel=0.05)
+
+
+def test_driver_deeper_error_acts_sooner():
+    print("checking that the lag before the output law lets a deeper error act sooner")
+    time, values, current, _ = driver_run({**KNOWN_DRIVER, "tdrv": 8e-9})
+    half_times = []
+    for index in (1, 4):
+        start = model.DRIVER_LEAD + index * model.DRIVER_PERIOD
+        inside = (time >= start) & (time < start + model.DRIVER_PERIOD)
+        pulse = current[inside]
+        half_times.append(time[inside][np.argmax(pulse >= 0.5 * pulse.max())] - start)
+    assert half_times[1] < half_times[0] - 0.5e-9
+
+
+def test_swing_after_tells_ringing_from_settled():
+    time = np.linspace(0, 2e-6, 4001)
+    settled = 1.2 - 0.1 * np.exp(-time / 50e-9)
+    ringing = 1.2 + 0.2 * np.sin(2 * np.pi * 60e6 * time)
+    assert model.swing_after(time, settled, 0.3e-6) < 1e-6
+    assert model.swing_after(time, ringing, 0.3e-6) == pytest.approx(0.4, rel=0.01)
+
+
+def test_driver_fast_branch_recovered_when_absent():
+    time, values, current, pulses = driver_run({**KNOWN_DRIVER, "kfast": 1e-3})
+    fitted, rms = model.fit_driver(time, values, current, pulses)
+    assert rms < 0.05
+    assert fitted["kfast"] < 0.1
 
 
 def test_driver_catches_a_doubled_gain():
@@ -243,3 +278,43 @@ def test_driver_rejects_nan_and_silence():
         model.fit_driver(time, values, np.where(time > 1e-6, np.nan, current), pulses)
     with pytest.raises(MeasureError, match="under 1 uA"):
         model.fit_driver(time, values, 0 * current, pulses)
+
+
+# Cc path
+
+def miller_run(capacitance, tau, rest=-0.2e-6):
+    step = model.DRIVER_SAMPLE
+    time = np.arange(0, model.MILLER_LEAD + len(model.MILLER_DEPTHS) * model.MILLER_PERIOD, step)
+    points = np.array(model.miller_wave(1.2))
+    values = np.interp(time, points[:, 0], points[:, 1])
+    return time, values, model.miller_response(values, step, capacitance, tau) + rest
+
+
+def test_miller_recovered():
+    print("fitting the Cc path to a synthetic held-gate run")
+    time, values, current = miller_run(6.5e-12, 8e-9)
+    capacitance, tau, rms = model.fit_miller(time, values, current, model.miller_windows())
+    assert capacitance == pytest.approx(6.5e-12, rel=0.02)
+    assert tau == pytest.approx(8e-9, rel=0.05)
+    assert rms < 0.01
+
+
+def test_miller_catches_a_doubled_capacitance_and_a_fast_cascode():
+    time, values, current = miller_run(13e-12, 1e-9)
+    capacitance, tau, _ = model.fit_miller(time, values, current, model.miller_windows())
+    assert capacitance == pytest.approx(13e-12, rel=0.02)
+    assert tau < 2e-9
+
+
+def test_miller_rejects_a_reversed_current():
+    time, values, current = miller_run(6.5e-12, 8e-9, rest=0.0)
+    with pytest.raises(MeasureError):
+        model.fit_miller(time, values, -current, model.miller_windows())
+
+
+def test_miller_rejects_nan_and_silence():
+    time, values, current = miller_run(6.5e-12, 8e-9)
+    with pytest.raises(MeasureError, match="nan"):
+        model.fit_miller(time, values, np.where(time > 0.2e-6, np.nan, current), model.miller_windows())
+    with pytest.raises(MeasureError, match="under 0.1 uA"):
+        model.fit_miller(time, values, 0 * current - 0.2e-6, model.miller_windows())
