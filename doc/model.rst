@@ -130,20 +130,23 @@ The 600 mV pulse is only compared. ccc and tcas are fitted to the current into t
 miller deck over each falling edge and its hold, with the resting current taken off, and an RMS residual
 above 0.15 of the largest current stops the bench. gp_vt and gp_is are fitted in log to dI/dV of the
 swept pass current between 20 µA and 20 mA, and cgate is the imaginary part of both gate sources'
-admittance at 1 MHz. idmax is left at 1 mA, because no limit shows in the block run. The fitted card is written to ldo_fitted.spice and, with
-the values at each load, to ldo_fitted.json in the run folder.
+admittance at 1 MHz. idmax is left at 1 mA, because no limit shows in the block run. The fitted card is
+written with ccc set to 0 to ldo_fitted.spice, in full to ldo_fitted_cc.spice and, with the values at
+each load, to ldo_fitted.json in the run folder.
 
 The bench prints ``undershoot_error_mv`` (the figure of the specification's row), the two undershoots,
 each step's CPU seconds, the CPU seconds of every simulation of the run, the PSRR of both at 10 kHz and
 1 MHz, VOUT at 1 mA on both, the fitted parameters and ``pushing_deviation_hz``, the deviation for 10 mV
-of VIN ripple at 1 MHz.
+of VIN ripple at 1 MHz. It also prints the Cc path's gm and the drain loop's gm at each load,
+``cc_step_finished`` and, when the step with the Cc term finishes, its undershoot and its peak-to-peak
+swing over the last microsecond.
 
 Results
 -------
 
 The figures below come from the model bench, ``signoff sim signoff/ldo.toml model --corner X --out
-build/sim_model_X`` for each corner, with the drawn core extracted and the other blocks as schematics.
-The three corners ran at the same time, one ngspice thread each.
+build/sim_model_X`` for each corner, on the code of the third attempt, with the drawn core extracted and
+the other blocks as schematics. The three corners ran at the same time, one ngspice thread each.
 
 .. list-table::
    :header-rows: 1
@@ -157,37 +160,37 @@ The three corners ran at the same time, one ngspice thread each.
      - 112.32
      - 120.43
    * - undershoot, model (mV)
-     - 148.41
-     - 157.62
-     - 155.57
+     - 149.12
+     - 156.80
+     - 156.21
    * - undershoot_error_mv (limit 15)
-     - 37.25
-     - 45.30
-     - 35.14
+     - 37.96
+     - 44.48
+     - 35.78
    * - step CPU seconds, transistors / model
-     - 4.48 / 0.158
-     - 7.99 / 0.162
-     - 4.46 / 0.159
+     - 4.90 / 0.169
+     - 8.06 / 0.162
+     - 4.48 / 0.161
    * - CPU seconds of all simulations of the run
-     - 48.9
-     - 143.0
-     - 80.6
-   * - driver deck CPU seconds
-     - 4.6
-     - 5.5
-     - 4.7
+     - 51.9
+     - 149.8
+     - 86.7
+   * - driver / miller deck CPU seconds
+     - 4.7 / 2.1
+     - 5.6 / 2.7
+     - 4.8 / 2.2
    * - PSRR at 10 kHz, transistors / model (dB)
-     - 52.15 / 52.10
-     - 48.19 / 48.19
-     - 53.11 / 53.09
+     - 52.15 / 52.06
+     - 48.19 / 48.17
+     - 53.11 / 53.08
    * - PSRR at 1 MHz, transistors / model (dB)
-     - 13.42 / 21.63
-     - 11.99 / 15.64
-     - 13.93 / 21.18
+     - 13.42 / 26.12
+     - 11.99 / 16.88
+     - 13.93 / 22.26
    * - pushing_deviation_hz (10 mV at 1 MHz, kpush 1 MHz/V)
-     - 828
-     - 1652
-     - 873
+     - 494
+     - 1432
+     - 771
    * - G16, LSB (%), Rout (Ω), fu (kHz)
      - 2.0140, 0.6999, 0.212, 575.8
      - 2.0066, 0.7000, 0.100, 464.7
@@ -201,21 +204,25 @@ The three corners ran at the same time, one ngspice thread each.
      - 23.8, 2.76, 0.181
      - 38.6, 1.78, 0.154
    * - thp (ns), tdrv (ns)
-     - 337, 1.91
-     - 424, 1.19
-     - 232, 2.45
+     - 232, 8.25
+     - 370, 9.72
+     - 152, 7.99
+   * - kfast, tfast (ns)
+     - 2.38, 3.57
+     - 4.62, 2.48
+     - 1.91, 3.81
    * - gdrv, gup (mS), gdrv2 (mA/V²)
-     - 0.445, 2.55, 0.734
-     - 0.211, 1.69, 0.946
-     - 0.543, 2.37, 0.626
+     - 0.447, 3.58, 0.598
+     - 0.202, 4.83, 0.801
+     - 0.542, 2.44, 0.542
    * - vdz, vdzu, vsoft (mV)
-     - 15.0, 24.6, 3.67
-     - 12.2, 21.1, 0.014
-     - 18.3, 28.1, 4.23
+     - 17.1, 33.4, 5.73
+     - 13.6, 31.0, 3.14
+     - 19.4, 31.8, 5.06
    * - driver fit weighted RMS
-     - 0.174
-     - 0.153
-     - 0.174
+     - 0.117
+     - 0.086
+     - 0.118
    * - cgate (pF), gp_vt (mV), gp_is (mA)
      - 3.41, 37.9, 0.250
      - 3.64, 27.7, 0.135
@@ -225,26 +232,45 @@ The three corners ran at the same time, one ngspice thread each.
      - 20.3 / 50.7 / 151 / 466
      - 37.4 / 85.8 / 215 / 563
    * - the same, fitted driver (µA)
-     - 29.0 / 66.3 / 168 / 456
-     - 17.1 / 42.6 / 125 / 403
-     - 31.6 / 72.9 / 179 / 463
+     - 32.4 / 73.8 / 185 / 495
+     - 19.2 / 48.1 / 142 / 457
+     - 34.9 / 80.1 / 195 / 499
+   * - ccc (pF), tcas (ns), Cc path fit RMS
+     - 6.53, 8.66, 0.015
+     - 7.11, 10.29, 0.019
+     - 5.91, 7.56, 0.012
+   * - ccc / cgate
+     - 1.91
+     - 1.95
+     - 1.79
+   * - gm at 0 / 1 / 10 mA, Cc path (mS)
+     - 0.487 / 19.7 / 73.9
+     - 0.659 / 21.5 / 77.2
+     - 0.379 / 17 / 65.1
+   * - gm at 0 / 1 / 10 mA, drain loop (mS)
+     - 0.92 / 12.2 / 27.3
+     - 1.09 / 13 / 22.9
+     - 0.775 / 10.8 / 25.4
+   * - step with the Cc term finished
+     - no
+     - no
+     - no
 
 The model runs the 2 us step about 28 to 50 times faster than the transistors (CPU seconds of the step
 alone, ngspice with one thread). The slow_cold run has the most CPU time because its DC deck failed with
 the 1e14 Ω shunt through ngspice's transient fallback and was run again with 1e12 Ω. It stays within
-the 3 minute limit by 37 s.
+the 3 minute limit by 30 s.
 
-The driver also acts on supply ripple above its dead zone's softness, so the model's PSRR at 1 MHz moved
-from 18.1 to 21.6 dB at tt and from 17.9 to 21.2 dB at fast_hot (the runs without the driver, recorded
-before in these notes). This widens the model's PSRR error at 1 MHz to about 7 to 8 dB and lowers the
-pushing deviation at those corners. At slow_cold the fitted softness is 14 µV, so the driver is silent
-for 10 mV of ripple.
+The driver also acts on supply ripple above its dead zone's softness. With the fast branch the model's
+PSRR at 1 MHz is 4.9 to 12.7 dB better than the transistors', against 3.6 to 8.2 dB in the second
+attempt, and the pushing deviation is lower by the same ratio.
 
 Second attempt at the undershoot row
 ------------------------------------
 
-The driver term above is the second attempt at the model_undershoot row. Every one of its parameters
-comes from the driver deck, none from the load step. It brings the model's undershoot from 437 to 481
+The second attempt at the model_undershoot row was the driver term with one detector time constant and
+its lag after the output law. Every one of its parameters came from the driver deck, none from the load
+step. It brings the model's undershoot from 437 to 481
 mV down to 148 to 158 mV, and undershoot_error_mv from 326 to 368 mV down to 35 to 45 mV, so the row is
 still missed at every corner. The model reaches its lowest VOUT about 17 ns into the edge, as the
 transistors do.
@@ -265,6 +291,53 @@ The model's undershoot stays high for these known reasons:
 A detector with a second, fast branch fitted to the same deck, and a block run of the Cc path (the core
 with its VOUT pin stepped and its output held), are the next steps.
 
+Third attempt at the undershoot row
+-----------------------------------
+
+The third attempt adds the detector's fast branch (kfast, tfast) to the pull-down side, moves the
+driver's lag ahead of the output law, and adds the Cc term. The driver's ten parameters come from the
+driver deck and ccc and tcas from the miller deck, none from the load step. The figures are in the
+Results table above, from the runs named there.
+
+The fast branch brings the driver closer to its block run. The weighted RMS residual falls from 0.15 to
+0.17 to 0.09 to 0.12, the fitted peak is 2 to 11 % below the block run's on the pulses of 80 mV and
+more (10 to 18 % before), and thp comes down to 152 to 370 ns. As a check outside the fit, a one-off run
+of the driver deck at tt with slower edges (80, 150 and 300 mV with 40 ns edges, 150 mV with 20 ns)
+gave peaks 1 to 6 % above the fitted driver's. The fitted lag tdrv is 8.0 to 9.7 ns, because the block
+run gives almost no current for the first 4 to 5 ns of each edge at tt and then rises steeply. With the driver alone the model
+undershoots 149 to 157 mV, and undershoot_error_mv is 35.8 to 44.5 mV, so the row is still missed at
+every corner.
+
+The miller deck puts the Cc path at 5.9 to 7.1 pF behind a lag of 7.6 to 10.3 ns, with an RMS residual
+of 0.012 to 0.019. That lag is the cascode-node pole, 15 to 21 MHz, against the 20 MHz or more that the
+architecture asks of it at every corner, so slow_cold and tt fall below it. ccc / cgate is 1.8 to 2.0,
+and the Cc path's gm, gm_pass · ccc / cgate, is 17 to 22 mS at 1 mA against the 10.8 to 13.0 mS that
+the drain loop gives there. The Cc term therefore takes the whole proportional path from about 0.1 mA upward, and about half of it
+at no load.
+With it, ngspice stops the model's step with a time step too small 70 to 125 ns after the edge starts,
+at every corner. A one-off run of the same deck at tt that writes VOUT shows it ringing near 40 MHz
+with a growing swing. The bench's figure comes from the card without the Cc term for that reason, and it
+prints cc_step_finished = 0.
+
+The runs show this much about the cause:
+
+- The two block runs do not agree with the drain loop at 1 mA. The held-gate Cc path predicts 17 mS at
+  −29° at 10 MHz at tt, while the drain loop gives 12.5 mS at −4°. The gate in the closed loop is not
+  the held-drain cgate alone. A one-off AC run of the driver deck at tt put the pass device's
+  gate-to-drain capacitance at 0.66 pF, which couples VOUT into the gate with no lag and is multiplied
+  when the drain moves. The model has no such path of its own.
+- The model's undershoot follows the speed of its proportional path. One-off runs at tt with the Cc term
+  and tcas set by hand (not fitted) gave 147 mV at 5 ns, 132 mV at 3 ns and 117 mV at 1 ns, and none
+  oscillated.
+- The driver's lag is the other strong term. A one-off run at tt with tdrv set by hand to 2 ns gave
+  123 mV. The driver deck does not pin the lag down well. A trial fit of three lags in a chain, with the
+  lag after the output law, reached nearly the same residual as one lag
+  (0.165 against 0.160) with a total lag near 3.3 ns instead of 7.1 ns.
+
+A block run of the gate node with the pass drain free on the 50 pF, so that the gate-to-drain path and
+its Miller share are measured, and a fit of the drain loop with the Cc term held at its block-run
+values, are the next steps.
+
 Known limits
 ------------
 
@@ -274,7 +347,9 @@ The model also has these limits:
 - The drain loop of the transistors is flat near 2.6 mS from 1 to 100 kHz at 1 and 10 mA, while the model's
   fast path rises as 1/f there, so the model's drain return ratio is too high below the regulation
   crossover. The regulation loop and the 10 kHz PSRR are right by construction.
-- The model's PSRR at 1 MHz is 3.6 to 8.2 dB better than the transistors'.
+- The model's PSRR at 1 MHz is 4.9 to 12.7 dB better than the transistors'.
+- The Cc path was characterised at the rest gate of 1 mA only, and the model with its Cc term does not
+  finish the load step.
 - The sign of kft is taken positive (more VIN gives more pass current). The fit uses only its magnitude.
 - The pass current can sink only a few tens of microamperes (the floor of the gm law), and the release
   edge and overshoot were not compared.
