@@ -146,7 +146,8 @@ Results
 
 The figures below come from the model bench, ``signoff sim signoff/ldo.toml model --corner X --out
 build/sim_model_X`` for each corner, on the code of the third attempt, with the drawn core extracted and
-the other blocks as schematics. The three corners ran at the same time, one ngspice thread each.
+the other blocks as schematics. tt and slow_cold ran beside each other, one ngspice thread each, and fast_hot was run again on its own
+and gave the same figures, apart from its CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -170,15 +171,15 @@ the other blocks as schematics. The three corners ran at the same time, one ngsp
    * - step CPU seconds, transistors / model
      - 4.90 / 0.169
      - 8.06 / 0.162
-     - 4.48 / 0.161
+     - 4.45 / 0.162
    * - CPU seconds of all simulations of the run
      - 51.9
      - 149.8
-     - 86.7
+     - 85.0
    * - driver / miller deck CPU seconds
      - 4.7 / 2.1
      - 5.6 / 2.7
-     - 4.8 / 2.2
+     - 4.7 / 2.2
    * - PSRR at 10 kHz, transistors / model (dB)
      - 52.15 / 52.06
      - 48.19 / 48.17
