@@ -146,8 +146,8 @@ Results
 
 The figures below come from the model bench, ``signoff sim signoff/ldo.toml model --corner X --out
 build/sim_model_X`` for each corner, on the code of the third attempt, with the drawn core extracted and
-the other blocks as schematics. tt and slow_cold ran beside each other, one ngspice thread each, and fast_hot was run again on its own
-and gave the same figures, apart from its CPU seconds.
+the other blocks as schematics. tt and slow_cold ran beside each other, one ngspice thread each, and
+fast_hot was run again on its own and gave the same figures, apart from its CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -305,18 +305,17 @@ The fast branch brings the driver closer to its block run. The weighted RMS resi
 more (10 to 18 % before), and thp comes down to 152 to 370 ns. As a check outside the fit, a one-off run
 of the driver deck at tt with slower edges (80, 150 and 300 mV with 40 ns edges, 150 mV with 20 ns)
 gave peaks 1 to 6 % above the fitted driver's. The fitted lag tdrv is 8.0 to 9.7 ns, because the block
-run gives almost no current for the first 4 to 5 ns of each edge at tt and then rises steeply. With the driver alone the model
-undershoots 149 to 157 mV, and undershoot_error_mv is 35.8 to 44.5 mV, so the row is still missed at
-every corner.
+run gives almost no current for the first 4 to 5 ns of each edge at tt and then rises steeply. With
+the driver alone the model undershoots 149 to 157 mV, and undershoot_error_mv is 35.8 to 44.5 mV, so
+the row is still missed at every corner.
 
 The miller deck puts the Cc path at 5.9 to 7.1 pF behind a lag of 7.6 to 10.3 ns, with an RMS residual
 of 0.012 to 0.019. That lag is the cascode-node pole, 15 to 21 MHz, against the 20 MHz or more that the
 architecture asks of it at every corner, so slow_cold and tt fall below it. ccc / cgate is 1.8 to 2.0,
 and the Cc path's gm, gm_pass · ccc / cgate, is 17 to 22 mS at 1 mA against the 10.8 to 13.0 mS that
 the drain loop gives there. The Cc term therefore takes the whole proportional path from about 0.1 mA upward, and about half of it
-at no load.
-With it, ngspice stops the model's step with a time step too small 70 to 125 ns after the edge starts,
-at every corner. A one-off run of the same deck at tt that writes VOUT shows it ringing near 40 MHz
+at no load. With it, ngspice stops the model's step with a time step too small 70 to 125 ns after the
+edge starts, at every corner. A one-off run of the same deck at tt that writes VOUT shows it ringing near 40 MHz
 with a growing swing. The bench's figure comes from the card without the Cc term for that reason, and it
 prints cc_step_finished = 0.
 
@@ -332,8 +331,8 @@ The runs show this much about the cause:
   oscillated.
 - The driver's lag is the other strong term. A one-off run at tt with tdrv set by hand to 2 ns gave
   123 mV. The driver deck does not pin the lag down well. A trial fit of three lags in a chain, with the
-  lag after the output law, reached nearly the same residual as one lag
-  (0.165 against 0.160) with a total lag near 3.3 ns instead of 7.1 ns.
+  lag after the output law, reached nearly the same residual as one lag (0.165 against 0.160) with a
+  total lag near 3.3 ns instead of 7.1 ns.
 
 A block run of the gate node with the pass drain free on the 50 pF, so that the gate-to-drain path and
 its Miller share are measured, and a fit of the drain loop with the Cc term held at its block-run
