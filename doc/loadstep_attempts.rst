@@ -174,3 +174,45 @@ schematic, a deck outside the repository), the driver of attempt 9 reaches 10 uA
 and it rests at 8, 1 and 14 nA into the gate. The slope does not fall with the pass current, so the gain
 schedule of the plan is still not built. The capacitor across the pass device damps the ring instead, and it
 also offsets the resting gain, which at 3.4 MHz is 2.3 uS against 0.46 uS for attempt 6.
+
+Attempt 10: a steeper undershoot detector
+-----------------------------------------
+
+With the core extracted, attempt 9 misses the undershoot limit only at fast_hot, by 0.4 mV (120.43 mV in the
+whole run ``signoff run -j 8 --out build/signoff/full6 signoff/ldo.toml``). Three changes to ldo_pass were
+tried on copies of the design, each with ``signoff sim signoff/ldo.toml loadstep --samples 0 -j 2`` (extracted
+core, the other blocks as schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt
+     - slow_cold
+     - fast_hot
+   * - pull-down output XMpulld 11x instead of 10x
+     - 111.04 mV
+     - 112.07 mV
+     - 120.07 mV
+   * - XMpulld 12x
+     - 110.65 mV
+     - 111.84 mV
+     - 120.90 mV
+   * - XCsu 1.0 pF instead of 0.7 pF
+     - 110.46 mV
+     - 111.81 mV
+     - 120.07 mV
+   * - XRsu 1.95 kohm (7 um) instead of 2.5 kohm (9 um)
+     - 109.42 mV
+     - 110.83 mV
+     - 118.17 mV
+
+The output size and the fast capacitor hardly move the figure, so the pull-down's strength is not what
+limits it. The detector's source resistor sets the driver's slope, and the 1.95 kohm resistor meets the limit
+at every corner with 1.8 mV to spare, with the peak after the release at 1.3168 V (limit 1.32 V). On that copy
+``signoff sim signoff/ldo.toml regulation quiescent loop psrr startup --samples 0 -j 5`` gave 1.2037 to
+1.2120 V, 89.1 uA, 48.0 dB at 10 kHz and a start-up of 12.70 us at worst, all met, and phase margins within
+0.2 degrees of attempt 9 where the loop bench converged. Its operating point at slow_cold and 1 and 10 mA,
+however, failed every method, and the same happened to one point or another with each ngspice option tried on
+the loop deck (see the operating point notes), so the phase-margin rows would give no value. The change was
+not kept, and the undershoot row stays in the pending list with the figure of attempt 9.

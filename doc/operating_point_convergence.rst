@@ -101,3 +101,13 @@ way, each after about 100 CPU-seconds, and converged with the 1e14 ohm shunt, so
 a corner. With the shunt tried first (``signoff sim signoff/ldo.toml trim -j 3 --samples 0``) every deck
 converged at once, each corner took about 127 CPU-seconds, and the figures were those of run full6.
 
+
+The same sensitivity decided a change to the driver (attempt 10 of the load step notes). With the
+undershoot detector's source resistor at 1.95 kohm the loop deck failed its operating point at slow_cold and
+1 and 10 mA with the .nodeset guess alone. With ``.option klu rshunt=1e14`` added to the loop deck the copy
+with that resistor converged at all twelve points, while the present circuit then failed at slow_cold and
+1 mA. On the failing point of the copy, 1e12 ohm and 1e14 ohm with KLU converged in 2 to 3 s to 1.20387 V,
+and 1e14 or 1e15 ohm alone, gmin at 1e-10 or 1e-11 and longer gmin stepping all failed. A power-up through
+optran gave 1.20591 V at 1 mA and 1.21457 V at 10 mA, against 1.20317 V from Newton at 10 mA, so it is not
+used for the enabled benches. A retry inside the deck's control block, after a failed ``op``, did not run in
+batch mode.
