@@ -183,6 +183,53 @@ cascode-node pole, and the undershoot by 0.4 mV at fast_hot. Both stand in the p
 load step notes record every attempt. At VIN 3.6 V one node of the bias start-up (SU) rises 0.21 V above VIN
 for about 70 ns after EN, so a device holding ground sees 3.81 V (see the stress note).
 
+Behavioural model
+-----------------
+
+The Verilog-A model (model/ldo.va) has the pins of the macro, and its parameters are fitted at each corner
+from block simulations of the transistors by the model bench (``signoff sim signoff/ldo.toml model --corner
+X``). The model notes give its equations and every fitted value. The figures below are the model's own
+(*model*) beside the transistors' (extracted core) from the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Load-step undershoot, model / transistors
+     - 149.1 / 111.2 mV
+     - 156.8 / 112.3 mV
+     - 156.2 / 120.4 mV
+   * - PSRR at 10 kHz, model / transistors
+     - 52.06 / 52.15 dB
+     - 48.17 / 48.19 dB
+     - 53.08 / 53.11 dB
+   * - PSRR at 1 MHz, model / transistors
+     - 26.1 / 13.4 dB
+     - 16.9 / 12.0 dB
+     - 22.3 / 13.9 dB
+   * - Carrier deviation for 10 mV of VIN ripple at 1 MHz, *model*
+     - 494 Hz
+     - 1432 Hz
+     - 771 Hz
+
+The model's undershoot is 36 to 44 mV above the transistors', against the specification's 15 mV, so its
+load-step figures are conservative, and above 100 kHz its supply rejection is better than the transistors'.
+The carrier deviation uses a supply-pushing gain of 1 MHz/V, which is a placeholder until the VCO's own figure
+is given; the deviation scales with it. The model runs the load step 28 to 50 times faster than the
+transistors.
+
+Trim controller
+---------------
+
+trim_sar's self-checking testbench (RTL in Icarus, ``signoff sim signoff/ldo.toml logic --corner tt``) runs
+165 trim targets across the range and at fractions of an LSB, with 0 failures, and its reset test leaves no
+output unknown. Routed by the kit's stock OpenROAD flow at 1 MHz (10 times the trim clock) with a 5 % derate,
+it has 98.95 ns of setup slack and 0.097 ns of hold slack at the slow and fast corners, and no routing
+violation (``signoff sim signoff/ldo.toml flow --corner tt``), on 1,393 µm² of cells.
+
 Curves
 ------
 

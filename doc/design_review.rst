@@ -69,7 +69,7 @@ Review of the plan
      - One clock on both SAR and comparator uses a decision two steps old
      - minor
      - trim_sar drives cmp_clk as the inverted clock while busy
-     - trim bench (exists); logic bench (pending)
+     - trim bench (exists); logic bench, which checks cmp_clk against the inverted clock while busy (exists)
    * - 11
      - A VIN ramp with DVDD absent enables at random
      - minor
