@@ -9,7 +9,7 @@ answers fast load steps. A 5-bit divider trim, set once in production by an on-c
 controller, removes the untrimmed offset.
 
 Unless a line says otherwise, every figure below comes from the whole run
-``signoff run -j 8 --out build/signoff/full6 signoff/ldo.toml``, with ldo_core (error amplifier, bias and Cc)
+``signoff run -j 8 --out build/signoff/full8 signoff/ldo.toml``, with ldo_core (error amplifier, bias and Cc)
 drawn and extracted and every other block as its schematic. The corners are tt (VIN 3.3 V, 27 °C), slow_cold
 (ss, 1.8 V, −40 °C, wcs passives, DVDD 1.08 V) and fast_hot (ff, 3.6 V, 85 °C, bcs passives, DVDD 1.32 V).
 Figures marked *model* come from the Verilog-A model, described in the model notes.
@@ -68,6 +68,175 @@ Pins
      - output
      - DVDD
      - high when VOUT · (1 − LSB/2) was below VTARGET at the last evaluation
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - VIN
+     - 1.8 to 3.6 V
+   * - DVDD
+     - 1.08 to 1.32 V
+   * - VREF
+     - 0.600 V
+   * - Junction temperature
+     - −40 to 85 °C
+   * - Load current
+     - 0 to 10 mA, steps of 0.1 to 10 mA with edges of 100 ns or slower
+   * - Load capacitance
+     - 50 pF on chip, brought by the load
+
+Specification rows
+------------------
+
+Every row of the specification with its limit, its worst figure over the corners (mismatch rows at tt with
+their fixed seeds) and its source, from run full8. The units are those of the rows below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Source
+     - State
+   * - function_typical
+     - at least 1.17, at most 1.23
+     - 1.208153 V at tt
+     - extracted core
+     - met
+   * - function_corners
+     - at least 1.17, at most 1.23
+     - 1.21175 V at fast_hot
+     - extracted core
+     - met
+   * - vout_after_trim
+     - at most 2.5
+     - 0.9237 % at slow_cold
+     - extracted core
+     - met
+   * - vout_after_trim_mismatch
+     - at most 2.5
+     - 1.155 % at tt sample 10
+     - extracted core
+     - met
+   * - trim_code_typical
+     - at least 1
+     - 1 at tt
+     - extracted core
+     - met
+   * - trim_code_offset_high
+     - at least 1
+     - 1 at tt
+     - extracted core
+     - met
+   * - trim_code_offset_low
+     - at least 1
+     - 1 at tt
+     - extracted core
+     - met
+   * - trim_range_low
+     - at most -10
+     - -11.2113 % at fast_hot
+     - extracted core
+     - met
+   * - trim_range_high
+     - at least 10
+     - 10.4944 % at slow_cold
+     - extracted core
+     - met
+   * - phase_margin
+     - at least 45
+     - 38.289 deg at tt iload=0.01
+     - extracted core
+     - missed
+   * - quiescent_current
+     - at most 120
+     - 89.0874 uA at tt
+     - extracted core
+     - met
+   * - load_step_undershoot
+     - at most 120
+     - 120.427 mV at fast_hot
+     - extracted core
+     - missed
+   * - load_step_settling
+     - at most 5
+     - 0.346964 us at slow_cold
+     - extracted core
+     - met
+   * - psrr_10khz
+     - at least 40
+     - 48.1908 dB at slow_cold
+     - extracted core
+     - met
+   * - psrr_1mhz
+     - at least 30
+     - 11.9884 dB at slow_cold
+     - extracted core
+     - missed (stretch row)
+   * - startup_time
+     - at most 20
+     - 12.6936 us at slow_cold iload=0.01
+     - extracted core
+     - met
+   * - startup_peak
+     - at most 1.32
+     - 1.216897 V at fast_hot iload=0
+     - extracted core
+     - met
+   * - bias_startup
+     - at least 1
+     - 1 at tt
+     - extracted core
+     - met
+   * - offset_3sigma
+     - at least -7.5, at most 7.5
+     - 3.142134 % at tt, 3sigma of 30 samples
+     - extracted core
+     - met
+   * - comparator_offset
+     - at most 4
+     - 1.751852 mV at tt, sigma of 30 samples
+     - extracted core
+     - met
+   * - model_undershoot
+     - at most 15
+     - 44.4788 mV at slow_cold
+     - model against extracted core
+     - missed
+   * - logic_bench
+     - at most 0
+     - 0 at tt
+     - RTL (Icarus)
+     - met
+   * - logic_reset
+     - at most 0
+     - 0 at tt
+     - RTL (Icarus)
+     - met
+   * - flow_setup_slack
+     - at least 0
+     - 98.9537 ns at tt
+     - routed trim_sar
+     - met
+   * - flow_hold_slack
+     - at least 0
+     - 0.097 ns at tt
+     - routed trim_sar
+     - met
+   * - flow_route
+     - at most 0
+     - 0 at tt
+     - routed trim_sar
+     - met
+
+phase_margin, load_step_undershoot and model_undershoot are missed after three or more recorded attempts each
+(the loop, load step and model notes). psrr_1mhz is a stretch row that gates nothing.
 
 Electrical characteristics
 --------------------------
@@ -235,33 +404,62 @@ Curves
 
 .. figure:: datasheet_load_step.png
 
-   Load step from 0.1 to 10 mA and back, 100 ns edges, 50 pF (extracted core, run full6).
+   Load step from 0.1 to 10 mA and back, 100 ns edges, 50 pF (extracted core, run full8).
+
+.. figure:: datasheet_model_step.png
+
+   The same load step on the Verilog-A model (dashed) and on the transistors (solid), each at its corner
+   (model fitted by the model bench, extracted core, run full8).
 
 .. figure:: datasheet_start_up.png
 
-   Start-up from EN at 10 mA (extracted core, run full6).
+   Start-up from EN at 10 mA (extracted core, run full8).
 
 .. figure:: datasheet_psrr.png
 
-   Supply rejection at 10 mA (extracted core, run full6).
+   Supply rejection at 10 mA (extracted core, run full8).
 
 .. figure:: datasheet_loop.png
 
    Return ratio at the pass drain at tt, with every loop closed through the pass device (extracted core,
-   run full6).
+   run full8).
 
 .. figure:: datasheet_codes.png
 
-   VOUT over the trim codes at tt and 1 mA (extracted core, run full6).
+   VOUT over the trim codes at tt and 1 mA (extracted core, run full8).
 
-``make plots RUN=build/signoff/full6`` draws these from a whole run (it needs matplotlib).
+``make plots RUN=build/signoff/full8`` draws these from a whole run (it needs matplotlib). The layout of
+ldo_core is drawn in ldo_core_layout.png by ``make picture``.
+
+.. figure:: ldo_core_layout.png
+
+   ldo_core as drawn by layout/ldo_core.tcl.
 
 Area
 ----
 
 The drawn core, ldo_core, covers 24,353 µm² (``signoff run signoff/core.toml``, within its 25,000 µm²
-goal). The pass device, driver, divider, soft-start, level shifters and comparator are not drawn yet, so the
-macro's area is not known.
+goal). The pass device, driver, divider, soft-start, level shifters and comparator are not drawn yet. Their
+device area in the schematics (W·L of every transistor, capacitor and resistor) is about 14,500 µm² besides
+the pass device. In ldo_core the drawn area is 1.9 times the device area, so those blocks take an estimated
+27,500 µm², and the pass array (120 fingers of 10 µm at a finger pitch near 1.5 µm, with its guard ring)
+about 2,000 µm². The whole macro is therefore estimated at about 54,000 µm², before the wiring between the
+blocks. This is an estimate, not a drawn figure.
+
+What is not covered
+-------------------
+
+- The phase margin at 1 and 10 mA (38 to 45°), the load-step undershoot at fast_hot (0.4 mV over) and the
+  terminal voltage of the bias start-up at VIN 3.6 V (3.81 V against 3.6 V) miss their limits.
+- The Verilog-A model's load-step undershoot is 36 to 44 mV above the transistors', and after the step its
+  VOUT stays 30 to 40 mV low for the 2 µs it is run, because its regulation integrator takes the driver's
+  action over slowly. Use it for system-level supply and trim studies, not for load-step margins.
+- The supply-pushing gain is a placeholder (1 MHz/V).
+- The comparator's offset at ss, −40 °C and DVDD 1.08 V (σ 7.02 mV over 29 samples, crossing run) exceeds the
+  4 mV of the typical corner, and the load-shift row was not measured at slow_cold.
+- Only ldo_core is drawn and extracted. The other blocks are simulated as schematics with estimated wire
+  loads, and the macro's area is estimated.
+- Noise, long-term drift and ESD are not characterised.
 
 Trim procedure
 --------------
@@ -269,8 +467,9 @@ Trim procedure
 Trim runs once in production at 27 °C, VIN 3.3 V and a 1 mA load.
 
 1. Enable the regulator and wait for start-up (20 µs).
-2. Force 1.200 V on VTARGET and pulse start of the trim controller. It raises TRIM_MODE (busy), which
-   switches in the comparator's attenuator of 1 − LSB/2.
+2. Force 1.200 V on VTARGET and raise start of the trim controller for one clock period. It raises
+   TRIM_MODE (busy), which switches in the comparator's attenuator of 1 − LSB/2. start is a level, so it
+   must be low again before done rises, or a new trim begins at the next clock edge.
 3. The controller steps TRIM[4:0] from the MSB down at 100 kHz. The comparator decides 5 µs after each step,
    and the controller keeps or clears each bit from CMP_OUT. Six cycles, 60 µs, give the code nearest
    1.200 V.

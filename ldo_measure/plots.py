@@ -66,6 +66,16 @@ def loop_gain(run, corner="tt"):
     return curves
 
 
+def model_step(run):
+    curves = {}
+    for corner in CORNERS:
+        path = folder(run, "model", corner)
+        time, (transistors, _) = read_columns(os.path.join(path, "step_transistor.txt"), 2)
+        model_time, (model, _) = read_columns(os.path.join(path, "step_model.txt"), 2)
+        curves[corner] = (time * 1e6, transistors, model_time * 1e6, model)
+    return curves
+
+
 def code_walk(run, corner="tt"):
     time, (vout, *_) = read_columns(os.path.join(folder(run, "codes", corner), "codes.txt"), 8)
     return time * 1e6, vout
@@ -89,7 +99,7 @@ def draw(run, out):
 
     # read every curve before any file is written, so a bad run leaves the old plots in place
     steps, starts, rejections, loops = load_step(run), start_up(run), supply_rejection(run), loop_gain(run)
-    walk = code_walk(run)
+    walk, models = code_walk(run), model_step(run)
     os.makedirs(out, exist_ok=True)
 
     # load step
@@ -106,6 +116,20 @@ def draw(run, out):
     top.set_title(f"Load step 0.1 to 10 mA, 100 ns edges, 50 pF (run {run_name})")
     figure.tight_layout()
     save(figure, os.path.join(out, "datasheet_load_step.png"), run_name, generator)
+    plt.close(figure)
+
+    # model against transistors
+    figure, axes = plt.subplots(figsize=(7, 3.5))
+    for corner, (time, transistors, model_time, model) in models.items():
+        axes.plot(time, transistors, color=COLOURS[corner], label=f"{corner}, transistors")
+        axes.plot(model_time, model, color=COLOURS[corner], linestyle="--", label=f"{corner}, model")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("VOUT (V)")
+    axes.set_title(f"Load step 0.1 to 10 mA, model and transistors (run {run_name})")
+    axes.legend(loc="lower right", fontsize=8, ncol=2)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    save(figure, os.path.join(out, "datasheet_model_step.png"), run_name, generator)
     plt.close(figure)
 
     # start-up
