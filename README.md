@@ -110,6 +110,6 @@ which writes into build/flow.
 `signoff sim signoff/ldo.toml BENCH --corner tt`.
 
 The whole run above took 7 min 32 s of wall time and 42 CPU-minutes on 8 cores. A clean clone of commit
-23f6f2a ran .ci/run in 5 min 26 s of wall time and 34 CPU-minutes on 8 cores with an empty HOME.
-signoff/core.toml ended in SIGNOFF PASS and signoff/ldo.toml in SIGNOFF OPEN, with every figure equal to
-run full6.
+6fc7666 ran .ci/run in 8 min 17 s of wall time and 45 CPU-minutes on 8 cores with an empty HOME, while
+another job shared the machine. signoff/core.toml ended in SIGNOFF PASS and signoff/ldo.toml in SIGNOFF OPEN,
+with every figure equal to run full8, and all four planted faults were caught.
