@@ -34,6 +34,21 @@ def read_columns(path, count):
     return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
 
 
+def read_complex(path, count):
+    """Read an ngspice wrdata file of complex AC vectors: frequency, then each vector as one complex column."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from error
+    # wrdata writes frequency, real and imaginary for each vector
+    if data.size == 0 or data.shape[1] != 3 * count:
+        columns = data.shape[1] if data.size else 0
+        raise MeasureError(f"{path}: {columns} columns, expected {3 * count} for {count} complex vectors")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds nan or inf")
+    return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
+
+
 def _check_trace(time, value):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -121,6 +136,17 @@ def phase_margin(frequency, loop_gain):
     phase = phase - 360.0 * turns
     if abs(phase[0]) > 45:
         raise MeasureError(f"loop gain has a phase of {phase[0]:.0f} degrees at the lowest frequency, so the loop is not negative feedback")
+    index, share = unity_step(magnitude)
+    log_f = np.log10(frequency[index - 1]) + share * (np.log10(frequency[index]) - np.log10(frequency[index - 1]))
+    crossover_phase = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return float(180.0 + crossover_phase), float(10 ** log_f)
+
+
+def unity_step(magnitude):
+    """First sample at or below 1 of a loop gain magnitude, and the share of the step before it
+    where log |T| crosses zero."""
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain is {magnitude[0]:.3g} at the lowest frequency, not above 1")
     below = np.nonzero(magnitude <= 1)[0]
     if below.size == 0:
         raise MeasureError("loop gain never falls to 1")
@@ -129,9 +155,13 @@ def phase_margin(frequency, loop_gain):
     # interpolate on log frequency and log magnitude
     level0, level1 = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
     share = level0 / (level0 - level1) if level0 != level1 else 1.0
-    log_f = np.log10(frequency[index - 1]) + share * (np.log10(frequency[index]) - np.log10(frequency[index - 1]))
-    crossover_phase = phase[index - 1] + share * (phase[index] - phase[index - 1])
-    return float(180.0 + crossover_phase), float(10 ** log_f)
+    return index, share
+
+
+def unity_crossing(frequency, loop_gain):
+    """First frequency at which |T| falls to 1, interpolated on log scales."""
+    index, share = unity_step(np.abs(loop_gain))
+    return float(10 ** (np.log10(frequency[index - 1]) + share * np.log10(frequency[index] / frequency[index - 1])))
 
 
 def gain_db_at(frequency, gain, at):

@@ -3,15 +3,15 @@
 import json
 import os
 import resource
-import subprocess
 import sys
 
 import numpy as np
 from scipy import optimize, signal
 
-from .core import MeasureError, extreme_deviation, gain_db_at, mean_between, read_columns
-from .post import tian_return_ratio
-from .trim import SimulationError, check_log, deck_head, read_points, write_spiceinit
+from .core import (MeasureError, extreme_deviation, gain_db_at, mean_between, read_columns, read_complex,
+                   unity_crossing)
+from .post import read_tian
+from .trim import SimulationError, deck_head, ngspice_run, read_points, with_shunts, write_spiceinit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL_SOURCES = {"ldo": "model/ldo.va", "pushing": "model/pushing.va"}
@@ -22,7 +22,6 @@ LOADS = (0.0, 1e-3, 1e-2)
 TRIM_LOAD = 1e-3
 FULL_LOAD = 1e-2
 PSRR_FREQUENCY = 1e4
-SHUNTS = (1e14, 1e12, None)
 
 # load step on the rising edge alone, 0.1 to 10 mA in 100 ns
 STEP_START = 0.3e-6
@@ -368,44 +367,10 @@ def model_ac_deck(run, parameters):
 
 def run_ngspice(folder, name, deck, outputs):
     """Run one deck; returns its log and the CPU seconds that ngspice took."""
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    for output in outputs:
-        if os.path.exists(os.path.join(folder, output)):
-            os.remove(os.path.join(folder, output))
-    log(f"running {name}")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(text)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
-    check_log(text, name)
-    for output in outputs:
-        if not os.path.isfile(os.path.join(folder, output)):
-            raise SimulationError(f"{name}: ngspice wrote no {output}")
-    log(f"{name} done in {seconds:.1f} CPU-seconds")
-    return text, seconds
+    return ngspice_run(folder, name, deck, outputs, log)
 
 
 # reading results
-
-def read_complex(path, count):
-    """Frequency and `count` complex vectors from a wrdata file of AC vectors."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from error
-    if data.size == 0 or data.shape[1] != 3 * count:
-        raise MeasureError(f"{path}: {data.shape[1] if data.size else 0} columns, expected {3 * count}")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: holds nan or inf")
-    return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
-
 
 def read_tagged(text, tag, count):
     """Numbers of every log line that starts with `tag`, `count` to a line."""
@@ -478,20 +443,6 @@ def fast_path(frequency, gm, f2, fu):
     """Pass current over VOUT error of the model: gm (1 + wu / s) / (1 + s / w2)."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     return gm * (1 + 2 * np.pi * fu / s) / (1 + s / (2 * np.pi * f2))
-
-
-def unity_crossing(frequency, loop_gain):
-    """First frequency at which |T| falls to 1, interpolated on log scales."""
-    magnitude = np.abs(loop_gain)
-    if magnitude[0] <= 1:
-        raise MeasureError(f"loop gain is {magnitude[0]:.3g} at the lowest frequency, not above 1")
-    below = np.nonzero(magnitude <= 1)[0]
-    if below.size == 0:
-        raise MeasureError("loop gain never falls to 1")
-    index = below[0]
-    level0, level1 = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
-    share = level0 / (level0 - level1) if level0 != level1 else 1.0
-    return float(10 ** (np.log10(frequency[index - 1]) + share * np.log10(frequency[index] / frequency[index - 1])))
 
 
 def fit_fast_path(frequency, loop_gain, capacitance, fu):
@@ -629,21 +580,25 @@ def driver_response(values, step, parameters):
     return p["gdrv"] * under + p["gdrv2"] * under ** 2 - p["gup"] * over - p["gdrv2"] * over ** 2
 
 
+def resample_run(time, values, current, step, label):
+    """VOUT and gate current of a held-gate block run on an even grid of `step`."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.shape != current.shape or time.size < 10:
+        raise MeasureError(f"{label} must give equal 1-D time, VOUT and current")
+    if not np.all(np.isfinite(values)) or not np.all(np.isfinite(current)) or np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{label} holds nan, inf or a time that does not rise")
+    grid = np.arange(time[0], time[-1], step)
+    return grid, np.interp(grid, time, values), np.interp(grid, time, current)
+
+
 def fit_driver(time, values, current, pulses, step=DRIVER_SAMPLE):
     """Driver parameters from its current into the held gate, each pulse weighted by its own peak.
 
     `pulses` lists (start, stop) of the pulses to fit. Returns the parameters and the weighted RMS residual.
     """
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.shape != current.shape or time.size < 10:
-        raise MeasureError("the driver run must give equal 1-D time, VOUT and current")
-    if not np.all(np.isfinite(values)) or not np.all(np.isfinite(current)) or np.any(np.diff(time) <= 0):
-        raise MeasureError("the driver run holds nan, inf or a time that does not rise")
-    grid = np.arange(time[0], time[-1], step)
-    wave = np.interp(grid, time, values)
-    measured = np.interp(grid, time, current)
+    grid, wave, measured = resample_run(time, values, current, step, "the driver run")
     weight = np.zeros_like(grid)
     for start, stop in pulses:
         inside = (grid >= start) & (grid < stop)
@@ -694,16 +649,7 @@ def fit_miller(time, values, current, windows, step=DRIVER_SAMPLE):
     the resting current and is taken off. Returns the capacitance, the lag and the RMS residual as a
     share of the largest current.
     """
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.shape != current.shape or time.size < 10:
-        raise MeasureError("the Cc path run must give equal 1-D time, VOUT and current")
-    if not np.all(np.isfinite(values)) or not np.all(np.isfinite(current)) or np.any(np.diff(time) <= 0):
-        raise MeasureError("the Cc path run holds nan, inf or a time that does not rise")
-    grid = np.arange(time[0], time[-1], step)
-    wave = np.interp(grid, time, values)
-    measured = np.interp(grid, time, current)
+    grid, wave, measured = resample_run(time, values, current, step, "the Cc path run")
     before = grid < windows[0][0]
     if not np.any(before):
         raise MeasureError("the Cc path run has no samples before its first pulse")
@@ -784,20 +730,11 @@ def main():
         start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
         # codes and loads at DC
-        failures = []
-        for shunt in SHUNTS:
-            name = "dc" if shunt is None else f"dc_shunt_{shunt:g}"
-            try:
-                text, cpu[name] = run_ngspice(folder, name, dc_deck(run, shunt), [])
-                points = read_points(text, run["dvdd"], list(CODES))
-                loads, load_vout = read_loads(text)
-            except (SimulationError, MeasureError) as error:
-                failures.append(str(error))
-                log(f"{name} failed: {error}")
-                continue
-            break
-        else:
-            raise SimulationError("the DC deck failed with every shunt: " + "; ".join(failures))
+        def dc_attempt(shunt, name):
+            text, cpu[name] = run_ngspice(folder, name, dc_deck(run, shunt), [])
+            return read_points(text, run["dvdd"], list(CODES)), read_loads(text)
+
+        _, (points, (loads, load_vout)) = with_shunts("dc", dc_attempt, log)
         rout, _ = fit_load_regulation(loads, load_vout)
         targets = [points[code] + rout * TRIM_LOAD for code in CODES]
         g16, lsb = fit_codes(CODES, targets)
@@ -817,11 +754,8 @@ def main():
             rests.append((vout, gate))
             if ready < 0.5 * vin or abs(vout - 1.2) > 0.1:
                 raise MeasureError(f"{name}: READY {ready:.3f} V and VOUT {vout:.4f} V, so the regulator is not running")
-            frequency, (voltage_v, current_v, voltage_i, current_i) = read_complex(os.path.join(folder, f"{name}_fb.txt"), 4)
-            crossover = unity_crossing(frequency, tian_return_ratio((voltage_v, current_v), (voltage_i, current_i)))
-            crossovers.append(crossover)
-            frequency, (voltage_v, current_v, voltage_i, current_i) = read_complex(os.path.join(folder, f"{name}_drain.txt"), 4)
-            fast.append((frequency, tian_return_ratio((voltage_v, current_v), (voltage_i, current_i))))
+            crossovers.append(unity_crossing(*read_tian(os.path.join(folder, f"{name}_fb.txt"))))
+            fast.append(read_tian(os.path.join(folder, f"{name}_drain.txt")))
             if full:
                 psrr_frequency, (ripple, meter) = read_complex(os.path.join(folder, f"{name}_psrr.txt"), 2)
         fu = float(np.median(crossovers))

@@ -6,22 +6,12 @@ import sys
 
 import numpy as np
 
-from .core import MeasureError, read_columns
-from .post import tian_return_ratio
+from .core import MeasureError, read_columns, read_complex
+from .post import read_tian
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 LOADS = (("0", "0 mA"), ("0.001", "1 mA"), ("0.01", "10 mA"))
-
-
-def read_complex(path, count):
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from error
-    if data.shape[1] != 3 * count:
-        raise MeasureError(f"{path}: {data.shape[1]} columns, expected {3 * count} for {count} complex vectors")
-    return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
 
 
 def folder(run, bench, case):
@@ -61,8 +51,7 @@ def loop_gain(run, corner="tt"):
     curves = {}
     for load, label in LOADS:
         path = os.path.join(folder(run, "loop", f"{corner}_iload_{load}"), "loop_drain.txt")
-        frequency, (voltage_v, current_v, voltage_i, current_i) = read_complex(path, 4)
-        curves[label] = (frequency, tian_return_ratio((voltage_v, current_v), (voltage_i, current_i)))
+        curves[label] = read_tian(path)
     return curves
 
 

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from .core import (FALLBACK_MARK, MeasureError, code_points, extreme_deviation, gain_db_at, load_points,
-                   mean_between, phase_margin, read_columns, settle_time, trim_steps, value_at, vout_at)
+                   mean_between, phase_margin, read_columns, read_complex, settle_time, trim_steps, value_at, vout_at)
 
 ENABLE_TIME = 1e-6
 NOMINAL_CODE = 16
@@ -45,19 +45,6 @@ def check_started(name):
     supply = supply_voltage()
     if ready[-1] < supply / 2:
         raise MeasureError(f"READY is {ready[-1]:.3f} V at the operating point, so the bias did not start")
-
-
-def read_complex(name, count):
-    """Read an ngspice wrdata file of complex AC vectors: frequency, then each vector as one complex column."""
-    path = os.path.join(run_folder(), name)
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from error
-    # wrdata writes frequency, real and imaginary for each vector
-    if data.shape[1] != 3 * count:
-        raise MeasureError(f"{path}: {data.shape[1]} columns, expected {3 * count} for {count} complex vectors")
-    return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
 
 
 def startup():
@@ -152,6 +139,12 @@ def tian_return_ratio(voltage_run, current_run):
     return (voltage_ratio * current_ratio - 1.0) / (voltage_ratio + current_ratio + 2.0)
 
 
+def read_tian(path):
+    """Frequency and return ratio from a wrdata file of Tian's two runs at one break."""
+    frequency, (voltage_v, current_v, voltage_i, current_i) = read_complex(path, 4)
+    return frequency, tian_return_ratio((voltage_v, current_v), (voltage_i, current_i))
+
+
 def output_impedance_peak(frequency, impedance, load_capacitance):
     """Largest ratio of |Zout| to the bare load capacitance's impedance, and its frequency."""
     ratio = np.abs(impedance) * 2 * np.pi * frequency * load_capacitance
@@ -164,10 +157,9 @@ def loop():
     figures = {}
     margins = []
     for name, file in (("regulation", "loop_fb.txt"), ("drain", "loop_drain.txt")):
-        frequency, (voltage_v, current_v, voltage_i, current_i) = read_complex(file, 4)
+        frequency, loop_gain = read_tian(os.path.join(run_folder(), file))
         if frequency[0] > 1.0:
             raise MeasureError(f"{file}: the sweep starts at {frequency[0]:g} Hz, above the 1 Hz it needs")
-        loop_gain = tian_return_ratio((voltage_v, current_v), (voltage_i, current_i))
         margin, crossover = phase_margin(frequency, loop_gain)
         figures[f"pm_{name}_deg"] = margin
         figures[f"crossover_{name}_mhz"] = crossover * 1e-6
@@ -175,7 +167,7 @@ def loop():
         margins.append(margin)
     figures["pm_deg"] = min(margins)
 
-    frequency, (vout,) = read_complex("loop_zout.txt", 1)
+    frequency, (vout,) = read_complex(os.path.join(run_folder(), "loop_zout.txt"), 1)
     peak, at = output_impedance_peak(frequency, vout, LOAD_CAPACITANCE)
     figures["zout_peak_ratio"] = peak
     figures["zout_peak_mhz"] = at * 1e-6
@@ -184,7 +176,7 @@ def loop():
 
 def psrr():
     check_started("psrr_op.txt")
-    frequency, (gain,) = read_complex("psrr_ac.txt", 1)
+    frequency, (gain,) = read_complex(os.path.join(run_folder(), "psrr_ac.txt"), 1)
     return {"psrr_10khz_db": -gain_db_at(frequency, gain, 1e4),
             "psrr_1mhz_db": -gain_db_at(frequency, gain, 1e6)}
 

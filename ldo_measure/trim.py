@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -176,15 +177,23 @@ def check_temps(text, expected, name):
         raise SimulationError(f"{name}: analyses ran at {found} C, expected {list(expected)} C")
 
 
-def run_ngspice(folder, name, deck, outputs):
+def progress(text):
+    print(f"trim: {text}", file=sys.stderr, flush=True)
+
+
+def ngspice_run(folder, name, deck, outputs, report=progress):
+    """Run one deck in folder; its log and the CPU seconds that ngspice took."""
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(deck)
     for output in outputs:
         if os.path.exists(os.path.join(folder, output)):
             os.remove(os.path.join(folder, output))
-    print(f"trim: running {name}", file=sys.stderr, flush=True)
+    report(f"running {name}")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(text)
@@ -194,27 +203,39 @@ def run_ngspice(folder, name, deck, outputs):
     for output in outputs:
         if not os.path.isfile(os.path.join(folder, output)):
             raise SimulationError(f"{name}: ngspice wrote no {output}")
-    print(f"trim: {name} done", file=sys.stderr, flush=True)
-    return text
+    report(f"{name} done in {seconds:.1f} CPU-seconds")
+    return text, seconds
 
 
-def run_held(run, name, make_deck, outputs, temps, codes):
-    """A held-code deck, tried with each shunt in turn; its log and the operating points of its codes."""
+def run_ngspice(folder, name, deck, outputs):
+    return ngspice_run(folder, name, deck, outputs)[0]
+
+
+def with_shunts(name, attempt, report=progress):
+    """attempt(shunt, tried_name) with each shunt in turn until one returns; the shunt and its result."""
     failures = []
     for shunt in SHUNTS:
         tried = name if shunt is None else f"{name}_shunt_{shunt:g}"
         try:
-            text = run_ngspice(run["folder"], tried, make_deck(shunt), outputs)
-            check_temps(text, temps, tried)
-            points = read_points(text, run["dvdd"], codes)
+            result = attempt(shunt, tried)
         except (SimulationError, MeasureError) as error:
             failures.append(str(error))
-            print(f"trim: {tried} failed: {error}", file=sys.stderr)
+            report(f"{tried} failed: {error}")
             continue
         shunt_text = "no shunt" if shunt is None else f"a {shunt:g} ohm shunt at every node"
-        print(f"trim: {name} converged with {shunt_text}", file=sys.stderr)
-        return text, points
+        report(f"{name} converged with {shunt_text}")
+        return shunt, result
     raise SimulationError(f"{name}: every shunt failed: " + "; ".join(failures))
+
+
+def run_held(run, name, make_deck, outputs, temps, codes):
+    """A held-code deck, tried with each shunt in turn; its log and the operating points of its codes."""
+    def attempt(shunt, tried):
+        text = run_ngspice(run["folder"], tried, make_deck(shunt), outputs)
+        check_temps(text, temps, tried)
+        return text, read_points(text, run["dvdd"], codes)
+
+    return with_shunts(name, attempt)[1]
 
 
 # parsing and decisions
