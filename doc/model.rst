@@ -84,7 +84,7 @@ drawn core extracted and every other block as its schematic. It runs these decks
      - Gives
    * - dc
      - operating points at codes 0, 16 and 31 at 1 mA, and at 0 and 10 mA at code 16, from the trim
-       bench's held-code deck, with a 1e14 Ω shunt tried first, then 1e12 Ω, then none
+       bench's held-code deck, with a 1e12 Ω shunt tried first, then 1e14 Ω, then none
      - G16, LSB, Rout
    * - loop_0ma, loop_1ma, loop_10ma
      - Tian's breaks at the feedback input and at the pass drain, as in the loop bench
@@ -258,9 +258,12 @@ fast_hot was run again on its own and gave the same figures, apart from its CPU 
      - no
 
 The model runs the 2 us step about 28 to 50 times faster than the transistors (CPU seconds of the step
-alone, ngspice with one thread). The slow_cold run has the most CPU time because its DC deck failed with
-the 1e14 Ω shunt through ngspice's transient fallback and was run again with 1e12 Ω. It stays within
-the 3 minute limit by 30 s.
+alone, ngspice with one thread). In these runs the DC deck tried the 1e14 Ω shunt first, which at
+slow_cold fell to ngspice's transient fallback and cost about 35 CPU-seconds before 1e12 Ω converged, so
+slow_cold stayed within the 3 minute limit by 30 s (177 s with eight runs sharing the machine). The deck now
+tries 1e12 Ω first, which converges at once at every corner with the same operating points, and
+``signoff sim signoff/ldo.toml model --samples 0 -j 3`` gave the same figures with 57, 128 and 95
+CPU-seconds of simulation at tt, slow_cold and fast_hot.
 
 The driver also acts on supply ripple above its dead zone's softness. With the fast branch the model's
 PSRR at 1 MHz is 4.9 to 12.7 dB better than the transistors', against 3.6 to 8.2 dB in the second

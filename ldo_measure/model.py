@@ -23,6 +23,11 @@ TRIM_LOAD = 1e-3
 FULL_LOAD = 1e-2
 PSRR_FREQUENCY = 1e4
 
+# shunts for the DC deck, in the order tried
+# 1e14 ohm left the slow_cold deck to ngspice's transient fallback, 35 CPU-seconds lost before
+# 1e12 ohm converged, while 1e12 ohm converges at once at every corner with the same VOUT.
+DC_SHUNTS = (1e12, 1e14, None)
+
 # load step on the rising edge alone, 0.1 to 10 mA in 100 ns
 STEP_START = 0.3e-6
 STEP_EDGE = 100e-9
@@ -734,7 +739,7 @@ def main():
             text, cpu[name] = run_ngspice(folder, name, dc_deck(run, shunt), [])
             return read_points(text, run["dvdd"], list(CODES)), read_loads(text)
 
-        _, (points, (loads, load_vout)) = with_shunts("dc", dc_attempt, log)
+        _, (points, (loads, load_vout)) = with_shunts("dc", dc_attempt, log, DC_SHUNTS)
         rout, _ = fit_load_regulation(loads, load_vout)
         targets = [points[code] + rout * TRIM_LOAD for code in CODES]
         g16, lsb = fit_codes(CODES, targets)

@@ -211,10 +211,10 @@ def run_ngspice(folder, name, deck, outputs):
     return ngspice_run(folder, name, deck, outputs)[0]
 
 
-def with_shunts(name, attempt, report=progress):
+def with_shunts(name, attempt, report=progress, shunts=SHUNTS):
     """attempt(shunt, tried_name) with each shunt in turn until one returns; the shunt and its result."""
     failures = []
-    for shunt in SHUNTS:
+    for shunt in shunts:
         tried = name if shunt is None else f"{name}_shunt_{shunt:g}"
         try:
             result = attempt(shunt, tried)
