@@ -19,6 +19,7 @@ TRIM_LOAD = 1e-3
 FULL_LOAD = 10e-3
 STEP_WINDOW = 5.5e-6
 FINAL_SPAN = 0.5e-6
+RECOVERY_WINDOW = 7e-6
 STOP_LEVEL = 1.6
 LOAD_CAPACITANCE = 50e-12
 
@@ -52,6 +53,27 @@ def startup():
     final = mean_between(time, vout, time[-1] - 2e-6, time[-1])
     settle = settle_time(time, vout, ENABLE_TIME, time[-1], 0.02 * final, final)
     return {"settle_us": settle * 1e6, "final_v": final}
+
+
+def recovery():
+    """Time from the release of VOUT, held high at no load, until it stays within 2 % of its final value."""
+    check_started("recovery_op.txt")
+    time, (vout, hold) = read_columns(os.path.join(run_folder(), "recovery.txt"), 2)
+    if hold[0] < 0.5 or hold[-1] > 0.5:
+        raise MeasureError("the bench switch does not open during the run")
+    release = float(time[np.nonzero(hold < 0.5)[0][0]])
+    if time[-1] - release < RECOVERY_WINDOW:
+        raise MeasureError(f"the run ends {(time[-1] - release) * 1e6:.2f} us after the release, "
+                           f"less than the {RECOVERY_WINDOW * 1e6:g} us that the bench needs")
+    held = mean_between(time, vout, time[0], release)
+    final = mean_between(time, vout, time[-1] - FINAL_SPAN, time[-1])
+    if held < final + 0.1:
+        raise MeasureError(f"VOUT is held at {held:.3f} V against a final {final:.3f} V, so no high VOUT is released")
+    settle = settle_time(time, vout, release, time[-1], 0.02 * final, final)
+    # VOUT must hold the band over the final span, or its last exit is only a sample of a ring.
+    if release + settle > time[-1] - FINAL_SPAN:
+        raise MeasureError(f"VOUT has not settled within 2 % by {time[-1] * 1e6:.2f} us")
+    return {"recover_us": settle * 1e6, "held_v": held, "final_v": final}
 
 
 def load_edges(time, load):
@@ -258,7 +280,7 @@ def bias():
     return figures
 
 
-BENCHES = {"bias": bias, "startup": startup, "loadstep": loadstep, "loop": loop, "psrr": psrr, "codes": codes,
+BENCHES = {"bias": bias, "recovery": recovery, "startup": startup, "loadstep": loadstep, "loop": loop, "psrr": psrr, "codes": codes,
            "offset": offset}
 
 

@@ -1,16 +1,16 @@
 * ldo_pass pass device and transient driver
 
-.subckt ldo_pass VIN GND VOUT DRAIN GATE READY IBP
+.subckt ldo_pass VIN GND VOUT DRAIN GATE READY IBP VFB VREF_SS
 
 * pass device
 XMpass DRAIN GATE VIN VIN sg13_hv_pmos w=1200u l=0.5u ng=120 $ 10 mA with the gate near 0.57 V at slow_cold, 1.8 V
 
 * gate to drain capacitor
-* The capacitor across the pass device lowers the inner cascode Miller loop's crossover at
-* high load, which lifts the drain margin at 10 mA from 25 to 36 degrees at tt, and it
-* offsets the driver's resting gain at no load. Keep it near 300 fF, because a larger one
-* slows the gate and takes the load step at fast_hot over its limits.
-XCm GATE DRAIN cap_cmim w=14.1u l=14.1u $ 300 fF
+* The capacitor across the pass device is the path into the gate that has no pole. It takes
+* the inner cascode Miller loop to 54 degrees or more at 1 and 10 mA at every corner, where
+* 300 fF left 38 degrees at tt and 10 mA. It slows the gate on a load step, which the
+* detectors' doubled current wins back.
+XCm GATE DRAIN cap_cmim w=23u l=23u $ 800 fF
 
 * gate pull-up until READY
 XMready GATE READY VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 $ turns the pass off within 1 us of EN falling
@@ -28,11 +28,11 @@ XMnref NBIAS NBIAS SNR GND sg13_hv_nmos w=10u l=1u ng=1 $ 2 uA
 * undershoot detector
 XCu VOUT DETU cap_cmim w=36.5u l=36.5u $ 2 pF against 0.1 pF of detector gate
 XRu IBP DETU GND rppd w=1u l=48u b=3 $ 51 kohm, 100 ns so the soft-start ramp stays inside the dead zone
-XRsu VIN SRCU GND rppd w=1u l=9u b=0 $ 2.5 kohm, sets the slope
-XCsu VIN SRCU cap_cmim w=22u l=22u $ 0.7 pF, passes the first nanoseconds of an error undegenerated
-XMdetu PULLD DETU SRCU VIN sg13_hv_pmos w=20u l=1u ng=1 $ copy of XMref, L = 1 um for speed
-XRsk SSK GND GND rppd w=1u l=9u b=0
-XMsinku PULLD NBIAS SSK GND sg13_hv_nmos w=12.5u l=1u ng=1 $ 1.25 times XMnref
+XRsu VIN SRCU GND rppd w=2u l=9u b=0 $ 1.25 kohm, half of XRref for twice its current
+XCsu VIN SRCU cap_cmim w=31u l=31u $ 1.4 pF, passes the first nanoseconds of an error undegenerated
+XMdetu PULLD DETU SRCU VIN sg13_hv_pmos w=40u l=1u ng=2 $ twice XMref, 4 uA charges PULLD within a few ns
+XRsk SSK GND GND rppd w=2u l=9u b=0
+XMsinku PULLD NBIAS SSK GND sg13_hv_nmos w=22.4u l=1u ng=1 $ 1.12 times the detector, a dead zone near 10 mV
 
 * pull-down clamp
 * The clamp holds PULLD a little below the point where the output starts to conduct,
@@ -58,16 +58,40 @@ XMoffd PULLD RDB GND GND sg13_hv_nmos w=1u l=0.6u ng=1
 * pull-down output
 * A 15x output took the regulation bench into a limit cycle at the EN edge, so keep 10x.
 XMdiodu PULLD PULLD GND GND sg13_hv_nmos w=1u l=0.5u ng=1 $ small, so PULLD is fast
-XMpulld GATE PULLD GND GND sg13_hv_nmos w=10u l=0.5u ng=2 $ 10x, PULLD stays below 1.2 V, so L = 0.5 um
+XMpulld GATE PULLD PDS GND sg13_hv_nmos w=10u l=0.5u ng=2 $ 10x, PULLD stays below 1.2 V, so L = 0.5 um
+
+* pull-down inhibit
+* The undershoot detector reads any falling VOUT as an undershoot, so it would hold the pass
+* on while a high VOUT decays. A comparator of VFB against VREF_SS opens the pull-down's
+* source once VOUT lies about 12 mV above its regulated value, and leaves PULLD on its
+* clamp. Its mirror sinks 1.2 times the VFB side, which sets that threshold at 6 mV on VFB,
+* so the pull-down stays armed at rest and through the soft-start ramp, where VFB follows
+* VREF_SS from below.
+XMsw PDS SW GND GND sg13_hv_nmos w=40u l=0.6u ng=4 $ about 0.15 kohm, under 30 mV at the pull-down's peak
+XRit VIN SIT GND rppd w=1u l=18u b=0 $ 5 kohm, half the current of XMref
+XMit TI IBP SIT VIN sg13_hv_pmos w=10u l=1u ng=1 $ 1 uA tail
+XMia NA VFB TI TI sg13_hv_pmos w=40u l=2u ng=4 $ 80 um2 a side for a 3 sigma threshold spread near 10 mV at VOUT
+XMib NI VREF_SS TI TI sg13_hv_pmos w=40u l=2u ng=4
+XMma NA NA GND GND sg13_hv_nmos w=10u l=10u ng=1
+XMmb NI NA GND GND sg13_hv_nmos w=12u l=10u ng=1 $ 1.2 times XMma, the threshold
+XMnoff NI RDB GND GND sg13_hv_nmos w=1u l=0.6u ng=1 $ armed while disabled and until the driver's bias runs
+
+* switch drive
+* NI swings only up to the tail node, about 1.4 V, so a current source pulls SW to VIN
+* and NI pulls it down. The source draws its 4 uA only while the inhibit holds.
+XRsws VIN SSW GND rppd w=4u l=9u b=0
+XMsws SW IBP SSW VIN sg13_hv_pmos w=80u l=1u ng=4 $ 4 uA, SW reaches the switch's threshold within 20 ns
+XMswn SW NI GND GND sg13_hv_nmos w=8u l=0.6u ng=1 $ above the 4 uA source with NI at 1 V
+XMswr SW READY VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 $ holds SW at VIN while disabled
 
 * overshoot detector
 XCo VOUT DETO cap_cmim w=36.5u l=36.5u $ 2 pF
 XRo NBIAS DETO GND rppd w=1u l=48u b=3 $ 51 kohm
-XRso SRCO GND GND rppd w=1u l=9u b=0 $ 2.5 kohm
-XCso SRCO GND cap_cmim w=22u l=22u $ 0.7 pF
-XMdeto PULLU DETO SRCO GND sg13_hv_nmos w=10u l=1u ng=1 $ copy of XMnref, runs higher with its drain near VIN
-XRsc VIN SSC GND rppd w=1u l=9u b=0
-XMsrco PULLU IBP SSC VIN sg13_hv_pmos w=44u l=1u ng=1 $ 2.2 times XMref, holds PULLU near VIN through the soft-start ramp
+XRso SRCO GND GND rppd w=2u l=9u b=0 $ 1.25 kohm
+XCso SRCO GND cap_cmim w=31u l=31u $ 1.4 pF
+XMdeto PULLU DETO SRCO GND sg13_hv_nmos w=20u l=1u ng=2 $ twice XMnref, so the release edge peaks near 1.30 V
+XRsc VIN SSC GND rppd w=2u l=9u b=0
+XMsrco PULLU IBP SSC VIN sg13_hv_pmos w=88u l=1u ng=2 $ 2.2 times the detector, holds PULLU near VIN through the soft-start ramp
 
 * pull-up output
 XMdiodo PULLU PULLU VIN VIN sg13_hv_pmos w=4u l=0.5u ng=1
@@ -90,5 +114,8 @@ XCwso SRCO GND cparasitic c=3f
 XCwibp IBP GND cparasitic c=10f
 XCwnb NBIAS GND cparasitic c=5f
 XCwbk VBK GND cparasitic c=3f
+XCwni NI GND cparasitic c=3f
+XCwsw SW GND cparasitic c=5f
+XCwfb VFB GND cparasitic c=10f $ tap route to the inhibit
 
 .ends ldo_pass
