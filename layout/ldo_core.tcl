@@ -4,6 +4,20 @@ random seed 1
 source [file join [file dirname [info script]] place.tcl]
 load ldo_core -force
 
+# Draw the mirror loads XMla (a) and XMlb (b) by drain strip, between two dummies on VIN.
+# With dummies at both ends every drain strip serves two fingers, so each load needs an even
+# count: 12 and 4 fingers of 13.75 um give the schematic's 165 and 55 um.
+proc loads {pattern} {
+    set strips {VIN VIN}
+    foreach side [split $pattern {}] {
+        lappend strips [dict get {a XA b XB} $side] VIN
+    }
+    lappend strips VIN
+    set fingers [expr {[llength $strips] - 1}]
+    set gates [concat VIN [lrepeat [expr {$fingers - 2}] DB] VIN]
+    device pmos 13.75 2 $fingers $strips $gates VIN
+}
+
 # folding sinks XMsa (a) and XMsb (b), interdigitated by drain strip over three rows
 proc sinks {pattern args} {
     set strips {}
@@ -42,7 +56,9 @@ foreach group {a b a a b a} {
 }
 device nmos 10.5 10 2 {IBIAS_N GND IBIAS_N} IBIAS_N GND
 device nmos 5.2 10 2 {PD GND PCB} IBIAS_N GND
-device nmos 1 20 1 {NCB GND} NCB GND
+
+# XMnb2 on top of XMpf and XMpb1, shifted right so that its strips clear the stubs below
+place_at [expr {$last_x + 2.2}] [expr {$last_height - 0.1}] nmos 1 20 1 {NCB GND} NCB GND
 
 # bias switches, kick and ready buffers of ldo_bias
 device nmos 1 3 1 {KICK GND} SU GND
@@ -57,9 +73,11 @@ device pmos 10 12.5 1 {VIN VIN} EN_HVB VIN
 device pmos 10 12.5 1 {VIN VIN} EN_HVB VIN
 set y [endrow]
 
-# PMOS mirror loads XMla and XMlb interdigitated, cascodes XMpa and XMpbc in groups
+# PMOS mirror loads XMla (a) and XMlb (b) on a common centroid between two dummies on VIN
 row loads $y
-device pmos 11 2 20 {XA VIN XA VIN XA VIN XB VIN XA VIN XA VIN XA VIN XB VIN XA VIN XA VIN XB} DB VIN
+loads abaaaaba
+
+# cascodes XMpa and XMpbc in groups
 foreach group {a b a b a} {
     if {$group eq "a"} {
         device pmos 10 1 8 {GATE XA GATE XA GATE XA GATE XA GATE} PCB VIN
@@ -98,6 +116,9 @@ set x [place_at [expr {$x + 1.5}] $step pmos 1 0.5 2 {SRB VIN READYB} {SR SRB} V
 # NMOS mirror XM3, XM6 and XM4 in one device, then XM11
 device nmos 4 8 4 {NB GND IBP GND PB} NB GND
 device nmos 8 8 4 {SU GND SU GND SU} NB GND
+
+# guard ring around the whole bias generator
+guard GND 1.0
 set y [endrow]
 
 # route, then label the ports on their metal4 trunks at the top edge

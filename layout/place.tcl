@@ -43,12 +43,25 @@ proc vline {layer x y1 y2 {half 0.2}} {
 
 # start a row of devices at a height
 proc row {name y} {
-    global cursor row_name row_y row_top last_well
+    global cursor row_name row_y row_top last_well row_box
     set row_name $name
     set row_y $y
     set row_top $y
     set cursor 1.0
     set last_well {}
+    set row_box {}
+}
+
+# grow the outline of the row's cells by the cell in the box
+proc outline {} {
+    global row_box
+    lassign [box values] x1 y1 x2 y2
+    if {$row_box eq {}} {
+        set row_box [list $x1 $y1 $x2 $y2]
+        return
+    }
+    lassign $row_box a1 b1 a2 b2
+    set row_box [list [expr {min($a1, $x1)}] [expr {min($b1, $y1)}] [expr {max($a2, $x2)}] [expr {max($b2, $y2)}]]
 }
 
 # space to the previous device, wider between wells of different nets
@@ -95,6 +108,7 @@ proc device {kind w l nf strips gates body} {
     incr device_count
     magic::gencell sg13g2::sg13_hv_$kind d$device_count w $w l $l nf $nf guard 1 topc 1 botc 1 \
         conn_gates 0 doports 0 viasrc $viasrc
+    outline
     lassign [box values] x1 y1 x2 y2
     set last_height [expr {$y2 - $y1}]
     set cx [expr {($x1 + $x2) / 2.0}]
@@ -219,6 +233,7 @@ proc resistor {w l n net_a net_b} {
         set x [expr {$x0 + $i * $pitch}]
         box values [snap $x] [snap [expr {$row_y + 1.0}]] [snap $x] [snap [expr {$row_y + 1.0}]]
         magic::gencell sg13g2::rppd d$device_count w $w l $l nx 1 bar 0 guard 0 doports 0
+        outline
         lassign [box values] x1 y1 x2 y2
         set cx [expr {($x1 + $x2) / 2.0}]
         set cy [expr {($y1 + $y2) / 2.0}]
@@ -243,6 +258,27 @@ proc resistor {w l n net_a net_b} {
     }
     set cursor [expr {$x0 + $n * $pitch}]
     set right_edge [expr {max($right_edge, $cursor)}]
+}
+
+# Ring the cells of the row so far with a p+ tap on net, clear of them by space.
+# The ring is diffusion and Metal1 only, so the tracks and stubs above it pass over.
+proc guard {net space} {
+    global row_box
+    lassign $row_box x1 y1 x2 y2
+    set x1 [expr {$x1 - $space}]
+    set y1 [expr {$y1 - $space}]
+    set x2 [expr {$x2 + $space}]
+    set y2 [expr {$y2 + $space}]
+    tech unlock *
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    sg13g2::guard_ring_draw hvpsc hvpsd
+    tech revert
+
+    # tap it on the left side, where no device wiring runs
+    set y [expr {($y1 + $y2) / 2.0}]
+    stack $x1 $y {via1 via2 via3}
+    terminal $net $x1 $y
+    return [list $x1 $y1 $x2 $y2]
 }
 
 # close a row: one track a net in the channel above it, returns the next row's height.
