@@ -271,7 +271,7 @@ proc guard {net space} {
     set y2 [expr {$y2 + $space}]
     tech unlock *
     box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    sg13g2::guard_ring_draw hvpsc hvpsd
+    sg13g2::guard_ring_draw psc psd
     tech revert
 
     # tap it on the left side, where no device wiring runs
