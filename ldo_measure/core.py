@@ -1,5 +1,6 @@
 # Waveform measurements
 
+import os
 import warnings
 
 import numpy as np
@@ -277,3 +278,85 @@ def straddling_codes(codes, vout, target):
     if above.size == 0 or above[0] == 0:
         raise MeasureError(f"the target {target:g} V lies outside the codes' range")
     return int(codes[above[0] - 1]), int(codes[above[0]])
+
+
+# ngspice keeps the first definition of a subcircuit and logs this for each later one
+CORE_REDEFINED = "redefinition of .subckt ldo_core, ignored"
+LDO_DECK = "ldo.spice"
+
+
+class ViewError(RuntimeError):
+    """A deck that did not simulate the view of ldo_core that signoff's netlist holds.
+
+    It is kept apart from MeasureError so that no retry with another shunt hides it."""
+
+
+def core_view(netlist):
+    """The view of ldo_core that a signoff netlist holds, 'extracted' or 'schematic'.
+
+    signoff heads an extracted cell with a comment line '* ldo_core, extracted by ...', and the body
+    must agree with it: kit transistors and wiring capacitors for the extracted view, instances of
+    ldo_ea and ldo_bias for the schematic.
+    """
+    try:
+        with open(netlist) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise ViewError(f"{netlist}: cannot read ({error.strerror or error})") from error
+    starts = [index for index, line in enumerate(lines)
+              if line.split()[:2] and [field.lower() for field in line.split()[:2]] == [".subckt", "ldo_core"]]
+    if len(starts) != 1:
+        raise ViewError(f"{netlist}: {len(starts)} definitions of ldo_core, expected one")
+    stated = "schematic"
+    if any(line.lower().startswith("* ldo_core, extracted") for line in lines[:starts[0]]):
+        stated = "extracted"
+
+    # count what the body holds
+    transistors = capacitors = 0
+    blocks = set()
+    for line in lines[starts[0] + 1:]:
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".ends":
+            break
+        if fields[0][0] in "Cc":
+            capacitors += 1
+        elif fields[0][0] in "Xx":
+            model = [field for field in fields[1:] if "=" not in field][-1].lower()
+            if model.startswith("sg13_"):
+                transistors += 1
+            blocks.add(model)
+    else:
+        raise ViewError(f"{netlist}: the definition of ldo_core has no .ends")
+    if {"ldo_ea", "ldo_bias"} <= blocks and transistors == 0:
+        found = "schematic"
+    elif transistors and capacitors and not blocks & {"ldo_ea", "ldo_bias"}:
+        found = "extracted"
+    else:
+        raise ViewError(f"{netlist}: ldo_core is neither view ({transistors} kit transistors, "
+                           f"{capacitors} capacitors, blocks {', '.join(sorted(blocks)) or 'none'})")
+    if found != stated:
+        raise ViewError(f"{netlist}: ldo_core is stated {stated} but holds the {found} view")
+    return found
+
+
+def check_core_view(deck, netlist, log, name):
+    """The view of ldo_core that a finished deck simulated, which must be the one in signoff's netlist.
+
+    A deck that also includes spice/ldo.spice defines ldo_core twice, so the netlist must come first
+    and ngspice must report that it ignored the second definition.
+    """
+    view = core_view(netlist)
+    included = [line.split(None, 1)[1].strip().strip("\"'") for line in deck.splitlines()
+                if line.lower().startswith(".include ") and len(line.split()) > 1]
+    if netlist not in included:
+        raise ViewError(f"{name}: the deck does not include {netlist}, so its ldo_core is not the {view} view")
+    later = included[included.index(netlist) + 1:]
+    earlier = included[:included.index(netlist)]
+    if any(os.path.basename(path) == LDO_DECK for path in earlier):
+        raise ViewError(f"{name}: the deck includes {LDO_DECK} before {netlist}, so ngspice keeps the schematic's ldo_core")
+    if any(os.path.basename(path) == LDO_DECK for path in later) and CORE_REDEFINED not in log:
+        raise ViewError(f"{name}: ngspice did not report '{CORE_REDEFINED}', so the simulated ldo_core "
+                           f"is not known to be the {view} view")
+    return view

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 from scipy import optimize, signal
 
-from .core import (MeasureError, extreme_deviation, gain_db_at, mean_between, read_columns, read_complex,
+from .core import (MeasureError, ViewError, extreme_deviation, gain_db_at, mean_between, read_columns, read_complex,
                    unity_crossing)
 from .post import read_tian
 from .trim import SimulationError, deck_head, ngspice_run, read_points, with_shunts, write_spiceinit
@@ -858,7 +858,7 @@ def main():
         frequency, (model_ripple, deviation) = read_complex(os.path.join(folder, "model_ac.txt"), 2)
         deviation_hz = RIPPLE_V * 10 ** (gain_db_at(frequency, deviation, RIPPLE_FREQUENCY) / 20)
         end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    except (MeasureError, SimulationError, OSError) as error:
+    except (MeasureError, SimulationError, ViewError, OSError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
 

@@ -8,9 +8,10 @@ import sys
 
 import numpy as np
 
-from .core import FALLBACK_MARK, MeasureError, read_columns, straddling_codes
+from .core import FALLBACK_MARK, MeasureError, ViewError, check_core_view, read_columns, straddling_codes
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LDO_DECK = os.path.join(ROOT, "spice", "ldo.spice")
 TARGET = 1.200
 TRIM_TEMP = 27
 TRIM_VIN = 3.3
@@ -203,6 +204,13 @@ def ngspice_run(folder, name, deck, outputs, report=progress):
     for output in outputs:
         if not os.path.isfile(os.path.join(folder, output)):
             raise SimulationError(f"{name}: ngspice wrote no {output}")
+
+    # check that the ldo_core simulated is the view in signoff's netlist
+    netlist = os.environ.get("SIGNOFF_NETLIST", "")
+    if netlist and f".include {netlist}" in deck.splitlines():
+        report(f"{name} simulated the {check_core_view(deck, netlist, text, name)} ldo_core of {netlist}")
+    elif f".include {LDO_DECK}" in deck.splitlines():
+        raise ViewError(f"{name}: the deck includes spice/ldo.spice but not signoff's netlist, so it simulates the schematic ldo_core")
     report(f"{name} done in {seconds:.1f} CPU-seconds")
     return text, seconds
 
@@ -377,7 +385,7 @@ def main():
         write_spiceinit(run["folder"])
         cases = CASES[:1] if run["sample"] else CASES
         results = {suffix: run_case(run, suffix, scale) for suffix, scale in cases}
-    except (MeasureError, SimulationError, OSError) as error:
+    except (MeasureError, SimulationError, ViewError, OSError) as error:
         print(f"error: trim: {error}", file=sys.stderr)
         return 1
 
