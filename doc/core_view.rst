@@ -31,13 +31,18 @@ checks. Its model-only decks include neither file and are not checked.
 Runs at tt
 ----------
 
-======================================================================  =========================================
-Command                                                                 Result
-======================================================================  =========================================
-``signoff sim signoff/ldo.toml trim --corner tt --samples 0``           every deck simulated the extracted core,
-                                                                        vout_after_trim 0.7263 %, codes 15, 5, 26
-``signoff sim signoff/ldo.toml trim --corner tt --samples 0             every deck simulated the schematic core,
---schematic``                                                           vout_after_trim 0.7286 %, codes 15, 5, 26
-======================================================================  =========================================
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Command
+     - Result
+   * - ``signoff sim signoff/ldo.toml trim --corner tt --samples 0``
+     - Every deck simulated the extracted core. vout_after_trim 0.7263 %, codes 15, 5 and 26.
+   * - ``signoff sim signoff/ldo.toml trim --corner tt --samples 0 --schematic``
+     - Every deck simulated the schematic core. vout_after_trim 0.7286 %, codes 15, 5 and 26.
+   * - ``signoff sim signoff/ldo.toml model --corner tt --samples 0``
+     - The dc, loop, driver, Cc path and transistor step decks simulated the extracted core.
+       model_undershoot 37.99 mV (missed, at most 15).
 
 The unit tests in tests/test_core_view.py use the small netlists tests/cases/core_*.spice.

@@ -57,7 +57,7 @@ foreach group {a b a a b a} {
 device nmos 10.5 10 2 {IBIAS_N GND IBIAS_N} IBIAS_N GND
 device nmos 5.2 10 2 {PD GND PCB} IBIAS_N GND
 
-# XMnb2 on top of XMpf and XMpb1, shifted right so that its strips clear the stubs below
+# stack XMnb2 on XMpf and XMpb1, 2.2 um to the right so that its strips clear the stubs below
 place_at [expr {$last_x + 2.2}] [expr {$last_height - 0.1}] nmos 1 20 1 {NCB GND} NCB GND
 
 # bias switches, kick and ready buffers of ldo_bias
@@ -73,11 +73,11 @@ device pmos 10 12.5 1 {VIN VIN} EN_HVB VIN
 device pmos 10 12.5 1 {VIN VIN} EN_HVB VIN
 set y [endrow]
 
-# PMOS mirror loads XMla (a) and XMlb (b) on a common centroid between two dummies on VIN
+# place the PMOS mirror loads XMla (a) and XMlb (b) on a common centroid
 row loads $y
 loads abaaaaba
 
-# cascodes XMpa and XMpbc in groups
+# alternate the cascodes XMpa and XMpbc in groups
 foreach group {a b a b a} {
     if {$group eq "a"} {
         device pmos 10 1 8 {GATE XA GATE XA GATE XA GATE XA GATE} PCB VIN
@@ -117,7 +117,7 @@ set x [place_at [expr {$x + 1.5}] $step pmos 1 0.5 2 {SRB VIN READYB} {SR SRB} V
 device nmos 4 8 4 {NB GND IBP GND PB} NB GND
 device nmos 8 8 4 {SU GND SU GND SU} NB GND
 
-# guard ring around the whole bias generator
+# ring the whole bias generator with a p+ tap on GND
 guard GND 1.0
 set y [endrow]
 
