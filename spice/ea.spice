@@ -33,7 +33,7 @@ XMcb DB NCB FB GND sg13_hv_nmos w=80u l=1u ng=8
 * PMOS cascoded mirror load, 3:1 towards the output
 XMpa OUT PCB XA VIN sg13_hv_pmos w=240u l=1u ng=24
 XMpbc DB PCB XB VIN sg13_hv_pmos w=80u l=1u ng=8
-XMla XA DB VIN VIN sg13_hv_pmos w=165u l=2u ng=15 $ three times XMlb
-XMlb XB DB VIN VIN sg13_hv_pmos w=55u l=2u ng=5 $ 12 uA
+XMla XA DB VIN VIN sg13_hv_pmos w=165u l=2u ng=12 $ three times XMlb
+XMlb XB DB VIN VIN sg13_hv_pmos w=55u l=2u ng=4 $ 12 uA
 
 .ends
