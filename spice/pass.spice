@@ -1,6 +1,6 @@
 * ldo_pass pass device and transient driver
 
-.subckt ldo_pass VIN GND VOUT DRAIN GATE READY IBP VFB VREF_SS
+.subckt ldo_pass VIN GND VOUT DRAIN GATE READY IBP
 
 * pass device
 XMpass DRAIN GATE VIN VIN sg13_hv_pmos w=1200u l=0.5u ng=120 $ 10 mA with the gate near 0.57 V at slow_cold, 1.8 V
@@ -62,27 +62,21 @@ XMpulld GATE PULLD PDS GND sg13_hv_nmos w=10u l=0.5u ng=2 $ 10x, PULLD stays bel
 
 * pull-down inhibit
 * The undershoot detector reads any falling VOUT as an undershoot, so it would hold the pass
-* on while a high VOUT decays. A comparator of VFB against VREF_SS opens the pull-down's
-* source once VOUT lies about 12 mV above its regulated value, and leaves PULLD on its
-* clamp. Its mirror sinks 1.2 times the VFB side, which sets that threshold at 6 mV on VFB,
-* so the pull-down stays armed at rest and through the soft-start ramp, where VFB follows
-* VREF_SS from below.
+* on while a high VOUT decays. The pull-down's source opens while a 1/600 replica of the pass
+* device carries less than its 12 nA reference, that is while the pass carries under a third
+* of the divider's current. That happens only while the error amplifier holds the pass off
+* because VOUT lies above its regulated value. Comparing VFB with VREF_SS instead carried the
+* amplifier's own offset, and left the pull-down disarmed at rest in 4 of 10 samples.
 XMsw PDS SW GND GND sg13_hv_nmos w=40u l=0.6u ng=4 $ about 0.15 kohm, under 30 mV at the pull-down's peak
-XRit VIN SIT GND rppd w=1u l=18u b=0 $ 5 kohm, half the current of XMref
-XMit TI IBP SIT VIN sg13_hv_pmos w=10u l=1u ng=1 $ 1 uA tail
-XMia NA VFB TI TI sg13_hv_pmos w=40u l=2u ng=4 $ 80 um2 a side for a 3 sigma threshold spread near 10 mV at VOUT
-XMib NI VREF_SS TI TI sg13_hv_pmos w=40u l=2u ng=4
-XMma NA NA GND GND sg13_hv_nmos w=10u l=10u ng=1
-XMmb NI NA GND GND sg13_hv_nmos w=12u l=10u ng=1 $ 1.2 times XMma, the threshold
-XMnoff NI RDB GND GND sg13_hv_nmos w=1u l=0.6u ng=1 $ armed while disabled and until the driver's bias runs
+XMrep NR GATE VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 $ 1/600 of XMpass, 33 nA at no load, 17 uA at 10 mA
+XMiref NR NBIAS GND GND sg13_hv_nmos w=0.5u l=8u ng=1 $ about 12 nA, 1/170 of XMnref
+XMnoff NR RDB GND GND sg13_hv_nmos w=1u l=0.6u ng=1 $ inhibited while disabled, when PULLD is held low anyway
 
 * switch drive
-* NI swings only up to the tail node, about 1.4 V, so a current source pulls SW to VIN
-* and NI pulls it down. The source draws its 4 uA only while the inhibit holds.
-XRsws VIN SSW GND rppd w=4u l=9u b=0
-XMsws SW IBP SSW VIN sg13_hv_pmos w=80u l=1u ng=4 $ 4 uA, SW reaches the switch's threshold within 20 ns
-XMswn SW NI GND GND sg13_hv_nmos w=8u l=0.6u ng=1 $ above the 4 uA source with NI at 1 V
-XMswr SW READY VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 $ holds SW at VIN while disabled
+XMi1p NRB NR VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+XMi1n NRB NR GND GND sg13_hv_nmos w=1u l=0.6u ng=1
+XMi2p SW NRB VIN VIN sg13_hv_pmos w=4u l=0.5u ng=1
+XMi2n SW NRB GND GND sg13_hv_nmos w=2u l=0.6u ng=1
 
 * overshoot detector
 XCo VOUT DETO cap_cmim w=36.5u l=36.5u $ 2 pF
@@ -114,8 +108,7 @@ XCwso SRCO GND cparasitic c=3f
 XCwibp IBP GND cparasitic c=10f
 XCwnb NBIAS GND cparasitic c=5f
 XCwbk VBK GND cparasitic c=3f
-XCwni NI GND cparasitic c=3f
+XCwnr NR GND cparasitic c=3f
 XCwsw SW GND cparasitic c=5f
-XCwfb VFB GND cparasitic c=10f $ tap route to the inhibit
 
 .ends ldo_pass
