@@ -9,6 +9,20 @@ Vdvdd DVDD 0 {dvdd}
 * inputs through source impedance
 Vvout vout_source 0 1.2
 Rvout vout_source VOUT 1k
+
+* 50 pF of on-chip load on VOUT
+* Without it a decision near the threshold can stop the transient with
+* "timestep too small" at VOUT (slow_cold, mismatch sample 1).
+Xcl1 VOUT 0 cap_cmim w=57.7u l=57.7u
+Xcl2 VOUT 0 cap_cmim w=57.7u l=57.7u
+Xcl3 VOUT 0 cap_cmim w=57.7u l=57.7u
+Xcl4 VOUT 0 cap_cmim w=57.7u l=57.7u
+Xcl5 VOUT 0 cap_cmim w=57.7u l=57.7u
+Xcl6 VOUT 0 cap_cmim w=57.7u l=57.7u
+Xcl7 VOUT 0 cap_cmim w=57.7u l=57.7u
+Xcl8 VOUT 0 cap_cmim w=57.7u l=57.7u
+Xcl9 VOUT 0 cap_cmim w=57.7u l=57.7u
+Xcl10 VOUT 0 cap_cmim w=57.7u l=57.7u
 Vmode mode_source 0 {dvdd}
 Rmode mode_source TRIM_MODE 1k
 Vclk clk_source 0 pulse(0 {dvdd} 0.2u 3n 3n 0.4u 1u)

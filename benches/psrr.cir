@@ -1,11 +1,12 @@
-supply rejection at 10 mA
+supply rejection
 .include spice/ldo.spice
 .include benches/fixture.spice
 .include benches/enable.spice
+.param iload=10m
 
 Ven_dc en_dc 0 {dvdd}
 Xldo vin_ripple vout 0 dvdd vref en_dc t4 t3 t2 t1 t0 tm vtarget ck cmp_out ldo
-Iload vout 0 10m
+Iload vout 0 {iload}
 Ren_idle en 0 1meg
 
 * ripple on VIN

@@ -50,13 +50,25 @@ XMmode_n MODE_B TRIM_MODE GND GND sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum log
 XMleg LEG MODE_B SENSE SENSE sg13_lv_pmos w=4u l=0.13u ng=2 $ under 1 kohm on at slow_cold, 0.3 % of the 298 kohm leg
 
 * input filters
-* The pair's gates take up to 150 fC each as the tail falls. Matched 20 kohm and 2 pF on both
-* inputs absorb that kick locally, so the decision no longer depends on the impedance
-* of VOUT or of the tester behind VTARGET; a 40 ns time constant settles well inside 5 us.
+* Matched 20 kohm and 2 pF on both inputs absorb the charge that the preamplifier's
+* gates take as its drains move, so the decision does not depend on the impedance
+* of VOUT or of the tester behind VTARGET. The 40 ns time constant settles well inside 5 us.
 XRfilter_sense SENSE SENSE_GATE GND rppd w=1u l=77u b=0 $ 20 kohm, well above any source impedance
 XRfilter_target VTARGET TARGET_GATE GND rppd w=1u l=77u b=0 $ matches the other side
-XCfilter_sense SENSE_GATE GND cap_cmim w=36.5u l=36.5u $ 2 pF, ten times the pair's gate capacitance
+XCfilter_sense SENSE_GATE GND cap_cmim w=36.5u l=36.5u $ 2 pF, about eight times the preamplifier's gate capacitance
 XCfilter_target TARGET_GATE GND cap_cmim w=36.5u l=36.5u $ matches the other side
+
+* preamplifier, biased only in trim mode
+* The inputs sit near 1.2 V, above DVDD at slow_cold, so a latch pair driven directly
+* falls into triode before the latch devices conduct, and their mismatch decides.
+* This resistively loaded pair stays saturated, shifts the common mode down by about
+* 0.13 V, and its gain of about 3 divides the offset of everything behind it.
+XMpre_enable PRE_TOP MODE_B DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=1 $ off with the attenuator, so the stage draws nothing then
+XRload_sense PRE_TOP PRE_SENSE GND rppd w=1u l=76u b=2 $ about 60 kohm
+XRload_target PRE_TOP PRE_TARGET GND rppd w=1u l=76u b=2 $ matches the other side
+XMamp_sense PRE_SENSE SENSE_GATE PRE_TAIL GND sg13_lv_nmos w=16u l=2u ng=8 $ 32 um2, near weak inversion for gain at 2 uA
+XMamp_target PRE_TARGET TARGET_GATE PRE_TAIL GND sg13_lv_nmos w=16u l=2u ng=8 $ matches the other half
+XRtail PRE_TAIL GND GND rppd w=1u l=85u b=7 $ about 180 kohm, so the load drop tracks the source voltage over corners
 
 * clock buffers
 * The precharge devices must be off before the tail starts: any current they still carry
@@ -72,12 +84,13 @@ XMc4n CLOCK_TAIL CLOCK_DELAY GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives t
 
 * clocked tail
 * A strong tail drives the pair to a large overdrive, where the latch mismatch reaches the input
-* almost undivided; this one takes about 40 ns to decide at slow_cold.
+* almost undivided. This one decides in about 20 ns at slow_cold.
 XMtail TAIL CLOCK_TAIL GND GND sg13_lv_nmos w=0.3u l=8u ng=1 $ weak, so the pair integrates near threshold with gain to spare for the latch
 
 * input pair
-XMin_sense DRAIN_SENSE SENSE_GATE TAIL GND sg13_lv_nmos w=16u l=1u ng=8 $ 16 um2 for 1.4 mV threshold sigma across the pair
-XMin_target DRAIN_TARGET TARGET_GATE TAIL GND sg13_lv_nmos w=16u l=1u ng=8 $ matches the other half
+* The preamplifier inverts, so each half takes the opposite side's output.
+XMin_sense DRAIN_SENSE PRE_TARGET TAIL GND sg13_lv_nmos w=16u l=1u ng=8 $ 16 um2, its mismatch divided by the preamplifier gain
+XMin_target DRAIN_TARGET PRE_SENSE TAIL GND sg13_lv_nmos w=16u l=1u ng=8 $ matches the other half
 
 * regenerative latch
 XMn_sense OUT_SENSE OUT_TARGET DRAIN_SENSE GND sg13_lv_nmos w=4u l=1u ng=1 $ 4 um2, its mismatch divided by the pair gain
@@ -122,6 +135,10 @@ XCwtg TARGET_GATE GND cparasitic c=3f
 XCwleg LEG GND cparasitic c=2f
 XCwmodeb MODE_B GND cparasitic c=2f
 XCwtail TAIL GND cparasitic c=3f
+XCwpretop PRE_TOP GND cparasitic c=3f
+XCwpres PRE_SENSE GND cparasitic c=5f $ route to the latch pair
+XCwpret PRE_TARGET GND cparasitic c=5f $ route to the latch pair
+XCwpretail PRE_TAIL GND cparasitic c=3f
 XCwds DRAIN_SENSE GND cparasitic c=3f
 XCwdt DRAIN_TARGET GND cparasitic c=3f
 XCwos OUT_SENSE GND cparasitic c=3f
