@@ -175,6 +175,7 @@ def loop():
 
 
 def psrr():
+    check_direct_operating_points()
     check_started("psrr_op.txt")
     frequency, (gain,) = read_complex(os.path.join(run_folder(), "psrr_ac.txt"), 1)
     return {"psrr_10khz_db": -gain_db_at(frequency, gain, 1e4),
