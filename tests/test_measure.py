@@ -516,3 +516,46 @@ def test_plots_read_the_load_step_of_each_corner(tmp_path):
     curves = plots.load_step(str(tmp_path))
     assert curves["slow_cold"][1][0] == pytest.approx(1.19)
     assert curves["tt"][0][-1] == pytest.approx(12.5)
+
+
+def psrr_files(folder, gain_at, ready=3.3):
+    """psrr_op.txt with READY, and psrr_ac.txt with a VOUT ripple gain that is gain_at(frequency)."""
+    write_wrdata(folder / "psrr_op.txt", [0.0], [[ready]])
+    frequency = np.logspace(2, 8, 121)
+    gain = gain_at(frequency)
+    rows = [f"{f:.10e} {g.real:.10e} {g.imag:.10e}" for f, g in zip(frequency, gain)]
+    (folder / "psrr_ac.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_psrr_post_single_pole(run_folder):
+    # 1 % feed-through, rising above a 100 kHz zero: 40 dB at 10 kHz, about 20 dB at 1 MHz
+    psrr_files(run_folder, lambda f: 0.01 * (1 + 1j * f / 1e5))
+    figures = post.psrr()
+    print(f"single zero at 100 kHz: {figures}")
+    assert figures["psrr_10khz_db"] == pytest.approx(40.0 - 10 * np.log10(1.01), abs=0.01)
+    assert figures["psrr_1mhz_db"] == pytest.approx(40.0 - 10 * np.log10(101), abs=0.01)
+
+
+def test_psrr_post_sign_of_gain_does_not_matter(run_folder):
+    psrr_files(run_folder, lambda f: -0.002 * np.ones_like(f) + 0j)
+    assert post.psrr()["psrr_10khz_db"] == pytest.approx(53.98, abs=0.01)
+
+
+def test_psrr_post_rejects_transient_fallback(run_folder):
+    psrr_files(run_folder, lambda f: 0.01 * np.ones_like(f) + 0j)
+    (run_folder / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(MeasureError, match="transient fallback"):
+        post.psrr()
+
+
+def test_psrr_post_rejects_ready_low(run_folder):
+    psrr_files(run_folder, lambda f: 0.01 * np.ones_like(f) + 0j, ready=0.1)
+    with pytest.raises(MeasureError, match="bias did not start"):
+        post.psrr()
+
+
+def test_psrr_post_rejects_garbled_ac_file(run_folder):
+    psrr_files(run_folder, lambda f: 0.01 * np.ones_like(f) + 0j)
+    (run_folder / "psrr_ac.txt").write_text("1e4 0.01\n")
+    with pytest.raises(MeasureError, match="columns"):
+        post.psrr()
