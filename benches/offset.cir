@@ -21,6 +21,12 @@ Xldo vin vout 0 dvdd vref en t4 t3 t2 t1 t0 tm vtarget ck cmp_out ldo
 * stepping and fall back to a transient operating point of minutes.
 .nodeset v(vout)=1.2 v(xldo.xmacro.ready)={vdd} v(xldo.xmacro.readyb)=0
 .nodeset v(xldo.xmacro.vref_ss)=0.6 v(xldo.fb)=0.6
+
+* solve with KLU and 1e14 ohm from every node to ground
+* The guess alone left 18 of 30 slow_cold samples without an operating point,
+* and these options leave 9. The shunt leaks at most 3.6 pA a node.
+.option klu rshunt=1e14
+
 Iout vout 0 1m
 
 .control

@@ -268,7 +268,7 @@ ss, −40 °C and VIN 3.6 V.
      - comparator, 30 samples
      - σ 7.02 mV over 29 samples (mean 2.05 mV, −16.0 to +13.4 mV); sample 14 stops with 11 of 12 runs
        passing the bench's checks, outside its 20 mV bracket
-     - **missed** (limit 4 mV); the comparator is unchanged since the first run of this crossing
+     - **missed** (limit 4 mV); mended since, see below
    * - ss, −40 °C, VIN 3.6 V, DVDD 1.08 V
      - stress (the CI corner slow_cold at VIN 3.6 V)
      - 3.804 V across xbias.xm10, 0.204 V of SU above VIN (run full6)
@@ -291,3 +291,13 @@ ss, −40 °C and VIN 3.6 V.
 
 The VIN current peak of the ramp was not traced to its device. At rest the macro draws under 3 uA from VIN
 with DVDD absent.
+
+Comparator with its preamplifier
+--------------------------------
+
+The comparator now has a preamplifier ahead of its latch, so its input pair decides at slow_cold too (see
+the note on the comparator's offset at the corners). The crossing was run again on its schematic with
+``signoff sim signoff/ldo.toml comparator --corner slow_cold --at vdd=3.6 --samples 30 -j 2``: σ 1.159 mV
+over all 30 samples (mean +0.16 mV, −2.64 to +2.05 mV), every sample inside the bench's bracket, against
+the specification's 4 mV. The figures equal those at the slow_cold corner itself, because the comparator
+and its bench have no VIN.
