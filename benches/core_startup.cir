@@ -17,7 +17,7 @@ Xsh_t0 dvdd vin 0 t0 t0_hv t0b_hv ldo_shifter
 
 * core and the blocks around it, pass drain on VOUT
 Xcore vin 0 en_hv en_hvb vref_ss vfb gate vout ready readyb ibp ldo_core
-Xpass vin 0 vout vout gate ready ibp ldo_pass
+Xpass vin 0 vout vout gate ready ibp vfb vref_ss ldo_pass
 Xdiv vout 0 vfb t0_hv t0b_hv t1_hv t1b_hv t2_hv t2b_hv t3_hv t3b_hv t4_hv t4b_hv ldo_divider
 Xss 0 vref vref_ss ready readyb ldo_softstart
 

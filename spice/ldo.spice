@@ -19,7 +19,7 @@ Xsh_t0 DVDD VIN GND TRIM0 T0 T0B ldo_shifter
 
 * regulator
 Xcore VIN GND EN_HV EN_HVB VREF_SS VFB GATE VOUT READY READYB IBP ldo_core
-Xpass VIN GND VOUT DRAIN GATE READY IBP ldo_pass
+Xpass VIN GND VOUT DRAIN GATE READY IBP VFB VREF_SS ldo_pass
 Xdiv VOUT GND TAP T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B ldo_divider
 Xss GND VREF VREF_SS READY READYB ldo_softstart
 
