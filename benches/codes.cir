@@ -30,14 +30,14 @@ Xldo vin vout 0 dvdd vref en t4 t3 t2 t1 t0 tm vtarget ck cmp_out ldo
 * start the operating point near the enabled state
 .nodeset v(vout)=1.2 v(xldo.xmacro.ready)={vdd} v(xldo.xmacro.readyb)=0
 .nodeset v(xldo.xmacro.vref_ss)=0.6 v(xldo.fb)=0.6
-.nodeset v(xldo.xmacro.xpass.sw)={vdd} v(xldo.xmacro.xpass.nr)={vdd} v(xldo.xmacro.xpass.nrb)=0 v(xldo.xmacro.xpass.ni)=0
+.nodeset v(xldo.xmacro.xpass.sw)={vdd} v(xldo.xmacro.xpass.ni)=0
 Iout vout 0 {iload}
 
-* 100 Tohm from every node to ground
-* At slow_cold the operating point met a singular matrix in the divider's rppd
-* string and failed every method. The shunt leaks 36 fA at 3.6 V and leaves
-* VOUT at code 16 as the walk later finds it.
-.option rshunt=1e14
+* KLU and 100 Tohm from every node to ground
+* At slow_cold the operating point met a singular matrix in the divider's rppd string, and
+* with the pull-down inhibit it failed every method without KLU. The shunt leaks 36 fA at
+* 3.6 V and leaves VOUT at code 16 as the walk later finds it.
+.option klu rshunt=1e14
 
 .save v(vout) v(vin) v(xldo.xmacro.ready) v(xldo.xmacro.t4) v(xldo.xmacro.t3) v(xldo.xmacro.t2) v(xldo.xmacro.t1) v(xldo.xmacro.t0)
 .control

@@ -13,7 +13,7 @@ Ren_idle en 0 1meg
 * start the operating point near the enabled state
 .nodeset v(vout)=1.2 v(xldo.ready)={vdd} v(xldo.readyb)=0
 .nodeset v(xldo.vref_ss)=0.6 v(vfb)=0.6
-.nodeset v(xldo.xpass.sw)={vdd} v(xldo.xpass.nr)={vdd} v(xldo.xpass.nrb)=0 v(xldo.xpass.ni)=0
+.nodeset v(xldo.xpass.sw)={vdd} v(xldo.xpass.ni)=0
 
 * KLU and a 100 Tohm shunt at every node
 * Without them the slow_cold operating points at 0.1 and 1 mA failed every method, as the

@@ -16,7 +16,7 @@ Ren_idle en 0 1meg
 .option klu rshunt=1e14
 .nodeset v(vout)=1.2 v(xldo.xmacro.ready)={vdd} v(xldo.xmacro.readyb)=0
 .nodeset v(xldo.xmacro.vref_ss)=0.6 v(xldo.fb)=0.6
-.nodeset v(xldo.xmacro.xpass.sw)={vdd} v(xldo.xmacro.xpass.nr)={vdd} v(xldo.xmacro.xpass.nrb)=0 v(xldo.xmacro.xpass.ni)=0
+.nodeset v(xldo.xmacro.xpass.sw)={vdd} v(xldo.xmacro.xpass.ni)=0
 
 * ripple on VIN
 Vripple vin_ripple vin dc 0 ac 1

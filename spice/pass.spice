@@ -62,35 +62,28 @@ XMpulld GATE PULLD PDS GND sg13_hv_nmos w=10u l=0.5u ng=2 $ 10x, PULLD stays bel
 
 * pull-down inhibit
 * The undershoot detector reads any falling VOUT as an undershoot, so it would hold the pass
-* on while a high VOUT decays. The pull-down's source opens while NR is low, and two
-* conditions pull it low. A 1/600 replica of the pass device carrying less than its 12 nA
-* reference means that the pass carries under a third of the divider's current, which
-* happens only while the error amplifier holds the pass off because VOUT is high. Neither
-* the amplifier's offset nor the load enters that condition.
+* on while a high VOUT decays. A comparator of VFB against VREF_SS opens the pull-down's
+* source once VFB lies about 23 mV high (46 mV at VOUT), and leaves PULLD on its clamp. The
+* threshold comes from its 2:1 mirror and lies beyond the amplifier's own 3 sigma offset of
+* about 15 mV on VFB, so the pull-down stays armed at rest and through the soft-start ramp,
+* where VFB follows VREF_SS from below. A 6 mV threshold left it disarmed at rest in 4 of 10
+* mismatch samples.
 XMsw PDS SW GND GND sg13_hv_nmos w=40u l=0.6u ng=4 $ about 0.15 kohm, under 30 mV at the pull-down's peak
-XMrep NR GATE VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 $ 1/600 of XMpass, 33 nA at no load, 17 uA at 10 mA
-XMiref NR NBIAS GND GND sg13_hv_nmos w=0.5u l=8u ng=1 $ about 12 nA, 1/170 of XMnref
-XMnoff NR RDB GND GND sg13_hv_nmos w=1u l=0.6u ng=1 $ inhibited while disabled, when PULLD is held low anyway
-
-* high VOUT under load
-* Under load the pass stays on while VOUT falls, so a comparator of VFB against VREF_SS
-* pulls NR low as well once VFB lies about 23 mV high (46 mV at VOUT). The threshold comes
-* from its 2:1 mirror and lies beyond the amplifier's own 3 sigma offset of about 15 mV on
-* VFB. A 6 mV threshold left the pull-down disarmed at rest in 4 of 10 samples.
 XRit VIN SIT GND rppd w=1u l=18u b=0 $ 5 kohm, half the current of XMref
 XMit TI IBP SIT VIN sg13_hv_pmos w=10u l=1u ng=1 $ 1 uA tail
 XMia NA VFB TI TI sg13_hv_pmos w=40u l=2u ng=4 $ 80 um2 a side
 XMib NI VREF_SS TI TI sg13_hv_pmos w=40u l=2u ng=4
 XMma NA NA GND GND sg13_hv_nmos w=10u l=10u ng=1
 XMmb NI NA GND GND sg13_hv_nmos w=20u l=10u ng=2 $ twice XMma, the threshold
-XMnioff NI RDB GND GND sg13_hv_nmos w=1u l=0.6u ng=1 $ no floating NI while disabled
-XMhigh NR NI GND GND sg13_hv_nmos w=4u l=0.6u ng=1 $ beats the replica's 17 uA at 10 mA
+XMnoff NI RDB GND GND sg13_hv_nmos w=1u l=0.6u ng=1 $ armed while disabled and until the driver's bias runs
 
 * switch drive
-XMi1p NRB NR VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
-XMi1n NRB NR GND GND sg13_hv_nmos w=1u l=0.6u ng=1
-XMi2p SW NRB VIN VIN sg13_hv_pmos w=4u l=0.5u ng=1
-XMi2n SW NRB GND GND sg13_hv_nmos w=2u l=0.6u ng=1
+* NI swings only up to the tail node, about 1.4 V, so a current source pulls SW to VIN
+* and NI pulls it down. The source draws its 4 uA only while the inhibit holds.
+XRsws VIN SSW GND rppd w=4u l=9u b=0
+XMsws SW IBP SSW VIN sg13_hv_pmos w=80u l=1u ng=4 $ 4 uA, SW reaches the switch's threshold within 20 ns
+XMswn SW NI GND GND sg13_hv_nmos w=8u l=0.6u ng=1 $ above the 4 uA source with NI at 1 V
+XMswr SW READY VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 $ holds SW at VIN while disabled
 
 * overshoot detector
 XCo VOUT DETO cap_cmim w=36.5u l=36.5u $ 2 pF
@@ -122,7 +115,6 @@ XCwso SRCO GND cparasitic c=3f
 XCwibp IBP GND cparasitic c=10f
 XCwnb NBIAS GND cparasitic c=5f
 XCwbk VBK GND cparasitic c=3f
-XCwnr NR GND cparasitic c=3f
 XCwni NI GND cparasitic c=3f
 XCwfb VFB GND cparasitic c=10f $ tap route to the inhibit
 XCwsw SW GND cparasitic c=5f
