@@ -40,3 +40,9 @@ Rt1 t1_source t1 1k
 Rt0 t0_source t0 1k
 Rtm busy_source tm 1k
 Rck ck_source ck 1k
+
+* start the operating point near the enabled state
+* Without this guess the operating point with the pull-down inhibit fell back to a transient at tt.
+.nodeset v(vout)=1.2 v(xldo.xmacro.ready)={vdd} v(xldo.xmacro.readyb)=0
+.nodeset v(xldo.xmacro.vref_ss)=0.6 v(xldo.fb)=0.6
+.nodeset v(xldo.xmacro.xpass.sw)={vdd} v(xldo.xmacro.xpass.ni)=0

@@ -210,3 +210,128 @@ Second review of the plan
    * - 3. The code seen after done must be the trim result, not the fuses
      - Handled in trim_sar: code shows the trial register while busy or done and the fuse pins otherwise, and
        reset clears done without a clock.
+
+Review of the whole macro with its core drawn
+---------------------------------------------
+
+The macro with ldo_core drawn and extracted was reviewed from its netlists and from probes at tt and at the
+corners each finding names. Findings 36 to 39 and 41 concern the model, the logic and the documents, and
+wait for the model's next revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - Phase margin at 1 and 10 mA on the extracted core: 38.3 to 48.1 degrees, the inner Cc loop crossing
+       above the cascode-node pole
+     - serious
+     - 800 fF from gate to drain beside Cc, a path into the gate with no pole (loop attempt 8)
+     - phase_margin and phase_margin_light_load, every corner (exist)
+   * - 30
+     - Undershoot at fast_hot decided in the first 15 ns, with the gate still 87 mV down at 10 ns
+     - serious
+     - Detectors at twice the current and the undershoot sink at 1.12 times the detector, so PULLD reaches
+       conduction within a few ns (load step attempts 11 to 13)
+     - load_step_undershoot every corner; load_step_undershoot_mismatch, 10 samples at fast_hot (exist)
+   * - 31
+     - A falling VOUT far above target keeps the pull-down on, so VOUT returns at 0.13 V/us
+     - serious
+     - Pull-down inhibit from a comparator of VFB against VREF_SS, acting on the output's source and
+       leaving PULLD on its clamp (pull-down inhibit note)
+     - recovery_time every corner (exists); dc_second_state closed with the recovery trace
+   * - 32
+     - SU, EN_HV and a divider mux switch above VIN at the enable edge and the DVDD ramp
+     - serious
+     - Hold SU and EN_HV and the divider's switches (stress note)
+     - stress_terminal_voltage every corner (exists)
+   * - 33
+     - VOUT jumps to 0.54 V at EN and falls back before following the ramp
+     - serious
+     - The gate is brought near the pass device's conduction edge before the ramp (start-up note)
+     - startup_dip at 0 and 10 mA, every corner (exists)
+   * - 34
+     - Comparator offset 7.02 mV at ss, -40 C, DVDD 1.08 V, its latch deciding
+     - serious
+     - Resistively loaded preamplifier ahead of the latch, powered in trim mode only (comparator corners
+       note)
+     - comparator_offset at tt, comparator_offset_corners at slow_cold and fast_hot (exist)
+   * - 35
+     - PSRR at 10 kHz with no load 4 dB inside 40 dB at tt
+     - minor
+     - A project row at 0 and 1 mA; missed at fast_hot with no load (light-load PSRR note)
+     - psrr_10khz_light_load every corner (exists, pending at fast_hot)
+   * - 36
+     - The model's load step 36 to 44 mV from the transistors'
+     - serious
+     - The pass gate as the model's own node
+     - model_undershoot (pending, with the model's next revision)
+   * - 37
+     - The pushing figures rest on a magnitude-only fit of PSRR at 10 kHz
+     - serious
+     - A complex supply path fitted from a block run
+     - the model bench's PSRR comparison (pending, with the model's next revision)
+   * - 38
+     - The logic bench checks against its own linear law, and the flow's slacks are not the paths they name
+     - serious
+     - A d_cosim deck around the compiled model; a false path and a clock-gating check
+     - logic_bench, flow_hold_slack (pending, with the model's next revision)
+   * - 39
+     - No fault moves a figure of the model
+     - serious
+     - A slip that the model bench carries through to model_undershoot
+     - faults (pending, with the model's next revision)
+   * - 40
+     - Mirror loads 6.0 um apart, no guard ring round the bias generator, command benches unaware of the
+       view they load
+     - minor
+     - Loads on a common centroid with end dummies, a p+ ring round the bias row, a view check in the trim
+       and model benches (layout note, core view note)
+     - LVS and core_bias_startup in the core's sign-off (exist); the benches' own check
+   * - 41
+     - Figures with the wrong source and stale figures in the documents
+     - minor
+     - Sources and runs named for every figure
+     - README and datasheet (pending, with the model's next revision)
+   * - 42
+     - A load-proportional sink and source on the gate would carry their mismatch into VOUT
+     - serious
+     - No load-dependent DC current crosses the gate node or the fold nodes; none was built
+     - offset_load_shift at tt, offset_load_shift_corners at slow_cold and fast_hot (exist, pending at the
+       outer corners)
+   * - 43
+     - The same branch would close its own loop of gain 0.5 to 1.3 from the gate
+     - serious
+     - No load-adaptive path was built, since the margin holds without one
+     - phase_margin (exists)
+   * - 44
+     - Extra current in the Cc cascode would take the sinks' headroom at slow_cold
+     - serious
+     - No extra DC current in the Cc cascode
+     - cascode_sink_headroom at 10 mA, slow_cold (exists)
+   * - 45
+     - A pull-down gated by the error sign sits at its threshold and is disarmed in half the samples
+     - serious
+     - The inhibit's threshold lies 23 mV on VFB above VREF_SS, beyond the amplifier's own offset; a 6 mV
+       threshold failed 4 of 10 samples (pull-down inhibit note)
+     - load_step_undershoot_mismatch; recovery_time (exist)
+   * - 46
+     - Releasing the gate late leaves VOUT 0.2 to 0.27 V behind the ramp
+     - minor
+     - A pre-bias near the conduction edge (start-up note)
+     - startup_dip (exists)
+   * - 47
+     - XCm at 800 fF closes the margin and costs 9 mV of undershoot at fast_hot
+     - serious
+     - Kept, with the driver's onset winning the undershoot back
+     - phase_margin; load_step_undershoot; load_step_peak (exist)
+   * - 48
+     - Cascode branch and Cc buy about 4 mV each
+     - serious
+     - Not needed: the doubled detectors gave 105.9 mV at fast_hot with the present branch and Cc
+     - load_step_undershoot; quiescent_current (exist)

@@ -216,3 +216,46 @@ at every corner with 1.8 mV to spare, with the peak after the release at 1.3168 
 however, failed every method, and the same happened to one point or another with each ngspice option tried on
 the loop deck (see the operating point notes), so the phase-margin rows would give no value. The change was
 not kept, and the undershoot row stays in the pending list with the figure of attempt 9.
+
+Split compensation and doubled detectors
+----------------------------------------
+
+The phase margin at 1 and 10 mA needed a path into the gate that has no pole, and an 800 fF capacitor
+from gate to drain (XCm, 300 fF before) gave it (see the loop notes). It cost undershoot, because the
+gate now carries more capacitance. Attempts 11 to 13 win that back in the first 10 ns of the edge. On
+attempt 10's circuit with 800 fF at fast_hot, the first dip came 14.3 ns into the edge with the load at
+1.5 mA, PULLD left its clamp 4 ns into the edge but reached the output's conduction only at 10 ns, and the
+gate had fallen 82 mV by then. The figures below come from copies of the circuit, each made with
+``signoff sim signoff/ldo.toml loadstep --corner fast_hot`` on the extracted ldo_core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Undershoot at fast_hot
+     - Peak
+   * - 11: XCm 800 fF, driver of attempt 9
+     - 125.6 mV (116.4 at tt, 116.6 at slow_cold)
+     - 1.3223 V
+   * - 11a: as 11 with the undershoot sink at 1.12 times the detector instead of 1.25
+     - 116.6 mV
+     - 1.325 V
+   * - 11b: as 11 with the clamp's replica at 20 times XMdiodu instead of 40
+     - 123.6 mV
+     - 1.3225 V
+   * - 11c: as 11 with the undershoot detector, its source resistor, bypass and sink at twice the
+       current
+     - 115.6 mV
+     - 1.3224 V
+   * - 12: 11a and 11c together
+     - 106.4 mV
+     - 1.324 V
+   * - 13 (in spice/): 12 with the overshoot detector, its source and bypass at twice the current too
+     - 105.9 mV
+     - 1.299 V
+
+Attempt 13 meets the undershoot with the aim of 108 mV at every corner, and its overshoot side brings
+the peak after the release back under 1.32 V. The smaller dead zone makes the pull-down fight a slow fall
+of VOUT, which the pull-down inhibit deals with (see the note on the pull-down inhibit). The project's row
+load_step_undershoot_mismatch runs the step over 10 mismatch samples at fast_hot, since the dead zone and
+the inhibit carry offsets. The README gives the final figures.

@@ -103,3 +103,13 @@ left the margins of attempt 6 unchanged (72.2, 61.6, 37.0 and 25.2 degrees at 0,
 300 fF capacitor across the pass device that came with load step attempt 9, lowers the inner loop's
 crossover at high load. The figures of row 7 are on the schematic at tt, and the whole run with the
 extracted core is in the README.
+
+Attempt 8 (in spice/) raises the gate-drain capacitor XCm to 800 fF. It is a direct path from VOUT into
+the gate with no pole, in parallel with the Cc path that runs through the cascode-node pole, so it damps
+the inner loop where the Cc path has turned integral. With the driver of the earlier attempts it gave
+55.3 and 54.5 degrees at 1 and 10 mA at tt, 53.9 and 60.6 at slow_cold and 57.8 and 53.9 at fast_hot, on
+the extracted core (``signoff sim signoff/ldo.toml loop --corner CORNER``, on a copy of the circuit). The
+load step then needed the doubled detectors of load step attempt 13, and the README's run gives the
+margins of the circuit as it stands. No load-adaptive path was built: the margin holds at every load
+without one, so the load_adaptive_bias item is closed for that reason rather than by a run that breaks
+such a path.
