@@ -32,7 +32,7 @@ XRsu VIN SRCU GND rppd w=2u l=9u b=0 $ 1.25 kohm, half of XRref for twice its cu
 XCsu VIN SRCU cap_cmim w=31u l=31u $ 1.4 pF, passes the first nanoseconds of an error undegenerated
 XMdetu PULLD DETU SRCU VIN sg13_hv_pmos w=40u l=1u ng=2 $ twice XMref, 4 uA charges PULLD within a few ns
 XRsk SSK GND GND rppd w=2u l=9u b=0
-XMsinku PULLD NBIAS SSK GND sg13_hv_nmos w=22.4u l=1u ng=1 $ 1.12 times the detector, a dead zone near 10 mV
+XMsinku PULLD NBIAS SSK GND sg13_hv_nmos w=23.6u l=1u ng=1 $ 1.18 times the detector; 1.12 let mismatch put the pull-down on at rest
 
 * pull-down clamp
 * The clamp holds PULLD a little below the point where the output starts to conduct,
