@@ -259,3 +259,11 @@ the peak after the release back under 1.32 V. The smaller dead zone makes the pu
 of VOUT, which the pull-down inhibit deals with (see the note on the pull-down inhibit). The project's row
 load_step_undershoot_mismatch runs the step over 10 mismatch samples at fast_hot, since the dead zone and
 the inhibit carry offsets. The README gives the final figures.
+
+Attempt 14 (in spice/) sets the undershoot sink at 1.18 times the detector instead of 1.12. At 1.12 the
+offset bench over 30 samples at tt (``signoff sim signoff/ldo.toml offset --corner tt --samples 30``) gave
+an untrimmed spread of -2.15 to +4.55 % and a load shift of -0.507 % at 3 sigma against the 0.25 % of
+the project's row, because the detector outran its sink at rest in some samples and the pull-down put a
+DC current on the gate. At 1.18 the same run gave -0.86 to +2.32 % and -0.191 %, and the load step at
+fast_hot gave 111.5 mV, with 103.2 to 116.1 mV over its 10 mismatch samples. The 108 mV aim is missed at
+fast_hot by about 3.5 mV, and the limit holds in every sample.

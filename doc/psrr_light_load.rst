@@ -102,3 +102,23 @@ alone the 1 mA point failed and the tt point at no load fell back to a transient
 1e14 ohm shunt all nine points solved directly. Runs of each option set were made on copies of the run
 decks. The 10 mA figures equal those of the earlier deck at tt and fast_hot, and at slow_cold the
 earlier comparator gave 48.19 dB with the earlier deck.
+
+Attempts on the error amplifier
+-------------------------------
+
+With the present driver (800 fF from gate to drain and the doubled detectors) the row gives 40.2 dB at tt,
+43.6 dB at slow_cold and 34.5 dB at fast_hot with no load
+(``signoff sim signoff/ldo.toml psrr --corner CORNER --at iload=0,1e-3``). The regulation loop's DC gain at
+fast_hot and no load is 55 dB, against 69 dB at tt. Three changes were tried at fast_hot with no load, each
+on a copy of the circuit with the schematic and the extracted netlist edited alike.
+
+1. The error amplifier's tail at twice its current (XMpd at half its width): 39.5 dB. The 3:1 fold no
+   longer balanced, so the amplifier carried a systematic offset, the release peak of the load step rose
+   to 1.38 V and the loop bench's operating point at slow_cold and 10 mA failed.
+2. The PMOS cascode bias diode XMpb2 at 3, 4 and 6 um instead of 2 um, to give the mirror loads more
+   drop at the top of the output swing: 34.6, 34.6 and 34.5 dB.
+3. The tail and its mirror at 4 um instead of 2 um, for a higher tail output resistance: 34.6 dB.
+
+Disconnecting the driver's two outputs left the figure within 0.2 dB, so the driver is not the path.
+The path from VIN into the gate at no load and 85 C has not been found, and the row stays in the pending
+list.
