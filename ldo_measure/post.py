@@ -55,6 +55,18 @@ def startup():
     return {"settle_us": settle * 1e6, "final_v": final}
 
 
+def held_settle_time(time, value, start, stop, band, final):
+    """settle_time, or None when the trace has not settled or holds the band only for part of the final span.
+
+    A trace must hold the band over the final span, or its last exit is only a sample of a ring.
+    """
+    try:
+        settle = settle_time(time, value, start, stop, band, final)
+    except MeasureError:
+        return None
+    return None if start + settle > stop - FINAL_SPAN else settle
+
+
 def recovery():
     """Time from the release of VOUT, held high at no load, until it stays within 2 % of its final value."""
     check_started("recovery_op.txt")
@@ -69,9 +81,8 @@ def recovery():
     final = mean_between(time, vout, time[-1] - FINAL_SPAN, time[-1])
     if held < final + 0.1:
         raise MeasureError(f"VOUT is held at {held:.3f} V against a final {final:.3f} V, so no high VOUT is released")
-    settle = settle_time(time, vout, release, time[-1], 0.02 * final, final)
-    # VOUT must hold the band over the final span, or its last exit is only a sample of a ring.
-    if release + settle > time[-1] - FINAL_SPAN:
+    settle = held_settle_time(time, vout, release, time[-1], 0.02 * final, final)
+    if settle is None:
         raise MeasureError(f"VOUT has not settled within 2 % by {time[-1] * 1e6:.2f} us")
     return {"recover_us": settle * 1e6, "held_v": held, "final_v": final}
 
@@ -129,12 +140,8 @@ def loadstep():
     # A window that ends outside the band gives its own length, a lower bound that fails.
     settled = 1
     for name, (start, stop), final in (("rise", windows[0], high_final), ("fall", windows[1], low_final)):
-        try:
-            settle = settle_time(time, vout, start, stop, 0.01 * final, final)
-        except MeasureError:
-            settle = None
-        # A trace must hold the band over the final span, or its last exit is only a sample of a ring.
-        if settle is None or start + settle > stop - FINAL_SPAN:
+        settle = held_settle_time(time, vout, start, stop, 0.01 * final, final)
+        if settle is None:
             settle = stop - start
             settled = 0
             print(f"loadstep: VOUT has not settled within 1 % by {stop * 1e6:.2f} us after the {name} edge",

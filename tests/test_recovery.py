@@ -5,13 +5,7 @@ import pytest
 
 from ldo_measure import post
 from ldo_measure.core import MeasureError
-
-
-def write_wrdata(path, scale, columns):
-    rows = []
-    for index, x in enumerate(scale):
-        rows.append(" ".join(f"{x:.10e} {column[index]:.10e}" for column in columns))
-    path.write_text("\n".join(rows) + "\n")
+from test_measure import write_wrdata
 
 
 @pytest.fixture
