@@ -46,3 +46,4 @@ Rck ck_source ck 1k
 .nodeset v(vout)=1.2 v(xldo.xmacro.ready)={vdd} v(xldo.xmacro.readyb)=0
 .nodeset v(xldo.xmacro.vref_ss)=0.6 v(xldo.fb)=0.6
 .nodeset v(xldo.xmacro.xpass.sw)={vdd} v(xldo.xmacro.xpass.ni)=0
+.nodeset v(xldo.xmacro.xpass.nbias)=0.65 v(xldo.xmacro.xpass.gsk)=0.65

@@ -236,8 +236,9 @@ wait for the model's next revision.
    * - 30
      - Undershoot at fast_hot decided in the first 15 ns, with the gate still 87 mV down at 10 ns
      - serious
-     - Detectors at twice the current and the undershoot sink at 1.12 times the detector, so PULLD reaches
-       conduction within a few ns (load step attempts 11 to 13)
+     - Detectors at twice the current, so PULLD reaches conduction within a few ns (load step attempts 11
+       to 13), and the undershoot sink's gate coupled to VOUT, so its margin over the detector holds the
+       pull-down off at rest without widening the dead zone (attempts 15 to 18)
      - load_step_undershoot every corner; load_step_undershoot_mismatch, 10 samples at fast_hot (exist)
    * - 31
      - A falling VOUT far above target keeps the pull-down on, so VOUT returns at 0.13 V/us

@@ -267,3 +267,57 @@ the project's row, because the detector outran its sink at rest in some samples 
 DC current on the gate. At 1.18 the same run gave -0.86 to +2.32 % and -0.191 %, and the load step at
 fast_hot gave 111.5 mV, with 103.2 to 116.1 mV over its 10 mismatch samples. The 108 mV aim is missed at
 fast_hot by about 3.5 mV, and the limit holds in every sample.
+
+Attempt 14 left the pull-down on at rest in some mismatch samples. A DC probe of ldo_pass alone (gate
+held at VIN - 0.75 V, VOUT at 1.2 V, IBP from a 2 uA sink, 30 seeds at tt and -40 C) gave the undershoot
+sink only 8.8 % above the detector on average instead of the drawn 18 %, with a sigma of 4.5 %. In the
+samples where the detector outran the sink, PULLD rose to 0.57 V and the pull-down carried up to 0.7 uA
+at VIN 3.6 V, three times its current at 1.8 V from the output device's drain-induced barrier lowering.
+In the trim bench's sample 3 this gave 2.69 % after trim at -40 C and 3.6 V against the 2.5 % limit. Every
+larger margin widened the dead zone, so the next attempts were judged on both the step and the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Sink over detector at -40 C (mean, sigma)
+     - Undershoot at fast_hot (nominal, 10 samples)
+   * - 15a: sink and its reference at L = 2 um (49.4 um and 20 um wide)
+     - 12.4 %, 3.1 %
+     - 130.5 mV, up to 133.7 mV, peak 1.331 V
+   * - 15b: as 15a with the sink fed from its own reference line instead of NBIAS
+     - 11.9 %, 4.0 %
+     - 135.5 mV, up to 139.6 mV
+   * - 15c: the sink's own reference line at L = 1 um
+     - not run
+     - 131.3 mV, up to 136.2 mV
+   * - 16a: sink at 1.18 times the detector in two fingers, halving its drain on PULLD
+     - 10.3 %, 4.9 %
+     - 109.8 mV, up to 117.3 mV
+   * - 16b: as 16a at 1.25 times
+     - 14.7 %, 5.2 %
+     - 115.8 mV, up to 121.2 mV
+   * - 16c: as 16a at 1.32 times
+     - 19.1 %, 5.4 %
+     - 119.4 mV, up to 125.1 mV
+   * - 17: 16a with a cascode on the pull-down output, its gate on VOUT
+     - 10.3 %, 4.9 %
+     - 122.2 mV, up to 127.5 mV
+   * - 18 (in spice/): 16c with the sink's gate coupled to VOUT through 1 pF and fed from NBIAS
+       through 51 kohm
+     - 19.5 %, 5.2 %
+     - 98.4 mV, up to 102.1 mV
+
+The longer sinks of attempt 15 added drain capacitance on PULLD and, fed from a line of their own, lost
+the help that NBIAS gives today, which falls with DETO through XRo on an undershoot. The cascode of
+attempt 17 removed the VIN dependence of the resting current (0.23 uA at both 1.8 and 3.6 V in the worst
+seed) but lost drive as VOUT fell. Attempt 18 makes the sink a second detector of opposite sign. Its gate
+follows VOUT with the detector's own time constant, so the sink lets go on an undershoot and its margin
+over the detector no longer sets the dead zone. The same DC probe then gave at most 1.3 nA of resting
+pull-down at -40 C and 3.8 nA at fast_hot over 30 seeds.
+
+The figures of attempts 15 to 18 come from `signoff sim signoff/ldo.toml loadstep --corner fast_hot` on
+copies of the tree with the extracted core. Attempt 18 with the same command at each corner gave
+93.0 mV at tt (88.9 to 96.3 mV over 10 samples), 96.5 mV at slow_cold (89.8 to 98.6 mV) and 98.4 mV at
+fast_hot, with the peak at 1.295 V or less, the phase margin at 53.8 degrees or more at 0, 1 and 10 mA
+and the recovery within 1.28 us.

@@ -366,11 +366,10 @@ The model also has these limits:
 Fault
 -----
 
-tests/faults/pass_miller_cap_size.patch draws the pass device's gate-to-drain capacitor 44.7 µm square
-instead of 14.1 µm (3 pF instead of 300 fF). Applied to a copy of the project, ``signoff sim
-signoff/ldo.toml loadstep psrr --corner tt`` gave a peak of 1.3241 V against the 1.32 V of the
-load_step_peak row (clean 1.3069 V), undershoot 132.3 mV and PSRR at 10 kHz 41.1 dB. The model bench at
-tt on the same copy stopped with "at 0 mA: the fast path fits its drain loop with an RMS residual of
-0.395, above 0.25". The drain crossovers it had measured were 1.39, 5.02, 14.37 and 22.09 MHz at 0, 0.1,
-1 and 10 mA, against 2.88, 11.23, 29.32 and 56.68 MHz on the clean circuit, and gm fell from 12.2 to
-3.5 mS at 1 mA. The [[fault]] entry in signoff/ldo.toml names load_step_peak.
+tests/faults/pass_miller_cap_size.patch draws the pass device's gate-to-drain capacitor 63 µm square
+instead of 23 µm (about 6 pF instead of 800 fF). Applied to a copy of the project with the extracted
+core, ``signoff sim signoff/ldo.toml loadstep --corner fast_hot`` gave an undershoot of 127.0 mV against
+the 120 mV of the load_step_undershoot row (98.4 mV on the clean circuit) and a peak of 1.3333 V. A 3 pF
+capacitor gave 112.4 mV on the same copy, inside the limit, so the patch plants the larger slip. The
+[[fault]] entry in signoff/ldo.toml names load_step_undershoot. The model bench was not run on the faulty
+copy, because the model is not fitted to the present driver.

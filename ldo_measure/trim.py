@@ -64,6 +64,11 @@ def settings():
         raise MeasureError(f"{logic} is missing: build it with make logic")
     if any(os.path.getmtime(source) > os.path.getmtime(logic) for source in sources):
         raise MeasureError(f"{logic} is older than rtl/: rebuild it with make logic")
+
+    # ngspice lowercases the deck, the d_cosim path included
+    if logic != logic.lower():
+        raise MeasureError(f"{logic} contains capital letters, which ngspice lowercases in the d_cosim "
+                           "path, so trim_sar would not load: check the project out under a lower-case path")
     return {"folder": os.environ["SIGNOFF_DIR"], "header": os.environ["SIGNOFF_HEADER"],
             "netlist": os.environ["SIGNOFF_NETLIST"], "dvdd": dvdd, "logic": logic,
             "sample": bool(os.environ.get("SIGNOFF_SEED"))}

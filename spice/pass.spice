@@ -9,7 +9,7 @@ XMpass DRAIN GATE VIN VIN sg13_hv_pmos w=1200u l=0.5u ng=120 $ 10 mA with the ga
 * The capacitor across the pass device is the path into the gate that has no pole. It takes
 * the inner cascode Miller loop to 54 degrees or more at 1 and 10 mA at every corner, where
 * 300 fF left 38 degrees at tt and 10 mA. It slows the gate on a load step, which the
-* detectors' doubled current wins back.
+* detectors' doubled current and the coupled sink win back.
 XCm GATE DRAIN cap_cmim w=23u l=23u $ 800 fF
 
 * gate pull-up until READY
@@ -32,7 +32,16 @@ XRsu VIN SRCU GND rppd w=2u l=9u b=0 $ 1.25 kohm, half of XRref for twice its cu
 XCsu VIN SRCU cap_cmim w=31u l=31u $ 1.4 pF, passes the first nanoseconds of an error undegenerated
 XMdetu PULLD DETU SRCU VIN sg13_hv_pmos w=40u l=1u ng=2 $ twice XMref, 4 uA charges PULLD within a few ns
 XRsk SSK GND GND rppd w=2u l=9u b=0
-XMsinku PULLD NBIAS SSK GND sg13_hv_nmos w=23.6u l=1u ng=1 $ 1.18 times the detector; 1.12 let mismatch put the pull-down on at rest
+
+* undershoot sink
+* The sink's gate follows VOUT through XCgk as the detector's does, so the sink lets go on an
+* undershoot and its margin over the detector no longer widens the dead zone. That margin can
+* then hold the pull-down off at rest in every sample. A fixed sink at 1.18 times the detector
+* left about 9 % over the detector with a 4.5 % sigma, and a sample whose detector outran it
+* put a VIN-dependent current on the gate.
+XRgk NBIAS GSK GND rppd w=1u l=48u b=3 $ 51 kohm, as the detector's
+XCgk VOUT GSK cap_cmim w=25u l=25u $ about 1 pF against 0.1 pF of sink gate
+XMsinku PULLD GSK SSK GND sg13_hv_nmos w=26.4u l=1u ng=2 $ 1.32 times the detector, 19 % over it at -40 C; ng=2 halves the drain on PULLD
 
 * pull-down clamp
 * The clamp holds PULLD a little below the point where the output starts to conduct,
@@ -110,6 +119,7 @@ XCwpd PULLD GND cparasitic c=3f
 XCwpu PULLU VIN cparasitic c=3f
 XCwdu DETU GND cparasitic c=5f
 XCwdo DETO GND cparasitic c=5f
+XCwgk GSK GND cparasitic c=3f
 XCwsu SRCU GND cparasitic c=3f
 XCwso SRCO GND cparasitic c=3f
 XCwibp IBP GND cparasitic c=10f

@@ -251,3 +251,21 @@ def test_hold_deck_shunt_line():
     run = {"header": "h.spice", "netlist": "n.spice"}
     assert ".option rshunt" not in trim.hold_deck(run, 1.0, 16, [16], [])
     assert ".option rshunt=1e+12" in trim.hold_deck(run, 1.0, 16, [16], [], 1e12)
+
+
+def test_settings_rejects_a_path_that_ngspice_would_lowercase(tmp_path, monkeypatch):
+    root = tmp_path / "Checkout"
+    (root / "build").mkdir(parents=True)
+    (root / "rtl").mkdir()
+    for name in ("trim_sar.sv", "trim_sar_cosim.sv"):
+        (root / "rtl" / name).write_text("module m; endmodule\n")
+    (root / "build" / "trim_sar").write_text("compiled\n")
+    header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* netlist\n")
+    monkeypatch.setattr(trim, "ROOT", str(root))
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", str(header)),
+                        ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_DVDD", "1.2")):
+        monkeypatch.setenv(name, value)
+    with pytest.raises(trim.MeasureError, match="lower-case path"):
+        trim.settings()
