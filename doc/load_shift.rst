@@ -86,3 +86,9 @@ At fast_hot sample 11 converged only through the transient fallback, which the p
 samples that solved already lie outside the limit: the mean shift of -0.240 % uses almost the whole
 0.25 % budget, so the row is missed at fast_hot by the circuit, not by the bench. That shift comes from
 the loop's finite DC gain at 10 mA and 85 °C, which belongs to the error amplifier and the pass device.
+
+With the undershoot sink's gate coupled to VOUT (load step attempt 18), the same 30-sample runs on a copy
+of the tree gave -0.2569 % at 3 sigma at fast_hot with every sample solved, and -0.1067 % at tt. The
+resting pull-down, which no longer reaches the gate in any sample, was worth about 0.015 % of the fast_hot
+shift. At slow_cold samples 4, 23 and 26 still found no operating point. Nodesets on NBIAS and on the
+sink's gate solved 23 and 26 but lost 19 and 24, so they were not kept.

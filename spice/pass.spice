@@ -112,6 +112,17 @@ XMpullu GATE PULLU VIN VIN sg13_hv_pmos w=80u l=0.5u ng=8 $ 20x
 * with "timestep too small" at the EN edge. The switch holds it at VIN until READY.
 XMoffu PULLU READY VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 
+* pull-up inhibit
+* While VOUT lies well below its target, as through the soft-start ramp and on an undershoot,
+* a pull-up is never wanted, yet the ramp's slope through XCo fired it at slow_cold. The
+* inhibit's comparator side XMia carries more than three quarters of the tail once VFB lies
+* about 40 mV below VREF_SS, and XMinu then holds PULLU at VIN.
+XRui VIN SUI GND rppd w=1u l=24u b=0 $ 6.7 kohm, three eighths of XMref's current
+XMuref PUI IBP SUI VIN sg13_hv_pmos w=7.5u l=1u ng=1 $ 0.75 uA
+XMua PUI NA GND GND sg13_hv_nmos w=10u l=10u ng=1 $ copies XMia's share of the tail
+XMinu PULLU PUI VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1
+XCwui PUI GND cparasitic c=3f
+
 * wire loads
 XCwgate GATE GND cparasitic c=60f $ gate bus along the pass array
 XCwdrain DRAIN GND cparasitic c=80f $ drain bus along the pass array
