@@ -47,11 +47,37 @@ def check_started(name):
         raise MeasureError(f"READY is {ready[-1]:.3f} V at the operating point, so the bias did not start")
 
 
+def largest_fall(time, value, start, stop):
+    """Largest fall of a trace below its own running peak between start and stop."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points lie between {start:g} and {stop:g}")
+    window = value[inside]
+    return float(np.max(np.maximum.accumulate(window) - window))
+
+
 def startup():
-    time, (vout,) = read_columns(os.path.join(run_folder(), "startup.txt"), 1)
+    time, (vout, ready, deto, pullu) = read_columns(os.path.join(run_folder(), "startup.txt"), 4)
+    supply = supply_voltage()
     final = mean_between(time, vout, time[-1] - 2e-6, time[-1])
     settle = settle_time(time, vout, ENABLE_TIME, time[-1], 0.02 * final, final)
-    return {"settle_us": settle * 1e6, "final_v": final}
+
+    # rise window from EN until VOUT first enters its 2 % band
+    entered = np.nonzero((time >= ENABLE_TIME) & (vout >= 0.98 * final))[0]
+    if entered.size == 0:
+        raise MeasureError(f"VOUT never reaches 98 % of its final {final:.4f} V")
+    dip = largest_fall(time, vout, ENABLE_TIME, time[entered[0]])
+
+    # driver nodes once READY is high
+    released = np.nonzero(ready > supply / 2)[0]
+    if released.size == 0 or released[0] == 0 or time[released[0]] < ENABLE_TIME:
+        raise MeasureError("READY does not rise after EN")
+    after = slice(released[0], None)
+    return {"settle_us": settle * 1e6, "final_v": final, "dip_mv": dip * 1e3,
+            "ready_us": (time[released[0]] - ENABLE_TIME) * 1e6,
+            "deto_max_v": float(np.max(deto[after])), "deto_min_v": float(np.min(deto[after])),
+            "pullu_min_v": float(np.min(pullu[after])), "pullu_drive_v": float(supply - np.min(pullu[after]))}
 
 
 def load_edges(time, load):
