@@ -96,8 +96,13 @@ power-up with EN low (see the operating point notes), so it gives a figure at ev
 (14 fF), which swing by VIN as the bias starts, and only the shifter's narrow load PMOS holds EN_HV high. In
 the first run with the extracted core (``signoff sim signoff/ldo.toml stress startup bias -j 8``) EN_HV rose
 0.43 V above VIN 155 ns after EN at every corner, and the shifter's pull-down saw 4.03 V from drain to gate.
-The shifter now carries about 0.45 pF of thick-oxide gate from its output to ground (XMhold), which is
-inverted while the output is high, and EN_HV then stays within 0.11 V of VIN.
+The shifter then got about 0.45 pF of thick-oxide gate from its output to ground (XMhold), which is
+inverted while the output is high. With it EN_HV still rose 0.152 V above VIN at tt on the extracted core
+(``signoff sim signoff/ldo.toml stress --corner tt``), and 0.11 V is the schematic's figure only. XMhold is
+now 20 um by 10 um (about 0.9 pF), which gives 0.092 V on the extracted core at tt. EN_HV is held by a
+PMOS in triode, so no finite hold keeps it at VIN against rising neighbours. The couplings that remain
+are core wiring (READY 18 fF, SRB 14 fF, PB 14 fF in the extraction), and shielding EN_HV in the drawn
+core, or routing READYB and SR beside it so their falling edges cancel, is what removes them.
 
 **SU above VIN.** SU, the gate of the kick device XM12, is held at VIN by XM9 while disabled and by the weak
 pull-up XM10 (0.3 to 4 uA) once EN_HV turns XM9 off. Between 1.04 and 1.10 us, while EN_HV passes XM9's
@@ -203,3 +208,42 @@ pending list. Their limits are unchanged, and the circuits were not changed for 
 the gate release after the soft-start ramp has begun or keep XCu's kick off DETU, hold NB and P1 during the
 enable edge, hold the trim lines at VIN against the mux gates, and let the disabled state converge at
 slow_cold with VIN at 3.6 V.
+
+Results of the start-up order change
+------------------------------------
+
+Three devices were added to ldo_bias and XMhold was doubled in ldo_shifter. XM23 ends the start-up kick
+once IBIAS_N carries about its settled current (see the start-up order note), XCsu holds SU, and XM24
+holds READY low while EN_HVB is high. On the schematic
+(``signoff sim signoff/ldo.toml bias startup stress regulation --schematic -j 2``) SU rises at most 28 mV
+above VIN at tt, against 0.170 V before, and the terminal and excursion figures are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - terminal_max_v
+     - rail_excursion_v
+     - Worst devices
+   * - tt
+     - 3.645 V, missed
+     - 0.041 V, met
+     - xbias.xm11 drain to gate (SU against NB 45 mV below ground), then xpass.xmdeto, xmrdn and xmoffd
+       (RDB and DETO 22 to 24 mV above VIN at 1.14 us)
+   * - slow_cold
+     - 3.652 V, missed
+     - 0.047 V, met
+     - xbias.xm11, xpass.xmdeto, xbias.xm23 and xm12 (SU 22 mV above VIN)
+   * - fast_hot
+     - 3.636 V, missed
+     - 0.032 V, met
+     - xbias.xm11, xpass.xmpass source to drain (VOUT 27 mV below ground), xpass.xmrdn and xmoffd
+
+Every net that a PMOS holds at VIN rises above VIN by whatever its neighbours couple into it, so any
+such excursion misses the row. In the load step run the trim lines T0B to T2B rise 1.4 to 2.9 mV above
+VIN on the schematic at tt, through the channels of the mux switches that they hold on, and the row
+cannot be met while a trim line sits at VIN. The driver's nodes RDB, DETO and PULLU belong to the
+driver. With these changes the ldo_core schematic no longer matches its drawn view, so the extracted
+benches stop until the layout follows (``build/extracted/ldo_core_merged.spice is not an extraction of
+this cell``). A divider switch at 3.617 V during a DVDD ramp was not reproduced here, because no bench
+of the project ramps DVDD with VIN at 3.6 V.

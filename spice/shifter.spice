@@ -24,9 +24,10 @@ XMkc OUTB OUT GND GND sg13_hv_nmos w=0.3u l=2u ng=1 $ weak keeper, about 1/20 of
 * output hold
 * Inside ldo_core the EN_HV wire runs beside READY, SRB and PB, about 50 fF in all, which
 * swing by VIN as the bias starts; against the weak pull-up alone they lifted EN_HV 0.43 V
-* above VIN. About 0.45 pF of gate to ground, inverted while OUT is high, keeps the kick
-* near a tenth of VIN. It also leans OUT low at power-up, the default it needs.
-XMhold GND OUT GND GND sg13_hv_nmos w=10u l=10u ng=1 $ about 0.45 pF of thick-oxide gate
+* above VIN, and 0.45 pF of gate still left 0.15 V on the extracted core. About 0.9 pF of gate
+* to ground, inverted while OUT is high, brings that to 0.09 V. It also leans OUT low at
+* power-up, the default it needs.
+XMhold GND OUT GND GND sg13_hv_nmos w=20u l=10u ng=2 $ about 0.9 pF of thick-oxide gate
 
 * wire loads
 XCwo OUT GND cparasitic c=5f $ latch to output pin

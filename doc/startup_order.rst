@@ -1,0 +1,94 @@
+Start-up order and the dip during the rise
+==========================================
+
+The start-up bench prints the largest fall of VOUT below its own running peak, from EN until VOUT
+first reaches 98 % of its final value (``dip_mv``), READY's delay after EN (``ready_us``), and the
+extremes of the overshoot detector's gate DETO and of the pull-up's diode node PULLU once READY is
+high. The project row ``startup_dip`` holds ``dip_mv`` to 10 mV at 0 and 10 mA at every corner.
+
+Causes
+------
+
+Each cause was read from the saved waveforms of the start-up deck at tt with VIN 3.6 V.
+
+**The reference line overshoots at READY.** The start-up kick charged IBIAS_N (28 pF of EA sink gates)
+through the inflated copy XM5 and ran until the multiplier pulled SU down. READY then rose 0.17 us after
+EN with IBIAS_N at 1.21 V against 0.70 V settled, so the EA's output sinks, with their cascode gate NCB
+overshooting too, pulled the pass gate from VIN to 2.75 V within 50 ns. This is faster than XMready can
+hold the gate even with its release delayed, so VOUT jumped to 0.53 V while 2·VREF_SS was 0.05 V. The
+overshoot detector then held the gate up and VOUT fell back until the ramp caught it (a fall of 172 mV
+at tt and 3.3 V, 211 mV at 10 mA).
+
+**The driver's detectors chatter through the ramp.** Once VOUT follows the ramp it rises in steps of
+0.34 us: a fast rise lifts DETO, the pull-up takes the gate back up, VOUT falls, the undershoot detector
+reads the fall as an undershoot and the pull-down takes the gate down again. The error amplifier is
+saturated throughout (VFB 0.12 V below VREF_SS at 6.3 us), and each step falls 30 to 48 mV. The same
+steps are seen before any change of this note, so they are the larger part of every figure below.
+
+**The amplifier regulates near 0.2 V at a zero reference.** With VREF_SS held at ground for 2.5 us
+longer (a probe with RC-delayed soft-start switches), the amplifier still took VOUT to 0.16 to 0.20 V as
+soon as its cascode bias NCB arrived, about 1.9 us after EN.
+
+Fix kept
+--------
+
+XM23 in ldo_bias (4 um by 2 um, gate on IBIAS_N, drain on SU) ends the kick as soon as the reference line
+carries about its settled current, and XCsu (cap_cmim, 8 um by 8 um) holds SU. IBIAS_N now peaks at
+0.73 V, READY rises with the bias current at 4.9 (tt), 0.91 (slow_cold) and 3.1 (fast_hot) times its
+settled value instead of 10.5, and the 0.5 V jump is gone. Because ldo_bias is part of the drawn core,
+these figures come from the schematic
+(``signoff sim signoff/ldo.toml bias startup stress regulation --schematic -j 2``).
+
+.. list-table:: Start-up, schematic, with XM23, XCsu and XM24
+   :header-rows: 1
+
+   * - Corner
+     - dip_mv at 0 / 10 mA
+     - settle_us at 0 / 10 mA
+     - peak_v at 0 mA
+     - pullu_min_v at 0 mA
+   * - tt
+     - 50.2 / 88.3
+     - 10.42 / 10.51
+     - 1.2095
+     - 2.354
+   * - slow_cold
+     - 42.2 / 25.7
+     - 13.48 / 12.54
+     - 1.2037
+     - 0.890
+   * - fast_hot
+     - 21.9 / 81.0
+     - 8.67 / 8.68
+     - 1.2169
+     - 2.788
+
+At tt and VIN 3.6 V (``--at vdd=3.6 --schematic``) the earlier draw of XM23 (without XCsu and XM24) gave
+48.1 and 65.8 mV. On the extracted core of this branch's start, ``signoff sim signoff/ldo.toml startup``
+gave 171.9 and 211.0 mV at tt, 40.1 and 27.9 mV at slow_cold, and 58.9 and 137.6 mV at fast_hot. The row
+``startup_dip`` is therefore missed, and stands in the pending list.
+
+Attempts not kept
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Seen (schematic, tt, VIN 3.6 V, 0 mA)
+     - Why not kept
+   * - XMready and the soft-start switches released through RC delays of about 0.4 and 0.6 us
+     - the gate still fell to 3.09 V within 80 ns of READY, with XMready not yet off; dip 65 mV
+     - the amplifier's pull-down outruns the pull-up, so a delay alone cannot order the release
+   * - a gate pre-bias: a 1/30 replica of the pass device (40 um) sensing 100 nA, which gates a 5 uA sink
+       from NBIAS onto the gate, armed from READY
+     - the sink did not act for 0.6 us, because NBIAS, the driver's own bias, settles about 1 us after
+       READY; the gate moved only when NCB arrived; dip 47 mV
+     - no effect on the figure, and a standing sink on the gate would add to the driver's own rows
+   * - a two-pole soft-start (300 kohm and 5 pF, then 1.2 Mohm and 1.25 pF), so the ramp starts flat and
+       stays below 0.3 V/us of VOUT
+     - the detectors chattered as before; dip 47 mV; settle_us 12.97 against 10.42
+     - no gain, and 2.5 us slower
+
+A pre-bias that works must be fed from a bias that is up at READY, and the steps during the ramp can only
+go once the detectors no longer read a ramp-rate rise or fall as a load step.
