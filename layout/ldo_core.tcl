@@ -68,6 +68,10 @@ device nmos 0.5 0.6 1 {SRB GND} SR GND
 device nmos 0.5 0.6 1 {READYB GND} SRB GND
 device nmos 0.5 0.6 1 {READY GND} READYB GND
 
+# XM23, which ends the kick at the reference line's settled current, and XM24, READY's hold
+device nmos 4 2 1 {SU GND} IBIAS_N GND
+device nmos 1 0.6 1 {READY GND} EN_HVB GND
+
 # XM27, the EN_HVB balance capacitance, in two halves
 device pmos 10 12.5 1 {VIN VIN} EN_HVB VIN
 device pmos 10 12.5 1 {VIN VIN} EN_HVB VIN
@@ -151,6 +155,29 @@ rect metal4 [expr {$casc_x - 0.2}] [expr {$casc_y - 0.2}] [expr {$casc_x + 0.2}]
 rect metal5 [expr {$casc_x - 0.6}] [expr {$casc_y - 0.6}] [expr {$casc_x + 0.6}] [expr {$casc_y + 0.6}]
 rect via4 [expr {$casc_x - 0.15}] [expr {$casc_y - 0.15}] [expr {$casc_x + 0.15}] [expr {$casc_y + 0.15}]
 rect via5 [expr {$casc_x - 0.4}] [expr {$casc_y - 0.4}] [expr {$casc_x + 0.4}] [expr {$casc_y + 0.4}]
+
+# XCsu left of the trunks, under Cc's top-plate strap, bottom plate on GND and top plate on SU
+set su_x [dict get $trunks SU]
+set gnd_x [dict get $trunks GND]
+set su_x2 [expr {$trunk_x - 1.0}]
+set su_y2 [expr {$cc_top - 8.0}]
+box values [snap [expr {$su_x2 - 9.2}]] [snap [expr {$su_y2 - 9.2}]] [snap [expr {$su_x2 - 9.2}]] [snap [expr {$su_y2 - 9.2}]]
+magic::gencell sg13g2::cap_cmim csu w 8 l 8 wmax 75 lmax 75
+lassign [box values] x1 y1 x2 y2
+
+# take the bottom plate to the GND trunk on Metal5
+set gnd_y [expr {$y1 + 1.5}]
+rect metal5 [expr {$x2 - 0.5}] [expr {$gnd_y - 0.4}] [expr {$gnd_x + 0.6}] [expr {$gnd_y + 0.4}]
+rect metal4 [expr {$gnd_x - 0.2}] [expr {$gnd_y - 0.2}] [expr {$gnd_x + 0.2}] [expr {$gnd_y + 0.2}]
+rect via4 [expr {$gnd_x - 0.15}] [expr {$gnd_y - 0.15}] [expr {$gnd_x + 0.15}] [expr {$gnd_y + 0.15}]
+
+# take the top plate to the SU trunk on TopMetal1
+set su_y [expr {$y1 + 5.5}]
+rect metal6 [expr {$x2 - 3.0}] [expr {$su_y - 1.0}] [expr {$su_x + 1.0}] [expr {$su_y + 1.0}]
+rect metal4 [expr {$su_x - 0.2}] [expr {$su_y - 0.2}] [expr {$su_x + 0.2}] [expr {$su_y + 0.2}]
+rect metal5 [expr {$su_x - 0.6}] [expr {$su_y - 0.6}] [expr {$su_x + 0.6}] [expr {$su_y + 0.6}]
+rect via4 [expr {$su_x - 0.15}] [expr {$su_y - 0.15}] [expr {$su_x + 0.15}] [expr {$su_y + 0.15}]
+rect via5 [expr {$su_x - 0.4}] [expr {$su_y - 0.4}] [expr {$su_x + 0.4}] [expr {$su_y + 0.4}]
 
 # check Magic's own rules, then write the GDS
 select top cell
