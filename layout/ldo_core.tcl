@@ -114,11 +114,22 @@ set base $last_x
 set step [expr {$last_height - 0.1}]
 set x [expr {$base + 6.0}]
 set x [place_at $x $step pmos 1 0.5 2 {PB VIN SU} EN_HV VIN]
-set x [place_at [expr {$x + 1.5}] $step pmos 1 0.5 2 {SR VIN READY} {EN_HV READYB} VIN]
-set x [place_at [expr {$x + 1.5}] $step pmos 1 0.5 2 {SRB VIN READYB} {SR SRB} VIN]
+set x [place_at [expr {$x + 1.5}] $step pmos 1 0.5 1 {SR VIN} EN_HV VIN]
+set x [place_at [expr {$x + 1.5}] $step pmos 1 0.5 1 {READY RL} READYB VIN]
+set x [place_at [expr {$x + 1.5}] $step pmos 1 0.5 1 {SRB SL} SR VIN]
 
-# NMOS mirror XM3, XM6 and XM4 in one device, then XM11
+# NMOS mirror XM3, XM6 and XM4 in one device
 device nmos 4 8 4 {NB GND IBP GND PB} NB GND
+
+# XM16 and the current limiters XM25 and XM26 of the READY and SRB pull-ups, on top of
+# the mirror and clear of its well by 2.5 um, with their stubs between the mirror's
+set base $last_x
+set step [expr {$last_height + 2.5}]
+set x [place_at [expr {$base + 3.5}] $step pmos 1 0.5 1 {READYB VIN} SRB VIN]
+set x [place_at [expr {$x + 1.5}] $step pmos 0.5 10 1 {RL VIN} GND VIN]
+set x [place_at [expr {$x + 1.5}] $step pmos 0.5 10 1 {SL VIN} GND VIN]
+
+# XM11
 device nmos 8 8 4 {SU GND SU GND SU} NB GND
 
 # ring the whole bias generator with a p+ tap on GND

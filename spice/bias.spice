@@ -73,12 +73,17 @@ XM19 SR IBIAS_N GND GND sg13_hv_nmos w=10u l=10u ng=1 $ 0.95 uA, so READY trips 
 XM20 SR EN_HV VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 
 * ready buffers
-XM14 SRB SR VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+XM14 SRB SR SL VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XM15 SRB SR GND GND sg13_hv_nmos w=0.5u l=0.6u ng=1
 XM16 READYB SRB VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XM17 READYB SRB GND GND sg13_hv_nmos w=0.5u l=0.6u ng=1
-XM21 READY READYB VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+XM21 READY READYB RL VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XM22 READY READYB GND GND sg13_hv_nmos w=0.5u l=0.6u ng=1
+* The rising edges of SRB and READY couple into EN_HV and into the driver's nodes that READY
+* releases, which only weak PMOS hold at VIN, so both pull-ups are slowed by a current limiter
+* whose gate sits on ground. A long switch instead coupled READYB's edge into READY.
+XM25 RL GND VIN VIN sg13_hv_pmos w=0.5u l=10u ng=1 $ READY rise
+XM26 SL GND VIN VIN sg13_hv_pmos w=0.5u l=10u ng=1 $ SRB rise
 * While VIN ramps with DVDD absent, the buffers stay undecided below about 0.8 V and READY
 * floated to 0.4 V, which released the driver's pull-down. EN_HVB follows VIN there, so XM24
 * holds READY low whenever the macro is disabled.
