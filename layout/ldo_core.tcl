@@ -139,7 +139,7 @@ set y [endrow]
 # route, then label the ports on their metal4 trunks at the top edge
 set ports {VIN GND EN_HV EN_HVB VREF_SS VFB GATE VOUT READY READYB IBP}
 set trunk_x [expr {$right_edge + 1.0}]
-set trunks [route $trunk_x $ports $y]
+set trunks [route $trunk_x $ports $y {KICK}]
 foreach net $ports {
     if {![dict exists $trunks $net]} continue
     set x [dict get $trunks $net]
@@ -167,28 +167,11 @@ rect metal5 [expr {$casc_x - 0.6}] [expr {$casc_y - 0.6}] [expr {$casc_x + 0.6}]
 rect via4 [expr {$casc_x - 0.15}] [expr {$casc_y - 0.15}] [expr {$casc_x + 0.15}] [expr {$casc_y + 0.15}]
 rect via5 [expr {$casc_x - 0.4}] [expr {$casc_y - 0.4}] [expr {$casc_x + 0.4}] [expr {$casc_y + 0.4}]
 
-# XCsu left of the trunks, under Cc's top-plate strap, bottom plate on GND and top plate on SU
-set su_x [dict get $trunks SU]
-set gnd_x [dict get $trunks GND]
-set su_x2 [expr {$trunk_x - 1.0}]
-set su_y2 [expr {$cc_top - 8.0}]
-box values [snap [expr {$su_x2 - 9.2}]] [snap [expr {$su_y2 - 9.2}]] [snap [expr {$su_x2 - 9.2}]] [snap [expr {$su_y2 - 9.2}]]
-magic::gencell sg13g2::cap_cmim csu w 8 l 8 wmax 75 lmax 75
-lassign [box values] x1 y1 x2 y2
-
-# take the bottom plate to the GND trunk on Metal5
-set gnd_y [expr {$y1 + 1.5}]
-rect metal5 [expr {$x2 - 0.5}] [expr {$gnd_y - 0.4}] [expr {$gnd_x + 0.6}] [expr {$gnd_y + 0.4}]
-rect metal4 [expr {$gnd_x - 0.2}] [expr {$gnd_y - 0.2}] [expr {$gnd_x + 0.2}] [expr {$gnd_y + 0.2}]
-rect via4 [expr {$gnd_x - 0.15}] [expr {$gnd_y - 0.15}] [expr {$gnd_x + 0.15}] [expr {$gnd_y + 0.15}]
-
-# take the top plate to the SU trunk on TopMetal1
-set su_y [expr {$y1 + 5.5}]
-rect metal6 [expr {$x2 - 3.0}] [expr {$su_y - 1.0}] [expr {$su_x + 1.0}] [expr {$su_y + 1.0}]
-rect metal4 [expr {$su_x - 0.2}] [expr {$su_y - 0.2}] [expr {$su_x + 0.2}] [expr {$su_y + 0.2}]
-rect metal5 [expr {$su_x - 0.6}] [expr {$su_y - 0.6}] [expr {$su_x + 0.6}] [expr {$su_y + 0.6}]
-rect via4 [expr {$su_x - 0.15}] [expr {$su_y - 0.15}] [expr {$su_x + 0.15}] [expr {$su_y + 0.15}]
-rect via5 [expr {$su_x - 0.4}] [expr {$su_y - 0.4}] [expr {$su_x + 0.4}] [expr {$su_y + 0.4}]
+# XCsu, XCkn and XCps of ldo_bias left of the trunks, under Cc's top-plate strap
+set mim_x2 [expr {$trunk_x - 1.0}]
+set mim_y [mim csu 8 SU GND $mim_x2 [expr {$cc_top - 8.0}] $trunks]
+set mim_y [mim ckn 8 KICK NB $mim_x2 [expr {$mim_y - 2.0}] $trunks]
+mim cps 4 SU PB $mim_x2 [expr {$mim_y - 2.0}] $trunks
 
 # check Magic's own rules, then write the GDS
 select top cell

@@ -301,7 +301,7 @@ proc endrow {} {
 # Route every net: metal4 stubs up to its metal3 track, tracks right to the metal4 trunks,
 # trunks up to the top. Nets of one row that are no port end on their track. Metal5 and
 # above are left to Cc.
-proc route {trunk_x ports top} {
+proc route {trunk_x ports top {extra {}}} {
     global terminals tracks
     set rows_of {}
     foreach term $terminals {
@@ -317,6 +317,13 @@ proc route {trunk_x ports top} {
             dict set trunk_of $net [expr {$trunk_x + $j * 0.7}]
             incr j
         }
+    }
+
+    # trunks asked for by name go to the right of the others
+    foreach net $extra {
+        if {[dict exists $trunk_of $net]} continue
+        dict set trunk_of $net [expr {$trunk_x + $j * 0.7}]
+        incr j
     }
     set xmins {}
     set xmaxs {}
@@ -350,4 +357,31 @@ proc route {trunk_x ports top} {
         vline metal4 [dict get $trunk_of $net] [tcl::mathfunc::min {*}$ys] $top 0.15
     }
     return $trunk_of
+}
+
+# Place a square cap_cmim with its upper right corner at a point and tie its plates to two
+# trunks: the bottom plate on Metal5 near its lower edge, the top plate on TopMetal1 across
+# its middle. Returns the lower edge.
+proc mim {name w top_net bottom_net x2 y2 trunks} {
+    set size [expr {$w + 1.2}]
+    box values [snap [expr {$x2 - $size}]] [snap [expr {$y2 - $size}]] [snap [expr {$x2 - $size}]] [snap [expr {$y2 - $size}]]
+    magic::gencell sg13g2::cap_cmim $name w $w l $w wmax 75 lmax 75
+    lassign [box values] x1 y1 x2 y2
+
+    # bottom plate to its trunk on Metal5
+    set bottom_x [dict get $trunks $bottom_net]
+    set y [expr {$y1 + 0.5}]
+    rect metal5 [expr {$x2 - 0.5}] [expr {$y - 0.4}] [expr {$bottom_x + 0.6}] [expr {$y + 0.4}]
+    rect metal4 [expr {$bottom_x - 0.2}] [expr {$y - 0.2}] [expr {$bottom_x + 0.2}] [expr {$y + 0.2}]
+    rect via4 [expr {$bottom_x - 0.15}] [expr {$y - 0.15}] [expr {$bottom_x + 0.15}] [expr {$y + 0.15}]
+
+    # top plate to its trunk on TopMetal1
+    set top_x [dict get $trunks $top_net]
+    set y [expr {$y1 + $size / 2.0 + 0.3}]
+    rect metal6 [expr {$x2 - 3.0}] [expr {$y - 1.0}] [expr {$top_x + 1.0}] [expr {$y + 1.0}]
+    rect metal4 [expr {$top_x - 0.2}] [expr {$y - 0.2}] [expr {$top_x + 0.2}] [expr {$y + 0.2}]
+    rect metal5 [expr {$top_x - 0.6}] [expr {$y - 0.6}] [expr {$top_x + 0.6}] [expr {$y + 0.6}]
+    rect via4 [expr {$top_x - 0.15}] [expr {$y - 0.15}] [expr {$top_x + 0.15}] [expr {$y + 0.15}]
+    rect via5 [expr {$top_x - 0.4}] [expr {$y - 0.4}] [expr {$top_x + 0.4}] [expr {$y + 0.4}]
+    return $y1
 }
