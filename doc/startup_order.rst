@@ -90,5 +90,41 @@ Attempts not kept
      - the detectors chattered as before; dip 47 mV; settle_us 12.97 against 10.42
      - no gain, and 2.5 us slower
 
+Extracted core
+--------------
+
+With XM23 to XM26, XCsu, XCkn and XCps drawn, ``signoff sim signoff/ldo.toml startup --corner X -j 2``
+on the extracted core gave these figures:
+
+.. list-table:: Start-up, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - dip_mv at 0 / 10 mA
+     - settle_us at 0 / 10 mA
+     - ready_us
+     - peak_v at 0 mA
+   * - tt
+     - 65.1 / 80.6
+     - 11.18 / 10.60
+     - 0.28
+     - 1.2095
+   * - slow_cold
+     - 59.3 / 12.1
+     - 17.25 / 12.79
+     - 0.68
+     - 1.2057
+   * - fast_hot
+     - 37.0 / 63.4
+     - 8.71 / 8.82
+     - 0.29
+     - 1.2168
+
+The start-up time at slow_cold and 0 mA (17.25 us against the 20 us limit) is 3.8 us longer than the
+schematic's figure above. The READY limiters account for 0.22 us of READY's delay there. The rest was
+not traced. In the core start-up bench at slow_cold the driver's pull-up fires through the whole ramp
+(PULLU falls from 1.78 to about 1.0 V every 2 us), and CASC, which has no DC path while disabled and
+sits at 1.78 V, falls to ground as the sinks start and pulls VOUT through Cc to 0.19 V below ground.
+
 A pre-bias that works must be fed from a bias that is up at READY, and the steps during the ramp can only
 go once the detectors no longer read a ramp-rate rise or fall as a load step.

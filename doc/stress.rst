@@ -247,3 +247,101 @@ driver. With these changes the ldo_core schematic no longer matches its drawn vi
 benches stop until the layout follows (``build/extracted/ldo_core_merged.spice is not an extraction of
 this cell``). A divider switch at 3.617 V during a DVDD ramp was not reproduced here, because no bench
 of the project ramps DVDD with VIN at 3.6 V.
+
+Results on the extracted core
+-----------------------------
+
+Once XM23, XM24 and XCsu were drawn, ``signoff sim signoff/ldo.toml stress --corner tt -j 2`` on the
+extracted core gave 3.7006 V and 0.094 V at tt. Every excursion came from the enable edge, and the wiring
+of the drawn core made each one larger than on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Excursion at tt
+     - Cause
+   * - NB
+     - 94 mV below ground, 58 ns after EN
+     - EN_HVB's fall (16.5 fF of wire) and then the kick's 1.4 V fall of PB (26 fF of wire and XM4),
+       while neither XM8 nor the diode XM3 holds NB
+   * - SU
+     - 64 mV above VIN, 86 ns after EN
+     - the rise of NB (22 fF of wire and XM11) and of IBIAS_N (16 fF and XM23) once XM9 is off
+   * - EN_HV
+     - 88 mV above VIN, at READY
+     - the rising edges of READY (16.6 fF) and SRB (15.7 fF)
+   * - READY
+     - 75 mV below ground, at READY
+     - READYB's fall through XM21 and XM22
+   * - PULLU, SW, RDB in the driver
+     - 15 to 16 mV above VIN, at READY
+     - READY's rise through the gates of XMoffu, XMswr and XMrdp that held them at VIN
+
+The attempts below were run at tt with the same command. The probes marked "not drawn" changed the
+schematic and the extracted netlist alike by hand, so their wiring is that of the layout before the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - terminal_max_v, excursions
+     - Kept
+   * - XM21 and XM14 at L = 10 um (not drawn)
+     - 3.782 V; EN_HV 36 mV, but READYB's edge coupled through the long XM21 took READY 0.18 V below ground
+     - no
+   * - current limiters of 0.5/10 um with their gates on a rail in the sources of XM21 and XM14, and one
+       in the source of XM17 (not drawn)
+     - 3.701 V (NB); EN_HV 20 mV, READY and the driver's nodes within 12 mV
+     - no, the third limiter did not fit the area goal
+   * - the same without the XM17 limiter, at L = 4 um (not drawn)
+     - 3.701 V (NB); EN_HV 44 mV, READY 46 mV below ground
+     - no
+   * - XM25 and XM26, limiters of 0.5/10 um for XM21 and XM14, drawn on top of the NMOS mirror
+     - 3.701 V (NB); EN_HV 27 mV, the driver's nodes within 12 mV
+     - yes
+   * - XCkn (8 x 8 um) from KICK to NB, which rises as PB falls, and XCsu at 12 x 12 um (not drawn)
+     - 3.649 V (SU 49 mV); NB 25 mV below ground
+     - no
+   * - XCkn and XCps (4 x 4 um) from SU to PB, with XCsu at 8 x 8 um (not drawn)
+     - 3.645 V (SU 45 mV); NB 25 mV below ground
+     - drawn, see the next two rows
+   * - XCkn and XCps drawn, KICK's trunk beside SU's
+     - 3.665 V (SU 65 mV, with 18 fF of KICK wire on SU)
+     - no
+   * - XCkn and XCps drawn, KICK's trunk at the right of the others
+     - 3.657 V (SU 57 mV)
+     - yes
+
+XCps lets PB's fall lower SU while XM9 still holds it, which leaves SU room for the rise of NB and
+IBIAS_N that follows. The figures of the kept circuit at VIN 3.6 V, from
+``signoff sim signoff/ldo.toml stress --corner X -j 2`` on the extracted core, are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - terminal_max_v
+     - rail_excursion_v
+     - Worst devices and next nets
+   * - tt
+     - 3.657 V, missed
+     - 0.057 V, met
+     - xbias.xm23, xm12 and xm11 (SU 57 mV above VIN, 86 ns after EN); then EN_HV 27 mV above VIN,
+       NB 25 mV and VOUT 22 mV below ground
+   * - slow_cold
+     - 3.656 V, missed
+     - 0.056 V, met
+     - xbias.xm23 (SU 56 mV); then EN_HV 30 mV, VOUT 16 mV below ground
+   * - fast_hot
+     - 3.652 V, missed
+     - 0.052 V, met
+     - xbias.xm23 (SU 52 mV); then NB 32 mV and VOUT 32 mV below ground
+
+The row stays missed by 52 to 57 mV. Once SU is held, EN_HV (27 to 30 mV), NB (25 to 32 mV), VOUT
+below ground through the driver and the amplifier, and the trim lines at the load edges decide it, so a
+net held at VIN by a PMOS, or at ground by an NMOS, must not move at all. SU's remaining rise is mostly
+wire (NB 22 fF, IBIAS_N 16 fF, KICK 11 fF), so moving SU's track away from those three in the middle
+and bias rows is the next step. At tt with the kept circuit, ``signoff sim signoff/ldo.toml bias startup
+regulation --corner tt -j 2`` gave READY once at 0.28 us with the bias at 6.3 times its settled current,
+VOUT 1.2081 V, and start-up within 11.18 us with a 1.2095 V peak.
