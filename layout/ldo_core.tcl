@@ -61,11 +61,13 @@ device nmos 5.2 10 2 {PD GND PCB} IBIAS_N GND
 place_at [expr {$last_x + 2.2}] [expr {$last_height - 0.1}] nmos 1 20 1 {NCB GND} NCB GND
 
 # bias switches, kick and ready buffers of ldo_bias
-device nmos 1 3 1 {KICK GND} SU GND
+# XM12 comes after the ready buffers, so that SU's track lies between READYB and READY, which
+# switch only once SU is down, and not beside KICK and NB, which rise while SU is held weakly.
 device nmos 1 0.6 1 {NB GND} EN_HVB GND
 device nmos 1 0.6 1 {PB KICK} EN_HV GND
 device nmos 0.5 0.6 1 {SRB GND} SR GND
 device nmos 0.5 0.6 1 {READYB GND} SRB GND
+device nmos 1 3 1 {KICK GND} SU GND
 device nmos 0.5 0.6 1 {READY GND} READYB GND
 
 # XM23, which ends the kick at the reference line's settled current, and XM24, READY's hold
