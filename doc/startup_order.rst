@@ -105,23 +105,23 @@ on the extracted core gave these figures:
      - ready_us
      - peak_v at 0 mA
    * - tt
-     - 65.1 / 80.6
-     - 11.18 / 10.60
+     - 58.1 / 75.7
+     - 11.19 / 10.60
      - 0.28
      - 1.2095
    * - slow_cold
-     - 59.3 / 12.1
-     - 17.25 / 12.79
-     - 0.68
-     - 1.2057
+     - 59.4 / 11.8
+     - 17.48 / 12.79
+     - 0.70
+     - 1.2059
    * - fast_hot
-     - 37.0 / 63.4
-     - 8.71 / 8.82
+     - 36.8 / 59.0
+     - 8.72 / 8.83
      - 0.29
      - 1.2168
 
-The start-up time at slow_cold and 0 mA (17.25 us against the 20 us limit) is 3.8 us longer than the
-schematic's figure above. The READY limiters account for 0.22 us of READY's delay there. The rest was
+The start-up time at slow_cold and 0 mA (17.48 us against the 20 us limit) is 4.0 us longer than the
+schematic's figure above. The READY limiters account for about 0.2 us of READY's delay there (0.70 us against 0.46 us). The rest was
 not traced. In the core start-up bench at slow_cold the driver's pull-up fires through the whole ramp
 (PULLU falls from 1.78 to about 1.0 V every 2 us), and CASC, which has no DC path while disabled and
 sits at 1.78 V, falls to ground as the sinks start and pulls VOUT through Cc to 0.19 V below ground.

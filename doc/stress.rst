@@ -310,7 +310,10 @@ schematic and the extracted netlist alike by hand, so their wiring is that of th
      - 3.665 V (SU 65 mV, with 18 fF of KICK wire on SU)
      - no
    * - XCkn and XCps drawn, KICK's trunk at the right of the others
-     - 3.657 V (SU 57 mV)
+     - 3.657 V (SU 57 mV, with 22 fF of NB wire and 11 fF of KICK wire on SU)
+     - yes
+   * - XM12 placed after the ready buffers, so that SU's middle-row track lies between READYB and READY
+     - 3.628 V (EN_HV 28 mV); SU 27 mV, NB 6 fF on SU
      - yes
 
 XCps lets PB's fall lower SU while XM9 still holds it, which leaves SU room for the rise of NB and
@@ -325,23 +328,24 @@ IBIAS_N that follows. The figures of the kept circuit at VIN 3.6 V, from
      - rail_excursion_v
      - Worst devices and next nets
    * - tt
-     - 3.657 V, missed
-     - 0.057 V, met
-     - xbias.xm23, xm12 and xm11 (SU 57 mV above VIN, 86 ns after EN); then EN_HV 27 mV above VIN,
-       NB 25 mV and VOUT 22 mV below ground
+     - 3.628 V, missed
+     - 0.028 V, met
+     - the EN shifter and xbias.xm13 (EN_HV 28 mV above VIN at READY); then SU 27 mV above VIN, NB
+       26 mV and VOUT 22 mV below ground
    * - slow_cold
-     - 3.656 V, missed
-     - 0.056 V, met
-     - xbias.xm23 (SU 56 mV); then EN_HV 30 mV, VOUT 16 mV below ground
+     - 3.631 V, missed
+     - 0.031 V, met
+     - xsh_en.xmdc (EN_HV 31 mV at READY); then SU 27 mV, VOUT 17 mV below ground
    * - fast_hot
-     - 3.652 V, missed
-     - 0.052 V, met
-     - xbias.xm23 (SU 52 mV); then NB 32 mV and VOUT 32 mV below ground
+     - 3.635 V, missed
+     - 0.033 V, met
+     - xbias.xm11 (NB 33 mV below ground, 20 ns after EN); then VOUT 32 mV below ground
 
-The row stays missed by 52 to 57 mV. Once SU is held, EN_HV (27 to 30 mV), NB (25 to 32 mV), VOUT
-below ground through the driver and the amplifier, and the trim lines at the load edges decide it, so a
-net held at VIN by a PMOS, or at ground by an NMOS, must not move at all. SU's remaining rise is mostly
-wire (NB 22 fF, IBIAS_N 16 fF, KICK 11 fF), so moving SU's track away from those three in the middle
-and bias rows is the next step. At tt with the kept circuit, ``signoff sim signoff/ldo.toml bias startup
-regulation --corner tt -j 2`` gave READY once at 0.28 us with the bias at 6.3 times its settled current,
-VOUT 1.2081 V, and start-up within 11.18 us with a 1.2095 V peak.
+The row stays missed by 28 to 35 mV. EN_HV (28 to 31 mV), SU (27 mV), NB (26 to 33 mV), VOUT below
+ground through the driver and the amplifier, and the trim lines at the load edges all decide it within a
+few millivolts of each other, so a net held at VIN by a PMOS, or at ground by an NMOS, must not move at
+all. EN_HV still takes the edges of READY (15 fF) and SRB (17 fF) and the rise of KICK (13 fF), and NB
+the fall of EN_HVB, so shielding those tracks is the next step in the layout. VOUT below ground comes
+from the driver and Cc, outside ldo_bias. At tt with the kept circuit, ``signoff sim signoff/ldo.toml bias startup
+regulation --corner tt -j 2`` gave READY once at 0.28 us with the bias at 6.0 times its settled current,
+VOUT 1.2081 V, and start-up within 11.19 us with a 1.2095 V peak.
