@@ -316,7 +316,7 @@ schematic and the extracted netlist alike by hand, so their wiring is that of th
      - 3.628 V (EN_HV 28 mV); SU 27 mV, NB 6 fF on SU
      - yes
 
-XCps lets PB's fall lower SU while XM9 still holds it, which leaves SU room for the rise of NB and
+XCps lets PB's fall lower SU while XM9 is turning off, which leaves SU room for the rise of NB and
 IBIAS_N that follows. The figures of the kept circuit at VIN 3.6 V, from
 ``signoff sim signoff/ldo.toml stress --corner X -j 2`` on the extracted core, are these:
 

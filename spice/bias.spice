@@ -65,8 +65,8 @@ XM13 PB EN_HV KICK GND sg13_hv_nmos w=1u l=0.6u ng=1
 XM12 KICK SU GND GND sg13_hv_nmos w=1u l=3u ng=1 $ below XM13, so KICK sits at ground while disabled
 * The kick pulls PB down 1.4 V just after EN_HVB has released NB, and nothing holds NB
 * then, so PB's wire and XM4 took NB 94 mV below ground on the drawn core. KICK rises as PB
-* falls, and XCkn returns that charge. XCps lets PB's fall lower SU while XM9 still holds
-* it, which leaves SU room for the rise of NB and IBIAS_N that follows.
+* falls, and XCkn returns that charge. XCps lets PB's fall lower SU while XM9 is turning
+* off, which leaves SU room for the rise of NB and IBIAS_N that follows.
 XCkn KICK NB cap_cmim w=8u l=8u $ about 0.1 pF
 XCps SU PB cap_cmim w=4u l=4u $ about 25 fF
 
