@@ -96,8 +96,13 @@ power-up with EN low (see the operating point notes), so it gives a figure at ev
 (14 fF), which swing by VIN as the bias starts, and only the shifter's narrow load PMOS holds EN_HV high. In
 the first run with the extracted core (``signoff sim signoff/ldo.toml stress startup bias -j 8``) EN_HV rose
 0.43 V above VIN 155 ns after EN at every corner, and the shifter's pull-down saw 4.03 V from drain to gate.
-The shifter now carries about 0.45 pF of thick-oxide gate from its output to ground (XMhold), which is
-inverted while the output is high, and EN_HV then stays within 0.11 V of VIN.
+The shifter then got about 0.45 pF of thick-oxide gate from its output to ground (XMhold), which is
+inverted while the output is high. With it EN_HV still rose 0.152 V above VIN at tt on the extracted core
+(``signoff sim signoff/ldo.toml stress --corner tt``), and 0.11 V is the schematic's figure only. XMhold is
+now 20 um by 10 um (about 0.9 pF), which gives 0.092 V on the extracted core at tt. EN_HV is held by a
+PMOS in triode, so no finite hold keeps it at VIN against rising neighbours. The couplings that remain
+are core wiring (READY 18 fF, SRB 14 fF, PB 14 fF in the extraction), and shielding EN_HV in the drawn
+core, or routing READYB and SR beside it so their falling edges cancel, is what removes them.
 
 **SU above VIN.** SU, the gate of the kick device XM12, is held at VIN by XM9 while disabled and by the weak
 pull-up XM10 (0.3 to 4 uA) once EN_HV turns XM9 off. Between 1.04 and 1.10 us, while EN_HV passes XM9's
@@ -203,3 +208,144 @@ pending list. Their limits are unchanged, and the circuits were not changed for 
 the gate release after the soft-start ramp has begun or keep XCu's kick off DETU, hold NB and P1 during the
 enable edge, hold the trim lines at VIN against the mux gates, and let the disabled state converge at
 slow_cold with VIN at 3.6 V.
+
+Results of the start-up order change
+------------------------------------
+
+Three devices were added to ldo_bias and XMhold was doubled in ldo_shifter. XM23 ends the start-up kick
+once IBIAS_N carries about its settled current (see the start-up order note), XCsu holds SU, and XM24
+holds READY low while EN_HVB is high. On the schematic
+(``signoff sim signoff/ldo.toml bias startup stress regulation --schematic -j 2``) SU rises at most 28 mV
+above VIN at tt, against 0.170 V before, and the terminal and excursion figures are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - terminal_max_v
+     - rail_excursion_v
+     - Worst devices
+   * - tt
+     - 3.645 V, missed
+     - 0.041 V, met
+     - xbias.xm11 drain to gate (SU against NB 45 mV below ground), then xpass.xmdeto, xmrdn and xmoffd
+       (RDB and DETO 22 to 24 mV above VIN at 1.14 us)
+   * - slow_cold
+     - 3.652 V, missed
+     - 0.047 V, met
+     - xbias.xm11, xpass.xmdeto, xbias.xm23 and xm12 (SU 22 mV above VIN)
+   * - fast_hot
+     - 3.636 V, missed
+     - 0.032 V, met
+     - xbias.xm11, xpass.xmpass source to drain (VOUT 27 mV below ground), xpass.xmrdn and xmoffd
+
+Every net that a PMOS holds at VIN rises above VIN by whatever its neighbours couple into it, so any
+such excursion misses the row. In the load step run the trim lines T0B to T2B rise 1.4 to 2.9 mV above
+VIN on the schematic at tt, through the channels of the mux switches that they hold on, and the row
+cannot be met while a trim line sits at VIN. The driver's nodes RDB, DETO and PULLU belong to the
+driver. With these changes the ldo_core schematic no longer matches its drawn view, so the extracted
+benches stop until the layout follows (``build/extracted/ldo_core_merged.spice is not an extraction of
+this cell``). A divider switch at 3.617 V during a DVDD ramp was not reproduced here, because no bench
+of the project ramps DVDD with VIN at 3.6 V.
+
+Results on the extracted core
+-----------------------------
+
+Once XM23, XM24 and XCsu were drawn, ``signoff sim signoff/ldo.toml stress --corner tt -j 2`` on the
+extracted core gave 3.7006 V and 0.094 V at tt. Every excursion came from the enable edge, and the wiring
+of the drawn core made each one larger than on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Excursion at tt
+     - Cause
+   * - NB
+     - 94 mV below ground, 58 ns after EN
+     - EN_HVB's fall (16.5 fF of wire) and then the kick's 1.4 V fall of PB (26 fF of wire and XM4),
+       while neither XM8 nor the diode XM3 holds NB
+   * - SU
+     - 64 mV above VIN, 86 ns after EN
+     - the rise of NB (22 fF of wire and XM11) and of IBIAS_N (16 fF and XM23) once XM9 is off
+   * - EN_HV
+     - 88 mV above VIN, at READY
+     - the rising edges of READY (16.6 fF) and SRB (15.7 fF)
+   * - READY
+     - 75 mV below ground, at READY
+     - READYB's fall through XM21 and XM22
+   * - PULLU, SW, RDB in the driver
+     - 15 to 16 mV above VIN, at READY
+     - READY's rise through the gates of XMoffu, XMswr and XMrdp that held them at VIN
+
+The attempts below were run at tt with the same command. The probes marked "not drawn" changed the
+schematic and the extracted netlist alike by hand, so their wiring is that of the layout before the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - terminal_max_v, excursions
+     - Kept
+   * - XM21 and XM14 at L = 10 um (not drawn)
+     - 3.782 V; EN_HV 36 mV, but READYB's edge coupled through the long XM21 took READY 0.18 V below ground
+     - no
+   * - current limiters of 0.5/10 um with their gates on a rail in the sources of XM21 and XM14, and one
+       in the source of XM17 (not drawn)
+     - 3.701 V (NB); EN_HV 20 mV, READY and the driver's nodes within 12 mV
+     - no, the third limiter did not fit the area goal
+   * - the same without the XM17 limiter, at L = 4 um (not drawn)
+     - 3.701 V (NB); EN_HV 44 mV, READY 46 mV below ground
+     - no
+   * - XM25 and XM26, limiters of 0.5/10 um for XM21 and XM14, drawn on top of the NMOS mirror
+     - 3.701 V (NB); EN_HV 27 mV, the driver's nodes within 12 mV
+     - yes
+   * - XCkn (8 x 8 um) from KICK to NB, which rises as PB falls, and XCsu at 12 x 12 um (not drawn)
+     - 3.649 V (SU 49 mV); NB 25 mV below ground
+     - no
+   * - XCkn and XCps (4 x 4 um) from SU to PB, with XCsu at 8 x 8 um (not drawn)
+     - 3.645 V (SU 45 mV); NB 25 mV below ground
+     - drawn, see the next two rows
+   * - XCkn and XCps drawn, KICK's trunk beside SU's
+     - 3.665 V (SU 65 mV, with 18 fF of KICK wire on SU)
+     - no
+   * - XCkn and XCps drawn, KICK's trunk at the right of the others
+     - 3.657 V (SU 57 mV, with 22 fF of NB wire and 11 fF of KICK wire on SU)
+     - yes
+   * - XM12 placed after the ready buffers, so that SU's middle-row track lies between READYB and READY
+     - 3.628 V (EN_HV 28 mV); SU 27 mV, NB 6 fF on SU
+     - yes
+
+XCps lets PB's fall lower SU while XM9 is turning off, which leaves SU room for the rise of NB and
+IBIAS_N that follows. The figures of the kept circuit at VIN 3.6 V, from
+``signoff sim signoff/ldo.toml stress --corner X -j 2`` on the extracted core, are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - terminal_max_v
+     - rail_excursion_v
+     - Worst devices and next nets
+   * - tt
+     - 3.628 V, missed
+     - 0.028 V, met
+     - the EN shifter and xbias.xm13 (EN_HV 28 mV above VIN at READY); then SU 27 mV above VIN, NB
+       26 mV and VOUT 22 mV below ground
+   * - slow_cold
+     - 3.631 V, missed
+     - 0.031 V, met
+     - xsh_en.xmdc (EN_HV 31 mV at READY); then SU 27 mV, VOUT 17 mV below ground
+   * - fast_hot
+     - 3.635 V, missed
+     - 0.033 V, met
+     - xbias.xm11 (NB 33 mV below ground, 20 ns after EN); then VOUT 32 mV below ground
+
+The row stays missed by 28 to 35 mV. EN_HV (28 to 31 mV), SU (27 mV), NB (26 to 33 mV), VOUT below
+ground through the driver and the amplifier, and the trim lines at the load edges all decide it within a
+few millivolts of each other, so a net held at VIN by a PMOS, or at ground by an NMOS, must not move at
+all. EN_HV still takes the edges of READY (15 fF) and SRB (17 fF) and the rise of KICK (13 fF), and NB
+the fall of EN_HVB, so shielding those tracks is the next step in the layout. VOUT below ground comes
+from the driver and Cc, outside ldo_bias. At tt with the kept circuit, ``signoff sim signoff/ldo.toml bias startup
+regulation --corner tt -j 2`` gave READY once at 0.28 us with the bias at 6.0 times its settled current,
+VOUT 1.2081 V, and start-up within 11.19 us with a 1.2095 V peak.

@@ -61,12 +61,18 @@ device nmos 5.2 10 2 {PD GND PCB} IBIAS_N GND
 place_at [expr {$last_x + 2.2}] [expr {$last_height - 0.1}] nmos 1 20 1 {NCB GND} NCB GND
 
 # bias switches, kick and ready buffers of ldo_bias
-device nmos 1 3 1 {KICK GND} SU GND
+# XM12 comes after the ready buffers, so that SU's track lies between READYB and READY, which
+# switch only once SU is down, and not beside KICK and NB, which rise while SU is held weakly.
 device nmos 1 0.6 1 {NB GND} EN_HVB GND
 device nmos 1 0.6 1 {PB KICK} EN_HV GND
 device nmos 0.5 0.6 1 {SRB GND} SR GND
 device nmos 0.5 0.6 1 {READYB GND} SRB GND
+device nmos 1 3 1 {KICK GND} SU GND
 device nmos 0.5 0.6 1 {READY GND} READYB GND
+
+# XM23, which ends the kick at the reference line's settled current, and XM24, READY's hold
+device nmos 4 2 1 {SU GND} IBIAS_N GND
+device nmos 1 0.6 1 {READY GND} EN_HVB GND
 
 # XM27, the EN_HVB balance capacitance, in two halves
 device pmos 10 12.5 1 {VIN VIN} EN_HVB VIN
@@ -110,11 +116,22 @@ set base $last_x
 set step [expr {$last_height - 0.1}]
 set x [expr {$base + 6.0}]
 set x [place_at $x $step pmos 1 0.5 2 {PB VIN SU} EN_HV VIN]
-set x [place_at [expr {$x + 1.5}] $step pmos 1 0.5 2 {SR VIN READY} {EN_HV READYB} VIN]
-set x [place_at [expr {$x + 1.5}] $step pmos 1 0.5 2 {SRB VIN READYB} {SR SRB} VIN]
+set x [place_at [expr {$x + 1.5}] $step pmos 1 0.5 1 {SR VIN} EN_HV VIN]
+set x [place_at [expr {$x + 1.5}] $step pmos 1 0.5 1 {READY RL} READYB VIN]
+set x [place_at [expr {$x + 1.5}] $step pmos 1 0.5 1 {SRB SL} SR VIN]
 
-# NMOS mirror XM3, XM6 and XM4 in one device, then XM11
+# NMOS mirror XM3, XM6 and XM4 in one device
 device nmos 4 8 4 {NB GND IBP GND PB} NB GND
+
+# XM16 and the current limiters XM25 and XM26 of the READY and SRB pull-ups, on top of
+# the mirror and clear of its well by 2.5 um, with their stubs between the mirror's
+set base $last_x
+set step [expr {$last_height + 2.5}]
+set x [place_at [expr {$base + 3.5}] $step pmos 1 0.5 1 {READYB VIN} SRB VIN]
+set x [place_at [expr {$x + 1.5}] $step pmos 0.5 10 1 {RL VIN} GND VIN]
+set x [place_at [expr {$x + 1.5}] $step pmos 0.5 10 1 {SL VIN} GND VIN]
+
+# XM11
 device nmos 8 8 4 {SU GND SU GND SU} NB GND
 
 # ring the whole bias generator with a p+ tap on GND
@@ -124,7 +141,7 @@ set y [endrow]
 # route, then label the ports on their metal4 trunks at the top edge
 set ports {VIN GND EN_HV EN_HVB VREF_SS VFB GATE VOUT READY READYB IBP}
 set trunk_x [expr {$right_edge + 1.0}]
-set trunks [route $trunk_x $ports $y]
+set trunks [route $trunk_x $ports $y {KICK}]
 foreach net $ports {
     if {![dict exists $trunks $net]} continue
     set x [dict get $trunks $net]
@@ -151,6 +168,12 @@ rect metal4 [expr {$casc_x - 0.2}] [expr {$casc_y - 0.2}] [expr {$casc_x + 0.2}]
 rect metal5 [expr {$casc_x - 0.6}] [expr {$casc_y - 0.6}] [expr {$casc_x + 0.6}] [expr {$casc_y + 0.6}]
 rect via4 [expr {$casc_x - 0.15}] [expr {$casc_y - 0.15}] [expr {$casc_x + 0.15}] [expr {$casc_y + 0.15}]
 rect via5 [expr {$casc_x - 0.4}] [expr {$casc_y - 0.4}] [expr {$casc_x + 0.4}] [expr {$casc_y + 0.4}]
+
+# XCsu, XCkn and XCps of ldo_bias left of the trunks, under Cc's top-plate strap
+set mim_x2 [expr {$trunk_x - 1.0}]
+set mim_y [mim csu 8 SU GND $mim_x2 [expr {$cc_top - 8.0}] $trunks]
+set mim_y [mim ckn 8 KICK NB $mim_x2 [expr {$mim_y - 2.0}] $trunks]
+mim cps 4 SU PB $mim_x2 [expr {$mim_y - 2.0}] $trunks
 
 # check Magic's own rules, then write the GDS
 select top cell

@@ -56,8 +56,19 @@ XM8 NB EN_HVB GND GND sg13_hv_nmos w=1u l=0.6u ng=1
 XM9 SU EN_HV VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XM10 SU GND VIN VIN sg13_hv_pmos w=0.5u l=25u ng=1 $ weak pull-up, 0.3 to 4 uA over the corners
 XM11 SU NB GND GND sg13_hv_nmos w=32u l=8u ng=4 $ 8 uA when the bias runs, above the pull-up at fast_hot
+* XM23 ends the kick as soon as the reference line carries about its settled current. Without
+* it the kick ran until the multiplier pulled SU down and left IBIAS_N at ten times its current,
+* so the EA's sinks pulled the pass gate down at READY and VOUT jumped ahead of the ramp.
+XM23 SU IBIAS_N GND GND sg13_hv_nmos w=4u l=2u ng=1
+XCsu SU GND cap_cmim w=8u l=8u $ about 0.1 pF, holds SU against the edges of NB, IBIAS_N and KICK
 XM13 PB EN_HV KICK GND sg13_hv_nmos w=1u l=0.6u ng=1
 XM12 KICK SU GND GND sg13_hv_nmos w=1u l=3u ng=1 $ below XM13, so KICK sits at ground while disabled
+* The kick pulls PB down 1.4 V just after EN_HVB has released NB, and nothing holds NB
+* then, so PB's wire and XM4 took NB 94 mV below ground on the drawn core. KICK rises as PB
+* falls, and XCkn returns that charge. XCps lets PB's fall lower SU while XM9 is turning
+* off, which leaves SU room for the rise of NB and IBIAS_N that follows.
+XCkn KICK NB cap_cmim w=8u l=8u $ about 0.1 pF
+XCps SU PB cap_cmim w=4u l=4u $ about 25 fF
 
 * ready sense
 * A copy of the EA reference current discharges SR against a PMOS copy of half its
@@ -68,11 +79,20 @@ XM19 SR IBIAS_N GND GND sg13_hv_nmos w=10u l=10u ng=1 $ 0.95 uA, so READY trips 
 XM20 SR EN_HV VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 
 * ready buffers
-XM14 SRB SR VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+XM14 SRB SR SL VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XM15 SRB SR GND GND sg13_hv_nmos w=0.5u l=0.6u ng=1
 XM16 READYB SRB VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XM17 READYB SRB GND GND sg13_hv_nmos w=0.5u l=0.6u ng=1
-XM21 READY READYB VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
+XM21 READY READYB RL VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XM22 READY READYB GND GND sg13_hv_nmos w=0.5u l=0.6u ng=1
+* The rising edges of SRB and READY couple into EN_HV and into the driver's nodes that READY
+* releases, which only weak PMOS hold at VIN, so both pull-ups are slowed by a current limiter
+* whose gate sits on ground. A long switch instead coupled READYB's edge into READY.
+XM25 RL GND VIN VIN sg13_hv_pmos w=0.5u l=10u ng=1 $ READY rise
+XM26 SL GND VIN VIN sg13_hv_pmos w=0.5u l=10u ng=1 $ SRB rise
+* While VIN ramps with DVDD absent, the buffers stay undecided below about 0.8 V and READY
+* floated to 0.4 V, which released the driver's pull-down. EN_HVB follows VIN there, so XM24
+* holds READY low whenever the macro is disabled.
+XM24 READY EN_HVB GND GND sg13_hv_nmos w=1u l=0.6u ng=1
 
 .ends
