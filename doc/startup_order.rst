@@ -128,3 +128,24 @@ sits at 1.78 V, falls to ground as the sinks start and pulls VOUT through Cc to 
 
 A pre-bias that works must be fed from a bias that is up at READY, and the steps during the ramp can only
 go once the detectors no longer read a ramp-rate rise or fall as a load step.
+
+Pull-up inhibit
+---------------
+
+The pull-up that fired through the ramp at slow_cold also kept the core start-up bench's gate moving by
+15.3 mV in its last 2 us, so core_bias_startup missed at slow_cold on the schematic and on the extracted
+core. The overshoot detector reads the ramp's slope through its 2 pF coupling capacitor as an overshoot.
+A pull-up is never wanted while VOUT lies below its target, so the pull-down inhibit's comparator now has a
+second output. XMua copies the share of the tail that its VFB side carries and compares it with 0.75 uA
+from XMuref. Once VFB lies about 40 mV below VREF_SS, PUI falls and XMinu holds PULLU at VIN. With it the
+core start-up bench settles to within 15 uV in its last 2 us at every corner
+(``signoff sim signoff/core.toml core_startup --corner X``), the slow_cold start-up takes 13.06 us and its
+dip falls to 9.4 and 10.05 mV at 0 and 10 mA (``signoff sim signoff/ldo.toml startup --corner slow_cold``,
+extracted core). The load step, its peak and the recovery are unchanged to within 0.1 mV.
+
+At tt the dip is 79.5 and 107.5 mV, and it has one cause. VOUT jumps to 0.42 V within 50 ns of READY
+while 2 x VREF_SS is 0.04 V. CASC sits near ground when READY rises, so the Cc cascode XMca pulls the gate
+down to 2.6 V until CASC reaches its 0.5 to 0.7 V about 0.3 us later. VOUT then decays at no load until the
+ramp catches up near 2.5 us. These waveforms come from a copy of the startup bench's run deck with the
+gate, CASC, PULLD, RDB and IBIAS_N saved. Holding CASC near its operating point while disabled, in the
+drawn ldo_ea, is the next step.
