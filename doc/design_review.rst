@@ -249,13 +249,15 @@ wait for the model's next revision.
    * - 32
      - SU, EN_HV and a divider mux switch above VIN at the enable edge and the DVDD ramp
      - serious
-     - Hold SU and EN_HV and the divider's switches (stress note)
-     - stress_terminal_voltage every corner (exists)
+     - Current limiters on the READY and SRB pull-ups, XCkn from KICK to NB, XCps from SU to PB and SU's
+       track moved, all drawn (stress note); 3.628 to 3.635 V remain against 3.6 V
+     - stress_terminal_voltage every corner (exists, pending)
    * - 33
      - VOUT jumps to 0.54 V at EN and falls back before following the ramp
      - serious
-     - The gate is brought near the pass device's conduction edge before the ramp (start-up note)
-     - startup_dip at 0 and 10 mA, every corner (exists)
+     - XM23 ends the bias kick, and the pull-up is held off while VFB lies 40 mV below VREF_SS (start-up
+       order note); the jump at READY remains, from CASC near ground as the sinks start
+     - startup_dip at 0 and 10 mA, every corner (exists, pending); core_bias_startup (exists)
    * - 34
      - Comparator offset 7.02 mV at ss, -40 C, DVDD 1.08 V, its latch deciding
      - serious
@@ -324,8 +326,8 @@ wait for the model's next revision.
    * - 46
      - Releasing the gate late leaves VOUT 0.2 to 0.27 V behind the ramp
      - minor
-     - A pre-bias near the conduction edge (start-up note)
-     - startup_dip (exists)
+     - Not built: the gate is still released at READY, and the jump comes from CASC (start-up order note)
+     - startup_dip (exists, pending)
    * - 47
      - XCm at 800 fF closes the margin and costs 9 mV of undershoot at fast_hot
      - serious
