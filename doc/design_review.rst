@@ -255,8 +255,9 @@ wait for the model's next revision.
    * - 33
      - VOUT jumps to 0.54 V at EN and falls back before following the ramp
      - serious
-     - XM23 ends the bias kick, and the pull-up is held off while VFB lies 40 mV below VREF_SS (start-up
-       order note); the jump at READY remains, from CASC near ground as the sinks start
+     - The pull-up is held off while VFB lies 40 mV below VREF_SS (start-up order note); the jump at READY
+       remains, from CASC near ground as the sinks start, and XM23, which ended the bias kick, was taken
+       out because the operating points failed with it
      - startup_dip at 0 and 10 mA, every corner (exists, pending); core_bias_startup (exists)
    * - 34
      - Comparator offset 7.02 mV at ss, -40 C, DVDD 1.08 V, its latch deciding

@@ -149,3 +149,16 @@ down to 2.6 V until CASC reaches its 0.5 to 0.7 V about 0.3 us later. VOUT then 
 ramp catches up near 2.5 us. These waveforms come from a copy of the startup bench's run deck with the
 gate, CASC, PULLD, RDB and IBIAS_N saved. Holding CASC near its operating point while disabled, in the
 drawn ldo_ea, is the next step.
+
+XM23 taken out
+--------------
+
+With XM23 in ldo_bias, the clean-clone CI run of commit 40ee515 found no operating point in every offset
+sample at tt, in the trim and model benches and at 10 mA in the loop and cascode benches. A copy of the
+first offset sample's run deck solved at once with XM23 deleted from the extracted netlist, while a
+nodeset on SU did not help, and shorting the READY limiters did not either. XM23 ties SU to IBIAS_N, so the
+start-up circuit and the reference line form one more loop for the solver. XM23 is therefore out of the
+circuit and the layout. Without it the kick again runs until the multiplier pulls SU down, and at tt
+(``signoff sim signoff/ldo.toml startup stress --corner tt -j 2``, extracted core) the start-up dip is
+123.3 and 161.1 mV at 0 and 10 mA, with the start-up at 10.66 us and its peak at 1.2092 V. Ending the kick
+by a path that the operating point can solve is left open.

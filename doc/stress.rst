@@ -349,3 +349,7 @@ the fall of EN_HVB, so shielding those tracks is the next step in the layout. VO
 from the driver and Cc, outside ldo_bias. At tt with the kept circuit, ``signoff sim signoff/ldo.toml bias startup
 regulation --corner tt -j 2`` gave READY once at 0.28 us with the bias at 6.0 times its settled current,
 VOUT 1.2081 V, and start-up within 11.19 us with a 1.2095 V peak.
+
+XM23 is out of ldo_bias again, because its loop through IBIAS_N left the operating points of most benches
+unsolved (see the start-up order note). Without it the stress bench at tt gives 3.671 V, with the rail
+excursion at 0.071 V (``signoff sim signoff/ldo.toml startup stress --corner tt -j 2``, extracted core).

@@ -70,8 +70,7 @@ device nmos 0.5 0.6 1 {READYB GND} SRB GND
 device nmos 1 3 1 {KICK GND} SU GND
 device nmos 0.5 0.6 1 {READY GND} READYB GND
 
-# XM23, which ends the kick at the reference line's settled current, and XM24, READY's hold
-device nmos 4 2 1 {SU GND} IBIAS_N GND
+# XM24, READY's hold
 device nmos 1 0.6 1 {READY GND} EN_HVB GND
 
 # XM27, the EN_HVB balance capacitance, in two halves

@@ -56,10 +56,6 @@ XM8 NB EN_HVB GND GND sg13_hv_nmos w=1u l=0.6u ng=1
 XM9 SU EN_HV VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XM10 SU GND VIN VIN sg13_hv_pmos w=0.5u l=25u ng=1 $ weak pull-up, 0.3 to 4 uA over the corners
 XM11 SU NB GND GND sg13_hv_nmos w=32u l=8u ng=4 $ 8 uA when the bias runs, above the pull-up at fast_hot
-* XM23 ends the kick as soon as the reference line carries about its settled current. Without
-* it the kick ran until the multiplier pulled SU down and left IBIAS_N at ten times its current,
-* so the EA's sinks pulled the pass gate down at READY and VOUT jumped ahead of the ramp.
-XM23 SU IBIAS_N GND GND sg13_hv_nmos w=4u l=2u ng=1
 XCsu SU GND cap_cmim w=8u l=8u $ about 0.1 pF, holds SU against the edges of NB, IBIAS_N and KICK
 XM13 PB EN_HV KICK GND sg13_hv_nmos w=1u l=0.6u ng=1
 XM12 KICK SU GND GND sg13_hv_nmos w=1u l=3u ng=1 $ below XM13, so KICK sits at ground while disabled
