@@ -9,7 +9,7 @@ answers fast load steps. A 5-bit divider trim, set once in production by an on-c
 controller, removes the untrimmed offset.
 
 Unless a line says otherwise, every figure below comes from the whole run
-``signoff run -j 8 --out build/signoff/full8 signoff/ldo.toml``, with ldo_core (error amplifier, bias and Cc)
+of the CI run of commit 87c4a86 (``signoff run signoff/ldo.toml``, into build/signoff/ldo), with ldo_core (error amplifier, bias and Cc)
 drawn and extracted and every other block as its schematic. The corners are tt (VIN 3.3 V, 27 °C), slow_cold
 (ss, 1.8 V, −40 °C, wcs passives, DVDD 1.08 V) and fast_hot (ff, 3.6 V, 85 °C, bcs passives, DVDD 1.32 V).
 Figures marked *model* come from the Verilog-A model, described in the model notes.
@@ -94,7 +94,7 @@ Specification rows
 ------------------
 
 Every row of the specification with its limit, its worst figure over the corners (mismatch rows at tt with
-their fixed seeds) and its source, from run full8. The units are those of the rows below.
+their fixed seeds) and its source, from that CI run. The units are those of the rows below.
 
 .. list-table::
    :header-rows: 1
@@ -106,22 +106,22 @@ their fixed seeds) and its source, from run full8. The units are those of the ro
      - State
    * - function_typical
      - at least 1.17, at most 1.23
-     - 1.208153 V at tt
+     - 1.207855 V at tt
      - extracted core
      - met
    * - function_corners
      - at least 1.17, at most 1.23
-     - 1.21175 V at fast_hot
+     - 1.211293 V at fast_hot
      - extracted core
      - met
    * - vout_after_trim
      - at most 2.5
-     - 0.9237 % at slow_cold
+     - 0.971 % at tt
      - extracted core
      - met
    * - vout_after_trim_mismatch
      - at most 2.5
-     - 1.155 % at tt sample 10
+     - 1.0888 % at tt sample 8
      - extracted core
      - met
    * - trim_code_typical
@@ -141,52 +141,52 @@ their fixed seeds) and its source, from run full8. The units are those of the ro
      - met
    * - trim_range_low
      - at most -10
-     - -11.2113 % at fast_hot
+     - -11.2361 % at fast_hot
      - extracted core
      - met
    * - trim_range_high
      - at least 10
-     - 10.4944 % at slow_cold
+     - 10.4919 % at slow_cold
      - extracted core
      - met
    * - phase_margin
      - at least 45
-     - 38.289 deg at tt iload=0.01
+     - 53.819 deg at fast_hot iload=0.01
      - extracted core
-     - missed
+     - met
    * - quiescent_current
      - at most 120
-     - 89.0874 uA at tt
+     - 95.9902 uA at tt
      - extracted core
      - met
    * - load_step_undershoot
      - at most 120
-     - 120.427 mV at fast_hot
+     - 98.4615 mV at fast_hot
      - extracted core
-     - missed
+     - met
    * - load_step_settling
      - at most 5
-     - 0.346964 us at slow_cold
+     - 0.29033 us at slow_cold
      - extracted core
      - met
    * - psrr_10khz
      - at least 40
-     - 48.1908 dB at slow_cold
+     - 45.8685 dB at slow_cold
      - extracted core
      - met
    * - psrr_1mhz
      - at least 30
-     - 11.9884 dB at slow_cold
+     - 10.5125 dB at slow_cold
      - extracted core
      - missed (stretch row)
    * - startup_time
      - at most 20
-     - 12.6936 us at slow_cold iload=0.01
+     - 13.0207 us at slow_cold iload=0.01
      - extracted core
      - met
    * - startup_peak
      - at most 1.32
-     - 1.216897 V at fast_hot iload=0
+     - 1.216384 V at fast_hot iload=0
      - extracted core
      - met
    * - bias_startup
@@ -196,19 +196,19 @@ their fixed seeds) and its source, from run full8. The units are those of the ro
      - met
    * - offset_3sigma
      - at least -7.5, at most 7.5
-     - 3.142134 % at tt, 3sigma of 30 samples
+     - 2.491936 % at tt, 3sigma of 30 samples
      - extracted core
      - met
    * - comparator_offset
      - at most 4
-     - 1.751852 mV at tt, sigma of 30 samples
+     - 1.194717 mV at tt, sigma of 30 samples
      - extracted core
      - met
    * - model_undershoot
      - at most 15
-     - 44.4788 mV at slow_cold
+     - no value (model fit residual 0.257 at 10 mA)
      - model against extracted core
-     - missed
+     - no value
    * - logic_bench
      - at most 0
      - 0 at tt
@@ -235,8 +235,9 @@ their fixed seeds) and its source, from run full8. The units are those of the ro
      - routed trim_sar
      - met
 
-phase_margin, load_step_undershoot and model_undershoot are missed after three or more recorded attempts each
-(the loop, load step and model notes). psrr_1mhz is a stretch row that gates nothing.
+model_undershoot has no value, because the model was fitted to an earlier transient driver and its fit of the
+drain loop at 10 mA now fails its own residual check (the model notes). psrr_1mhz is a stretch row that
+gates nothing.
 
 Electrical characteristics
 --------------------------
@@ -252,75 +253,75 @@ Electrical characteristics
      - Limit
    * - VOUT, untrimmed code 16
      - 1 mA
-     - 1.2082 V
-     - 1.2037 V
-     - 1.2118 V
+     - 1.2079 V
+     - 1.2036 V
+     - 1.2113 V
      - 1.17 to 1.23 V
    * - VOUT error after trim
      - VIN 1.8 to 3.6 V, 0 to 10 mA, −40 to 85 °C, VREF ± 7.5 %
-     - 0.726 %
-     - 0.924 %
-     - 0.712 %
+     - 0.971 %
+     - 0.886 %
+     - 0.719 %
      - 2.5 %
    * - Quiescent current
      - no load
-     - 89.1 µA
+     - 96.0 µA
      -
      -
      - 120 µA
    * - Load-step undershoot
      - 0.1 to 10 mA, 100 ns edges
-     - 111.2 mV
-     - 112.3 mV
-     - 120.4 mV (missed)
+     - 93.1 mV
+     - 96.5 mV
+     - 98.5 mV
      - 120 mV
    * - Load-step peak
      - either edge
-     - 1.307 V
-     - 1.296 V
-     - 1.317 V
+     - 1.276 V
+     - 1.297 V
+     - 1.295 V
      - 1.32 V (project)
    * - Load-step settling to 1 %
      - either edge
-     - 0.24 µs
-     - 0.35 µs
-     - 0.22 µs
+     - 0.25 µs
+     - 0.29 µs
+     - 0.29 µs
      - 5 µs
    * - PSRR
      - 10 kHz, 10 mA
-     - 52.1 dB
-     - 48.2 dB
-     - 53.1 dB
+     - 49.7 dB
+     - 45.9 dB
+     - 50.9 dB
      - 40 dB
    * - PSRR
      - 1 MHz, 10 mA
-     - 13.4 dB
-     - 12.0 dB
-     - 13.9 dB
+     - 11.8 dB
+     - 10.5 dB
+     - 12.3 dB
      - 30 dB (stretch, missed)
    * - Phase margin, smaller of two breaks
      - 0 / 0.1 / 1 / 10 mA
-     - 73 / 67 / 45 / 38° (missed)
-     - 75 / 61 / 42 / 43° (missed)
-     - 72 / 71 / 48 / 39° (missed)
+     - 77 / 74 / 56 / 55°
+     - 79 / 70 / 54 / 61°
+     - 74 / 79 / 58 / 54°
      - 45°
    * - Start-up to 2 %
      - from EN, 10 mA
-     - 10.6 µs
-     - 12.7 µs
-     - 8.7 µs
+     - 10.7 µs
+     - 13.0 µs
+     - 8.8 µs
      - 20 µs
    * - Start-up peak
      - 0 and 10 mA
-     - 1.210 V
+     - 1.209 V
      - 1.203 V
-     - 1.217 V
+     - 1.216 V
      - 1.32 V
    * - Trim range
      - code 0 / code 31
-     - −11.21 / +10.50 %
-     - −11.21 / +10.49 %
-     - −11.21 / +10.50 %
+     - −11.24 / +10.50 %
+     - −11.25 / +10.49 %
+     - −11.24 / +10.50 %
      - beyond ± 10 %
    * - Trim step (LSB)
      - mean of codes 0 to 31
@@ -330,27 +331,31 @@ Electrical characteristics
      -
    * - Untrimmed offset, 3σ
      - 30 samples at tt
-     - −1.64 to +3.14 %
+     - −1.29 to +2.49 %
      -
      -
      - ± 7.5 %
    * - VOUT change, 1 to 10 mA, 3σ
      - fixed code, 30 samples at tt
-     - −0.127 %
+     - −0.111 %
      -
      -
      - ± 0.25 % (project)
    * - Comparator offset, σ
      - 30 samples at tt
-     - 1.75 mV
+     - 1.19 mV (1.16 to 1.19 mV at slow_cold and fast_hot)
      -
      -
      - 4 mV
 
-The phase margin is missed at 1 and 10 mA, where the inner cascode Miller loop crosses above the
-cascode-node pole, and the undershoot by 0.4 mV at fast_hot. Both stand in the pending list, and the loop and
-load step notes record every attempt. At VIN 3.6 V one node of the bias start-up (SU) rises 0.21 V above VIN
-for about 70 ns after EN, so a device holding ground sees 3.81 V (see the stress note).
+The loop holds 53.8° or more at every load and corner with 800 fF from the pass gate to its drain, and the
+undershoot detector and its coupled sink keep the load step under 100 mV (the loop and load step notes).
+After a release from 1.5 V at no load VOUT is back within 2 % in 1.27 µs or less. At VIN 3.6 V nodes of the
+bias start-up and the enable shifter still leave the rails by 60 to 80 mV at the enable edge, so a device
+sees up to 3.677 V against the project's 3.6 V (see the stress note). PSRR at 10 kHz with no load is
+35.5 dB at fast_hot (43.8 dB at tt, 46.9 dB at slow_cold), below the project's 40 dB (the light-load PSRR
+note). VOUT jumps at READY and falls back by up to 161 mV before it follows the soft-start ramp at tt (the
+start-up order note).
 
 Behavioural model
 -----------------
@@ -404,31 +409,33 @@ Curves
 
 .. figure:: datasheet_load_step.png
 
-   Load step from 0.1 to 10 mA and back, 100 ns edges, 50 pF (extracted core, run full8).
+   Load step from 0.1 to 10 mA and back, 100 ns edges, 50 pF (extracted core, CI run of 87c4a86).
 
 .. figure:: datasheet_model_step.png
 
    The same load step on the Verilog-A model (dashed) and on the transistors (solid), each at its corner
-   (model fitted by the model bench, extracted core, run full8).
+   (model fitted by the model bench, extracted core, run full8 of an earlier transient driver). The CI run of
+   87c4a86 gave no model step, because the model's fit fails on the present driver, so this plot was not
+   redrawn.
 
 .. figure:: datasheet_start_up.png
 
-   Start-up from EN at 10 mA (extracted core, run full8).
+   Start-up from EN at 10 mA (extracted core, CI run of 87c4a86).
 
 .. figure:: datasheet_psrr.png
 
-   Supply rejection at 10 mA (extracted core, run full8).
+   Supply rejection at 10 mA (extracted core, CI run of 87c4a86).
 
 .. figure:: datasheet_loop.png
 
    Return ratio at the pass drain at tt, with every loop closed through the pass device (extracted core,
-   run full8).
+   CI run of 87c4a86).
 
 .. figure:: datasheet_codes.png
 
-   VOUT over the trim codes at tt and 1 mA (extracted core, run full8).
+   VOUT over the trim codes at tt and 1 mA (extracted core, CI run of 87c4a86).
 
-``make plots RUN=build/signoff/full8`` draws these from a whole run (it needs matplotlib). The layout of
+``make plots RUN=build/signoff/ldo`` draws these from a whole run (it needs matplotlib). The layout of
 ldo_core is drawn in ldo_core_layout.png by ``make picture``.
 
 .. figure:: ldo_core_layout.png
@@ -438,8 +445,8 @@ ldo_core is drawn in ldo_core_layout.png by ``make picture``.
 Area
 ----
 
-The drawn core, ldo_core, covers 24,353 µm² (``signoff run signoff/core.toml``, within its 25,000 µm²
-goal). The pass device, driver, divider, soft-start, level shifters and comparator are not drawn yet. Their
+The drawn core, ldo_core, covers 24,061 µm² (``signoff run signoff/core.toml`` in the CI run of 87c4a86,
+within its 25,000 µm² goal). The pass device, driver, divider, soft-start, level shifters and comparator are not drawn yet. Their
 device area in the schematics (W·L of every transistor, capacitor and resistor) is about 14,500 µm² besides
 the pass device. In ldo_core the drawn area is 1.9 times the device area, so those blocks take an estimated
 27,500 µm², and the pass array (120 fingers of 10 µm at a finger pitch near 1.5 µm, with its guard ring)
@@ -449,14 +456,16 @@ blocks. This is an estimate, not a drawn figure.
 What is not covered
 -------------------
 
-- The phase margin at 1 and 10 mA (38 to 45°), the load-step undershoot at fast_hot (0.4 mV over) and the
-  terminal voltage of the bias start-up at VIN 3.6 V (3.81 V against 3.6 V) miss their limits.
-- The Verilog-A model's load-step undershoot is 36 to 44 mV above the transistors', and after the step its
-  VOUT stays 30 to 40 mV low for the 2 µs it is run, because its regulation integrator takes the driver's
-  action over slowly. Use it for system-level supply and trim studies, not for load-step margins.
+- The terminal voltage at the enable edge at VIN 3.6 V (3.663 to 3.677 V against the project's 3.6 V), PSRR
+  at 10 kHz with no load at fast_hot (35.5 dB against the project's 40 dB) and the fall of VOUT after its
+  jump at READY (up to 161 mV against the project's 10 mV) miss the project's limits.
+- After the release of the 10 mA load VOUT peaks at 1.297 V and then falls to 1.142 V at slow_cold for
+  about 20 ns before it settles (CI run of 87c4a86). No row of the specification bounds that fall.
+- The Verilog-A model was fitted to an earlier transient driver and fails its own fit on the present one,
+  so it gives no load step. Use it for system-level supply and trim studies only until it is refitted.
 - The supply-pushing gain is a placeholder (1 MHz/V).
-- The comparator's offset at ss, −40 °C and DVDD 1.08 V (σ 7.02 mV over 29 samples, crossing run) exceeds the
-  4 mV of the typical corner, and the load-shift row was not measured at slow_cold.
+- The load shift from 1 to 10 mA over mismatch has no figure at slow_cold, where 2 of its 30 samples find
+  no operating point, and a copy of the tree gave -0.257 % at 3σ at fast_hot against the project's 0.25 %.
 - Only ldo_core is drawn and extracted. The other blocks are simulated as schematics with estimated wire
   loads, and the macro's area is estimated.
 - Noise, long-term drift and ESD are not characterised.

@@ -321,3 +321,8 @@ copies of the tree with the extracted core. Attempt 18 with the same command at 
 93.0 mV at tt (88.9 to 96.3 mV over 10 samples), 96.5 mV at slow_cold (89.8 to 98.6 mV) and 98.4 mV at
 fast_hot, with the peak at 1.295 V or less, the phase margin at 53.8 degrees or more at 0, 1 and 10 mA
 and the recovery within 1.28 us.
+
+In the CI run of commit 87c4a86 the release of the 10 mA load takes VOUT to 1.297 V at slow_cold, and the
+pull-up's answer then takes it down to 1.142 V for about 20 ns before it settles within 1 % in 0.29 us. The
+first edge rings at about 20 MHz for three cycles after its minimum of 1.108 V. No row bounds the fall after
+the release, and it was not worked on here.

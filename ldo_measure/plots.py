@@ -34,7 +34,7 @@ def load_step(run):
 def start_up(run):
     curves = {}
     for corner in CORNERS:
-        time, (vout,) = read_columns(os.path.join(folder(run, "startup", f"{corner}_iload_0.01"), "startup.txt"), 1)
+        time, (vout, *_) = read_columns(os.path.join(folder(run, "startup", f"{corner}_iload_0.01"), "startup.txt"), 4)
         curves[corner] = (time * 1e6, vout)
     return curves
 
@@ -88,7 +88,14 @@ def draw(run, out):
 
     # read every curve before any file is written, so a bad run leaves the old plots in place
     steps, starts, rejections, loops = load_step(run), start_up(run), supply_rejection(run), loop_gain(run)
-    walk, models = code_walk(run), model_step(run)
+    walk = code_walk(run)
+
+    # a run whose model bench gave no step keeps the earlier model plot, and says so
+    try:
+        models = model_step(run)
+    except MeasureError as error:
+        models = None
+        print(f"plots: datasheet_model_step.png not redrawn and left as it was: {error}")
     os.makedirs(out, exist_ok=True)
 
     # load step
@@ -108,18 +115,19 @@ def draw(run, out):
     plt.close(figure)
 
     # model against transistors
-    figure, axes = plt.subplots(figsize=(7, 3.5))
-    for corner, (time, transistors, model_time, model) in models.items():
-        axes.plot(time, transistors, color=COLOURS[corner], label=f"{corner}, transistors")
-        axes.plot(model_time, model, color=COLOURS[corner], linestyle="--", label=f"{corner}, model")
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("VOUT (V)")
-    axes.set_title(f"Load step 0.1 to 10 mA, model and transistors (run {run_name})")
-    axes.legend(loc="lower right", fontsize=8, ncol=2)
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    save(figure, os.path.join(out, "datasheet_model_step.png"), run_name, generator)
-    plt.close(figure)
+    if models is not None:
+        figure, axes = plt.subplots(figsize=(7, 3.5))
+        for corner, (time, transistors, model_time, model) in models.items():
+            axes.plot(time, transistors, color=COLOURS[corner], label=f"{corner}, transistors")
+            axes.plot(model_time, model, color=COLOURS[corner], linestyle="--", label=f"{corner}, model")
+        axes.set_xlabel("time (us)")
+        axes.set_ylabel("VOUT (V)")
+        axes.set_title(f"Load step 0.1 to 10 mA, model and transistors (run {run_name})")
+        axes.legend(loc="lower right", fontsize=8, ncol=2)
+        axes.grid(True, alpha=0.3)
+        figure.tight_layout()
+        save(figure, os.path.join(out, "datasheet_model_step.png"), run_name, generator)
+        plt.close(figure)
 
     # start-up
     figure, axes = plt.subplots(figsize=(7, 3.5))

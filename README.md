@@ -21,38 +21,39 @@ untrimmed offset in production.
 
 ## Results
 
-Every figure below comes from one whole run, `signoff run -j 8 --out build/signoff/full8 signoff/ldo.toml`,
-on the circuit of this commit with ldo_core drawn and extracted (every other block is its schematic), at the
-corners tt (VIN 3.3 V, 27 °C), slow_cold (ss, 1.8 V, −40 °C, wcs passives) and fast_hot (ff, 3.6 V, 85 °C,
-bcs passives). Each line gives signoff's own text: the worst figure, its limit and where it falls. The
-mismatch rows use their fixed seeds at tt. psrr_1mhz, the stretch row, gave 12.0 to 13.9 dB. The benches
-that start disabled take their operating point from a ramped power-up, which signoff notes as a transient
-fallback, and the operating point notes in doc/ give each bench's method. model_undershoot compares the
-Verilog-A model with the transistors (extracted core) on the same load step at each corner. The logic rows
-come from trim_sar's RTL in Icarus, and the flow rows from trim_sar routed by the kit's stock OpenROAD flow.
+Every figure below comes from the CI run of commit 87c4a86 (`.ci/run` from a clean clone, which runs
+`signoff run signoff/ldo.toml` into build/signoff/ldo), on the circuit of that commit with ldo_core drawn and
+extracted (every other block is its schematic), at the corners tt (VIN 3.3 V, 27 °C), slow_cold (ss, 1.8 V,
+−40 °C, wcs passives) and fast_hot (ff, 3.6 V, 85 °C, bcs passives). Each line gives signoff's own text: the
+worst figure, its limit and where it falls. The mismatch rows use their fixed seeds. psrr_1mhz, the stretch
+row, gave 10.5 to 12.3 dB. The benches that start disabled take their operating point from a ramped
+power-up, which signoff notes as a transient fallback, and the operating point notes in doc/ give each
+bench's method. model_undershoot compares the Verilog-A model with the transistors (extracted core) on the
+same load step at each corner. The logic rows come from trim_sar's RTL in Icarus, and the flow rows from
+trim_sar routed by the kit's stock OpenROAD flow.
 
-| Row | Worst figure (run full8) | Source | State |
+| Row | Worst figure (CI run of 87c4a86) | Source | State |
 | --- | --- | --- | --- |
-| function_typical | 1.208153 V (at least 1.17, at most 1.23) at tt | extracted core | met |
-| function_corners | 1.21175 V (at least 1.17, at most 1.23) at fast_hot; 3 values from 1.2037 to 1.2118 | extracted core | met |
-| vout_after_trim | 0.9237 % (at most 2.5) at slow_cold; 3 values from 0.712 to 0.9237 | extracted core | met |
-| vout_after_trim_mismatch | 1.155 % (at most 2.5) at tt sample 10; 10 values from 0.5348 to 1.155 | extracted core | met |
+| function_typical | 1.207855 V (at least 1.17, at most 1.23) at tt | extracted core | met |
+| function_corners | 1.211293 V (at least 1.17, at most 1.23) at fast_hot; 3 values from 1.2036 to 1.2113 | extracted core | met |
+| vout_after_trim | 0.971 % (at most 2.5) at tt; 3 values from 0.7189 to 0.971 | extracted core | met |
+| vout_after_trim_mismatch | 1.0888 % (at most 2.5) at tt sample 8; 10 values from 0.4727 to 1.0888 | extracted core | met |
 | trim_code_typical | 1 (at least 1) at tt; 3 values from 1 to 1 | extracted core | met |
 | trim_code_offset_high | 1 (at least 1) at tt; 3 values from 1 to 1 | extracted core | met |
 | trim_code_offset_low | 1 (at least 1) at tt; 3 values from 1 to 1 | extracted core | met |
-| trim_range_low | -11.2113 % (at most -10) at fast_hot; 3 values from -11.215 to -11.211 | extracted core | met |
-| trim_range_high | 10.4944 % (at least 10) at slow_cold; 3 values from 10.494 to 10.497 | extracted core | met |
-| phase_margin | 38.289 deg (at least 45) at tt iload=0.01; 9 values from 38.289 to 74.645, 5 outside | extracted core | missed |
-| quiescent_current | 89.0874 uA (at most 120) at tt | extracted core | met |
-| load_step_undershoot | 120.427 mV (at most 120) at fast_hot; 3 values from 111.16 to 120.43, 1 outside | extracted core | missed |
-| load_step_settling | 0.346964 us (at most 5) at slow_cold; 3 values from 0.21999 to 0.34696 | extracted core | met |
-| psrr_10khz | 48.1908 dB (at least 40) at slow_cold; 3 values from 48.191 to 53.11 | extracted core | met |
-| startup_time | 12.6936 us (at most 20) at slow_cold iload=0.01; 6 values from 8.7336 to 12.694 | extracted core | met |
-| startup_peak | 1.216897 V (at most 1.32) at fast_hot iload=0; 6 values from 1.2025 to 1.2169 | extracted core | met |
+| trim_range_low | -11.2361 % (at most -10) at fast_hot; 3 values from -11.247 to -11.236 | extracted core | met |
+| trim_range_high | 10.4919 % (at least 10) at slow_cold; 3 values from 10.492 to 10.499 | extracted core | met |
+| phase_margin | 53.819 deg (at least 45) at fast_hot iload=0.01; 9 values from 53.819 to 78.64 | extracted core | met |
+| quiescent_current | 95.9902 uA (at most 120) at tt | extracted core | met |
+| load_step_undershoot | 98.4615 mV (at most 120) at fast_hot; 3 values from 93.068 to 98.462 | extracted core | met |
+| load_step_settling | 0.29033 us (at most 5) at slow_cold; 3 values from 0.24727 to 0.29033 | extracted core | met |
+| psrr_10khz | 45.8685 dB (at least 40) at slow_cold; 3 values from 45.868 to 50.891 | extracted core | met |
+| startup_time | 13.0207 us (at most 20) at slow_cold iload=0.01; 6 values from 8.8234 to 13.021 | extracted core | met |
+| startup_peak | 1.216384 V (at most 1.32) at fast_hot iload=0; 6 values from 1.2023 to 1.2164 | extracted core | met |
 | bias_startup | 1 (at least 1) at tt; 3 values from 1 to 1 | extracted core | met |
-| offset_3sigma | 3.142134 % (at least -7.5, at most 7.5) at tt, 3sigma of 30 samples; 2 values from -1.6441 to 3.1421 | extracted core | met |
-| comparator_offset | 1.751852 mV (at most 4) at tt, sigma of 30 samples | extracted core | met |
-| model_undershoot | 44.4788 mV (at most 15) at slow_cold; 3 values from 35.784 to 44.479, 3 outside | model and extracted core | missed |
+| offset_3sigma | 2.491936 % (at least -7.5, at most 7.5) at tt, 3sigma of 30 samples; 2 values from -1.2886 to 2.4919 | extracted core | met |
+| comparator_offset | 1.194717 mV (at most 4) at tt, sigma of 30 samples | extracted core | met |
+| model_undershoot | no value: the model's fast path fits its drain loop at 10 mA with an RMS residual of 0.257, above 0.25 | model and extracted core | no value |
 | logic_bench | 0 (at most 0) at tt | RTL in Icarus | met |
 | logic_reset | 0 (at most 0) at tt | RTL in Icarus | met |
 | flow_setup_slack | 98.9537 ns (at least 0) at tt | routed trim_sar | met |
@@ -61,28 +62,37 @@ come from trim_sar's RTL in Icarus, and the flow rows from trim_sar routed by th
 
 The project's own rows, from the same run:
 
-| Row | Worst figure (run full8) | Source | State |
+| Row | Worst figure (CI run of 87c4a86) | Source | State |
 | --- | --- | --- | --- |
-| offset_load_shift | -0.1270445 % (at least -0.25, at most 0.25) at tt, 3sigma of 30 samples; 2 values from -0.12704 to -0.075862 | extracted core | met |
-| cascode_branch_current | 5.98141 uA (at least 0) at slow_cold iload=0.01; 3 values from 5.9814 to 12.143 | extracted core | met |
-| cascode_sink_headroom | 0.149562 V (at least 0.1) at slow_cold iload=0; 6 values from 0.14956 to 0.2515 | extracted core | met |
-| load_step_peak | 1.31655 V (at most 1.32) at fast_hot; 3 values from 1.2959 to 1.3166 | extracted core | met |
-| phase_margin_light_load | 61.3816 deg (at least 45) at slow_cold iload=0.0001; 3 values from 61.382 to 71.443 | extracted core | met |
-| stress_terminal_voltage | 3.80992 V (at most 3.6) at tt vdd=3.6; 3 values from 3.8029 to 3.8099, 3 outside | extracted core | missed |
-| stress_rail_excursion | 0.209954 V (at most 0.3) at tt vdd=3.6; 3 values from 0.20293 to 0.20995 | extracted core | met |
+| offset_load_shift | -0.1114933 % (at least -0.25, at most 0.25) at tt, 3sigma of 30 samples; 2 values from -0.11149 to -0.077072 | extracted core | met |
+| offset_load_shift_corners | no value: 2 of 60 samples (slow_cold 11 and 12) found no operating point | extracted core | no value |
+| cascode_branch_current | 5.98104 uA (at least 0) at slow_cold iload=0.01; 3 values from 5.981 to 12.14 | extracted core | met |
+| cascode_sink_headroom | 0.149563 V (at least 0.1) at slow_cold iload=0; 6 values from 0.14956 to 0.25151 | extracted core | met |
+| load_step_peak | 1.29742 V (at most 1.32) at slow_cold; 3 values from 1.2756 to 1.2974 | extracted core | met |
+| load_step_undershoot_mismatch | 101.37 mV (at most 120) at fast_hot sample 10; 10 values from 93.437 to 101.37 | extracted core | met |
+| recovery_time | 1.26859 us (at most 5) at tt; 3 values from 1.1066 to 1.2686 | extracted core | met |
+| phase_margin_light_load | 69.5933 deg (at least 45) at slow_cold iload=0.0001; 3 values from 69.593 to 78.794 | extracted core | met |
+| psrr_10khz_light_load | 35.5173 dB (at least 40) at fast_hot iload=0; 6 values from 35.517 to 48.015, 1 outside | extracted core | missed |
+| comparator_offset_corners | 1.193778 mV (at most 4) at fast_hot, sigma of 30 samples; 2 values from 1.1587 to 1.1938 | extracted core | met |
+| startup_dip | 161.142 mV (at most 10) at tt iload=0; 6 values from 9.348 to 161.14, 5 outside | extracted core | missed |
+| stress_terminal_voltage | 3.6767 V (at most 3.6) at slow_cold vdd=3.6; 3 values from 3.6625 to 3.6767, 3 outside | extracted core | missed |
+| stress_rail_excursion | 0.0767439 V (at most 0.3) at slow_cold vdd=3.6; 3 values from 0.062567 to 0.076744 | extracted core | met |
 
-The drawn core passes its own sign-off, `signoff run signoff/core.toml` (DRC, LVS, extraction and the
-core_bias_startup row at every corner), with an area of 24,353 µm². The layout notes give its floorplan.
+The drawn core passes its own sign-off in the same CI run, `signoff run signoff/core.toml` (DRC, LVS,
+extraction and the core_bias_startup row at every corner), with an area of 24,061 µm². The layout notes give
+its floorplan. signoff/ldo.toml ended in SIGNOFF OPEN: every row that failed stands in signoff/pending, and
+all three planted faults of the regulator and the core's one were caught.
 
 The crossings that the specification's ranges allow beyond the three corners were run once outside CI, on
-the present circuit (commit 498e4be). The note Crossing runs in doc/ records each.
+an earlier circuit (commit 498e4be). The note Crossing runs in doc/ records each, and they have not been
+rerun on the present driver.
 
 The Verilog-A model (model/ldo.va, with the supply-pushing module model/pushing.va) takes its parameters
 from block simulations that the model bench makes at its own corner, and the model notes in doc/ give its
-equations and fitted values. On the 0.1 to 10 mA step it ran 28 to 50 times faster than the transistors
-(4.45 to 8.06 CPU-seconds against 0.16 to 0.17, from `signoff sim signoff/ldo.toml model --corner X`), and
-it undershoots 36 to 44 mV more than they do, so model_undershoot is missed after three attempts. The
-datasheet (doc/datasheet.rst) lists every figure with its source, the core's area and the trim procedure.
+equations and fitted values. It was fitted to an earlier transient driver, and on the present one its fit of
+the drain loop at 10 mA fails its own residual check, so model_undershoot has no value and stays pending
+until the model is refitted. The datasheet (doc/datasheet.rst) lists every figure with its source, the core's
+area and the trim procedure.
 
 signoff/pending lists every row that is not met, with its figure and reason, and the parts that are not built
 yet. The notes in doc/ record each design failure and each attempt at a missed row, and doc/design_review.rst
@@ -102,14 +112,11 @@ ldo_core is drawn in Magic (`make layout`, `make extracted`), and every bench si
 netlist. The layout notes give its floorplan, its sign-off in signoff/core.toml and the whole regulator's
 figures at tt with the extracted core. You need Magic and KLayout for these.
 
-`make model` compiles the Verilog-A model, and `make plots RUN=build/signoff/full8` draws the datasheet's
+`make model` compiles the Verilog-A model, and `make plots RUN=build/signoff/ldo` draws the datasheet's
 curves from a whole run (it needs matplotlib). trim_sar's flow runs by itself with `python3 -m flow.run_flow`,
 which writes into build/flow.
 
 `make` exits non-zero while a row it runs is missed. One bench at one corner runs with
 `signoff sim signoff/ldo.toml BENCH --corner tt`.
 
-The whole run above took 7 min 32 s of wall time and 42 CPU-minutes on 8 cores. A clean clone of commit
-6fc7666 ran .ci/run in 8 min 17 s of wall time and 45 CPU-minutes on 8 cores with an empty HOME, while
-another job shared the machine. signoff/core.toml ended in SIGNOFF PASS and signoff/ldo.toml in SIGNOFF OPEN,
-with every figure equal to run full8, and all four planted faults were caught.
+The CI run above took 12 min 28 s of wall time on 8 cores, from a clean clone with an empty HOME.
