@@ -8,10 +8,12 @@ the amplifier's NMOS cascode source compensates the loop, and a transient driver
 answers fast load steps. A 5-bit divider trim, set once in production by an on-chip successive-approximation
 controller, removes the untrimmed offset.
 
-Unless a line says otherwise, every figure below comes from the whole run
-of the CI run of commit 87c4a86 (``signoff run signoff/ldo.toml``, into build/signoff/ldo), with ldo_core (error amplifier, bias and Cc)
-drawn and extracted and every other block as its schematic. The corners are tt (VIN 3.3 V, 27 °C), slow_cold
-(ss, 1.8 V, −40 °C, wcs passives, DVDD 1.08 V) and fast_hot (ff, 3.6 V, 85 °C, bcs passives, DVDD 1.32 V).
+Unless a line says otherwise, every figure in this datasheet comes from the CI run of commit 87c4a86
+(``signoff run signoff/ldo.toml``, into build/signoff/ldo). In that run ldo_core (error amplifier, bias and
+Cc) is drawn and extracted and every other block is its schematic. The comparator rows simulate the schematic
+of ldo_comparator alone, the logic rows trim_sar's RTL in Icarus and the flow rows the routed trim_sar. The
+corners are tt (VIN 3.3 V, 27 °C), slow_cold (ss, 1.8 V, −40 °C, wcs passives, DVDD 1.08 V) and fast_hot
+(ff, 3.6 V, 85 °C, bcs passives, DVDD 1.32 V).
 Figures marked *model* come from the Verilog-A model, described in the model notes.
 
 Pins
@@ -55,7 +57,7 @@ Pins
    * - TRIM_MODE
      - input
      - DVDD
-     - high while the trim controller is busy; turns on the comparator's attenuator
+     - high while the trim controller is busy, turns on the comparator's attenuator
    * - VTARGET
      - input
      - 1.200 V
@@ -90,11 +92,175 @@ Operating conditions
    * - Load capacitance
      - 50 pF on chip, brought by the load
 
+Using the regulator
+-------------------
+
+Apply VIN and DVDD with EN low, and drive VREF with 0.600 V. VREF sees a capacitive load only. Drive
+TRIM[4:0] with the blown fuse code, or with 16 before the part is trimmed. Keep TRIM_MODE and CMP_CLK low in
+normal operation, so the comparator's attenuator draws no current from VOUT.
+
+When you raise EN, the bias generator starts and raises its internal READY, which releases the soft-start.
+VOUT then follows the soft-start ramp and settles within the start-up time given under Electrical
+characteristics. VOUT first jumps at READY and falls back before it follows the ramp (see Limitations), so
+your load should not rely on VOUT until 20 µs after EN.
+
+The load may draw 0 to 10 mA with its 50 pF on chip, and it may step between 0.1 and 10 mA with edges of
+100 ns or slower. The load-step figures under Electrical characteristics hold for that step with 100 ns
+edges. Faster edges are outside the operating conditions.
+
+Trim procedure
+--------------
+
+You trim each part once in production at 27 °C, VIN 3.3 V and a 1 mA load.
+
+1. Enable the regulator and wait 20 µs for start-up.
+2. Force 1.200 V on VTARGET and raise start of the trim controller for one clock period. The controller
+   raises TRIM_MODE (busy), which switches in the comparator's attenuator of 1 − LSB/2. start is a level, so
+   you must take it low again before done rises, or a new trim begins at the next clock edge.
+3. The controller steps TRIM[4:0] from the MSB down at 100 kHz. The comparator decides 5 µs after each step,
+   and the controller keeps or clears each bit from CMP_OUT. Six cycles (60 µs) give the code nearest
+   1.200 V.
+4. After done rises, read TRIM[4:0] and blow it into the fuses. code shows the result while busy or done is
+   high.
+5. Reset the controller. done clears without a clock, and code then shows the fuse pins, so you can read the
+   blown code back through the same path.
+
+The trim bench runs this procedure on the whole regulator (extracted core, trim_sar's RTL in the loop
+through d_cosim). In the CI run of 87c4a86 it returned a code of the pair that straddles 1.200 V at every
+corner, with VREF at 0.600 V and with VREF moved by ± 7.5 %. The error of the trimmed VOUT is given under
+Electrical characteristics.
+
+Electrical characteristics
+--------------------------
+
+Every figure in this table comes from the extracted core, except the comparator offset, which comes from the
+schematic of ldo_comparator alone. The load-step figures hold for a step from 0.1 to 10 mA and back with
+100 ns edges into 50 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - VOUT, untrimmed code 16
+     - 1 mA
+     - 1.2079 V
+     - 1.2036 V
+     - 1.2113 V
+     - 1.17 to 1.23 V
+   * - VOUT error after trim
+     - VIN 1.8 to 3.6 V, 0 to 10 mA, −40 to 85 °C, VREF ± 7.5 %
+     - 0.971 %
+     - 0.886 %
+     - 0.719 %
+     - 2.5 %
+   * - Quiescent current
+     - no load
+     - 96.0 µA
+     -
+     -
+     - 120 µA
+   * - Load-step undershoot
+     - 0.1 to 10 mA, 100 ns edges
+     - 93.1 mV
+     - 96.5 mV
+     - 98.5 mV
+     - 120 mV
+   * - Load-step undershoot over mismatch
+     - the same step, 10 samples at fast_hot
+     -
+     -
+     - 101.4 mV
+     - 120 mV
+   * - Load-step peak
+     - either edge of the same step
+     - 1.276 V
+     - 1.297 V
+     - 1.295 V
+     - 1.32 V (project)
+   * - Load-step settling to 1 %
+     - either edge of the same step
+     - 0.25 µs
+     - 0.29 µs
+     - 0.29 µs
+     - 5 µs
+   * - PSRR
+     - 10 kHz, 10 mA
+     - 49.7 dB
+     - 45.9 dB
+     - 50.9 dB
+     - 40 dB
+   * - PSRR
+     - 1 MHz, 10 mA
+     - 11.8 dB
+     - 10.5 dB
+     - 12.3 dB
+     - 30 dB (stretch, missed)
+   * - Phase margin, smaller of two breaks
+     - 0 / 0.1 / 1 / 10 mA
+     - 77 / 74 / 56 / 55°
+     - 79 / 70 / 54 / 61°
+     - 74 / 79 / 58 / 54°
+     - 45°
+   * - Start-up to 2 %
+     - from EN, 10 mA
+     - 10.7 µs
+     - 13.0 µs
+     - 8.8 µs
+     - 20 µs
+   * - Start-up peak
+     - 0 and 10 mA
+     - 1.209 V
+     - 1.203 V
+     - 1.216 V
+     - 1.32 V
+   * - Trim range
+     - code 0 / code 31
+     - −11.24 / +10.50 %
+     - −11.25 / +10.49 %
+     - −11.24 / +10.50 %
+     - beyond ± 10 %
+   * - Trim step (LSB)
+     - mean of codes 0 to 31
+     - 0.700 %
+     - 0.700 %
+     - 0.700 %
+     -
+   * - Untrimmed offset, 3σ
+     - 30 samples at tt
+     - −1.29 to +2.49 %
+     -
+     -
+     - ± 7.5 %
+   * - VOUT change, 1 to 10 mA, 3σ
+     - fixed code, 30 samples at tt
+     - −0.111 %
+     -
+     -
+     - ± 0.25 % (project)
+   * - Comparator offset, σ
+     - 30 samples, comparator schematic alone
+     - 1.19 mV
+     - 1.16 to 1.19 mV at slow_cold and fast_hot
+     -
+     - 4 mV
+   * - Recovery to 2 %
+     - VOUT released from 1.5 V, no load
+     - 1.27 µs
+     - 1.11 to 1.27 µs at slow_cold and fast_hot
+     -
+     - 5 µs (project)
+
 Specification rows
 ------------------
 
-Every row of the specification with its limit, its worst figure over the corners (mismatch rows at tt with
-their fixed seeds) and its source, from that CI run. The units are those of the rows below.
+The table gives every row of the specification with its limit, its worst figure over the corners and the
+netlist that made it, from the CI run of 87c4a86. The mismatch rows run at tt with their fixed seeds. The
+units are those of the worst figures.
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +368,7 @@ their fixed seeds) and its source, from that CI run. The units are those of the 
    * - comparator_offset
      - at most 4
      - 1.194717 mV at tt, sigma of 30 samples
-     - extracted core
+     - comparator schematic
      - met
    * - model_undershoot
      - at most 15
@@ -212,12 +378,12 @@ their fixed seeds) and its source, from that CI run. The units are those of the 
    * - logic_bench
      - at most 0
      - 0 at tt
-     - RTL (Icarus)
+     - RTL in Icarus
      - met
    * - logic_reset
      - at most 0
      - 0 at tt
-     - RTL (Icarus)
+     - RTL in Icarus
      - met
    * - flow_setup_slack
      - at least 0
@@ -238,124 +404,6 @@ their fixed seeds) and its source, from that CI run. The units are those of the 
 model_undershoot has no value, because the model was fitted to an earlier transient driver and its fit of the
 drain loop at 10 mA now fails its own residual check (the model notes). psrr_1mhz is a stretch row that
 gates nothing.
-
-Electrical characteristics
---------------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - Condition
-     - tt
-     - slow_cold
-     - fast_hot
-     - Limit
-   * - VOUT, untrimmed code 16
-     - 1 mA
-     - 1.2079 V
-     - 1.2036 V
-     - 1.2113 V
-     - 1.17 to 1.23 V
-   * - VOUT error after trim
-     - VIN 1.8 to 3.6 V, 0 to 10 mA, −40 to 85 °C, VREF ± 7.5 %
-     - 0.971 %
-     - 0.886 %
-     - 0.719 %
-     - 2.5 %
-   * - Quiescent current
-     - no load
-     - 96.0 µA
-     -
-     -
-     - 120 µA
-   * - Load-step undershoot
-     - 0.1 to 10 mA, 100 ns edges
-     - 93.1 mV
-     - 96.5 mV
-     - 98.5 mV
-     - 120 mV
-   * - Load-step peak
-     - either edge
-     - 1.276 V
-     - 1.297 V
-     - 1.295 V
-     - 1.32 V (project)
-   * - Load-step settling to 1 %
-     - either edge
-     - 0.25 µs
-     - 0.29 µs
-     - 0.29 µs
-     - 5 µs
-   * - PSRR
-     - 10 kHz, 10 mA
-     - 49.7 dB
-     - 45.9 dB
-     - 50.9 dB
-     - 40 dB
-   * - PSRR
-     - 1 MHz, 10 mA
-     - 11.8 dB
-     - 10.5 dB
-     - 12.3 dB
-     - 30 dB (stretch, missed)
-   * - Phase margin, smaller of two breaks
-     - 0 / 0.1 / 1 / 10 mA
-     - 77 / 74 / 56 / 55°
-     - 79 / 70 / 54 / 61°
-     - 74 / 79 / 58 / 54°
-     - 45°
-   * - Start-up to 2 %
-     - from EN, 10 mA
-     - 10.7 µs
-     - 13.0 µs
-     - 8.8 µs
-     - 20 µs
-   * - Start-up peak
-     - 0 and 10 mA
-     - 1.209 V
-     - 1.203 V
-     - 1.216 V
-     - 1.32 V
-   * - Trim range
-     - code 0 / code 31
-     - −11.24 / +10.50 %
-     - −11.25 / +10.49 %
-     - −11.24 / +10.50 %
-     - beyond ± 10 %
-   * - Trim step (LSB)
-     - mean of codes 0 to 31
-     - 0.700 %
-     - 0.700 %
-     - 0.700 %
-     -
-   * - Untrimmed offset, 3σ
-     - 30 samples at tt
-     - −1.29 to +2.49 %
-     -
-     -
-     - ± 7.5 %
-   * - VOUT change, 1 to 10 mA, 3σ
-     - fixed code, 30 samples at tt
-     - −0.111 %
-     -
-     -
-     - ± 0.25 % (project)
-   * - Comparator offset, σ
-     - 30 samples at tt
-     - 1.19 mV (1.16 to 1.19 mV at slow_cold and fast_hot)
-     -
-     -
-     - 4 mV
-
-The loop holds 53.8° or more at every load and corner with 800 fF from the pass gate to its drain, and the
-undershoot detector and its coupled sink keep the load step under 100 mV (the loop and load step notes).
-After a release from 1.5 V at no load VOUT is back within 2 % in 1.27 µs or less. At VIN 3.6 V nodes of the
-bias start-up and the enable shifter still leave the rails by 60 to 80 mV at the enable edge, so a device
-sees up to 3.677 V against the project's 3.6 V (see the stress note). PSRR at 10 kHz with no load is
-35.5 dB at fast_hot (43.8 dB at tt, 46.9 dB at slow_cold), below the project's 40 dB (the light-load PSRR
-note). VOUT jumps at READY and falls back by up to 161 mV before it follows the soft-start ramp at tt (the
-start-up order note).
 
 Behavioural model
 -----------------
@@ -409,7 +457,7 @@ Curves
 
 .. figure:: datasheet_load_step.png
 
-   Load step from 0.1 to 10 mA and back, 100 ns edges, 50 pF (extracted core, CI run of 87c4a86).
+   Load step from 0.1 to 10 mA and back with 100 ns edges into 50 pF (extracted core, CI run of 87c4a86).
 
 .. figure:: datasheet_model_step.png
 
@@ -435,57 +483,46 @@ Curves
 
    VOUT over the trim codes at tt and 1 mA (extracted core, CI run of 87c4a86).
 
-``make plots RUN=build/signoff/ldo`` draws these from a whole run (it needs matplotlib). The layout of
-ldo_core is drawn in ldo_core_layout.png by ``make picture``.
-
-.. figure:: ldo_core_layout.png
-
-   ldo_core as drawn by layout/ldo_core.tcl.
+``make plots RUN=build/signoff/ldo`` draws these from a whole run (it needs matplotlib).
 
 Area
 ----
 
 The drawn core, ldo_core, covers 24,061 µm² (``signoff run signoff/core.toml`` in the CI run of 87c4a86,
-within its 25,000 µm² goal). The pass device, driver, divider, soft-start, level shifters and comparator are not drawn yet. Their
-device area in the schematics (W·L of every transistor, capacitor and resistor) is about 14,500 µm² besides
-the pass device. In ldo_core the drawn area is 1.9 times the device area, so those blocks take an estimated
-27,500 µm², and the pass array (120 fingers of 10 µm at a finger pitch near 1.5 µm, with its guard ring)
-about 2,000 µm². The whole macro is therefore estimated at about 54,000 µm², before the wiring between the
-blocks. This is an estimate, not a drawn figure.
+within its 25,000 µm² goal), and the layout notes give its floorplan.
 
-What is not covered
--------------------
+.. figure:: ldo_core_layout.png
 
-- The terminal voltage at the enable edge at VIN 3.6 V (3.663 to 3.677 V against the project's 3.6 V), PSRR
-  at 10 kHz with no load at fast_hot (35.5 dB against the project's 40 dB) and the fall of VOUT after its
-  jump at READY (up to 161 mV against the project's 10 mV) miss the project's limits.
+   ldo_core as drawn by ``make picture`` from the layout of commit a2648c0, which still held XM23 in the
+   middle row.
+
+The pass device, driver, divider, soft-start, level shifters and comparator are not drawn yet, so the
+macro's area is an estimate. In the schematics of commit c0378ec these blocks hold about 18,500 µm² of device
+area besides the pass device (W·L of every transistor, MIM capacitor and rppd resistor, with the level
+shifter counted six times). In ldo_core the drawn area is 1.85 times the device area, so those blocks would
+take about 34,000 µm², and the pass array (120 fingers of 10 µm at a finger pitch near 1.5 µm, with its
+guard ring) about 2,000 µm². The whole macro is therefore estimated at about 60,000 µm², before the wiring
+between the blocks.
+
+Limitations
+-----------
+
+The figures in this section come from the CI run of 87c4a86 (extracted core) unless a line says otherwise.
+
+- VOUT jumps at READY and falls back by up to 161 mV before it follows the soft-start ramp at tt, against
+  the project's 10 mV (the start-up order note).
+- At VIN 3.6 V nodes of the bias start-up and the enable shifter leave the rails by 63 to 77 mV at the
+  enable edge, so a device sees up to 3.677 V against the project's 3.6 V (the stress note).
+- PSRR at 10 kHz with no load is 35.5 dB at fast_hot (43.8 dB at tt, 46.9 dB at slow_cold), below the
+  project's 40 dB (the light-load PSRR note).
 - After the release of the 10 mA load VOUT peaks at 1.297 V and then falls to 1.142 V at slow_cold for
-  about 20 ns before it settles (CI run of 87c4a86). No row of the specification bounds that fall.
+  about 20 ns before it settles. No row of the specification bounds that fall.
+- The load shift from 1 to 10 mA over mismatch has no figure at slow_cold, where 2 of its 30 samples find
+  no operating point. A copy of the tree before XM23 was taken out of ldo_bias gave -0.257 % at 3σ at
+  fast_hot, against the project's 0.25 %.
 - The Verilog-A model was fitted to an earlier transient driver and fails its own fit on the present one,
   so it gives no load step. Use it for system-level supply and trim studies only until it is refitted.
 - The supply-pushing gain is a placeholder (1 MHz/V).
-- The load shift from 1 to 10 mA over mismatch has no figure at slow_cold, where 2 of its 30 samples find
-  no operating point, and a copy of the tree gave -0.257 % at 3σ at fast_hot against the project's 0.25 %.
 - Only ldo_core is drawn and extracted. The other blocks are simulated as schematics with estimated wire
   loads, and the macro's area is estimated.
 - Noise, long-term drift and ESD are not characterised.
-
-Trim procedure
---------------
-
-Trim runs once in production at 27 °C, VIN 3.3 V and a 1 mA load.
-
-1. Enable the regulator and wait for start-up (20 µs).
-2. Force 1.200 V on VTARGET and raise start of the trim controller for one clock period. It raises
-   TRIM_MODE (busy), which switches in the comparator's attenuator of 1 − LSB/2. start is a level, so it
-   must be low again before done rises, or a new trim begins at the next clock edge.
-3. The controller steps TRIM[4:0] from the MSB down at 100 kHz. The comparator decides 5 µs after each step,
-   and the controller keeps or clears each bit from CMP_OUT. Six cycles, 60 µs, give the code nearest
-   1.200 V.
-4. After done rises, read TRIM[4:0] (code shows the result while busy or done is high) and blow it into the
-   fuses.
-5. Reset the controller. done clears without a clock, and code then shows the fuse pins, so the blown code
-   can be read back through the same path.
-
-The trim bench runs this procedure on the whole regulator with the controller's RTL in the loop and returns
-a code that straddles 1.200 V at every corner and with VREF moved by ± 7.5 %.
