@@ -22,14 +22,18 @@ untrimmed offset in production.
 ## Results
 
 Every figure below comes from the CI run of commit 87c4a86 (`.ci/run` from a clean clone, which runs
-`signoff run signoff/ldo.toml` into build/signoff/ldo), on the circuit of that commit with ldo_core drawn and
-extracted (every other block is its schematic), at the corners tt (VIN 3.3 V, 27 °C), slow_cold (ss, 1.8 V,
-−40 °C, wcs passives) and fast_hot (ff, 3.6 V, 85 °C, bcs passives). Each line gives signoff's own text: the
-worst figure, its limit and where it falls. The mismatch rows use their fixed seeds. psrr_1mhz, the stretch
-row, gave 10.5 to 12.3 dB. The benches that start disabled take their operating point from a ramped
-power-up, which signoff notes as a transient fallback, and the operating point notes in doc/ give each
-bench's method. model_undershoot compares the Verilog-A model with the transistors (extracted core) on the
-same load step at each corner. The logic rows come from trim_sar's RTL in Icarus, and the flow rows from
+`signoff run signoff/ldo.toml` into build/signoff/ldo), on the circuit of that commit, at the corners tt
+(VIN 3.3 V, 27 °C), slow_cold (ss, 1.8 V, −40 °C, wcs passives) and fast_hot (ff, 3.6 V, 85 °C, bcs
+passives). Each line gives signoff's own text: the worst figure, its limit and where it falls. The mismatch
+rows use their fixed seeds. psrr_1mhz, the stretch row, gave 10.5 to 12.3 dB. The benches that start disabled
+take their operating point from a ramped power-up, which signoff notes as a transient fallback, and the
+operating point notes in doc/ give each bench's method.
+
+The Source column gives the netlist that each row simulates. A bench of the whole regulator gets ldo_core
+drawn and extracted, with every other block as its schematic, and its source is the extracted core. The
+comparator bench simulates the schematic of ldo_comparator alone, so the two comparator rows come from the
+comparator schematic. model_undershoot compares the Verilog-A model with the transistors (extracted core) on
+the same load step at each corner. The logic rows come from trim_sar's RTL in Icarus, and the flow rows from
 trim_sar routed by the kit's stock OpenROAD flow.
 
 | Row | Worst figure (CI run of 87c4a86) | Source | State |
@@ -52,8 +56,8 @@ trim_sar routed by the kit's stock OpenROAD flow.
 | startup_peak | 1.216384 V (at most 1.32) at fast_hot iload=0; 6 values from 1.2023 to 1.2164 | extracted core | met |
 | bias_startup | 1 (at least 1) at tt; 3 values from 1 to 1 | extracted core | met |
 | offset_3sigma | 2.491936 % (at least -7.5, at most 7.5) at tt, 3sigma of 30 samples; 2 values from -1.2886 to 2.4919 | extracted core | met |
-| comparator_offset | 1.194717 mV (at most 4) at tt, sigma of 30 samples | extracted core | met |
-| model_undershoot | no value: the model's fast path fits its drain loop at 10 mA with an RMS residual of 0.257, above 0.25 | model and extracted core | no value |
+| comparator_offset | 1.194717 mV (at most 4) at tt, sigma of 30 samples | comparator schematic | met |
+| model_undershoot | no value: the model's fast path fits its drain loop at 10 mA with an RMS residual of 0.257, above 0.25 | model against the extracted core | no value |
 | logic_bench | 0 (at most 0) at tt | RTL in Icarus | met |
 | logic_reset | 0 (at most 0) at tt | RTL in Icarus | met |
 | flow_setup_slack | 98.9537 ns (at least 0) at tt | routed trim_sar | met |
@@ -73,15 +77,17 @@ The project's own rows, from the same run:
 | recovery_time | 1.26859 us (at most 5) at tt; 3 values from 1.1066 to 1.2686 | extracted core | met |
 | phase_margin_light_load | 69.5933 deg (at least 45) at slow_cold iload=0.0001; 3 values from 69.593 to 78.794 | extracted core | met |
 | psrr_10khz_light_load | 35.5173 dB (at least 40) at fast_hot iload=0; 6 values from 35.517 to 48.015, 1 outside | extracted core | missed |
-| comparator_offset_corners | 1.193778 mV (at most 4) at fast_hot, sigma of 30 samples; 2 values from 1.1587 to 1.1938 | extracted core | met |
+| comparator_offset_corners | 1.193778 mV (at most 4) at fast_hot, sigma of 30 samples; 2 values from 1.1587 to 1.1938 | comparator schematic | met |
 | startup_dip | 161.142 mV (at most 10) at tt iload=0; 6 values from 9.348 to 161.14, 5 outside | extracted core | missed |
 | stress_terminal_voltage | 3.6767 V (at most 3.6) at slow_cold vdd=3.6; 3 values from 3.6625 to 3.6767, 3 outside | extracted core | missed |
 | stress_rail_excursion | 0.0767439 V (at most 0.3) at slow_cold vdd=3.6; 3 values from 0.062567 to 0.076744 | extracted core | met |
 
 The drawn core passes its own sign-off in the same CI run, `signoff run signoff/core.toml` (DRC, LVS,
 extraction and the core_bias_startup row at every corner), with an area of 24,061 µm². The layout notes give
-its floorplan. signoff/ldo.toml ended in SIGNOFF OPEN: every row that failed stands in signoff/pending, and
-all three planted faults of the regulator and the core's one were caught.
+its floorplan and compare the whole regulator at tt on the extracted core and on the schematic of ldo_core,
+from runs on commit c0378ec, whose circuit is that of 87c4a86. signoff/ldo.toml ended in SIGNOFF OPEN: every
+row that failed stands in signoff/pending, and all three planted faults of the regulator and the core's one
+were caught.
 
 The crossings that the specification's ranges allow beyond the three corners were run once outside CI, on
 an earlier circuit (commit 498e4be). The note Crossing runs in doc/ records each, and they have not been
