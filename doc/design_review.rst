@@ -298,10 +298,13 @@ wait for the model's next revision.
        and model benches (layout note, core view note)
      - LVS and core_bias_startup in the core's sign-off (exist); the benches' own check
    * - 41
-     - Figures with the wrong source and stale figures in the documents
+     - The README and the datasheet gave the comparator offset rows as coming from the extracted core, though
+       the comparator bench simulates the comparator's schematic alone. The layout note kept figures of
+       earlier circuits, and the datasheet and the layout note read as records of runs
      - minor
-     - Sources and runs named for every figure
-     - README and datasheet (pending, with the model's next revision)
+     - Every figure names its source as run and its run, stale figures are replaced by a run on the present
+       circuit or dated by their own, and the datasheet and the layout note are written as a user guide
+     - README, datasheet and layout note; the model notes wait for the model's next revision
    * - 42
      - A load-proportional sink and source on the gate would carry their mismatch into VOUT
      - serious
