@@ -12,6 +12,12 @@ from .post import read_tian
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 LOADS = (("0", "0 mA"), ("0.001", "1 mA"), ("0.01", "10 mA"))
+NOISE_LOADS = (("1ma", "1 mA"), ("10ma", "10 mA"))
+NOISE_STYLES = {"1 mA": "-", "10 mA": "--"}
+
+# curves and the row whose entry in the pending list lets a run go without them
+CURVES = {"load_step": "load_step_undershoot", "model_step": "model_undershoot", "start_up": "startup_time",
+          "psrr": "psrr_10khz", "loop": "phase_margin", "codes": "trim_range_low", "noise": None}
 
 
 def folder(run, bench, case):
@@ -70,6 +76,15 @@ def code_walk(run, corner="tt"):
     return time * 1e6, vout
 
 
+def output_noise(run):
+    curves = {}
+    for corner in CORNERS:
+        path = folder(run, "noise", corner)
+        curves[corner] = {label: read_columns(os.path.join(path, f"noise_{name}.txt"), 1)
+                          for name, label in NOISE_LOADS}
+    return curves
+
+
 # figures
 
 def save(figure, path, run_name, generator):
@@ -78,46 +93,72 @@ def save(figure, path, run_name, generator):
     print(f"plots: wrote {path}")
 
 
-def draw(run, out):
+def pending_rows(path):
+    """Rows of this configuration that stand in the pending list."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from error
+    rows = set()
+    for line in lines:
+        words = line.split()
+        if words and words[0].startswith("ldo:spec:"):
+            rows.add(words[0][len("ldo:spec:"):])
+    return rows
+
+
+def read_curves(run, names, pending):
+    """Every curve asked for, before any file is written, so a bad run leaves the old plots in place.
+
+    A curve whose bench gave nothing is left out only while its row stands in the pending list.
+    """
+    readers = {"load_step": load_step, "model_step": model_step, "start_up": start_up, "psrr": supply_rejection,
+               "loop": loop_gain, "codes": code_walk, "noise": output_noise}
+    curves = {}
+    for name in names:
+        try:
+            curves[name] = readers[name](run)
+        except MeasureError as error:
+            row = CURVES[name]
+            if row is None or row not in pending:
+                raise MeasureError(f"{name}: {error}") from error
+            print(f"plots: {name} not drawn, and any earlier plot of it left as it was, "
+                  f"because its row {row} stands in the pending list: {error}")
+    return curves
+
+
+def draw(run, out, names, pending):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     run_name = os.path.basename(os.path.normpath(run))
     generator = "ldo_measure/plots.py (make plots)"
-
-    # read every curve before any file is written, so a bad run leaves the old plots in place
-    steps, starts, rejections, loops = load_step(run), start_up(run), supply_rejection(run), loop_gain(run)
-    walk = code_walk(run)
-
-    # a run whose model bench gave no step keeps the earlier model plot, and says so
-    try:
-        models = model_step(run)
-    except MeasureError as error:
-        models = None
-        print(f"plots: datasheet_model_step.png not redrawn and left as it was: {error}")
+    curves = read_curves(run, names, pending)
     os.makedirs(out, exist_ok=True)
 
     # load step
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True, height_ratios=(3, 1))
-    for corner, (time, vout, step) in steps.items():
-        top.plot(time, vout, color=COLOURS[corner], label=corner)
-        bottom.plot(time, step * 1e3, color=COLOURS[corner])
-    top.set_ylabel("VOUT (V)")
-    top.legend(loc="lower right")
-    top.grid(True, alpha=0.3)
-    bottom.set_ylabel("load (mA)")
-    bottom.set_xlabel("time (us)")
-    bottom.grid(True, alpha=0.3)
-    top.set_title(f"Load step 0.1 to 10 mA, 100 ns edges, 50 pF (run {run_name})")
-    figure.tight_layout()
-    save(figure, os.path.join(out, "datasheet_load_step.png"), run_name, generator)
-    plt.close(figure)
+    if "load_step" in curves:
+        figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True, height_ratios=(3, 1))
+        for corner, (time, vout, step) in curves["load_step"].items():
+            top.plot(time, vout, color=COLOURS[corner], label=corner)
+            bottom.plot(time, step * 1e3, color=COLOURS[corner])
+        top.set_ylabel("VOUT (V)")
+        top.legend(loc="lower right")
+        top.grid(True, alpha=0.3)
+        bottom.set_ylabel("load (mA)")
+        bottom.set_xlabel("time (us)")
+        bottom.grid(True, alpha=0.3)
+        top.set_title(f"Load step 0.1 to 10 mA, 100 ns edges, 50 pF (run {run_name})")
+        figure.tight_layout()
+        save(figure, os.path.join(out, "datasheet_load_step.png"), run_name, generator)
+        plt.close(figure)
 
     # model against transistors
-    if models is not None:
+    if "model_step" in curves:
         figure, axes = plt.subplots(figsize=(7, 3.5))
-        for corner, (time, transistors, model_time, model) in models.items():
+        for corner, (time, transistors, model_time, model) in curves["model_step"].items():
             axes.plot(time, transistors, color=COLOURS[corner], label=f"{corner}, transistors")
             axes.plot(model_time, model, color=COLOURS[corner], linestyle="--", label=f"{corner}, model")
         axes.set_xlabel("time (us)")
@@ -130,58 +171,78 @@ def draw(run, out):
         plt.close(figure)
 
     # start-up
-    figure, axes = plt.subplots(figsize=(7, 3.5))
-    for corner, (time, vout) in starts.items():
-        axes.plot(time, vout, color=COLOURS[corner], label=corner)
-    axes.set_xlabel("time (us), EN rises at 1 us")
-    axes.set_ylabel("VOUT (V)")
-    axes.set_title(f"Start-up at 10 mA (run {run_name})")
-    axes.legend(loc="lower right")
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    save(figure, os.path.join(out, "datasheet_start_up.png"), run_name, generator)
-    plt.close(figure)
+    if "start_up" in curves:
+        figure, axes = plt.subplots(figsize=(7, 3.5))
+        for corner, (time, vout) in curves["start_up"].items():
+            axes.plot(time, vout, color=COLOURS[corner], label=corner)
+        axes.set_xlabel("time (us), EN rises at 1 us")
+        axes.set_ylabel("VOUT (V)")
+        axes.set_title(f"Start-up at 10 mA (run {run_name})")
+        axes.legend(loc="lower right")
+        axes.grid(True, alpha=0.3)
+        figure.tight_layout()
+        save(figure, os.path.join(out, "datasheet_start_up.png"), run_name, generator)
+        plt.close(figure)
 
     # supply rejection
-    figure, axes = plt.subplots(figsize=(7, 3.5))
-    for corner, (frequency, rejection) in rejections.items():
-        axes.semilogx(frequency, rejection, color=COLOURS[corner], label=corner)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("PSRR (dB)")
-    axes.set_title(f"Supply rejection at 10 mA (run {run_name})")
-    axes.legend(loc="lower left")
-    axes.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    save(figure, os.path.join(out, "datasheet_psrr.png"), run_name, generator)
-    plt.close(figure)
+    if "psrr" in curves:
+        figure, axes = plt.subplots(figsize=(7, 3.5))
+        for corner, (frequency, rejection) in curves["psrr"].items():
+            axes.semilogx(frequency, rejection, color=COLOURS[corner], label=corner)
+        axes.set_xlabel("frequency (Hz)")
+        axes.set_ylabel("PSRR (dB)")
+        axes.set_title(f"Supply rejection at 10 mA (run {run_name})")
+        axes.legend(loc="lower left")
+        axes.grid(True, which="both", alpha=0.3)
+        figure.tight_layout()
+        save(figure, os.path.join(out, "datasheet_psrr.png"), run_name, generator)
+        plt.close(figure)
 
     # loop gain at the pass drain
-    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
-    for label, (frequency, gain) in loops.items():
-        magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), label=label)
-        phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), label=label)
-    magnitude.set_ylabel("|T| (dB)")
-    magnitude.set_title(f"Return ratio at the pass drain, tt (run {run_name})")
-    magnitude.legend(loc="lower left")
-    magnitude.grid(True, which="both", alpha=0.3)
-    phase.set_ylabel("phase (deg)")
-    phase.set_xlabel("frequency (Hz)")
-    phase.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    save(figure, os.path.join(out, "datasheet_loop.png"), run_name, generator)
-    plt.close(figure)
+    if "loop" in curves:
+        figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+        for label, (frequency, gain) in curves["loop"].items():
+            magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), label=label)
+            phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), label=label)
+        magnitude.set_ylabel("|T| (dB)")
+        magnitude.set_title(f"Return ratio at the pass drain, tt (run {run_name})")
+        magnitude.legend(loc="lower left")
+        magnitude.grid(True, which="both", alpha=0.3)
+        phase.set_ylabel("phase (deg)")
+        phase.set_xlabel("frequency (Hz)")
+        phase.grid(True, which="both", alpha=0.3)
+        figure.tight_layout()
+        save(figure, os.path.join(out, "datasheet_loop.png"), run_name, generator)
+        plt.close(figure)
 
     # trim codes
-    figure, axes = plt.subplots(figsize=(7, 3.5))
-    time, vout = walk
-    axes.plot(time, vout, color=COLOURS["tt"])
-    axes.set_xlabel("time (us); code 16, then 0 from 1 us, then one code every 2 us from 5 us")
-    axes.set_ylabel("VOUT (V)")
-    axes.set_title(f"Trim code walk at tt, 1 mA (run {run_name})")
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    save(figure, os.path.join(out, "datasheet_codes.png"), run_name, generator)
-    plt.close(figure)
+    if "codes" in curves:
+        figure, axes = plt.subplots(figsize=(7, 3.5))
+        time, vout = curves["codes"]
+        axes.plot(time, vout, color=COLOURS["tt"])
+        axes.set_xlabel("time (us); code 16, then 0 from 1 us, then one code every 2 us from 5 us")
+        axes.set_ylabel("VOUT (V)")
+        axes.set_title(f"Trim code walk at tt, 1 mA (run {run_name})")
+        axes.grid(True, alpha=0.3)
+        figure.tight_layout()
+        save(figure, os.path.join(out, "datasheet_codes.png"), run_name, generator)
+        plt.close(figure)
+
+    # output noise
+    if "noise" in curves:
+        figure, axes = plt.subplots(figsize=(7, 3.5))
+        for corner, loads in curves["noise"].items():
+            for label, (frequency, (density,)) in loads.items():
+                axes.loglog(frequency, density * 1e9, color=COLOURS[corner], linestyle=NOISE_STYLES[label],
+                            label=f"{corner}, {label}")
+        axes.set_xlabel("frequency (Hz)")
+        axes.set_ylabel("VOUT noise (nV/rtHz)")
+        axes.set_title(f"Output noise density from .noise (run {run_name})")
+        axes.legend(loc="lower left", fontsize=8, ncol=3)
+        axes.grid(True, which="both", alpha=0.3)
+        figure.tight_layout()
+        save(figure, os.path.join(out, "datasheet_noise.png"), run_name, generator)
+        plt.close(figure)
 
 
 def main(arguments):
@@ -189,11 +250,15 @@ def main(arguments):
                                      description="draw the datasheet curves from a whole signoff run")
     parser.add_argument("run", help="the run's folder, for example build/signoff/full6")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
+    parser.add_argument("--only", action="append", choices=list(CURVES),
+                        help="draw this curve alone (repeat for more); every curve by default")
+    parser.add_argument("--pending", default=os.path.join("signoff", "pending"),
+                        help="the pending list, whose rows excuse a curve that their bench did not give")
     options = parser.parse_args(arguments)
     try:
         if not os.path.isdir(options.run):
             raise MeasureError(f"{options.run} is not a folder")
-        draw(options.run, options.out)
+        draw(options.run, options.out, options.only or list(CURVES), pending_rows(options.pending))
     except MeasureError as error:
         print(f"error: plots: {error}", file=sys.stderr)
         return 1
