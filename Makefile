@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 BUILD := build
 
-.PHONY: all logic model layout extracted picture plots typical test clean
+.PHONY: all logic model layout extracted picture plots typical crossings mismatch test clean
 
 all: logic model typical
 
@@ -52,6 +52,35 @@ plots:
 # run the whole regulator at tt
 typical: logic extracted
 	signoff sim signoff/ldo.toml regulation quiescent loop loadstep psrr startup trim --corner tt --samples 0
+
+# long sweeps outside CI, at most SWEEP_JOBS simulations at once; each exits non-zero once every run is done
+SWEEP_JOBS ?= 2
+CROSSINGS := $(BUILD)/crossings
+MISMATCH := $(BUILD)/mismatch
+
+# each crossing of doc/crossings.rst with the shortest bench of each block
+crossings: extracted
+	$(PYTHON) -m ldo_measure.sweeps crossing-config $(CROSSINGS)/crossing.toml
+	status=0; \
+	signoff sim $(CROSSINGS)/crossing.toml bias codes comparator stress --corner slow_cold_vin_high \
+	  -j $(SWEEP_JOBS) --out $(CROSSINGS)/slow_cold_vin_high || status=1; \
+	signoff sim $(CROSSINGS)/crossing.toml regulation --corner fast_hot_vin_low --at iload=0,10e-3 \
+	  -j $(SWEEP_JOBS) --out $(CROSSINGS)/fast_hot_vin_low || status=1; \
+	signoff sim $(CROSSINGS)/crossing.toml bias codes --corner tt,tt_wcs,tt_bcs \
+	  -j $(SWEEP_JOBS) --out $(CROSSINGS)/passives || status=1; \
+	signoff sim $(CROSSINGS)/crossing.toml vin_ramp --corner tt_vin_high,slow_cold_vin_high,fast_hot \
+	  -j $(SWEEP_JOBS) --out $(CROSSINGS)/vin_ramp || status=1; \
+	exit $$status
+
+# offset, load shift and comparator offset over 100 samples at tt and 30 at the outer corners
+mismatch: extracted
+	status=0; \
+	signoff sim signoff/ldo.toml offset comparator --corner tt --samples 100 \
+	  -j $(SWEEP_JOBS) --out $(MISMATCH)/tt || status=1; \
+	signoff sim signoff/ldo.toml offset comparator --corner slow_cold,fast_hot --samples 30 \
+	  -j $(SWEEP_JOBS) --out $(MISMATCH)/corners || status=1; \
+	$(PYTHON) -m ldo_measure.sweeps mismatch $(MISMATCH)/tt $(MISMATCH)/corners --csv $(MISMATCH)/samples.csv || status=1; \
+	exit $$status
 
 test: logic model extracted
 	$(PYTHON) -m pytest -q tests
