@@ -21,7 +21,7 @@ Results
 
 The figures below come from the two ``signoff sim`` commands above with ``-j 1``, on the circuit of commit
 c0378ec (ldo_core extracted from its layout, every other block as its schematic), summed up by the last
-command at commit 25a72f9. The tt run took 25 min 36 s and the corner run 16 min 31 s of wall time on one
+command at commit 91b0e57. The tt run took 25 min 36 s and the corner run 16 min 31 s of wall time on one
 core, and no sample ran longer than 62 s.
 
 .. list-table::

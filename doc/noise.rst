@@ -179,8 +179,9 @@ Solver and resistor noise
 
 ngspice refuses .noise under KLU ("Noise simulation is not (yet) supported with 'option KLU'"), and the other
 enabled benches (loop, psrr, offset, codes, cascode) select KLU in their decks. The [spice] options of
-signoff/ldo.toml (``method=gear reltol=1e-4``) name no solver, the run folders hold no .spiceinit, and a deck
-that selects nothing (the comparator bench) runs on Sparse. The noise deck sets ``.option sparse`` with the
+signoff/ldo.toml (``method=gear reltol=1e-4``) name no solver, the deck benches' run folders hold no
+.spiceinit, the .spiceinit that the trim and model scripts write sets no solver either, and a deck that
+selects nothing (the comparator bench) runs on Sparse. The noise deck sets ``.option sparse`` with the
 same 1e14 Ω shunt and operating-point guess as those benches, and its log shows "Using SPARSE 1.3" at each of
 its six analyses at every corner. Its operating points converge by gmin stepping at all
 three corners, with no transient fallback, which the post rejects. The slow_cold run took 57 CPU-seconds,
