@@ -7,35 +7,44 @@ module ldo(VIN, VOUT, GND, DVDD, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TR
     inout VIN, VOUT, GND, DVDD, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TRIM_MODE, VTARGET, CMP_CLK, CMP_OUT;
     electrical VIN, VOUT, GND, DVDD, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TRIM_MODE, VTARGET, CMP_CLK, CMP_OUT;
 
-    // reference, amplifier command, second-pole state and pass current in mA
-    electrical refss, command, drive, pass;
+    // soft-started reference, and the pass gate held as its source-gate voltage
+    electrical refss, gate;
 
-    // detector's slow and fast copies of VOUT, driver current in uA and the gate's share of the pass control
-    electrical detector, fastcopy, lagged, lagged_fast, driver, charge;
+    // cascode node of the Cc path
+    electrical cascode;
 
-    // VOUT behind the cascode, and VOUT below the handover
-    electrical cascode, handed;
+    // detector's slow and fast copies of VOUT, and both errors behind the driver's lag
+    electrical detector, fastcopy, lagged, lagged_fast;
+
+    // supply ripple and its two sections
+    electrical supply_mean, supply_one, supply_two;
 
     // output against code
     parameter real g16 = 2.0 from (0:inf);
     parameter real lsb = 0.007 from [0:0.1);
     parameter real voff = 0.0;
 
-    // load regulation
-    parameter real rout = 0.0;
+    // pass device, I = is_p ln^2(1 + exp((Vsg - vt_p) / 2 n_p)), drain term lam about vds_fit
+    parameter real is_p = 2e-4 from (0:inf);
+    parameter real vt_p = 0.6;
+    parameter real n_p = 0.036 from (0:inf);
+    parameter real lam = 0.0 from [0:inf);
+    parameter real vds_fit = 2.1;
 
-    // regulation loop crossover
-    parameter real fu = 0.5e6 from (0:inf);
+    // pass gate: whole capacitance, and its part to the drain
+    parameter real cgate = 3e-12 from (0:inf);
+    parameter real cm = 1e-12 from [0:inf);
 
-    // pass transconductance against pass current
-    parameter real gm0 = 1e-3 from (0:inf);
-    parameter real gmax = 20e-3 from [0:inf);
-    parameter real ic = 1e-3 from (0:inf);
+    // error amplifier's low-frequency output current into the gate, and its output conductance
+    // about the gate at the trim load, which sets the load regulation
+    parameter real gm_ea = 50e-6 from (0:inf);
+    parameter real iea_max = 7e-6 from (0:inf);
+    parameter real goa = 0.0 from [0:inf);
+    parameter real vsg_ref = 0.75;
 
-    // second pole against pass current
-    parameter real p2_0 = 20e6 from (0:inf);
-    parameter real kp2 = 3e9;
-    parameter real p2_min = 1e6 from (0:inf);
+    // Cc path: the capacitor into the cascode node, and the cascode's gm
+    parameter real ccc = 6.5e-12 from [0:inf);
+    parameter real gca = 0.6e-3 from (0:inf);
 
     // transient driver into the pass gate
     parameter real thp = 100e-9 from (0:inf);
@@ -49,30 +58,26 @@ module ldo(VIN, VOUT, GND, DVDD, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TR
     parameter real kfast = 0.0 from [0:inf);
     parameter real tfast = 5e-9 from (0:inf);
     parameter real idmax = 1e-3 from (0:inf);
-    parameter real fhand = 50e3 from (0:inf);
 
-    // pass gate capacitance and the pass device's own gm law
-    parameter real cgate = 2e-12 from (0:inf);
-    parameter real gp_vt = 0.05 from (0:inf);
-    parameter real gp_is = 1e-3 from (0:inf);
-
-    // cascode Miller path into the gate
-    parameter real ccc = 0.0 from [0:inf);
-    parameter real tcas = 1e-9 from (0:inf);
-
-    // supply feed-through
-    parameter real kft = 0.0;
+    // supply path, ripple into the pass current: gs (1 + s/wz1)(1 + s/wz2) / (1 + s/wp1)(1 + s/wp2)
+    parameter real gs = 0.0;
+    parameter real fz1 = 1e5 from (0:inf);
+    parameter real fp1 = 1e5 from (0:inf);
+    parameter real fz2 = 1e6 from (0:inf);
+    parameter real fp2 = 1e6 from (0:inf);
+    parameter real fmean = 10 from (0:inf);
 
     // disabled state and soft start
     parameter real roff = 10e3 from (0:inf);
     parameter real tss = 2.5e-6 from (0:inf);
+    parameter real goff = 1e-6 from (0:inf);
 
     // logic pins
     parameter real vlogic = 0.02 from (0:inf);
     parameter real vdecide = 1e-3 from (0:inf);
     parameter real rcmp = 1e3 from (0:inf);
 
-    real vd, en, verror, vfast, gm_cc, share, follow, rest, under, over, idrive, ifloor, gm_pass, gm_path, lift, code, gain, target, error, ipass, g, c, arg, excess, x_of_i, w2, low;
+    real vd, en, code, gain, target, vsg, arg, charge, ipass, error, iea, verror, vfast, under, over, idrive, rest, icc, ripple, low;
 
     analog function real level;
         input v, threshold, width;
@@ -103,18 +108,26 @@ module ldo(VIN, VOUT, GND, DVDD, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TR
         // soft-started reference, discharged while disabled
         I(refss) <+ V(refss) - en * V(VREF, GND) + tss * ddt(V(refss));
 
-        // target and error
+        // pass current from the source-gate voltage
+        vsg = V(gate);
+        arg = (vsg - vt_p) / (2.0 * n_p);
+        charge = softplus(arg, 1.0);
+        ipass = is_p * charge * charge * (1.0 + lam * (V(VIN, VOUT) - vds_fit));
+
+        // error amplifier, its error taken at the divider tap
         gain = g16 * (1.0 + lsb * (code - 16.0));
         target = V(refss) * gain + en * voff;
-        ipass = 1e-3 * V(pass);
-        error = target - rout * ipass - V(VOUT, GND);
+        error = target - V(VOUT, GND);
+        iea = iea_max * tanh((gm_ea * error / gain - goa * (vsg - vsg_ref)) / iea_max);
 
-        // driver error, VOUT against its own high-passed copy
+        // Cc path, the cascode node lagging VOUT by ccc / gca
+        I(cascode) <+ ccc * ddt(V(cascode)) - ccc * ddt(V(VOUT, GND)) + gca * V(cascode);
+        icc = -gca * V(cascode);
+
+        // driver error, VOUT against its own high-passed copy, with the fast branch on the pull-down side
         I(detector) <+ V(detector) - V(VOUT, GND) + thp * ddt(V(detector));
-        verror = V(detector) - V(VOUT, GND);
-
-        // fast branch of the pull-down detector
         I(fastcopy) <+ V(fastcopy) - V(VOUT, GND) + tfast * ddt(V(fastcopy));
+        verror = V(detector) - V(VOUT, GND);
         vfast = verror + kfast * (V(fastcopy) - V(VOUT, GND));
 
         // both errors delayed, then the pull-down beyond the dead zone less the pull-up, limited
@@ -128,48 +141,22 @@ module ldo(VIN, VOUT, GND, DVDD, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TR
         under = softplus(-vdz, vsoft);
         over = softplus(-vdzu, vsoft);
         rest = gdrv * under + gdrv2 * under * under - gup * over - gdrv2 * over * over;
-        idrive = idrive - rest;
-        idrive = idmax * tanh(idrive / idmax);
-        I(driver) <+ V(driver) - 1e6 * en * idrive;
+        idrive = idmax * tanh((idrive - rest) / idmax);
 
-        // gate slew times the pass gm, taken into the command through the fast path's gm
-        ifloor = 0.5 * (1e-3 * V(pass) + sqrt(1e-6 * V(pass) * V(pass) + 1e-12));
-        gm_pass = 2.0 * ifloor / (gp_vt * (1.0 + sqrt(1.0 + 4.0 * ifloor / gp_is)));
-        gm_path = gm0 + gmax * ifloor / (ifloor + ic);
-        lift = gm_pass / gm_path * 1e-6 * V(driver) / cgate;
+        // Gate charge. Pull-down currents raise the source-gate voltage, and a fall of VOUT
+        // pulls the gate down through the gate-drain capacitance. Disabled, the gate goes to VIN.
+        I(gate) <+ cgate * ddt(V(gate)) + cm * ddt(V(VOUT, GND)) - en * (iea + idrive + icc) + (1.0 - en) * goff * V(gate);
 
-        // The Cc path takes over the fast path's proportional part up to its own gm, gm_pass Cc / C_gate,
-        // so the two never give more than the drain loop's gm between them.
-        I(cascode) <+ V(cascode) - V(VOUT, GND) + tcas * ddt(V(cascode));
-        I(handed) <+ V(handed) - V(VOUT, GND) + ddt(V(handed)) / (`M_TWO_PI * fhand);
-        gm_cc = gm_pass * ccc / cgate;
-        share = 0.5 * (gm_cc + gm_path - sqrt(pow(gm_cc - gm_path, 2) + pow(0.05 * gm_path, 2))) / gm_path;
-        share = max(share, 0.0);
-        follow = share * (V(VOUT, GND) - V(handed));
-        lift = lift - en * share * ddt(V(cascode));
+        // supply ripple above fmean, through the two fitted sections
+        I(supply_mean) <+ V(supply_mean) - V(VIN, GND) + ddt(V(supply_mean)) / (`M_TWO_PI * fmean);
+        ripple = V(VIN, GND) - V(supply_mean);
+        I(supply_one) <+ V(supply_one) + ddt(V(supply_one)) / (`M_TWO_PI * fp1) - ripple - ddt(ripple) / (`M_TWO_PI * fz1);
+        I(supply_two) <+ V(supply_two) + ddt(V(supply_two)) / (`M_TWO_PI * fp2)
+                         - V(supply_one) - ddt(V(supply_one)) / (`M_TWO_PI * fz2);
 
-        // The driver's charge acts on the pass control directly, not through the second pole, because
-        // the driver drives the gate itself. It is handed to the regulation integrator at fhand.
-        I(charge) <+ ddt(V(charge)) / (`M_TWO_PI * fhand) - lift / (`M_TWO_PI * fhand) + V(charge);
-
-        // regulation loop integrator, relaxed to ground while disabled
-        I(command) <+ ddt(V(command)) / (`M_TWO_PI * fu) - en * error + (1.0 - en) * V(command);
-
-        // second pole that follows the pass current, with the supply fed through to the pass control
-        w2 = `M_TWO_PI * (p2_0 + kp2 * ipass);
-        w2 = 0.5 * (w2 + sqrt(w2 * w2 + pow(`M_TWO_PI * p2_min, 2)));
-        I(drive) <+ V(drive) - (V(command) - V(VOUT, GND) + follow + kft * V(VIN, GND)) + ddt(V(drive)) / w2;
-
-        // pass characteristic x(I), whose slope is 1 / gm(I) with gm = gm0 + gmax I / (I + ic)
-        g = gm0 + gmax;
-        c = gm0 * ic;
-        arg = (g * ipass + c) / c;
-        arg = 0.5 * (arg + sqrt(arg * arg + 1e-6));
-        x_of_i = ipass / g + (ic - c / g) / g * ln(arg);
-        I(pass) <+ 1e3 * gm0 * (x_of_i - V(drive) - V(charge));
-
-        // pass stage into VOUT
-        I(VIN, VOUT) <+ en * ipass;
+        // pass stage into VOUT, with the currents of the Cc path and the gate-drain capacitance
+        I(VIN, VOUT) <+ en * (ipass + gs * V(supply_two));
+        I(VOUT, GND) <+ ccc * ddt(V(VOUT, GND) - V(cascode)) + cm * ddt(V(VOUT, GND) + V(gate));
 
         // output pulled down while disabled
         I(VOUT, GND) <+ (1.0 - en) * V(VOUT, GND) / roff;

@@ -6,14 +6,6 @@ import pytest
 from ldo_measure import model
 from ldo_measure.core import MeasureError
 
-FREQUENCY = np.logspace(0, 9, 181)
-CAPACITANCE = 50e-12
-FU = 0.57e6
-
-
-def drain_loop(gm, f2, fu=FU):
-    return model.fast_path(FREQUENCY, gm, f2, fu) / (2j * np.pi * FREQUENCY * CAPACITANCE)
-
 
 # codes and loads
 
@@ -62,67 +54,6 @@ def test_load_regulation_needs_two_loads():
 
 
 # loop
-
-@pytest.mark.parametrize("gm, f2", [(12e-3, 30e6), (1e-3, 20e6), (25e-3, 55e6)])
-def test_fast_path_recovers_gm_and_pole(gm, f2):
-    print(f"fitting the fast path, gm {gm * 1e3:g} mS and f2 {f2 / 1e6:g} MHz")
-    fitted_gm, fitted_f2, crossover, rms = model.fit_fast_path(FREQUENCY, drain_loop(gm, f2), CAPACITANCE, FU)
-    assert fitted_gm == pytest.approx(gm, rel=1e-3)
-    assert fitted_f2 == pytest.approx(f2, rel=1e-3)
-    assert rms < 1e-6
-    assert crossover > FU
-
-
-def test_fast_path_catches_a_doubled_capacitance():
-    gm, _, _, _ = model.fit_fast_path(FREQUENCY, drain_loop(12e-3, 30e6), 2 * CAPACITANCE, FU)
-    assert gm == pytest.approx(24e-3, rel=1e-3)
-
-
-def test_fast_path_rejects_a_positive_feedback_loop():
-    with pytest.raises(MeasureError, match="RMS residual"):
-        model.fit_fast_path(FREQUENCY, -drain_loop(12e-3, 30e6), CAPACITANCE, FU)
-
-
-def test_fast_path_rejects_nan():
-    loop_gain = drain_loop(12e-3, 30e6)
-    loop_gain[50] = np.nan
-    with pytest.raises(MeasureError, match="nan"):
-        model.fit_fast_path(FREQUENCY, loop_gain, CAPACITANCE, FU)
-
-
-def test_gm_law_recovered():
-    print("fitting gm against load")
-    loads = np.array([0, 1e-4, 1e-3, 1e-2])
-    gm = 0.9e-3 + 27e-3 * loads / (loads + 1.0e-3)
-    gm0, gmax, ic, rms = model.fit_gm(loads, gm)
-    assert gm0 == pytest.approx(0.9e-3, rel=1e-3)
-    assert gmax == pytest.approx(27e-3, rel=1e-3)
-    assert ic == pytest.approx(1.0e-3, rel=1e-3)
-    assert rms < 1e-6
-
-
-def test_gm_law_rejects_negative_gm():
-    with pytest.raises(MeasureError):
-        model.fit_gm([0, 1e-3, 1e-2], [1e-3, -1e-3, 2e-2])
-
-
-def test_second_pole_line():
-    loads = np.array([0, 1e-4, 1e-3, 1e-2])
-    p2_0, kp2 = model.fit_second_pole(loads, 20e6 + 3e9 * loads)
-    assert p2_0 == pytest.approx(20e6, rel=1e-9)
-    assert kp2 == pytest.approx(3e9, rel=1e-9)
-
-
-def test_feedthrough_round_trip():
-    print("fitting the supply feed-through to a PSRR")
-    ripple = model.model_ripple(1e4, CAPACITANCE, 25e-3, 55e6, FU, 0.15)
-    psrr_db = -20 * np.log10(abs(ripple))
-    kft = model.fit_feedthrough(psrr_db, 1e4, CAPACITANCE, 25e-3, 55e6, FU)
-    assert kft == pytest.approx(0.15, rel=1e-9)
-    # 6 dB more rejection halves the feed-through
-    assert model.fit_feedthrough(psrr_db + 20 * np.log10(2), 1e4, CAPACITANCE, 25e-3, 55e6, FU) == pytest.approx(0.075, rel=1e-9)
-
-
 # reading
 
 def test_undershoot_known_dip():
@@ -170,151 +101,237 @@ def test_settings_fail_without_environment(monkeypatch):
         model.settings()
 
 
-# pass device law and gate
+
+def test_read_one_wants_exactly_one_line():
+    assert model.read_one("core_op 3.3\n", "core_op", 1, "core") == [3.3]
+    with pytest.raises(MeasureError, match="0 lines"):
+        model.read_one("other 3.3\n", "core_op", 1, "core")
+    with pytest.raises(MeasureError, match="2 lines"):
+        model.read_one("core_op 3.3\ncore_op 3.2\n", "core_op", 1, "core")
+
+
+def test_minimum_time_of_a_dip():
+    time = np.linspace(0, 1e-6, 1001)
+    vout = 1.2 - 0.1 * np.exp(-((time - 0.512e-6) / 5e-9) ** 2)
+    assert model.minimum_time(time, vout, 0.5e-6) == pytest.approx(12e-9, abs=1.5e-9)
+
+
+# pass law
+
+PASS = (1.8e-4, 0.586, 0.0357)
+
 
 def test_pass_law_recovered():
-    print("fitting the pass gm law to a swept gate")
-    gate = np.linspace(1.9, 2.8, 91)
-    vt, ispec = 0.04, 0.3e-3
-    # invert I(Vg) of the law numerically: gm = dI/dV, so V(I) is the integral of 1/gm
-    current = np.logspace(-7, -1.5, 4000)
-    volts = np.concatenate([[0], np.cumsum(np.diff(current) / model.gm_pass_law(current[1:], vt, ispec))])
-    swept = np.interp(2.8 - gate, volts - volts[0], current)
-    fitted_vt, fitted_ispec, rms = model.fit_pass_law(gate, swept)
-    assert fitted_vt == pytest.approx(vt, rel=0.05)
-    assert fitted_ispec == pytest.approx(ispec, rel=0.2)
-    assert rms < 0.05
+    print("fitting the pass law to a swept law with known parameters")
+    vsg = np.linspace(0.2, 1.5, 261)
+    is_p, vt_p, n_p, rms = model.fit_pass_law(vsg, model.pass_law(vsg, *PASS))
+    assert (is_p, vt_p, n_p) == pytest.approx(PASS, rel=1e-4)
+    assert rms < 1e-6
 
 
-def test_pass_law_rejects_short_and_nan():
+def test_pass_law_catches_a_doubled_slope():
+    vsg = np.linspace(0.2, 1.5, 261)
+    _, _, n_p, _ = model.fit_pass_law(vsg, model.pass_law(vsg, 1.8e-4, 0.586, 2 * 0.0357))
+    assert n_p == pytest.approx(2 * 0.0357, rel=1e-3)
+
+
+def test_pass_gm_matches_the_slope_of_the_law():
+    vsg = np.linspace(0.9, 1.3, 4001)
+    current = model.pass_law(vsg, *PASS)
+    slope = np.gradient(current, vsg)
+    for at in (1e-3, 1e-2):
+        index = np.argmin(np.abs(current - at))
+        assert model.pass_gm(current[index], PASS[0], PASS[2]) == pytest.approx(slope[index], rel=1e-3)
+
+
+def test_vsg_of_current_inverts_the_law():
+    for current in (1e-4, 1e-3, 1e-2):
+        assert model.pass_law(model.vsg_of_current(current, *PASS), *PASS) == pytest.approx(current, rel=1e-9)
+
+
+def test_pass_law_rejects_short_nan_and_a_flat_sweep():
     with pytest.raises(MeasureError):
-        model.fit_pass_law([2.0, 2.1], [1e-3, 2e-3])
-    with pytest.raises(MeasureError):
-        model.fit_pass_law(np.linspace(2, 3, 10), np.full(10, np.nan))
-
-
-def test_gate_capacitance_sign():
-    omega = 2 * np.pi * model.GATE_FREQUENCY
-    assert model.gate_capacitance(-2j * omega * 1e-12, -1j * omega * 1e-12) == pytest.approx(3e-12)
-    with pytest.raises(MeasureError, match="not a capacitance"):
-        model.gate_capacitance(2j * omega * 1e-12, 0)
-
-
-# driver
-
-def driver_run(parameters):
-    step = model.DRIVER_SAMPLE
-    time = np.arange(0, model.DRIVER_LEAD + len(model.DRIVER_DEPTHS) * model.DRIVER_PERIOD, step)
-    points = np.array(model.driver_wave(1.2))
-    values = np.interp(time, points[:, 0], points[:, 1])
-    pulses = [(model.DRIVER_LEAD + k * model.DRIVER_PERIOD, model.DRIVER_LEAD + (k + 1) * model.DRIVER_PERIOD)
-              for k, depth in enumerate(model.DRIVER_DEPTHS) if depth <= model.DRIVER_FIT_DEPTH]
-    return time, values, model.driver_response(values, step, parameters), pulses
-
-
-KNOWN_DRIVER = {"thp": 200e-9, "tdrv": 2e-9, "gdrv": 0.6e-3, "vdz": 0.02, "vsoft": 0.005, "gdrv2": 1e-3,
-                "gup": 1e-3, "vdzu": 0.03, "kfast": 1.0, "tfast": 8e-9}
-
-
-def test_driver_recovered():
-    print("fitting the driver to a synthetic block run")
-    time, values, current, pulses = driver_run(KNOWN_DRIVER)
-    fitted, rms = model.fit_driver(time, values, current, pulses)
-    assert rms < 0.02
-    for name in ("thp", "gdrv", "vdz", "gup", "kfast", "tfast"):
-        assert fitted[name] == pytest.approx(KNOWN_DRIVER[name], rel=0.1), name
-
-
-def test_driver_fast_branch_lifts_the_edge_peak():
-    print("checking that the fast branch adds to the pull-down peak only")
-    time, values, with_branch, _ = driver_run(KNOWN_DRIVER)
-    _, _, without_branch, _ = driver_run({**KNOWN_DRIVER, "kfast": 0.0})
-    assert with_branch.max() > 1.3 * without_branch.max()
-    assert with_branch.min() == pytest.approx(without_branch.min(), rel=0.05)
-
-
-def test_driver_deeper_error_acts_sooner():
-    print("checking that the lag before the output law lets a deeper error act sooner")
-    time, values, current, _ = driver_run({**KNOWN_DRIVER, "tdrv": 8e-9})
-    half_times = []
-    for index in (1, 4):
-        start = model.DRIVER_LEAD + index * model.DRIVER_PERIOD
-        inside = (time >= start) & (time < start + model.DRIVER_PERIOD)
-        pulse = current[inside]
-        half_times.append(time[inside][np.argmax(pulse >= 0.5 * pulse.max())] - start)
-    assert half_times[1] < half_times[0] - 0.5e-9
-
-
-def test_swing_after_tells_ringing_from_settled():
-    time = np.linspace(0, 2e-6, 4001)
-    settled = 1.2 - 0.1 * np.exp(-time / 50e-9)
-    ringing = 1.2 + 0.2 * np.sin(2 * np.pi * 60e6 * time)
-    assert model.swing_after(time, settled, 0.3e-6) < 1e-6
-    assert model.swing_after(time, ringing, 0.3e-6) == pytest.approx(0.4, rel=0.01)
-
-
-def test_driver_fast_branch_recovered_when_absent():
-    time, values, current, pulses = driver_run({**KNOWN_DRIVER, "kfast": 1e-3})
-    fitted, rms = model.fit_driver(time, values, current, pulses)
-    assert rms < 0.05
-    assert fitted["kfast"] < 0.1
-
-
-def test_driver_catches_a_doubled_gain():
-    time, values, current, pulses = driver_run({**KNOWN_DRIVER, "gdrv": 1.2e-3})
-    fitted, _ = model.fit_driver(time, values, current, pulses)
-    assert fitted["gdrv"] > 0.9e-3
-
-
-def test_driver_rejects_a_reversed_current():
-    time, values, current, pulses = driver_run(KNOWN_DRIVER)
-    with pytest.raises(MeasureError):
-        model.fit_driver(time, values, -current, pulses)
-
-
-def test_driver_rejects_nan_and_silence():
-    time, values, current, pulses = driver_run(KNOWN_DRIVER)
-    with pytest.raises(MeasureError):
-        model.fit_driver(time, values, np.where(time > 1e-6, np.nan, current), pulses)
-    with pytest.raises(MeasureError, match="under 1 uA"):
-        model.fit_driver(time, values, 0 * current, pulses)
-
-
-# Cc path
-
-def miller_run(capacitance, tau, rest=-0.2e-6):
-    step = model.DRIVER_SAMPLE
-    time = np.arange(0, model.MILLER_LEAD + len(model.MILLER_DEPTHS) * model.MILLER_PERIOD, step)
-    points = np.array(model.miller_wave(1.2))
-    values = np.interp(time, points[:, 0], points[:, 1])
-    return time, values, model.miller_response(values, step, capacitance, tau) + rest
-
-
-def test_miller_recovered():
-    print("fitting the Cc path to a synthetic held-gate run")
-    time, values, current = miller_run(6.5e-12, 8e-9)
-    capacitance, tau, rms = model.fit_miller(time, values, current, model.miller_windows())
-    assert capacitance == pytest.approx(6.5e-12, rel=0.02)
-    assert tau == pytest.approx(8e-9, rel=0.05)
-    assert rms < 0.01
-
-
-def test_miller_catches_a_doubled_capacitance_and_a_fast_cascode():
-    time, values, current = miller_run(13e-12, 1e-9)
-    capacitance, tau, _ = model.fit_miller(time, values, current, model.miller_windows())
-    assert capacitance == pytest.approx(13e-12, rel=0.02)
-    assert tau < 2e-9
-
-
-def test_miller_rejects_a_reversed_current():
-    time, values, current = miller_run(6.5e-12, 8e-9, rest=0.0)
-    with pytest.raises(MeasureError):
-        model.fit_miller(time, values, -current, model.miller_windows())
-
-
-def test_miller_rejects_nan_and_silence():
-    time, values, current = miller_run(6.5e-12, 8e-9)
+        model.fit_pass_law(np.array([1.0, 1.1]), np.array([1e-3, 2e-3]))
     with pytest.raises(MeasureError, match="nan"):
-        model.fit_miller(time, values, np.where(time > 0.2e-6, np.nan, current), model.miller_windows())
-    with pytest.raises(MeasureError, match="under 0.1 uA"):
-        model.fit_miller(time, values, 0 * current - 0.2e-6, model.miller_windows())
+        model.fit_pass_law(np.linspace(0.2, 1.5, 20), np.full(20, np.nan))
+    with pytest.raises(MeasureError, match="fewer than five"):
+        model.fit_pass_law(np.linspace(0.2, 1.5, 20), np.full(20, 1e-9))
+
+
+def test_drain_term_from_two_sweeps():
+    vsg = np.linspace(1.5, 0.2, 261)
+    current = model.pass_law(vsg, *PASS)
+    assert model.fit_drain_term(vsg, current, current * 1.003, 0.15, 1e-2) == pytest.approx(0.02, rel=1e-6)
+    assert model.fit_drain_term(vsg, current, current * 0.99, 0.15, 1e-2) == 0.0
+    with pytest.raises(MeasureError, match="does not reach"):
+        model.fit_drain_term(vsg, current, current, 0.15, 1.0)
+
+
+# amplifier, Cc path and gate
+
+def test_amplifier_recovered_and_sign_checked():
+    vfb = np.linspace(0.5, 0.7, 101)
+    current = 7e-6 * np.tanh(53e-6 * (0.605 - vfb) / 7e-6)
+    imax, gm, v0, rms = model.fit_amplifier(vfb, current)
+    assert (imax, gm, v0) == pytest.approx((7e-6, 53e-6, 0.605), rel=1e-4)
+    assert rms < 1e-6
+    with pytest.raises(MeasureError, match="reversed"):
+        model.fit_amplifier(vfb, -current)
+    with pytest.raises(MeasureError, match="does not move"):
+        model.fit_amplifier(vfb, np.zeros_like(vfb))
+
+
+def test_cc_path_recovered_and_a_doubled_capacitance_seen():
+    frequency = np.logspace(3, 9, 61)
+    capacitance, gm, rms = model.fit_cc_path(frequency, model.cc_path(frequency, 6.5e-12, 0.6e-3))
+    assert (capacitance, gm) == pytest.approx((6.5e-12, 0.6e-3), rel=1e-4)
+    doubled, _, _ = model.fit_cc_path(frequency, model.cc_path(frequency, 13e-12, 0.6e-3))
+    assert doubled == pytest.approx(13e-12, rel=1e-4)
+
+
+def test_cc_path_rejects_a_reversed_sign_and_nan():
+    frequency = np.logspace(3, 9, 61)
+    with pytest.raises(MeasureError, match="reversed"):
+        model.fit_cc_path(frequency, -model.cc_path(frequency, 6.5e-12, 0.6e-3))
+    with pytest.raises(MeasureError, match="nan"):
+        model.fit_cc_path(frequency, np.full(61, np.nan, dtype=complex))
+
+
+def test_capacitances_and_conductance_signs():
+    omega = 2 * np.pi * model.GATE_FREQUENCY
+    assert model.capacitance_at([-1j * omega * 2e-12, -1j * omega * 1.4e-12]) == pytest.approx(3.4e-12)
+    assert model.capacitance_at([1j * omega * 1e-12], sign=1) == pytest.approx(1e-12)
+    with pytest.raises(MeasureError, match="not a capacitance"):
+        model.capacitance_at([1j * omega * 1e-12])
+    assert model.output_conductance(-5.6e-8 + 1e-9j) == pytest.approx(5.6e-8)
+    with pytest.raises(MeasureError, match="not a conductance"):
+        model.output_conductance(5.6e-8)
+
+
+GATE = {"g16": 2.0, "gm_ea": 53e-6, "cgate": 3.4e-12, "cm": 1e-12, "ccc": 5.3e-12, "gca": 0.7e-3}
+
+
+def test_free_gate_recovers_the_cc_path():
+    frequency = np.logspace(5, 8, 31)
+    follow = model.gate_follow(frequency, GATE, 1.8e-7)
+    start = {**GATE, "ccc": 6.5e-12, "gca": 0.6e-3}
+    capacitance, gm, rms = model.fit_cc_free(frequency, follow, start, 1.8e-7)
+    assert (capacitance, gm) == pytest.approx((5.3e-12, 0.7e-3), rel=1e-4)
+    with pytest.raises(MeasureError, match="reversed"):
+        model.fit_cc_free(frequency, -follow, start, 1.8e-7)
+
+
+def test_gate_follow_low_and_high_frequency():
+    # far above the Cc lag the gate follows by (cm + the cascode's gm / s) / cgate, far below the
+    # amplifier's integrator dominates
+    high = model.gate_follow(1e11, GATE, 0.0)
+    assert high.real == pytest.approx(GATE["cm"] / GATE["cgate"], rel=0.01)
+    low = model.gate_follow(10.0, GATE, 0.0)
+    assert abs(low) == pytest.approx(GATE["gm_ea"] / GATE["g16"] / (2 * np.pi * 10 * GATE["cgate"]), rel=0.01)
+
+
+# driver from the free-gate runs
+
+STEP = model.GATE_SAMPLE
+FIXED = {**GATE, "iea_max": 7e-6, "v0_ea": 0.6, "beta": 0.5}
+LAW = PASS
+DRIVER = {"thp": 1e-6, "tdrv": 2.5e-9, "gdrv": 0.85e-3, "vdz": 0.03, "vsoft": 1e-4, "gdrv2": 1e-6, "gup": 0.5e-3,
+          "vdzu": 0.025, "kfast": 2.0, "tfast": 2.8e-9}
+
+
+def free_runs(driver):
+    runs = []
+    time = np.arange(0, model.PARABOLA_STOP, STEP)
+    for scale in model.PARABOLA_RATES:
+        rate = scale * 2e15
+        vout = 1.209 - np.minimum(0.5 * rate * np.maximum(time - model.PARABOLA_START, 0) ** 2, 0.15)
+        vsg = model.gate_trajectory(vout, STEP, FIXED, driver, 0.6)
+        runs.append((time, vout, vsg))
+    return runs
+
+
+def test_gate_trajectory_without_driver_follows_the_cc_path_and_cm():
+    time = np.arange(0, 200e-9, STEP)
+    vout = 1.2 - 1e6 * np.maximum(time - 20e-9, 0)
+    silent = {**DRIVER, "gdrv": 1e-12, "gdrv2": 1e-12, "gup": 1e-12}
+    vsg = model.gate_trajectory(vout, STEP, {**FIXED, "gm_ea": 1e-12}, silent, 0.6)
+    # a steady fall of 1 V/us draws (ccc + cm) times it once the cascode lag has passed
+    slope = np.gradient(vsg, STEP)[-1]
+    assert slope == pytest.approx(1e6 * (GATE["ccc"] + GATE["cm"]) / GATE["cgate"], rel=0.01)
+
+
+def test_driver_recovered_from_free_runs():
+    print("fitting the driver to free-gate runs made by the model's own gate")
+    parameters, rms = model.fit_driver(free_runs(DRIVER), FIXED, LAW)
+    assert rms < 0.01
+    check = free_runs(parameters)
+    for (_, _, fitted), (_, _, made) in zip(check, free_runs(DRIVER)):
+        stop = np.argmax(model.pass_law(made, *LAW) > model.FIT_CURRENT_LIMIT)
+        assert np.max(np.abs(fitted[:stop] - made[:stop])) < 5e-3
+
+
+def test_driver_fit_sees_a_doubled_gain():
+    doubled = {**DRIVER, "gdrv": 2 * DRIVER["gdrv"]}
+    base = free_runs(DRIVER)[1][2]
+    more = free_runs(doubled)[1][2]
+    assert np.max(more - base) > 0.01
+
+
+def test_driver_fit_rejects_a_run_with_no_edge():
+    time = np.arange(0, 10e-9, STEP)
+    runs = [(time, np.full_like(time, 1.2), np.full_like(time, 0.6))]
+    with pytest.raises(MeasureError, match="fewer than 20"):
+        model.fit_driver(runs, FIXED, LAW)
+
+
+def test_resample_free_rejects_nan_and_short_runs():
+    time = np.linspace(0, 80e-9, 801)
+    with pytest.raises(MeasureError, match="nan"):
+        model.resample_free(time, np.full(801, np.nan), np.full(801, 2.7), 3.3)
+    with pytest.raises(MeasureError, match="equal"):
+        model.resample_free(time[:5], time[:5], time[:5], 3.3)
+
+
+# supply path, drain loop check and pushing
+
+SUPPLY = (14e-3, 60e3, 90e3, 1.6e6, 1.3e6)
+
+
+def test_supply_path_recovered():
+    frequency = np.logspace(2, 8, 61)
+    fitted, rms = model.fit_supply(frequency, model.supply_path(frequency, *SUPPLY))
+    assert rms < 1e-3
+    assert np.allclose(model.supply_path(frequency, *fitted.values()), model.supply_path(frequency, *SUPPLY),
+                       rtol=2e-3)
+
+
+def test_supply_path_rejects_a_reversed_run_and_nan():
+    frequency = np.logspace(2, 8, 61)
+    with pytest.raises(MeasureError, match="reversed"):
+        model.fit_supply(frequency, -model.supply_path(frequency, *SUPPLY))
+    with pytest.raises(MeasureError, match="nan"):
+        model.fit_supply(frequency, np.full(61, np.nan, dtype=complex))
+
+
+def test_crossover_margin_of_a_one_pole_loop():
+    frequency = np.logspace(5, 9, 401)
+    loop = 1e8 / (2j * np.pi * frequency) / (1 + 2j * np.pi * frequency / (2 * np.pi * 50e6))
+    margin, crossover = model.crossover_margin(frequency, loop)
+    # |T| = 1 where f sqrt(1 + (f / 50 MHz)^2) = 15.9 MHz
+    assert crossover == pytest.approx(15.17e6, rel=0.01)
+    assert margin == pytest.approx(90 - np.degrees(np.arctan(15.17 / 50)), abs=0.5)
+
+
+def test_pushing_deviation_scales_with_psrr():
+    assert model.pushing_deviation(40.0) == pytest.approx(100.0)
+    assert model.pushing_deviation(20.0) == pytest.approx(1000.0)
+    assert model.pushing_deviation(20.0, kpush=2e6) == pytest.approx(2000.0)
+
+
+def test_parameter_card_names_every_parameter():
+    parameters = {name: 1.0 for name in model.CARD_ORDER}
+    card = model.parameter_card(parameters)
+    assert card.startswith(".model ldo_fitted ldo ")
+    assert all(f" {name}=1" in card for name in model.CARD_ORDER)
+    with pytest.raises(KeyError):
+        model.parameter_card({"g16": 2.0})
