@@ -388,6 +388,9 @@ def model_lines(run, parameters):
         "Rtm tm 0 1k",
         "Rck ck 0 1k",
         "Nldo vin_ldo vout 0 dvdd vref en t4 t3 t2 t1 t0 tm vtarget ck cmp_out ldo_fitted",
+        # The model's operating point starts with the pass off and the amplifier's current limited, and
+        # at slow_cold it found VOUT at 4.7e10 V without this guess.
+        ".nodeset v(vout)=1.2",
     ]
 
 
@@ -871,8 +874,10 @@ def fit_dc(run, cpu):
     rout, vout_no_load = fit_load_regulation(loads, load_vout)
     g16, lsb = fit_codes(CODES, [points[code] for code in CODES])
     log(f"g16 {g16:.6f}, lsb {lsb * 100:.4f} % at {TRIM_LOAD * 1e3:g} mA; load regulation {rout:.4g} ohm")
-    order = np.argsort(loads)
-    vout = {f"vout_{load * 1e3:g}ma_transistor_v": float(value) for load, value in zip(loads[order], load_vout[order])}
+    vout = {}
+    for wanted in (0.0, TRIM_LOAD, FULL_LOAD):
+        index = int(np.argmin(np.abs(loads - wanted)))
+        vout[f"vout_{wanted * 1e3:g}ma_transistor_v"] = float(load_vout[index])
     return {"g16": g16, "lsb": lsb}, {**vout, "rout_transistor_ohm": rout}, vout_no_load - rout * STEP_LOW
 
 

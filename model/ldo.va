@@ -24,7 +24,7 @@ module ldo(VIN, VOUT, GND, DVDD, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TR
     parameter real lsb = 0.007 from [0:0.1);
     parameter real voff = 0.0;
 
-    // pass device, I = is_p ln^2(1 + exp((Vsg - vt_p) / 2 n_p)), drain term lam about vds_fit
+    // pass device, I = is_p ln^2(1 + exp((Vsg - vt_p) / 2 n_p)) exp(lam (Vds - vds_fit))
     parameter real is_p = 2e-4 from (0:inf);
     parameter real vt_p = 0.6;
     parameter real n_p = 0.036 from (0:inf);
@@ -112,7 +112,7 @@ module ldo(VIN, VOUT, GND, DVDD, VREF, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TR
         vsg = V(gate);
         arg = (vsg - vt_p) / (2.0 * n_p);
         charge = softplus(arg, 1.0);
-        ipass = is_p * charge * charge * (1.0 + lam * (V(VIN, VOUT) - vds_fit));
+        ipass = is_p * charge * charge * exp(lam * (V(VIN, VOUT) - vds_fit));
 
         // error amplifier, its error taken at the divider tap
         gain = g16 * (1.0 + lsb * (code - 16.0));

@@ -335,3 +335,12 @@ def test_parameter_card_names_every_parameter():
     assert all(f" {name}=1" in card for name in model.CARD_ORDER)
     with pytest.raises(KeyError):
         model.parameter_card({"g16": 2.0})
+
+
+def test_compile_model_fails_on_a_missing_or_broken_source(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        model.compile_model(str(tmp_path / "absent.va"), str(tmp_path / "absent.osdi"))
+    broken = tmp_path / "broken.va"
+    broken.write_text("module broken(a);\n    inout a;\n    electrical a;\n    analog begin\n        I(a) <+ ;\n    end\nendmodule\n")
+    with pytest.raises(MeasureError, match="could not compile"):
+        model.compile_model(str(broken), str(tmp_path / "broken.osdi"))
