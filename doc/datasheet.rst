@@ -408,10 +408,11 @@ gates nothing.
 Behavioural model
 -----------------
 
-The Verilog-A model (model/ldo.va) has the pins of the macro, and its parameters are fitted at each corner
-from block simulations of the transistors by the model bench (``signoff sim signoff/ldo.toml model --corner
-X``). The model notes give its equations and every fitted value. The figures below are the model's own
-(*model*) beside the transistors' (extracted core) from the same runs.
+The Verilog-A model (model/ldo.va) has the pins of the macro. The model bench (``signoff sim signoff/ldo.toml
+model --corner X``) fits its parameters at each corner from block runs of the transistors and compares the
+model with the transistors on the same load step and the same supply ripple. The model notes give its
+equations, the block runs and every fitted value. The figures below come from those runs on the code of commit
+c4f3ce6, the model's (*model*) beside the transistors' (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -420,28 +421,98 @@ X``). The model notes give its equations and every fitted value. The figures bel
      - tt
      - slow_cold
      - fast_hot
-   * - Load-step undershoot, model / transistors
-     - 149.1 / 111.2 mV
-     - 156.8 / 112.3 mV
-     - 156.2 / 120.4 mV
-   * - PSRR at 10 kHz, model / transistors
-     - 52.06 / 52.15 dB
-     - 48.17 / 48.19 dB
-     - 53.08 / 53.11 dB
-   * - PSRR at 1 MHz, model / transistors
-     - 26.1 / 13.4 dB
-     - 16.9 / 12.0 dB
-     - 22.3 / 13.9 dB
-   * - Carrier deviation for 10 mV of VIN ripple at 1 MHz, *model*
-     - 494 Hz
-     - 1432 Hz
-     - 771 Hz
+   * - Undershoot of the 0.1 to 10 mA step with a 100 ns edge into 50 pF, *model* / transistors
+     - 93.7 / 93.1 mV
+     - 95.7 / 96.5 mV
+     - 101.1 / 98.5 mV
+   * - PSRR at 10 kHz, 10 mA, *model* / transistors
+     - 49.9 / 49.7 dB
+     - 45.7 / 45.9 dB
+     - 50.1 / 50.9 dB
+   * - PSRR at 100 kHz, 10 mA, *model* / transistors
+     - 28.1 / 28.2 dB
+     - 25.3 / 25.2 dB
+     - 29.9 / 29.6 dB
+   * - PSRR at 1 MHz, 10 mA, *model* / transistors
+     - 11.9 / 11.8 dB
+     - 10.5 / 10.5 dB
+     - 13.2 / 12.3 dB
 
-The model's undershoot is 36 to 44 mV above the transistors', against the specification's 15 mV, so its
-load-step figures are conservative, and above 100 kHz its supply rejection is better than the transistors'.
-The carrier deviation uses a supply-pushing gain of 1 MHz/V, which is a placeholder until the VCO's own figure
-is given; the deviation scales with it. The model runs the load step 28 to 50 times faster than the
-transistors.
+The model follows the transistors' undershoot within 2.6 mV and their PSRR within 0.9 dB at every corner, and
+it runs the load step 34 to 75 times faster. Use it for system runs of the load step and the supply ripple,
+not for the loop's phase margin, which its drain loop gives 7 to 12° lower than the transistors'.
+
+Supply pushing and output noise
+-------------------------------
+
+The synthesizer's VCO turns VOUT ripple and noise into frequency error through its supply pushing K_push
+(Hz/V), which you supply. For a ripple of amplitude v_r on VIN at frequency f the carrier deviation is
+
+   Δf = K_push · v_r · 10^(−PSRR(f)/20)
+
+With the transistors' PSRR at 10 mA this gives, for 10 mV of ripple and K_push = 1 MHz/V as an example:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple frequency
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 10 kHz
+     - 33 Hz
+     - 51 Hz
+     - 29 Hz
+   * - 100 kHz
+     - 390 Hz
+     - 553 Hz
+     - 332 Hz
+   * - 1 MHz
+     - 2571 Hz
+     - 2981 Hz
+     - 2423 Hz
+
+The deviation scales with K_push and with v_r. The module ldo_pushing (model/pushing.va) gives the same
+figure from the model's VOUT in a system run.
+
+VOUT's noise density comes from ``.noise`` on the extracted core with the other blocks as their schematics
+(``signoff sim signoff/ldo.toml noise --corner X`` at commit 05d8847, the noise notes). It is an estimate,
+because ngspice has no periodic noise analysis, and it holds with the trim comparator's clock idle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VOUT noise at 1 mA
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 1 kHz
+     - 865 nV/√Hz
+     - 761 nV/√Hz
+     - 952 nV/√Hz
+   * - 10 kHz
+     - 399 nV/√Hz
+     - 366 nV/√Hz
+     - 425 nV/√Hz
+   * - 100 kHz
+     - 311 nV/√Hz
+     - 289 nV/√Hz
+     - 330 nV/√Hz
+   * - 1 MHz
+     - 174 nV/√Hz
+     - 138 nV/√Hz
+     - 206 nV/√Hz
+   * - 10 kHz to 1 MHz
+     - 255 µV rms
+     - 225 µV rms
+     - 280 µV rms
+
+The figures at 10 mA lie within 1 % of these. A density v_n(f) gives the VCO a phase-noise sideband of about
+
+   L(f) = 10 · log10((K_push · v_n(f))² / (2 f²))  dBc/Hz
+
+so at K_push = 1 MHz/V and tt the regulator contributes about −91 dBc/Hz at 10 kHz and −138 dBc/Hz at 1 MHz
+offset. This is an estimate from ``.noise`` and scales as 20 · log10 of K_push.
 
 Trim controller
 ---------------
@@ -525,4 +596,4 @@ The figures in this section come from the CI run of 87c4a86 (extracted core) unl
 - The supply-pushing gain is a placeholder (1 MHz/V).
 - Only ldo_core is drawn and extracted. The other blocks are simulated as schematics with estimated wire
   loads, and the macro's area is estimated.
-- Noise, long-term drift and ESD are not characterised.
+- Long-term drift and ESD are not characterised, and the noise figures are estimates from .noise.

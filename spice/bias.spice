@@ -56,13 +56,13 @@ XM8 NB EN_HVB GND GND sg13_hv_nmos w=1u l=0.6u ng=1
 XM9 SU EN_HV VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XM10 SU GND VIN VIN sg13_hv_pmos w=0.5u l=25u ng=1 $ weak pull-up, 0.3 to 4 uA over the corners
 XM11 SU NB GND GND sg13_hv_nmos w=32u l=8u ng=4 $ 8 uA when the bias runs, above the pull-up at fast_hot
-XCsu SU GND cap_cmim w=8u l=8u $ about 0.1 pF, holds SU against the edges of NB, IBIAS_N and KICK
+XCsu SU GND cap_cmim w=8u l=8u $ about 0.1 pF, holds SU against the edges of NB and KICK
 XM13 PB EN_HV KICK GND sg13_hv_nmos w=1u l=0.6u ng=1
 XM12 KICK SU GND GND sg13_hv_nmos w=1u l=3u ng=1 $ below XM13, so KICK sits at ground while disabled
 * The kick pulls PB down 1.4 V just after EN_HVB has released NB, and nothing holds NB
 * then, so PB's wire and XM4 took NB 94 mV below ground on the drawn core. KICK rises as PB
 * falls, and XCkn returns that charge. XCps lets PB's fall lower SU while XM9 is turning
-* off, which leaves SU room for the rise of NB and IBIAS_N that follows.
+* off, which leaves SU room for the rise of NB that follows.
 XCkn KICK NB cap_cmim w=8u l=8u $ about 0.1 pF
 XCps SU PB cap_cmim w=4u l=4u $ about 25 fF
 
