@@ -44,10 +44,15 @@ $(BUILD)/extracted/ldo_core_merged.spice: $(BUILD)/layout/ldo_core.gds spice/ldo
 picture: $(BUILD)/layout/ldo_core.gds
 	$(PYTHON_EXE) layout/render.py $< doc/ldo_core_layout.png
 
-# datasheet curves from a whole run of signoff/ldo.toml (make test leaves one in build/signoff/ldo)
+# datasheet curves from a whole run of signoff/ldo.toml (make test leaves one in build/signoff/ldo), and
+# the noise curve from its own run, since signoff run leaves out a bench that no row uses
 RUN ?= $(BUILD)/signoff/ldo
+NOISE_RUN ?= $(BUILD)/sim_noise
+PLOTS ?= doc
 plots:
-	$(PYTHON) -m ldo_measure.plots $(RUN) --out doc
+	$(PYTHON) -m ldo_measure.plots $(RUN) --out $(PLOTS) $(foreach curve,load_step model_step start_up psrr loop codes,--only $(curve))
+	signoff sim signoff/ldo.toml noise --corner tt,slow_cold,fast_hot -j 3 --out $(NOISE_RUN)
+	$(PYTHON) -m ldo_measure.plots $(NOISE_RUN) --out $(PLOTS) --only noise
 
 # run the whole regulator at tt
 typical: logic extracted

@@ -215,8 +215,7 @@ Review of the whole macro with its core drawn
 ---------------------------------------------
 
 The macro with ldo_core drawn and extracted was reviewed from its netlists and from probes at tt and at the
-corners each finding names. Findings 36 to 39 and 41 concern the model, the logic and the documents, and
-wait for the model's next revision.
+corners each finding names. Findings 36 to 39 and 41 concern the model, the logic and the documents.
 
 .. list-table::
    :header-rows: 1
@@ -250,7 +249,7 @@ wait for the model's next revision.
      - SU, EN_HV and a divider mux switch above VIN at the enable edge and the DVDD ramp
      - serious
      - Current limiters on the READY and SRB pull-ups, XCkn from KICK to NB, XCps from SU to PB and SU's
-       track moved, all drawn (stress note); 3.628 to 3.635 V remain against 3.6 V
+       track moved, all drawn (stress note); 3.663 to 3.677 V remain against 3.6 V with XM23 taken out
      - stress_terminal_voltage every corner (exists, pending)
    * - 33
      - VOUT jumps to 0.54 V at EN and falls back before following the ramp
@@ -273,23 +272,31 @@ wait for the model's next revision.
    * - 36
      - The model's load step 36 to 44 mV from the transistors'
      - serious
-     - The pass gate as the model's own node
-     - model_undershoot (pending, with the model's next revision)
+     - The pass gate as the model's own node, fed by the driver, the Cc path, the gate-drain capacitance and
+       the amplifier, with the driver fitted to free-gate runs along the step's open-loop parabola (model
+       notes, single fast-path note)
+     - model_undershoot every corner (exists); the model bench prints the drain loop as a check
    * - 37
      - The pushing figures rest on a magnitude-only fit of PSRR at 10 kHz
      - serious
-     - A complex supply path fitted from a block run
-     - the model bench's PSRR comparison (pending, with the model's next revision)
+     - A complex supply path fitted from a block run with VOUT held and VIN rippled, and the amplifier's
+       output conductance in place of a series output resistance; the datasheet quotes the deviation from
+       the transistors' PSRR with K_push as the one input
+     - the project row model_psrr at 10 kHz, 100 kHz and 1 MHz, every corner; the noise bench's printed
+       figures
    * - 38
      - The logic bench checks against its own linear law, and the flow's slacks are not the paths they name
      - serious
-     - A d_cosim deck around the compiled model; a false path and a clock-gating check
-     - logic_bench, flow_hold_slack (pending, with the model's next revision)
+     - A d_cosim deck that trims the compiled model with trim_sar at each corner's card and at the ends of
+       the trim range; the fuse-to-code path declared false and a clock-gating check on the CMP_CLK gate
+       (trim logic notes)
+     - logic_bench, flow_setup_slack and flow_hold_slack (exist)
    * - 39
      - No fault moves a figure of the model
      - serious
-     - A slip that the model bench carries through to model_undershoot
-     - faults (pending, with the model's next revision)
+     - The detector's fast branch, which stands for its bypass capacitor, left out of the model while the
+       bench still fits it
+     - the fault model_detector_bypass on model_undershoot; the circuit faults stay
    * - 40
      - Mirror loads 6.0 um apart, no guard ring round the bias generator, command benches unaware of the
        view they load
@@ -304,7 +311,7 @@ wait for the model's next revision.
      - minor
      - Every figure names its source as run and its run, stale figures are replaced by a run on the present
        circuit or dated by their own, and the datasheet and the layout note are written as a user guide
-     - README, datasheet and layout note; the model notes wait for the model's next revision
+     - README, datasheet, layout note and model notes
    * - 42
      - A load-proportional sink and source on the gate would carry their mismatch into VOUT
      - serious
