@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 BUILD := build
 
-.PHONY: all logic model layout extracted picture plots typical test clean
+.PHONY: all logic model cards layout extracted picture plots typical test clean
 
 all: logic model typical
 
@@ -21,6 +21,17 @@ model: $(BUILD)/ldo.osdi $(BUILD)/pushing.osdi
 $(BUILD)/%.osdi: model/%.va
 	mkdir -p $(BUILD)
 	openvaf $< -o $@
+
+# DC cards of the model at each corner for the logic bench, fitted by the model bench
+# The model bench can stop after its DC fit, so its exit status is left to the card writer,
+# which takes the fit from the run's log then and says so in the card.
+CARD_CORNERS := tt slow_cold fast_hot
+
+cards: model extracted
+	for corner in $(CARD_CORNERS); do \
+	  signoff sim signoff/ldo.toml model --corner $$corner --out $(BUILD)/cards/$$corner; \
+	  $(PYTHON) -m ldo_measure.logic card $$corner $(BUILD)/cards/$$corner || exit 1; \
+	done
 
 # draw ldo_core in Magic from the kit's device generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
