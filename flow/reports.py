@@ -1,6 +1,7 @@
 # flow report parsing
 
 import re
+from dataclasses import dataclass
 
 
 class ReportError(Exception):
@@ -8,8 +9,9 @@ class ReportError(Exception):
 
 
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
-SETUP_END = re.compile(rf"setup_end (\S+) ([01]) ({NUMBER})")
-HOLD_END = re.compile(rf"hold_end (\S+) ({NUMBER})")
+SETUP_END = re.compile(rf"setup_end (\S+) ([01]) ({NUMBER}) (\S+)")
+HOLD_END = re.compile(rf"hold_end (\S+) ({NUMBER}) (\S+)")
+GATING_END = re.compile(rf"gating_(setup|hold)_end (\S+) ({NUMBER}) (\S+) (\S+)")
 MAX_BORROW = re.compile(rf"^\s*max time borrow\s+({NUMBER})\s*$", re.M)
 ACTUAL_BORROW = re.compile(rf"^\s*actual time borrow\s+({NUMBER})\s*$", re.M)
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
@@ -39,8 +41,26 @@ def latch_margin(block, name):
     return float(most[0]) - (float(taken[0]) if taken else 0.0)
 
 
+@dataclass
+class Slack:
+    """Slack of one path end, with the path's start and end."""
+    slack: float
+    start: str
+    end: str
+
+    def path(self):
+        return f"{self.start} to {self.end}"
+
+
+def worst(slacks):
+    return min(slacks, key=lambda item: item.slack)
+
+
 def corner_slack(text, corner):
-    """Worst setup and hold slack in ns from one corner's output of flow/slack.tcl."""
+    """Worst slacks in ns from one corner's output of flow/slack.tcl.
+
+    The keys are setup and hold over every end, register paths and the cmp_clk gate alike, and
+    gating_setup and gating_hold for the gate alone."""
     name = f"timing at {corner}"
     if "end of report" not in text:
         raise ReportError(f"{name}: the report stops early (no 'end of report' line)")
@@ -51,33 +71,45 @@ def corner_slack(text, corner):
         raise ReportError(f"{name}: check_setup is not clean:\n{left_open}")
 
     # read every end, refusing lines that do not parse
-    setup, hold = [], []
+    setup, hold, gating = [], [], {"setup": [], "hold": []}
     for line in text.splitlines():
         if line.startswith("setup_end"):
             match = SETUP_END.fullmatch(line.strip())
             if not match:
                 raise ReportError(f"{name}: unparsed line '{line}'")
-            setup.append((match[1], match[2] == "1", float(match[3])))
+            setup.append((match[1], match[2] == "1", float(match[3]), match[4]))
         elif line.startswith("hold_end"):
             match = HOLD_END.fullmatch(line.strip())
             if not match:
                 raise ReportError(f"{name}: unparsed line '{line}'")
-            hold.append((match[1], float(match[2])))
+            hold.append(Slack(float(match[2]), match[3], match[1]))
+        elif line.startswith("gating_"):
+            match = GATING_END.fullmatch(line.strip())
+            if not match:
+                raise ReportError(f"{name}: unparsed line '{line}'")
+            gating[match[1]].append(Slack(float(match[3]), match[4], f"{match[2]} against {match[5]}"))
     if not setup:
         raise ReportError(f"{name}: no setup end was reported")
     if not hold:
         raise ReportError(f"{name}: no hold end was reported")
 
+    # the cmp_clk gate must be timed, once each way
+    for kind, ends in gating.items():
+        if len(ends) != 1:
+            raise ReportError(f"{name}: {len(ends)} gating {kind} checks were reported, expected the cmp_clk gate's one")
+
     # A borrowing latch shows zero slack and hands the borrow to the paths after it, so count its window instead.
-    worst_setup = None
-    for pin, latch, slack in setup:
+    register_setup = []
+    for pin, latch, slack, start in setup:
         if latch:
             block = _block(text, f"begin latch {pin}\n", "end latch", name)
             margin = latch_margin(block, f"{name}, latch {pin}")
             if margin is not None and slack >= 0:
                 slack = margin
-        worst_setup = slack if worst_setup is None else min(worst_setup, slack)
-    return worst_setup, min(slack for _, slack in hold)
+        register_setup.append(Slack(slack, start, pin))
+    gating_setup, gating_hold = gating["setup"][0], gating["hold"][0]
+    return {"setup": worst(register_setup + [gating_setup]), "hold": worst(hold + [gating_hold]),
+            "gating_setup": gating_setup, "gating_hold": gating_hold}
 
 
 def route_violations(log_text, drc_text):

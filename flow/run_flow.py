@@ -120,7 +120,7 @@ def main(arguments=None):
         fail(str(error))
 
     # time the routed block at one corner a session
-    setup, hold = [], []
+    results_by_corner = {}
     for corner in CORNERS:
         log = os.path.join(WORK, f"slack_{corner}.log")
         env = dict(os.environ, CORNER_LIBS=variables[f"{corner.upper()}_LIB_FILES"],
@@ -131,16 +131,22 @@ def main(arguments=None):
                 fail(f"missing {env[name]}")
         run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", SLACK_TCL], log, STA_SECONDS, env)
         try:
-            corner_setup, corner_hold = corner_slack(read(log), corner)
+            slacks = corner_slack(read(log), corner)
         except ReportError as error:
             fail(str(error))
-        print(f"flow: {corner}: setup slack {corner_setup:.4f} ns, hold slack {corner_hold:.4f} ns", flush=True)
-        setup.append(corner_setup)
-        hold.append(corner_hold)
+        for kind, slack in slacks.items():
+            print(f"flow: {corner}: {kind.replace('_', ' ')} slack {slack.slack:.4f} ns, {slack.path()}", flush=True)
+        results_by_corner[corner] = slacks
 
+    # worst over both corners, each with the path it comes from
     print(f"flow: finished in {time.monotonic() - started:.0f} s", flush=True)
-    print(f"setup_slack_ns = {min(setup):.4f}")
-    print(f"hold_slack_ns = {min(hold):.4f}")
+    figures = {"setup": "setup_slack_ns", "hold": "hold_slack_ns",
+               "gating_setup": "gating_setup_slack_ns", "gating_hold": "gating_hold_slack_ns"}
+    for kind, figure in figures.items():
+        corner = min(CORNERS, key=lambda name: results_by_corner[name][kind].slack)
+        slack = results_by_corner[corner][kind]
+        print(f"flow: {figure} is the {corner} corner's {slack.path()}", flush=True)
+        print(f"{figure} = {slack.slack:.4f}")
     print(f"route_violations = {violations}")
 
 

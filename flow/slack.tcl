@@ -13,11 +13,25 @@ puts "begin check_setup"
 check_setup -verbose
 puts "end check_setup"
 
-# one line for each setup end
+proc path_start {path_end} {
+  return [get_full_name [[[$path_end path] start_path] pin]]
+}
+
+# The constraints state the cmp_clk gating check as data checks, so those ends are the gate's.
+proc print_gating {kind path_end} {
+  set clock_pin [get_full_name [[$path_end target_clk_path] pin]]
+  puts "gating_${kind}_end [get_full_name [$path_end pin]] [sta::format_time [$path_end slack] 4] [path_start $path_end] $clock_pin"
+}
+
+# one line for each setup end, with its start
 set latch_pins {}
 foreach path_end [find_timing_paths -path_delay max -group_path_count 100000 -endpoint_path_count 1 -unique_paths_to_endpoint] {
   set pin [$path_end pin]
-  puts "setup_end [get_full_name $pin] [$path_end is_latch_check] [sta::format_time [$path_end slack] 4]"
+  if { [$path_end is_data_check] } {
+    print_gating setup $path_end
+    continue
+  }
+  puts "setup_end [get_full_name $pin] [$path_end is_latch_check] [sta::format_time [$path_end slack] 4] [path_start $path_end]"
   if { [$path_end is_latch_check] } {
     lappend latch_pins $pin
   }
@@ -31,9 +45,13 @@ foreach pin $latch_pins {
   puts "end latch"
 }
 
-# one line for each hold end
+# one line for each hold end, with its start
 foreach path_end [find_timing_paths -path_delay min -group_path_count 100000 -endpoint_path_count 1 -unique_paths_to_endpoint] {
-  puts "hold_end [get_full_name [$path_end pin]] [sta::format_time [$path_end slack] 4]"
+  if { [$path_end is_data_check] } {
+    print_gating hold $path_end
+    continue
+  }
+  puts "hold_end [get_full_name [$path_end pin]] [sta::format_time [$path_end slack] 4] [path_start $path_end]"
 }
 
 # worst paths for the log
