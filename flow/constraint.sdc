@@ -55,9 +55,10 @@ for {set stage 0} {1} {incr stage} {
   set cmp_clk_driver [get_pins -of_objects $cmp_clk_stage -filter "direction == output"]
 }
 set cmp_clk_gate [get_cells -of_objects $cmp_clk_enable]
-if {[get_property $cmp_clk_gate ref_name] ne "sg13g2_nor2b_1" || [get_property $cmp_clk_enable lib_pin_name] ne "B_N"} {
+if {![regexp {^sg13g2_nor2b_[0-9]+$} [get_property $cmp_clk_gate ref_name]]
+    || [get_property $cmp_clk_enable lib_pin_name] ne "B_N"} {
   error "cmp_clk is gated by [get_property $cmp_clk_gate ref_name] through [get_full_name $cmp_clk_enable],\
-         not by sg13g2_nor2b_1 through B_N, so the gating check below no longer fits"
+         not by an sg13g2_nor2b through B_N, so the gating check below no longer fits"
 }
 set cmp_clk_gate_clock [get_pins -of_objects $cmp_clk_gate -filter "lib_pin_name == A"]
 
