@@ -1,6 +1,5 @@
 # trim_sar logic bench, reset test and trims of the regulator model
 
-import json
 import math
 import os
 import re
@@ -53,11 +52,10 @@ LAW_TOLERANCE_V = 1e-3
 NGSPICE_CPU_S = 20
 COSIM_DELAY = 10e-9
 
-# DC parameters of a card, with the model's defaults where it has one
-CARD_PARAMETERS = ("g16", "lsb", "rout", "voff")
+# DC parameters that the law needs, with the model's defaults where it has one
+CARD_PARAMETERS = ("g16", "lsb")
 CARD_DEFAULTS = {"voff": 0.0}
 CARD_LINE = re.compile(r"\.model\s+ldo_fitted\s+ldo((?:\s+\w+=\S+)*)\s*", re.IGNORECASE)
-FIT_LINE = re.compile(r"model: rout (\S+) ohm, g16 (\S+), lsb (\S+) %")
 
 
 class LogicError(RuntimeError):
@@ -146,7 +144,14 @@ def read_card(path):
             lines = handle.read().splitlines()
     except OSError as error:
         raise CardError(f"{path}: cannot read ({error.strerror or error})") from error
-    models = [line for line in lines if line.strip() and not line.lstrip().startswith("*")]
+    models = []
+    for line in lines:
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and models:
+            models[-1] += " " + line.lstrip()[1:]
+        else:
+            models.append(line)
     if len(models) != 1:
         raise CardError(f"{path}: {len(models)} lines besides comments, expected one .model line")
     match = CARD_LINE.fullmatch(models[0].strip())
@@ -158,8 +163,6 @@ def read_card(path):
     for pair in match.group(1).split():
         name, _, text = pair.partition("=")
         name = name.lower()
-        if name not in CARD_PARAMETERS:
-            raise CardError(f"{path}: {name} is not one of the DC parameters {', '.join(CARD_PARAMETERS)}")
         if name in given:
             raise CardError(f"{path}: {name} is given twice")
         try:
@@ -179,10 +182,11 @@ def read_card(path):
     return parameters
 
 
-def law_vout(card, vref, code, load=TRIM_LOAD):
-    """VOUT of the model's DC law at one code."""
+def law_vout(card, vref, code):
+    """VOUT of the model's DC law at one code, at the trim load, where the fitted card puts its load regulation
+    to zero."""
     gain = card["g16"] * (1 + card["lsb"] * (code - NOMINAL_CODE))
-    return vref * gain + card["voff"] - card["rout"] * load
+    return vref * gain + card["voff"]
 
 
 def accepted_codes(card, vref, target=TARGET):
@@ -355,38 +359,13 @@ def run_model_cases(folder, design=None, cards=None):
 
 # card generation
 
-def fitted_parameters(run_folder, corner):
-    """g16, lsb and rout of a model run, from its ldo_fitted.json or else from its DC fit line."""
-    bench = os.path.join(run_folder, "spec", "model", corner)
-    fitted = os.path.join(bench, "ldo_fitted.json")
-    if os.path.isfile(fitted):
-        try:
-            with open(fitted) as handle:
-                values = json.load(handle)
-            parameters = {name: float(values[name]) for name in ("g16", "lsb", "rout")}
-        except (OSError, ValueError, KeyError, TypeError) as error:
-            raise CardError(f"{fitted}: no readable g16, lsb and rout ({error})") from error
-        return parameters, "ldo_fitted.json of that run"
-
-    # A run that stops after its DC deck still logs the DC fit, at four significant figures or more.
-    log = os.path.join(bench, "command.log")
-    try:
-        with open(log) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise CardError(f"{bench} holds neither ldo_fitted.json nor a readable command.log") from error
-    lines = FIT_LINE.findall(text)
-    if len(lines) != 1:
-        raise CardError(f"{log}: {len(lines)} DC fit lines, expected one, and no ldo_fitted.json")
-    try:
-        rout, g16, lsb = (float(field) for field in lines[0])
-    except ValueError as error:
-        raise CardError(f"{log}: cannot read the DC fit line ({error})") from error
-    stop = [line for line in text.splitlines() if line.startswith("error:")]
-    reason = f" ({stop[-1].removeprefix('error: ')})" if stop else ""
-    return ({"g16": g16, "lsb": lsb / 100, "rout": rout},
-            f"the DC fit line of that run's command.log, because the run stopped before it wrote "
-            f"ldo_fitted.json{reason}")
+def fitted_card(run_folder, corner):
+    """The .model line of a model run's fitted card."""
+    path = os.path.join(run_folder, "spec", "model", corner, "ldo_fitted.spice")
+    read_card(path)
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.strip() and not line.lstrip().startswith("*")]
+    return " ".join(line.lstrip("+ ") if index else line for index, line in enumerate(lines))
 
 
 def commit_label():
@@ -401,17 +380,13 @@ def commit_label():
 
 
 def write_card(corner, run_folder, cards=None):
-    """Write model/cards/CORNER.spice from a model run; an old card stays when the run gives none."""
+    """Write model/cards/CORNER.spice from a model run's fitted card; an old card stays when the run gives none."""
     cards = cards or CARDS
-    parameters, source = fitted_parameters(run_folder, corner)
+    line = fitted_card(run_folder, corner)
     command = f"signoff sim signoff/ldo.toml model --corner {corner} --out {os.path.relpath(run_folder, ROOT)}"
-    header = [f"ldo_fitted DC card at {corner}, generated by make cards; do not edit",
-              f"from `{command}` at commit {commit_label()}",
-              *textwrap.wrap(f"g16, lsb and rout come from {source}", 100)]
-    text = "\n".join([*(f"* {line}" for line in header),
-                      ".model ldo_fitted ldo " + " ".join(f"{name}={parameters[name]:.8g}"
-                                                           for name in ("g16", "lsb", "rout")),
-                      ""])
+    header = [f"ldo_fitted card at {corner}, generated by make cards; do not edit",
+              f"from the ldo_fitted.spice of `{command}` at commit {commit_label()}"]
+    text = "\n".join([*(f"* {part}" for part in header), *textwrap.wrap(line, 110, subsequent_indent="+ "), ""])
     os.makedirs(cards, exist_ok=True)
     path = os.path.join(cards, f"{corner}.spice")
     partial = f"{path}.new"
@@ -423,7 +398,7 @@ def write_card(corner, run_folder, cards=None):
         os.remove(partial)
         raise
     os.replace(partial, path)
-    progress(f"wrote {os.path.relpath(path, ROOT)}, g16, lsb and rout from {source}")
+    progress(f"wrote {os.path.relpath(path, ROOT)} from the fitted card of {os.path.relpath(run_folder, ROOT)}")
     return path
 
 

@@ -44,4 +44,7 @@ Rck ck_source ck 1k
 Ven en_source 0 {dvdd}
 Ren en_source en 1k
 Nldo vin vout 0 dvdd vref en t4 t3 t2 t1 t0 tm vtarget ck cmp_out ldo_fitted
+
+* The model's operating point starts with its pass off, and needs a guess of VOUT
+.nodeset v(vout)=1.2
 Bload vout 0 I=1m*tanh(max(v(vout), 0)/0.1)
