@@ -107,20 +107,24 @@ keeps the findings of the design reviews with the bench that covers each.
 ## Use
 
 You need ngspice 45, Icarus Verilog, OpenVAF, Magic, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts
-(`$FLOW_HOME`), Python 3.11 with numpy and scipy, and the `signoff` sign-off tool, with the IHP SG13G2 kit
+(`$FLOW_HOME`), Python 3.11 with numpy, scipy, pytest and matplotlib (.ci/run installs them pinned), and the
+`signoff` sign-off tool, with the IHP SG13G2 kit
 under `$PDK_ROOT`. signoff is a tool the project needs and does not contain. Only a last line of SIGNOFF PASS
 from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
     make        # builds the trim logic, the model and the drawn core, and runs the main benches of the whole regulator at tt
-    .ci/run     # installs the packages and runs make test: the Python tests, signoff run, the pending list
+    .ci/run     # installs the packages, runs make test (the Python tests, signoff run, the pending list) and draws the curves into build/plots
 
 ldo_core is drawn in Magic (`make layout`, `make extracted`), and every bench simulates its extracted
 netlist. The layout notes give its floorplan, its sign-off in signoff/core.toml and the whole regulator's
 figures at tt with the extracted core. You need Magic and KLayout for these.
 
 `make model` compiles the Verilog-A model, and `make plots RUN=build/signoff/ldo` draws the datasheet's
-curves from a whole run (it needs matplotlib). trim_sar's flow runs by itself with `python3 -m flow.run_flow`,
-which writes into build/flow.
+curves from a whole run, and the noise curve from a run of the noise bench of its own, into doc/ (PLOTS=DIR
+draws them elsewhere). `make cards` refits the model at each corner and writes the cards of the logic bench
+into model/cards/. `make crossings` and `make mismatch` run the longer sweeps outside CI that the crossing and
+mismatch notes record. trim_sar's flow runs by itself with `python3 -m flow.run_flow`, which writes into
+build/flow.
 
 `make` exits non-zero while a row it runs is missed. One bench at one corner runs with
 `signoff sim signoff/ldo.toml BENCH --corner tt`.
