@@ -372,9 +372,9 @@ units are those of the worst figures.
      - met
    * - model_undershoot
      - at most 15
-     - no value (model fit residual 0.257 at 10 mA)
+     - 2.609 mV at fast_hot
      - model against extracted core
-     - no value
+     - met
    * - logic_bench
      - at most 0
      - 0 at tt
@@ -387,12 +387,12 @@ units are those of the worst figures.
      - met
    * - flow_setup_slack
      - at least 0
-     - 98.9537 ns at tt
+     - 98.353 ns at tt
      - routed trim_sar
      - met
    * - flow_hold_slack
      - at least 0
-     - 0.097 ns at tt
+     - 0.1329 ns at tt
      - routed trim_sar
      - met
    * - flow_route
@@ -401,9 +401,7 @@ units are those of the worst figures.
      - routed trim_sar
      - met
 
-model_undershoot has no value, because the model was fitted to an earlier transient driver and its fit of the
-drain loop at 10 mA now fails its own residual check (the model notes). psrr_1mhz is a stretch row that
-gates nothing.
+psrr_1mhz is a stretch row that gates nothing.
 
 Behavioural model
 -----------------
@@ -411,8 +409,8 @@ Behavioural model
 The Verilog-A model (model/ldo.va) has the pins of the macro. The model bench (``signoff sim signoff/ldo.toml
 model --corner X``) fits its parameters at each corner from block runs of the transistors and compares the
 model with the transistors on the same load step and the same supply ripple. The model notes give its
-equations, the block runs and every fitted value. The figures below come from those runs on the code of commit
-c4f3ce6, the model's (*model*) beside the transistors' (extracted core).
+equations, the block runs and every fitted value. The figures below come from the model bench in the CI run
+of commit 195a1df, the model's (*model*) beside the transistors' (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -438,8 +436,8 @@ c4f3ce6, the model's (*model*) beside the transistors' (extracted core).
      - 10.5 / 10.5 dB
      - 13.2 / 12.3 dB
 
-The model follows the transistors' undershoot within 2.6 mV and their PSRR within 0.9 dB at every corner, and
-it runs the load step 34 to 75 times faster. Use it for system runs of the load step and the supply ripple,
+The model follows the transistors' undershoot within 2.7 mV and their PSRR within 0.9 dB at every corner, and
+it runs the load step 39 to 107 times faster. Use it for system runs of the load step and the supply ripple,
 not for the loop's phase margin, which its drain loop gives 7 to 12° lower than the transistors'.
 
 Supply pushing and output noise
@@ -518,10 +516,15 @@ Trim controller
 ---------------
 
 trim_sar's self-checking testbench (RTL in Icarus, ``signoff sim signoff/ldo.toml logic --corner tt``) runs
-165 trim targets across the range and at fractions of an LSB, with 0 failures, and its reset test leaves no
-output unknown. Routed by the kit's stock OpenROAD flow at 1 MHz (10 times the trim clock) with a 5 % derate,
-it has 98.95 ns of setup slack and 0.097 ns of hold slack at the slow and fast corners, and no routing
-violation (``signoff sim signoff/ldo.toml flow --corner tt``), on 1,393 µm² of cells.
+165 trim targets across the range and at fractions of an LSB, and its reset test leaves no output unknown. The
+same bench then trims the Verilog-A model with trim_sar through d_cosim at each corner's fitted card, for VREF
+at 0.600 V and at 0.600 V × (1 ± 0.075), and checks every returned code against the pair whose VOUT straddles
+1.200 V. Every check passed (0 failures). Routed by the kit's stock OpenROAD flow at 1 MHz (10 times the trim
+clock) with a 5 % derate, trim_sar has 98.353 ns of setup slack (the latch's Q to cmp_clk, at slow) and
+0.133 ns of hold slack (clk to cmp_clk, at fast), and no routing violation (``signoff sim signoff/ldo.toml flow
+--corner tt``). The fuse-to-code path is declared false, because the fuses are static in use, and the gate
+that makes cmp_clk has a clock-gating check with 298.9 ns of setup and 0.315 ns of hold slack. The trim logic
+notes give each path.
 
 Curves
 ------
@@ -564,8 +567,7 @@ within its 25,000 µm² goal), and the layout notes give its floorplan.
 
 .. figure:: ldo_core_layout.png
 
-   ldo_core as drawn by ``make picture`` from the layout of commit a2648c0, which still held XM23 in the
-   middle row.
+   ldo_core as drawn by ``make picture`` from the layout script of commit 195a1df.
 
 The pass device, driver, divider, soft-start, level shifters and comparator are not drawn yet, so the
 macro's area is an estimate. In the schematics of commit c0378ec these blocks hold about 18,500 µm² of device
@@ -591,9 +593,9 @@ The figures in this section come from the CI run of 87c4a86 (extracted core) unl
 - The load shift from 1 to 10 mA over mismatch has no figure at slow_cold, where 2 of its 30 samples find
   no operating point. A copy of the tree before XM23 was taken out of ldo_bias gave -0.257 % at 3σ at
   fast_hot, against the project's 0.25 %.
-- The Verilog-A model was fitted to an earlier transient driver and fails its own fit on the present one,
-  so it gives no load step. Use it for system-level supply and trim studies only until it is refitted.
-- The supply-pushing gain is a placeholder (1 MHz/V).
+- The Verilog-A model gives the loop's phase margin 7 to 12° lower than the transistors, and after the first
+  100 ns of a load step it returns to its level more slowly than they do (the model notes).
+- The supply-pushing gain is yours to supply. The figures here use 1 MHz/V as an example.
 - Only ldo_core is drawn and extracted. The other blocks are simulated as schematics with estimated wire
   loads, and the macro's area is estimated.
 - Long-term drift and ESD are not characterised, and the noise figures are estimates from .noise.

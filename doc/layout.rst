@@ -10,8 +10,7 @@ again. The other blocks of the macro are not drawn yet.
 .. figure:: ldo_core_layout.png
    :alt: ldo_core layout
 
-   ldo_core as drawn by ``make picture`` from the layout of commit a2648c0, which still held XM23 in the
-   middle row. Run ``make layout picture`` to draw it from the present script.
+   ldo_core as drawn by ``make picture`` from the layout script of commit 195a1df.
 
 Unless a line says otherwise, the figures in this note come from commit c0378ec, whose circuit is that of
 commit 87c4a86. The layout figures come from ``make layout extracted``, the sign-off figures from

@@ -135,8 +135,9 @@ against 47.9 MHz and 54.5° at tt). The cause of that difference has not been tr
 by the driver's large-signal current in the first 15 ns, which the model follows, so the check does not bound
 model_undershoot, and you should not use the model for the loop's margin.
 
-The figures below come from ``signoff sim signoff/ldo.toml model --corner X`` on the code of commit c4f3ce6,
-one run a corner, with the drawn core extracted and the other blocks as their schematics.
+The figures below come from the model bench in the CI run of commit 195a1df (``signoff run
+signoff/ldo.toml``), with the drawn core extracted and the other blocks as their schematics. The fitted
+parameters of that run's cards are in model/cards/, which ``make cards`` wrote on the same code.
 
 .. list-table::
    :header-rows: 1
@@ -146,21 +147,21 @@ one run a corner, with the drawn core extracted and the other blocks as their sc
      - slow_cold
      - fast_hot
    * - undershoot, transistors / model (mV)
-     - 93.07 / 93.66
-     - 96.47 / 95.74
-     - 98.46 / 101.06
+     - 93.07 / 93.74
+     - 96.47 / 95.73
+     - 98.46 / 101.07
    * - undershoot_error_mv (at most 15)
-     - 0.59
+     - 0.67
      - 0.74
-     - 2.59
+     - 2.61
    * - lowest VOUT after the edge's start, transistors / model (ns)
-     - 12.2 / 12.6
+     - 12.2 / 12.5
      - 13.8 / 13.3
      - 12.6 / 12.1
    * - step CPU seconds, transistors / model, ratio
-     - 7.27 / 0.167, 44
-     - 19.5 / 0.262, 75
-     - 6.60 / 0.196, 34
+     - 6.96 / 0.179, 39
+     - 18.2 / 0.170, 107
+     - 6.53 / 0.165, 39
    * - PSRR at 10 kHz, transistors / model (dB)
      - 49.71 / 49.91
      - 45.87 / 45.69
@@ -181,10 +182,14 @@ one run a corner, with the drawn core extracted and the other blocks as their sc
      - 33 / 390 / 2571
      - 51 / 553 / 2981
      - 29 / 332 / 2423
+   * - drain loop crossover and margin at 10 mA, transistors / model
+     - 47.9 MHz, 54.5° / 65.0 MHz, 46.9°
+     - 39.4 MHz, 60.6° / 58.0 MHz, 48.3°
+     - 52.1 MHz, 53.8° / 69.5 MHz, 46.7°
    * - CPU seconds of every simulation of the run
-     - 57.3
-     - 113.2
-     - 51.4
+     - 56.1
+     - 108.3
+     - 50.1
    * - C_gate / C_m (pF)
      - 3.438 / 0.997
      - 3.592 / 1.070
@@ -202,12 +207,18 @@ one run a corner, with the drawn core extracted and the other blocks as their sc
      - 2.0 %
      - 3.2 %
 
-The model follows the transistors' undershoot within 2.6 mV at every corner and reaches its minimum within
-0.5 ns of theirs. Its PSRR lies within 0.9 dB of theirs from 10 kHz to 1 MHz. You can therefore take the
-carrier deviation from either. For 10 mV of ripple at 1 MHz and a pushing gain K_push in Hz/V, the deviation
-is about 0.30 · K_push · 10 mV at slow_cold, where the rejection is lowest. The model runs the load step 34 to
-75 times faster than the transistors.
+The model follows the transistors' undershoot within 2.7 mV at every corner and reaches its minimum within
+0.5 ns of theirs. Its PSRR lies within 0.9 dB of theirs from 10 kHz to 1 MHz, so you can take the carrier
+deviation from either. For 10 mV of ripple at 1 MHz and a pushing gain K_push in Hz/V, the deviation is about
+0.30 · K_push · 10 mV at slow_cold, where the rejection is lowest. The model runs the load step 39 to 107 times
+faster than the transistors.
+
+After the first 100 ns the model returns to its level more slowly than the transistors. From 0.5 to 1 µs after
+the step's start it lies 9 to 13 mV below them at every corner, and it is within 2.3 mV of them at 2 µs. Both
+ring after the edge, the model near 70 MHz and the transistors near 55 MHz, as the drain-loop check leads you
+to expect, and at tt and fast_hot the transistors' swing from 60 to 120 ns is about three times the model's.
+No row bounds either, so use the transistors for the settling and the ringing.
 
 The fault ``tests/faults/model_detector_bypass.patch`` leaves the detector's fast branch out of the model while
-the bench still fits it. On a copy of the tree at tt the model's undershoot then rose from 93.7 to 128.1 mV, 35 mV
-from the transistors', so model_undershoot fails (run by hand on the fitted card of the tt run above).
+the bench still fits it. In the same CI run signoff caught it on model_undershoot with 35.0 to 39.1 mV at the
+three corners.

@@ -15,6 +15,12 @@ class MeasureError(ValueError):
 FALLBACK_MARK = "Transient op started"
 
 
+def print_figures(figures):
+    """Print each figure as `name = value`, the form signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def read_columns(path, count):
     """Read an ngspice wrdata file and return its x column and `count` y columns."""
     try:

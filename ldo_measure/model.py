@@ -10,8 +10,8 @@ import sys
 import numpy as np
 from scipy import optimize, signal
 
-from .core import (MeasureError, ViewError, extreme_deviation, gain_db_at, mean_between, read_columns, read_complex,
-                   unity_crossing)
+from .core import (MeasureError, ViewError, extreme_deviation, gain_db_at, mean_between, print_figures, read_columns,
+                   read_complex, unity_crossing)
 from .post import read_tian
 from .trim import SimulationError, deck_head, ngspice_run, read_points, with_shunts, write_spiceinit
 
@@ -144,7 +144,8 @@ def macro_lines(run, title):
 
 
 def loop_deck(run, name):
-    """Tian's break at the pass drain and the supply ripple at full load, with a copy of the load bank on its own node."""
+    """Tian's break at the pass drain and the supply ripple at full load, with a copy of the load bank on its
+    own node."""
     lines = macro_lines(run, "loop at full load") + [
         "Xldo vin_ldo vout drain tap vfb 0 dvdd vref en t4 t3 t2 t1 t0 tm vtarget ck cmp_out ldo_open",
         "Vripple vin_ldo vin dc 0 ac 0",
@@ -197,9 +198,9 @@ def block_lines(run, title, vdd_name="vin"):
 def free_deck(run, vout, capacitance, gate_full):
     """Core, driver and divider with the gate free and VOUT forced along the step's open-loop parabola.
 
-    The gate is held at DC through a 1 MH coil, so its rest is set, the coil carries the same
-    current through the 60 ns of each run and it passes under 1 % of the gate's current at 100 kHz. The rest is the gate at which the pass feeds the step's
-    starting load, found in two sweeps of the hold source.
+    The gate is held at DC through a 1 MH coil, so its rest is set, the coil carries the same current
+    through the 60 ns of each run, and it passes under 1 % of the gate's current at 100 kHz. The rest is
+    the gate at which the pass feeds the step's starting load, found in two sweeps of the hold source.
     """
     rate = (STEP_HIGH - STEP_LOW) / STEP_EDGE / capacitance
     lines = block_lines(run, "free gate driver block") + [
@@ -247,7 +248,8 @@ def free_deck(run, vout, capacitance, gate_full):
         "alter @vmeter[acmag] = 0",
     ]
     for index, scale in enumerate(PARABOLA_RATES):
-        lines += [f"alterparam rate={rate * scale:.6g}", "alterparam hold=$rest_value", "reset", f"tran {PARABOLA_STEP:g} {PARABOLA_STOP:g}",
+        lines += [f"alterparam rate={rate * scale:.6g}", "alterparam hold=$rest_value", "reset",
+                  f"tran {PARABOLA_STEP:g} {PARABOLA_STOP:g}",
                   f"wrdata free_{index}.txt v(vout) v(gate)"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -825,8 +827,10 @@ def fit_supply(frequency, admittance, band=SUPPLY_BAND):
         raise MeasureError("the supply path fit did not converge")
     rms = float(np.sqrt(np.mean(best.fun ** 2)))
     if rms > SUPPLY_FIT_LIMIT:
-        raise MeasureError(f"the supply path fits its block run with an RMS residual of {rms:.3f}, above {SUPPLY_FIT_LIMIT}")
-    return {"gs": float(best.x[0]), **dict(zip(("fz1", "fp1", "fz2", "fp2"), (float(v) for v in np.exp(best.x[1:]))))}, rms
+        raise MeasureError(f"the supply path fits its block run with an RMS residual of {rms:.3f}, "
+                           f"above {SUPPLY_FIT_LIMIT}")
+    pairs = dict(zip(("fz1", "fp1", "fz2", "fp2"), (float(value) for value in np.exp(best.x[1:]))))
+    return {"gs": float(best.x[0]), **pairs}, rms
 
 
 # the model's own drain loop, as a check against the transistors'
@@ -854,8 +858,8 @@ def pushing_deviation(psrr_db, ripple=RIPPLE_V, kpush=KPUSH_HZ_PER_V):
 
 # parameters
 
-CARD_ORDER = ("g16", "lsb", "is_p", "vt_p", "n_p", "lam", "vds_fit", "cgate", "cm", "gm_ea", "iea_max", "goa", "vsg_ref",
-              "ccc", "gca", *DRIVER_NAMES, "gs", "fz1", "fp1", "fz2", "fp2", "fmean")
+CARD_ORDER = ("g16", "lsb", "is_p", "vt_p", "n_p", "lam", "vds_fit", "cgate", "cm", "gm_ea", "iea_max", "goa",
+              "vsg_ref", "ccc", "gca", *DRIVER_NAMES, "gs", "fz1", "fp1", "fz2", "fp2", "fmean")
 
 
 def parameter_card(parameters):
@@ -955,8 +959,9 @@ def characterise_gate(run, cpu, vout_rest, loop, dc):
         f"{goa_rest * 1e9:.1f} nS at rest and {goa * 1e9:.1f} nS at full load; gate {cgate * 1e12:.3f} pF, "
         f"{cm * 1e12:.3f} pF of it to the drain")
     log(f"Cc path with the gate held {held['ccc'] * 1e12:.3f} pF behind {held['gca'] * 1e3:.3f} mS, rms {cc_rms:.3f}; "
-        f"with the gate free at rest {rest_fit[0] * 1e12:.3f} pF behind {rest_fit[1] * 1e3:.3f} mS, rms {rest_fit[2]:.3f}, "
-        f"and at full load {ccc * 1e12:.3f} pF behind {gca * 1e3:.3f} mS ({ccc / gca * 1e9:.2f} ns), rms {free_rms:.3f}")
+        f"with the gate free at rest {rest_fit[0] * 1e12:.3f} pF behind {rest_fit[1] * 1e3:.3f} mS, "
+        f"rms {rest_fit[2]:.3f}, and at full load {ccc * 1e12:.3f} pF behind {gca * 1e3:.3f} mS "
+        f"({ccc / gca * 1e9:.2f} ns), rms {free_rms:.3f}")
     parameters = {"is_p": is_p, "vt_p": vt_p, "n_p": n_p, "lam": lam, "vds_fit": run["vdd"] - vout_rest,
                   "cgate": cgate, "cm": cm, "gm_ea": gm_ea, "iea_max": iea_max, "goa": goa,
                   "vsg_ref": vsg_of_current(TRIM_LOAD, is_p, vt_p, n_p), "ccc": ccc, "gca": gca}
@@ -1086,8 +1091,7 @@ def main():
         **checks,
         **parameters,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from .core import FALLBACK_MARK, MeasureError, read_columns
+from .core import FALLBACK_MARK, MeasureError, print_figures, read_columns
 
 LOADS = (("1ma", 1e-3), ("10ma", 10e-3))
 SPOTS = (("1khz", 1e3), ("10khz", 1e4), ("100khz", 1e5), ("1mhz", 1e6))
@@ -134,8 +134,7 @@ def main():
     except MeasureError as error:
         print(f"error: noise: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

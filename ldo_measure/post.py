@@ -6,7 +6,8 @@ import sys
 import numpy as np
 
 from .core import (FALLBACK_MARK, MeasureError, code_points, extreme_deviation, gain_db_at, load_points,
-                   mean_between, phase_margin, read_columns, read_complex, settle_time, trim_steps, value_at, vout_at)
+                   mean_between, phase_margin, print_figures, read_columns, read_complex, settle_time, trim_steps,
+                   value_at, vout_at)
 
 ENABLE_TIME = 1e-6
 NOMINAL_CODE = 16
@@ -327,8 +328,7 @@ def main(arguments):
     except MeasureError as error:
         print(f"error: {arguments[0]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

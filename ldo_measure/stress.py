@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from .core import MeasureError
+from .core import MeasureError, print_figures
 
 MACRO = "xldo"
 SUPPLY = "vin"
@@ -258,8 +258,7 @@ def main():
     except MeasureError as error:
         print(f"error: stress: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
