@@ -27,7 +27,7 @@ The model now holds the pass gate as its own capacitive node and sums into it th
 behind the cascode node, the gate-drain capacitance's current and the amplifier's low-frequency current, with
 the pass current from the swept law. The driver is fitted to runs with the gate free and VOUT forced along the
 step's open-loop parabola. The drain loop is printed as a check and no longer fitted. The model notes give the
-equations, the block runs and the present figures, which meet model_undershoot within 2.6 mV at every corner.
+equations, the block runs and the present figures, which meet model_undershoot within 2.7 mV at every corner.
 
 The supply path had the same kind of fault. A single feed-through kft was fitted to the PSRR at 10 kHz by
 magnitude, so the model agreed there by construction and gave 26.1, 16.9 and 22.3 dB at 1 MHz against the

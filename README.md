@@ -57,11 +57,11 @@ trim_sar routed by the kit's stock OpenROAD flow.
 | bias_startup | 1 (at least 1) at tt; 3 values from 1 to 1 | extracted core | met |
 | offset_3sigma | 2.491936 % (at least -7.5, at most 7.5) at tt, 3sigma of 30 samples; 2 values from -1.2886 to 2.4919 | extracted core | met |
 | comparator_offset | 1.194717 mV (at most 4) at tt, sigma of 30 samples | comparator schematic | met |
-| model_undershoot | no value: the model's fast path fits its drain loop at 10 mA with an RMS residual of 0.257, above 0.25 | model against the extracted core | no value |
-| logic_bench | 0 (at most 0) at tt | RTL in Icarus | met |
+| model_undershoot | 2.60887 mV (at most 15) at fast_hot; 3 values from 0.67091 to 2.6089 | model against the extracted core | met |
+| logic_bench | 0 (at most 0) at tt | RTL in Icarus, and trim_sar in d_cosim against the model | met |
 | logic_reset | 0 (at most 0) at tt | RTL in Icarus | met |
-| flow_setup_slack | 98.9537 ns (at least 0) at tt | routed trim_sar | met |
-| flow_hold_slack | 0.097 ns (at least 0) at tt | routed trim_sar | met |
+| flow_setup_slack | 98.353 ns (at least 0) at tt | routed trim_sar | met |
+| flow_hold_slack | 0.1329 ns (at least 0) at tt | routed trim_sar | met |
 | flow_route | 0 (at most 0) at tt | routed trim_sar | met |
 
 The project's own rows, from the same run:
@@ -77,6 +77,7 @@ The project's own rows, from the same run:
 | recovery_time | 1.26859 us (at most 5) at tt; 3 values from 1.1066 to 1.2686 | extracted core | met |
 | phase_margin_light_load | 69.5933 deg (at least 45) at slow_cold iload=0.0001; 3 values from 69.593 to 78.794 | extracted core | met |
 | psrr_10khz_light_load | 35.5173 dB (at least 40) at fast_hot iload=0; 6 values from 35.517 to 48.015, 1 outside | extracted core | missed |
+| model_psrr | 0.878395 dB (at most 1) at fast_hot; 3 values from 0.18088 to 0.8784 | model against the extracted core | met |
 | comparator_offset_corners | 1.193778 mV (at most 4) at fast_hot, sigma of 30 samples; 2 values from 1.1587 to 1.1938 | comparator schematic | met |
 | startup_dip | 161.142 mV (at most 10) at tt iload=0; 6 values from 9.348 to 161.14, 5 outside | extracted core | missed |
 | stress_terminal_voltage | 3.6767 V (at most 3.6) at slow_cold vdd=3.6; 3 values from 3.6625 to 3.6767, 3 outside | extracted core | missed |
@@ -86,18 +87,21 @@ The drawn core passes its own sign-off in the same CI run, `signoff run signoff/
 extraction and the core_bias_startup row at every corner), with an area of 24,061 µm². The layout notes give
 its floorplan and compare the whole regulator at tt on the extracted core and on the schematic of ldo_core,
 from runs on commit c0378ec, whose circuit is that of 87c4a86. signoff/ldo.toml ended in SIGNOFF OPEN: every
-row that failed stands in signoff/pending, and all three planted faults of the regulator and the core's one
-were caught.
+row that failed stands in signoff/pending, and all four planted faults of the regulator and the core's one
+were caught. The model's fault, the detector's fast branch left out of the model, moved model_undershoot to
+35.0 to 39.1 mV.
 
-The crossings that the specification's ranges allow beyond the three corners were run once outside CI, on
-an earlier circuit (commit 498e4be). The note Crossing runs in doc/ records each, and they have not been
-rerun on the present driver.
+The crossings that the specification's ranges allow beyond the three corners, and the mismatch sweeps over
+100 samples at tt and 30 at the outer corners, were run outside CI with `make crossings` and `make mismatch`
+on the circuit of commit c0378ec, which is the present one. The crossing and mismatch notes in doc/ record
+them, failures too. The output noise comes from the noise bench, which CI runs for the datasheet's noise curve
+(noise notes).
 
-The Verilog-A model (model/ldo.va, with the supply-pushing module model/pushing.va) takes its parameters
-from block simulations that the model bench makes at its own corner, and the model notes in doc/ give its
-equations and fitted values. It was fitted to an earlier transient driver, and on the present one its fit of
-the drain loop at 10 mA fails its own residual check, so model_undershoot has no value and stays pending
-until the model is refitted. The datasheet (doc/datasheet.rst) lists every figure with its source, the core's
+The Verilog-A model (model/ldo.va, with the supply-pushing module model/pushing.va) holds the pass gate as
+its own node and takes its parameters from block simulations that the model bench makes at its own corner.
+The model notes in doc/ give its equations and fitted values. In the CI run it follows the transistors' load
+step within 2.7 mV and their PSRR within 0.9 dB at every corner, and runs the load step 39 to 107 times
+faster. The datasheet (doc/datasheet.rst) lists every figure with its source, the core's
 area and the trim procedure.
 
 signoff/pending lists every row that is not met, with its figure and reason, and the parts that are not built
