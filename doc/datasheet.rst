@@ -8,7 +8,7 @@ the amplifier's NMOS cascode source compensates the loop, and a transient driver
 answers fast load steps. A 5-bit divider trim, set once in production by an on-chip successive-approximation
 controller, removes the untrimmed offset.
 
-Unless a line says otherwise, every figure in this datasheet comes from the CI run of commit 87c4a86
+Unless a line says otherwise, every figure in this datasheet comes from the CI run of commit 238a220
 (``signoff run signoff/ldo.toml``, into build/signoff/ldo). In that run ldo_core (error amplifier, bias and
 Cc) is drawn and extracted and every other block is its schematic. The comparator rows simulate the schematic
 of ldo_comparator alone, the logic rows trim_sar's RTL in Icarus and the flow rows the routed trim_sar. The
@@ -126,7 +126,7 @@ You trim each part once in production at 27 °C, VIN 3.3 V and a 1 mA load.
    blown code back through the same path.
 
 The trim bench runs this procedure on the whole regulator (extracted core, trim_sar's RTL in the loop
-through d_cosim). In the CI run of 87c4a86 it returned a code of the pair that straddles 1.200 V at every
+through d_cosim). In the CI run of 238a220 it returned a code of the pair that straddles 1.200 V at every
 corner, with VREF at 0.600 V and with VREF moved by ± 7.5 %. The error of the trimmed VOUT is given under
 Electrical characteristics.
 
@@ -259,7 +259,7 @@ Specification rows
 ------------------
 
 The table gives every row of the specification with its limit, its worst figure over the corners and the
-netlist that made it, from the CI run of 87c4a86. The mismatch rows run at tt with their fixed seeds. The
+netlist that made it, from the CI run of 238a220. The mismatch rows run at tt with their fixed seeds. The
 units are those of the worst figures.
 
 .. list-table::
@@ -410,7 +410,7 @@ The Verilog-A model (model/ldo.va) has the pins of the macro. The model bench (`
 model --corner X``) fits its parameters at each corner from block runs of the transistors and compares the
 model with the transistors on the same load step and the same supply ripple. The model notes give its
 equations, the block runs and every fitted value. The figures below come from the model bench in the CI run
-of commit 195a1df, the model's (*model*) beside the transistors' (extracted core).
+of commit 238a220, the model's (*model*) beside the transistors' (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -437,7 +437,7 @@ of commit 195a1df, the model's (*model*) beside the transistors' (extracted core
      - 13.2 / 12.3 dB
 
 The model follows the transistors' undershoot within 2.7 mV and their PSRR within 0.9 dB at every corner, and
-it runs the load step 39 to 107 times faster. Use it for system runs of the load step and the supply ripple,
+it runs the load step 42 to 113 times faster. Use it for system runs of the load step and the supply ripple,
 not for the loop's phase margin, which its drain loop gives 7 to 12° lower than the transistors'.
 
 Supply pushing and output noise
@@ -531,38 +531,42 @@ Curves
 
 .. figure:: datasheet_load_step.png
 
-   Load step from 0.1 to 10 mA and back with 100 ns edges into 50 pF (extracted core, CI run of 87c4a86).
+   Load step from 0.1 to 10 mA and back with 100 ns edges into 50 pF (extracted core, CI run of 238a220).
 
 .. figure:: datasheet_model_step.png
 
    The same load step on the Verilog-A model (dashed) and on the transistors (solid), each at its corner
-   (model fitted by the model bench, extracted core, run full8 of an earlier transient driver). The CI run of
-   87c4a86 gave no model step, because the model's fit fails on the present driver, so this plot was not
-   redrawn.
+   (model fitted by the model bench at that corner, extracted core, CI run of 238a220).
 
 .. figure:: datasheet_start_up.png
 
-   Start-up from EN at 10 mA (extracted core, CI run of 87c4a86).
+   Start-up from EN at 10 mA (extracted core, CI run of 238a220).
 
 .. figure:: datasheet_psrr.png
 
-   Supply rejection at 10 mA (extracted core, CI run of 87c4a86).
+   Supply rejection at 10 mA (extracted core, CI run of 238a220).
 
 .. figure:: datasheet_loop.png
 
    Return ratio at the pass drain at tt, with every loop closed through the pass device (extracted core,
-   CI run of 87c4a86).
+   CI run of 238a220).
 
 .. figure:: datasheet_codes.png
 
-   VOUT over the trim codes at tt and 1 mA (extracted core, CI run of 87c4a86).
+   VOUT over the trim codes at tt and 1 mA (extracted core, CI run of 238a220).
 
-``make plots RUN=build/signoff/ldo`` draws these from a whole run (it needs matplotlib).
+.. figure:: datasheet_noise.png
+
+   VOUT's noise density at 1 and 10 mA from ``.noise``, an estimate (extracted core, the noise bench run by
+   ``make plots`` in the CI run of 238a220).
+
+``make plots RUN=build/signoff/ldo`` draws these from a whole run, and the noise curve from a run of the noise
+bench (it needs matplotlib). CI draws them into build/plots on every landing.
 
 Area
 ----
 
-The drawn core, ldo_core, covers 24,061 µm² (``signoff run signoff/core.toml`` in the CI run of 87c4a86,
+The drawn core, ldo_core, covers 24,061 µm² (``signoff run signoff/core.toml`` in the CI run of 238a220,
 within its 25,000 µm² goal), and the layout notes give its floorplan.
 
 .. figure:: ldo_core_layout.png
@@ -580,7 +584,7 @@ between the blocks.
 Limitations
 -----------
 
-The figures in this section come from the CI run of 87c4a86 (extracted core) unless a line says otherwise.
+The figures in this section come from the CI run of 238a220 (extracted core) unless a line says otherwise.
 
 - VOUT jumps at READY and falls back by up to 161 mV before it follows the soft-start ramp at tt, against
   the project's 10 mV (the start-up order note).

@@ -135,7 +135,7 @@ against 47.9 MHz and 54.5° at tt). The cause of that difference has not been tr
 by the driver's large-signal current in the first 15 ns, which the model follows, so the check does not bound
 model_undershoot, and you should not use the model for the loop's margin.
 
-The figures below come from the model bench in the CI run of commit 195a1df (``signoff run
+The figures below come from the model bench in the CI run of commit 238a220 (``signoff run
 signoff/ldo.toml``), with the drawn core extracted and the other blocks as their schematics. The fitted
 parameters of that run's cards are in model/cards/, which ``make cards`` wrote on the same code.
 
@@ -159,9 +159,9 @@ parameters of that run's cards are in model/cards/, which ``make cards`` wrote o
      - 13.8 / 13.3
      - 12.6 / 12.1
    * - step CPU seconds, transistors / model, ratio
-     - 6.96 / 0.179, 39
-     - 18.2 / 0.170, 107
-     - 6.53 / 0.165, 39
+     - 7.19 / 0.168, 43
+     - 19.7 / 0.174, 113
+     - 6.78 / 0.162, 42
    * - PSRR at 10 kHz, transistors / model (dB)
      - 49.71 / 49.91
      - 45.87 / 45.69
@@ -187,9 +187,9 @@ parameters of that run's cards are in model/cards/, which ``make cards`` wrote o
      - 39.4 MHz, 60.6° / 58.0 MHz, 48.3°
      - 52.1 MHz, 53.8° / 69.5 MHz, 46.7°
    * - CPU seconds of every simulation of the run
-     - 56.1
-     - 108.3
-     - 50.1
+     - 57.7
+     - 111.0
+     - 50.0
    * - C_gate / C_m (pF)
      - 3.438 / 0.997
      - 3.592 / 1.070
@@ -210,7 +210,7 @@ parameters of that run's cards are in model/cards/, which ``make cards`` wrote o
 The model follows the transistors' undershoot within 2.7 mV at every corner and reaches its minimum within
 0.5 ns of theirs. Its PSRR lies within 0.9 dB of theirs from 10 kHz to 1 MHz, so you can take the carrier
 deviation from either. For 10 mV of ripple at 1 MHz and a pushing gain K_push in Hz/V, the deviation is about
-0.30 · K_push · 10 mV at slow_cold, where the rejection is lowest. The model runs the load step 39 to 107 times
+0.30 · K_push · 10 mV at slow_cold, where the rejection is lowest. The model runs the load step 42 to 113 times
 faster than the transistors.
 
 After the first 100 ns the model returns to its level more slowly than the transistors. From 0.5 to 1 µs after
