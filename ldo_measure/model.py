@@ -512,6 +512,36 @@ def fit_codes(codes, target, vref=VREF):
     return float(intercept / vref), float(slope / intercept)
 
 
+# shared pieces of the fits
+
+def in_band(frequency, response, band, count, label):
+    """Frequency and complex response within `band`, after checking both."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape:
+        raise MeasureError(f"frequency and {label} must be equal 1-D arrays")
+    if not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise MeasureError(f"{label} holds nan, inf or zero")
+    use = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(use) < count:
+        raise MeasureError(f"fewer than {count} points of {label} in its band")
+    return frequency[use], response[use]
+
+
+def log_ratio(modelled, measured):
+    """Log magnitude and phase of modelled over measured, the residual of every complex fit."""
+    ratio = modelled / measured
+    return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
+
+
+def checked_rms(residual, limit, what):
+    """RMS of a fit's residual, which stops the bench above `limit`."""
+    rms = float(np.sqrt(np.mean(np.asarray(residual) ** 2)))
+    if rms > limit:
+        raise MeasureError(f"{what} with an RMS residual of {rms:.3f}, above {limit}")
+    return rms
+
+
 # fits of the gate-held block
 
 def pass_law(vsg, is_p, vt_p, n_p):
@@ -545,9 +575,7 @@ def fit_pass_law(vsg, current, band=PASS_BAND):
     result = optimize.least_squares(residual, start, method="lm")
     if not result.success:
         raise MeasureError(f"the pass law fit did not converge ({result.message})")
-    rms = float(np.sqrt(np.mean(result.fun ** 2)))
-    if rms > PASS_FIT_LIMIT:
-        raise MeasureError(f"the pass law fits its sweep with an RMS residual of {rms:.3f}, above {PASS_FIT_LIMIT}")
+    rms = checked_rms(result.fun, PASS_FIT_LIMIT, "the pass law fits its sweep")
     return float(np.exp(result.x[0])), float(result.x[1]), float(np.exp(result.x[2])), rms
 
 
@@ -603,30 +631,19 @@ def cc_path(frequency, capacitance, gm):
 
 def fit_cc_path(frequency, admittance, band=CC_BAND):
     """Cc and the cascode's gm from the held gate's current against the core's VOUT pin, and the RMS residual."""
-    frequency = np.asarray(frequency, dtype=float)
-    admittance = np.asarray(admittance, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != admittance.shape:
-        raise MeasureError("frequency and admittance must be equal 1-D arrays")
-    if not np.all(np.isfinite(admittance)):
-        raise MeasureError("the Cc path's admittance holds nan or inf")
-    use = (frequency >= band[0]) & (frequency <= band[1])
-    if np.count_nonzero(use) < 6:
-        raise MeasureError("fewer than six points of the Cc path in its band")
-    low = admittance[use][0] / (2j * np.pi * frequency[use][0])
+    frequency, admittance = in_band(frequency, admittance, band, 6, "the Cc path's admittance")
+    low = admittance[0] / (2j * np.pi * frequency[0])
     if not low.real > 0:
         raise MeasureError("the Cc path pulls the gate up as VOUT falls, so its sign is reversed")
 
     def residual(logs):
-        ratio = cc_path(frequency[use], *np.exp(logs)) / admittance[use]
-        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
+        return log_ratio(cc_path(frequency, *np.exp(logs)), admittance)
 
-    start = np.log([low.real, np.abs(admittance[use][-1])])
+    start = np.log([low.real, np.abs(admittance[-1])])
     result = optimize.least_squares(residual, start, method="lm")
     if not result.success:
         raise MeasureError(f"the Cc path fit did not converge ({result.message})")
-    rms = float(np.sqrt(np.mean(result.fun ** 2)))
-    if rms > CC_FIT_LIMIT:
-        raise MeasureError(f"the Cc path fits its block run with an RMS residual of {rms:.3f}, above {CC_FIT_LIMIT}")
+    rms = checked_rms(result.fun, CC_FIT_LIMIT, "the Cc path fits its block run")
     capacitance, gm = np.exp(result.x)
     return float(capacitance), float(gm), rms
 
@@ -659,30 +676,18 @@ def gate_follow(frequency, parameters, goa):
 def fit_cc_free(frequency, follow, parameters, goa, band=FREE_BAND):
     """Cc and the cascode's gm that make the model's free gate follow VOUT as the transistors' does,
     with the amplifier and the gate's capacitances fixed, and the RMS residual."""
-    frequency = np.asarray(frequency, dtype=float)
-    follow = np.asarray(follow, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != follow.shape:
-        raise MeasureError("frequency and gate response must be equal 1-D arrays")
-    if not np.all(np.isfinite(follow)) or np.any(follow == 0):
-        raise MeasureError("the free gate's response holds nan, inf or zero")
-    use = (frequency >= band[0]) & (frequency <= band[1])
-    if np.count_nonzero(use) < 6:
-        raise MeasureError("fewer than six points of the free gate in its band")
-    if not follow[use][0].real > 0:
+    frequency, follow = in_band(frequency, follow, band, 6, "the free gate's response")
+    if not follow[0].real > 0:
         raise MeasureError("the free gate moves against VOUT, so the run is reversed")
 
     def residual(logs):
         trial = {**parameters, "ccc": np.exp(logs[0]), "gca": np.exp(logs[1])}
-        ratio = gate_follow(frequency[use], trial, goa) / follow[use]
-        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
+        return log_ratio(gate_follow(frequency, trial, goa), follow)
 
     result = optimize.least_squares(residual, np.log([parameters["ccc"], parameters["gca"]]), method="lm")
     if not result.success:
         raise MeasureError(f"the free gate fit did not converge ({result.message})")
-    rms = float(np.sqrt(np.mean(result.fun ** 2)))
-    if rms > FREE_FIT_LIMIT:
-        raise MeasureError(f"the model's free gate follows the transistors' with an RMS residual of {rms:.3f}, "
-                           f"above {FREE_FIT_LIMIT}")
+    rms = checked_rms(result.fun, FREE_FIT_LIMIT, "the model's free gate follows the transistors'")
     capacitance, gm = np.exp(result.x)
     return float(capacitance), float(gm), rms
 
@@ -782,10 +787,7 @@ def fit_driver(runs, gate, law, step=GATE_SAMPLE):
                                     method="trf", max_nfev=400)
     if result.status <= 0:
         raise MeasureError(f"the driver fit did not converge ({result.message})")
-    rms = float(np.sqrt(np.mean(result.fun ** 2)))
-    if rms > DRIVER_FIT_LIMIT:
-        raise MeasureError(f"the model's gate follows the free-gate runs with an RMS residual of {rms:.3f}, "
-                           f"above {DRIVER_FIT_LIMIT}")
+    rms = checked_rms(result.fun, DRIVER_FIT_LIMIT, "the model's gate follows the free-gate runs")
     return dict(zip(DRIVER_NAMES, (float(value) for value in np.exp(result.x)))), rms
 
 
@@ -800,35 +802,23 @@ def supply_path(frequency, gs, fz1, fp1, fz2, fp2):
 
 def fit_supply(frequency, admittance, band=SUPPLY_BAND):
     """gs and the two zero-pole pairs of the supply path, fitted in log magnitude and phase, and the RMS residual."""
-    frequency = np.asarray(frequency, dtype=float)
-    admittance = np.asarray(admittance, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != admittance.shape:
-        raise MeasureError("frequency and admittance must be equal 1-D arrays")
-    if not np.all(np.isfinite(admittance)) or np.any(admittance == 0):
-        raise MeasureError("the supply admittance holds nan, inf or zero")
-    use = (frequency >= band[0]) & (frequency <= band[1])
-    if np.count_nonzero(use) < 10:
-        raise MeasureError("fewer than ten points of the supply path in its band")
-    if not admittance[use][0].real > 0:
+    frequency, admittance = in_band(frequency, admittance, band, 10, "the supply admittance")
+    if not admittance[0].real > 0:
         raise MeasureError("VIN ripple lowers the pass current at low frequency, so the supply run is reversed")
 
     def residual(values):
-        ratio = supply_path(frequency[use], values[0], *np.exp(values[1:])) / admittance[use]
-        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
+        return log_ratio(supply_path(frequency, values[0], *np.exp(values[1:])), admittance)
 
     best = None
     # start the pairs at a few places across the band, since the fit has more than one minimum
     for first, second in ((3e4, 1e6), (1e5, 3e6), (1e4, 3e5)):
-        start = [admittance[use][0].real, np.log(first), np.log(first * 1.5), np.log(second), np.log(second * 1.5)]
+        start = [admittance[0].real, np.log(first), np.log(first * 1.5), np.log(second), np.log(second * 1.5)]
         result = optimize.least_squares(residual, start, bounds=([0] + [np.log(10)] * 4, [1] + [np.log(1e10)] * 4))
         if result.status > 0 and (best is None or result.cost < best.cost):
             best = result
     if best is None:
         raise MeasureError("the supply path fit did not converge")
-    rms = float(np.sqrt(np.mean(best.fun ** 2)))
-    if rms > SUPPLY_FIT_LIMIT:
-        raise MeasureError(f"the supply path fits its block run with an RMS residual of {rms:.3f}, "
-                           f"above {SUPPLY_FIT_LIMIT}")
+    rms = checked_rms(best.fun, SUPPLY_FIT_LIMIT, "the supply path fits its block run")
     pairs = dict(zip(("fz1", "fp1", "fz2", "fp2"), (float(value) for value in np.exp(best.x[1:]))))
     return {"gs": float(best.x[0]), **pairs}, rms
 
