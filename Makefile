@@ -22,9 +22,8 @@ $(BUILD)/%.osdi: model/%.va
 	mkdir -p $(BUILD)
 	openvaf $< -o $@
 
-# DC cards of the model at each corner for the logic bench, fitted by the model bench
-# The model bench can stop after its DC fit, so its exit status is left to the card writer,
-# which takes the fit from the run's log then and says so in the card.
+# fitted cards of the model at each corner for the logic bench, from the model bench
+# signoff sim's status is left to the card writer, which fails when the run wrote no fitted card.
 CARD_CORNERS := tt slow_cold fast_hot
 
 cards: model extracted

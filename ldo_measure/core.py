@@ -1,6 +1,7 @@
 # Waveform measurements
 
 import os
+import sys
 import warnings
 
 import numpy as np
@@ -19,6 +20,47 @@ def print_figures(figures):
     """Print each figure as `name = value`, the form signoff reads."""
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def report(bench, measure):
+    """Print the figures of `measure()`, or its error under the bench's name; returns the exit status."""
+    try:
+        figures = measure()
+    except MeasureError as error:
+        print(f"error: {bench}: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+def check_no_fallback(path):
+    """Reject a run whose log shows an operating point from ngspice's transient fallback."""
+    try:
+        with open(path, encoding="utf-8", errors="replace") as log:
+            text = log.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from error
+    if FALLBACK_MARK in text:
+        raise MeasureError(f"{path}: an operating point converged only through the transient fallback")
+
+
+def run_folder():
+    """The run folder that signoff gives a bench's post."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set, so the bench's files cannot be found")
+    return folder
+
+
+def supply_voltage():
+    """VIN of the run, from signoff's environment."""
+    try:
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+    if not np.isfinite(supply) or supply <= 0:
+        raise MeasureError(f"SIGNOFF_VDD is {supply}, not a supply voltage")
+    return supply
 
 
 def read_columns(path, count):

@@ -34,7 +34,6 @@ TESTER = os.path.join(ROOT, "benches", "logic", "trim_model.spice")
 FIXTURE = os.path.join(ROOT, "benches", "fixture.spice")
 VREF = 0.600
 TARGET = 1.200
-TRIM_LOAD = 1e-3
 TRIM_VIN = 3.3
 DVDD = 1.2
 NOMINAL_CODE = 16

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from .core import FALLBACK_MARK, MeasureError, print_figures, read_columns
+from .core import MeasureError, check_no_fallback, read_columns, report, run_folder, supply_voltage
 
 LOADS = (("1ma", 1e-3), ("10ma", 10e-3))
 SPOTS = (("1khz", 1e3), ("10khz", 1e4), ("100khz", 1e5), ("1mhz", 1e6))
@@ -88,16 +88,6 @@ def check_operating_point(path, supply):
     return float(vout[0])
 
 
-def check_log(path):
-    try:
-        with open(path, encoding="utf-8", errors="replace") as log:
-            text = log.read()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from error
-    if FALLBACK_MARK in text:
-        raise MeasureError(f"{path}: an operating point converged only through the transient fallback")
-
-
 def load_figures(folder, name, supply):
     check_operating_point(os.path.join(folder, f"noise_op_{name}.txt"), supply)
     frequency, (density,) = read_columns(os.path.join(folder, f"noise_{name}.txt"), 1)
@@ -114,7 +104,7 @@ def load_figures(folder, name, supply):
 
 
 def measure(folder, supply):
-    check_log(os.path.join(folder, "run.log"))
+    check_no_fallback(os.path.join(folder, "run.log"))
     figures = {}
     for name, _ in LOADS:
         figures.update(load_figures(folder, name, supply))
@@ -122,20 +112,7 @@ def measure(folder, supply):
 
 
 def main():
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set, so the bench's files cannot be found")
-        try:
-            supply = float(os.environ["SIGNOFF_VDD"])
-        except (KeyError, ValueError):
-            raise MeasureError("SIGNOFF_VDD is not set to a number") from None
-        figures = measure(folder, supply)
-    except MeasureError as error:
-        print(f"error: noise: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+    return report("noise", lambda: measure(run_folder(), supply_voltage()))
 
 
 if __name__ == "__main__":

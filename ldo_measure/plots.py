@@ -15,10 +15,6 @@ LOADS = (("0", "0 mA"), ("0.001", "1 mA"), ("0.01", "10 mA"))
 NOISE_LOADS = (("1ma", "1 mA"), ("10ma", "10 mA"))
 NOISE_STYLES = {"1 mA": "-", "10 mA": "--"}
 
-# curves and the row whose entry in the pending list lets a run go without them
-CURVES = {"load_step": "load_step_undershoot", "model_step": "model_undershoot", "start_up": "startup_time",
-          "psrr": "psrr_10khz", "loop": "phase_margin", "codes": "trim_range_low", "noise": None}
-
 
 def folder(run, bench, case):
     path = os.path.join(run, "spec", bench, case)
@@ -85,6 +81,12 @@ def output_noise(run):
     return curves
 
 
+# each curve's reader, and the row whose entry in the pending list lets a run go without the curve
+CURVES = {"load_step": (load_step, "load_step_undershoot"), "model_step": (model_step, "model_undershoot"),
+          "start_up": (start_up, "startup_time"), "psrr": (supply_rejection, "psrr_10khz"),
+          "loop": (loop_gain, "phase_margin"), "codes": (code_walk, "trim_range_low"), "noise": (output_noise, None)}
+
+
 # figures
 
 def save(figure, path, run_name, generator):
@@ -113,14 +115,12 @@ def read_curves(run, names, pending):
 
     A curve whose bench gave nothing is left out only while its row stands in the pending list.
     """
-    readers = {"load_step": load_step, "model_step": model_step, "start_up": start_up, "psrr": supply_rejection,
-               "loop": loop_gain, "codes": code_walk, "noise": output_noise}
     curves = {}
     for name in names:
+        reader, row = CURVES[name]
         try:
-            curves[name] = readers[name](run)
+            curves[name] = reader(run)
         except MeasureError as error:
-            row = CURVES[name]
             if row is None or row not in pending:
                 raise MeasureError(f"{name}: {error}") from error
             print(f"plots: {name} not drawn, and any earlier plot of it left as it was, "
@@ -138,6 +138,11 @@ def draw(run, out, names, pending):
     curves = read_curves(run, names, pending)
     os.makedirs(out, exist_ok=True)
 
+    def finish(figure, name):
+        figure.tight_layout()
+        save(figure, os.path.join(out, name), run_name, generator)
+        plt.close(figure)
+
     # load step
     if "load_step" in curves:
         figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True, height_ratios=(3, 1))
@@ -151,9 +156,7 @@ def draw(run, out, names, pending):
         bottom.set_xlabel("time (us)")
         bottom.grid(True, alpha=0.3)
         top.set_title(f"Load step 0.1 to 10 mA, 100 ns edges, 50 pF (run {run_name})")
-        figure.tight_layout()
-        save(figure, os.path.join(out, "datasheet_load_step.png"), run_name, generator)
-        plt.close(figure)
+        finish(figure, "datasheet_load_step.png")
 
     # model against transistors
     if "model_step" in curves:
@@ -166,9 +169,7 @@ def draw(run, out, names, pending):
         axes.set_title(f"Load step 0.1 to 10 mA, model and transistors (run {run_name})")
         axes.legend(loc="lower right", fontsize=8, ncol=2)
         axes.grid(True, alpha=0.3)
-        figure.tight_layout()
-        save(figure, os.path.join(out, "datasheet_model_step.png"), run_name, generator)
-        plt.close(figure)
+        finish(figure, "datasheet_model_step.png")
 
     # start-up
     if "start_up" in curves:
@@ -180,9 +181,7 @@ def draw(run, out, names, pending):
         axes.set_title(f"Start-up at 10 mA (run {run_name})")
         axes.legend(loc="lower right")
         axes.grid(True, alpha=0.3)
-        figure.tight_layout()
-        save(figure, os.path.join(out, "datasheet_start_up.png"), run_name, generator)
-        plt.close(figure)
+        finish(figure, "datasheet_start_up.png")
 
     # supply rejection
     if "psrr" in curves:
@@ -194,9 +193,7 @@ def draw(run, out, names, pending):
         axes.set_title(f"Supply rejection at 10 mA (run {run_name})")
         axes.legend(loc="lower left")
         axes.grid(True, which="both", alpha=0.3)
-        figure.tight_layout()
-        save(figure, os.path.join(out, "datasheet_psrr.png"), run_name, generator)
-        plt.close(figure)
+        finish(figure, "datasheet_psrr.png")
 
     # loop gain at the pass drain
     if "loop" in curves:
@@ -211,9 +208,7 @@ def draw(run, out, names, pending):
         phase.set_ylabel("phase (deg)")
         phase.set_xlabel("frequency (Hz)")
         phase.grid(True, which="both", alpha=0.3)
-        figure.tight_layout()
-        save(figure, os.path.join(out, "datasheet_loop.png"), run_name, generator)
-        plt.close(figure)
+        finish(figure, "datasheet_loop.png")
 
     # trim codes
     if "codes" in curves:
@@ -224,9 +219,7 @@ def draw(run, out, names, pending):
         axes.set_ylabel("VOUT (V)")
         axes.set_title(f"Trim code walk at tt, 1 mA (run {run_name})")
         axes.grid(True, alpha=0.3)
-        figure.tight_layout()
-        save(figure, os.path.join(out, "datasheet_codes.png"), run_name, generator)
-        plt.close(figure)
+        finish(figure, "datasheet_codes.png")
 
     # output noise
     if "noise" in curves:
@@ -240,9 +233,7 @@ def draw(run, out, names, pending):
         axes.set_title(f"Output noise density from .noise (run {run_name})")
         axes.legend(loc="lower left", fontsize=8, ncol=3)
         axes.grid(True, which="both", alpha=0.3)
-        figure.tight_layout()
-        save(figure, os.path.join(out, "datasheet_noise.png"), run_name, generator)
-        plt.close(figure)
+        finish(figure, "datasheet_noise.png")
 
 
 def main(arguments):

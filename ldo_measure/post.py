@@ -5,9 +5,9 @@ import sys
 
 import numpy as np
 
-from .core import (FALLBACK_MARK, MeasureError, code_points, extreme_deviation, gain_db_at, load_points,
-                   mean_between, phase_margin, print_figures, read_columns, read_complex, settle_time, trim_steps,
-                   value_at, vout_at)
+from .core import (MeasureError, check_no_fallback, code_points, extreme_deviation, gain_db_at, load_points,
+                   mean_between, phase_margin, read_columns, read_complex, report, run_folder, settle_time,
+                   supply_voltage, trim_steps, value_at, vout_at)
 
 ENABLE_TIME = 1e-6
 NOMINAL_CODE = 16
@@ -23,23 +23,6 @@ FINAL_SPAN = 0.5e-6
 RECOVERY_WINDOW = 7e-6
 STOP_LEVEL = 1.6
 LOAD_CAPACITANCE = 50e-12
-
-
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set, so the bench's files cannot be found")
-    return folder
-
-
-def supply_voltage():
-    try:
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
-    if not np.isfinite(supply) or supply <= 0:
-        raise MeasureError(f"SIGNOFF_VDD is {supply}, not a supply voltage")
-    return supply
 
 
 def check_started(name):
@@ -240,14 +223,7 @@ def psrr():
 
 def check_direct_operating_points(name="run.log"):
     """Reject a run whose operating point came from ngspice's transient fallback."""
-    path = os.path.join(run_folder(), name)
-    try:
-        with open(path, encoding="utf-8", errors="replace") as log:
-            text = log.read()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from error
-    if FALLBACK_MARK in text:
-        raise MeasureError(f"{path}: an operating point converged only through the transient fallback")
+    check_no_fallback(os.path.join(run_folder(), name))
 
 
 def codes():
@@ -323,13 +299,7 @@ def main(arguments):
     if len(arguments) != 1 or arguments[0] not in BENCHES:
         print(f"usage: python3 -m ldo_measure.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    try:
-        figures = BENCHES[arguments[0]]()
-    except MeasureError as error:
-        print(f"error: {arguments[0]}: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+    return report(arguments[0], BENCHES[arguments[0]])
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from .core import MeasureError, print_figures
+from .core import MeasureError, report, run_folder
 
 MACRO = "xldo"
 SUPPLY = "vin"
@@ -250,16 +250,7 @@ def measure(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set, so the bench's files cannot be found")
-        figures = measure(folder)
-    except MeasureError as error:
-        print(f"error: stress: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+    return report("stress", lambda: measure(run_folder()))
 
 
 if __name__ == "__main__":
