@@ -111,3 +111,16 @@ and 1e14 or 1e15 ohm alone, gmin at 1e-10 or 1e-11 and longer gmin stepping all 
 optran gave 1.20591 V at 1 mA and 1.21457 V at 10 mA, against 1.20317 V from Newton at 10 mA, so it is not
 used for the enabled benches. A retry inside the deck's control block, after a failed ``op``, did not run in
 batch mode.
+
+The model bench's supply run and the model
+------------------------------------------
+
+The model bench's supply run first placed the macro as ``ldo``, with a guess of VOUT and READY only. At
+slow_cold its operating point converged only through the transient fallback, and the bench stopped. It now
+places ``ldo_open`` with its tap tied, as the loop run does, and guesses VREF_SS and VFB as well, which
+converges at every corner (model bench, ``signoff sim signoff/ldo.toml model --corner slow_cold``).
+
+The Verilog-A model itself starts its operating point with the pass device off and the amplifier's current at
+its limit. At slow_cold its point at 1 mA came out with VOUT at 4.7e10 V and a singular matrix at the gate
+node. The model decks of the model and logic benches now guess VOUT at 1.2 V, which gives 1.20376 V, the
+transistors' figure.

@@ -21,7 +21,7 @@ untrimmed offset in production.
 
 ## Results
 
-Every figure below comes from the CI run of commit 238a220 (`.ci/run` from a clean clone, which runs
+Every figure below comes from the CI run of commit d87fe70 (`.ci/run` from a clean clone, which runs
 `signoff run signoff/ldo.toml` into build/signoff/ldo), on the circuit of that commit, at the corners tt
 (VIN 3.3 V, 27 °C), slow_cold (ss, 1.8 V, −40 °C, wcs passives) and fast_hot (ff, 3.6 V, 85 °C, bcs
 passives). Each line gives signoff's own text: the worst figure, its limit and where it falls. The mismatch
@@ -36,7 +36,7 @@ comparator schematic. model_undershoot compares the Verilog-A model with the tra
 the same load step at each corner. The logic rows come from trim_sar's RTL in Icarus, and the flow rows from
 trim_sar routed by the kit's stock OpenROAD flow.
 
-| Row | Worst figure (CI run of 238a220) | Source | State |
+| Row | Worst figure (CI run of d87fe70) | Source | State |
 | --- | --- | --- | --- |
 | function_typical | 1.207855 V (at least 1.17, at most 1.23) at tt | extracted core | met |
 | function_corners | 1.211293 V (at least 1.17, at most 1.23) at fast_hot; 3 values from 1.2036 to 1.2113 | extracted core | met |
@@ -66,7 +66,7 @@ trim_sar routed by the kit's stock OpenROAD flow.
 
 The project's own rows, from the same run:
 
-| Row | Worst figure (CI run of 238a220) | Source | State |
+| Row | Worst figure (CI run of d87fe70) | Source | State |
 | --- | --- | --- | --- |
 | offset_load_shift | -0.1114933 % (at least -0.25, at most 0.25) at tt, 3sigma of 30 samples; 2 values from -0.11149 to -0.077072 | extracted core | met |
 | offset_load_shift_corners | no value: 2 of 60 samples (slow_cold 11 and 12) found no operating point | extracted core | no value |
@@ -100,7 +100,7 @@ them, failures too. The output noise comes from the noise bench, which CI runs f
 The Verilog-A model (model/ldo.va, with the supply-pushing module model/pushing.va) holds the pass gate as
 its own node and takes its parameters from block simulations that the model bench makes at its own corner.
 The model notes in doc/ give its equations and fitted values. In the CI run it follows the transistors' load
-step within 2.7 mV and their PSRR within 0.9 dB at every corner, and runs the load step 42 to 113 times
+step within 2.7 mV and their PSRR within 0.9 dB at every corner, and runs the load step 46 to 72 times
 faster. The datasheet (doc/datasheet.rst) lists every figure with its source, the core's
 area and the trim procedure.
 
@@ -133,4 +133,4 @@ build/flow.
 `make` exits non-zero while a row it runs is missed. One bench at one corner runs with
 `signoff sim signoff/ldo.toml BENCH --corner tt`.
 
-The CI run above took 14 min 9 s of wall time on 8 cores, from a clean clone with an empty HOME.
+The CI run above took 12 min 24 s of wall time on 8 cores, from a clean clone with an empty HOME.
