@@ -349,3 +349,29 @@ corners each finding names. Findings 36 to 39 and 41 concern the model, the logi
      - serious
      - Not needed: the doubled detectors gave 105.9 mV at fast_hot with the present branch and Cc
      - load_step_undershoot; quiescent_current (exist)
+
+Crossings of the ranges
+-----------------------
+
+Two crossings that the specification's ranges allow, beyond the three corners, were found to miss a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 49
+     - Fast transistors, -40 °C, 3.6 V: a 0.5 µs disable takes VOUT to 1.94 V, as the kick overcharges
+       IBIAS_N
+     - serious
+     - Not fixed: an ordered enable left slow_cold operating points unsolved (overshoot note)
+     - reenable_peak_fast_cold (exists, pending)
+   * - 50
+     - Slow transistors, 85 °C, VIN 1.8 V: load-step undershoot 120.4 mV into 50 pF
+     - serious
+     - Pass device at 0.45 µm instead of 0.5 µm, so its light-load gate charge is smaller (hot load-step note)
+     - load_step_undershoot_fine (exists)

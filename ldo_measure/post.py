@@ -22,7 +22,12 @@ STEP_WINDOW = 5.5e-6
 FINAL_SPAN = 0.5e-6
 RECOVERY_WINDOW = 7e-6
 STOP_LEVEL = 1.6
+REENABLE_WINDOW = 15e-6
+SETTLED_SPAN = 1e-6
 LOAD_CAPACITANCE = 50e-12
+FINE_WINDOW = 0.8e-6
+FINE_STEP = 0.25e-9
+FINE_EDGE_SPAN = 0.2e-6
 
 
 def check_started(name):
@@ -63,6 +68,48 @@ def startup():
             "ready_us": (time[released[0]] - ENABLE_TIME) * 1e6,
             "deto_max_v": float(np.max(deto[after])), "deto_min_v": float(np.min(deto[after])),
             "pullu_min_v": float(np.min(pullu[after])), "pullu_drive_v": float(supply - np.min(pullu[after]))}
+
+
+def edge_times(time, signal):
+    """Times at which a logic trace crosses half its swing, falling and rising."""
+    middle = (float(np.min(signal)) + float(np.max(signal))) / 2
+    above = signal > middle
+    edges = []
+    for changed in (above[:-1] & ~above[1:], ~above[:-1] & above[1:]):
+        k = np.nonzero(changed)[0]
+        edges.append(time[k] + (time[k + 1] - time[k]) * (middle - signal[k]) / (signal[k + 1] - signal[k]))
+    return tuple(edges)
+
+
+def reenable():
+    """VOUT after EN is taken low for a moment and raised again, from a settled, enabled start."""
+    time, (vout, ready, enable) = read_columns(os.path.join(run_folder(), "reenable.txt"), 3)
+    supply = supply_voltage()
+    falls, rises = edge_times(time, enable)
+    if falls.size != 1 or np.count_nonzero(rises > falls[0]) != 1:
+        raise MeasureError(f"EN falls {falls.size} times and rises {rises.size} times, not once low and back")
+    off, back = float(falls[0]), float(rises[rises > falls[0]][0])
+    if value_at(time, ready, off) < supply / 2:
+        raise MeasureError("READY is low when EN falls, so the regulator was not running")
+    if np.min(ready[(time > off) & (time < back)], initial=supply) > supply / 2:
+        raise MeasureError("READY stays high while EN is low")
+    if time[-1] - back < REENABLE_WINDOW:
+        raise MeasureError(f"the run ends {(time[-1] - back) * 1e6:.2f} us after EN returns, "
+                           f"less than the {REENABLE_WINDOW * 1e6:g} us that the bench needs")
+
+    # VOUT from EN's return, against its settled level before and after
+    released = np.nonzero((time > back) & (ready > supply / 2))[0]
+    if released.size == 0:
+        raise MeasureError("READY does not rise again after EN returns")
+    before = mean_between(time, vout, off - SETTLED_SPAN, off)
+    final = mean_between(time, vout, time[-1] - 2e-6, time[-1])
+    if abs(before - final) > 0.02 * final:
+        raise MeasureError(f"VOUT is {before:.4f} V before EN falls against a final {final:.4f} V, "
+                           f"so it had not settled")
+    settle = settle_time(time, vout, back, time[-1], 0.02 * final, final)
+    return {"peak_v": float(np.max(vout[time >= back])), "return_v": value_at(time, vout, back),
+            "before_v": before, "final_v": final, "settle_us": settle * 1e6,
+            "ready_us": (time[released[0]] - back) * 1e6}
 
 
 def held_settle_time(time, value, start, stop, band, final):
@@ -160,6 +207,44 @@ def loadstep():
     figures["settle_us"] = max(figures["settle_rise_us"], figures["settle_fall_us"])
     figures["settled"] = settled
     return figures
+
+
+def loadstep_fine():
+    """Undershoot of VOUT on the rising load edge alone, from a run in steps of FINE_STEP or less."""
+    time, (vout, ready, load) = read_columns(os.path.join(run_folder(), "loadstep_fine.txt"), 3)
+    supply = supply_voltage()
+    if ready[0] < supply / 2:
+        raise MeasureError(f"READY is {ready[0]:.3f} V at the start, so the bias did not start")
+    rise, fall = load_edges(time, load)
+    if fall is not None:
+        raise MeasureError(f"the load falls again at {fall * 1e6:.3f} us, so the trace holds more than the rising edge")
+    end = time[-1]
+    if end - rise < FINE_WINDOW:
+        raise MeasureError(f"the run ends {(end - rise) * 1e6:.3f} us after the edge, "
+                           f"less than the {FINE_WINDOW * 1e6:g} us that the bench needs")
+
+    # check the step through the edge
+    first = int(np.searchsorted(time, rise))
+    last = int(np.searchsorted(time, rise + FINE_EDGE_SPAN, side="right"))
+    steps = np.diff(time[first:last + 1])
+    if steps.size == 0:
+        raise MeasureError("the trace holds no step through the edge")
+    largest = float(np.max(steps))
+    if largest > FINE_STEP * 1.001:
+        raise MeasureError(f"the run takes a step of {largest * 1e9:.3f} ns through the edge, "
+                           f"more than {FINE_STEP * 1e9:g} ns")
+
+    # A dip in the later half of the window may still be deepening.
+    before = mean_between(time, vout, time[0], rise)
+    after = time >= rise
+    lowest = int(np.nonzero(after)[0][0] + np.argmin(vout[after]))
+    if time[lowest] > rise + (end - rise) / 2:
+        raise MeasureError(f"VOUT is lowest {(time[lowest] - rise) * 1e6:.3f} us after the edge, "
+                           f"in the later half of the window, so the dip may not be over")
+    return {"undershoot_mv": max(before - float(vout[lowest]), 0.0) * 1e3,
+            "dip_ns": (time[lowest] - rise) * 1e9,
+            "dip_load_ma": float(load[lowest]) * 1e3,
+            "step_ns": largest * 1e9}
 
 
 def tian_return_ratio(voltage_run, current_run):
@@ -291,8 +376,8 @@ def bias():
     return figures
 
 
-BENCHES = {"bias": bias, "recovery": recovery, "startup": startup, "loadstep": loadstep, "loop": loop, "psrr": psrr, "codes": codes,
-           "offset": offset}
+BENCHES = {"bias": bias, "recovery": recovery, "startup": startup, "reenable": reenable, "loadstep": loadstep,
+           "loadstep_fine": loadstep_fine, "loop": loop, "psrr": psrr, "codes": codes, "offset": offset}
 
 
 def main(arguments):

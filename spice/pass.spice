@@ -3,7 +3,10 @@
 .subckt ldo_pass VIN GND VOUT DRAIN GATE READY IBP VFB VREF_SS
 
 * pass device
-XMpass DRAIN GATE VIN VIN sg13_hv_pmos w=1200u l=0.5u ng=120 $ 10 mA with the gate near 0.57 V at slow_cold, 1.8 V
+* The channel is 0.45 um instead of 0.5 um, so the gate needs less charge to raise the light-load
+* current on a load step. At 0.1 mA the device idles in weak inversion, where it answers a given pull
+* of the gate less when hot. At 0.4 um the model's PSRR no longer followed the transistors within 1 dB.
+XMpass DRAIN GATE VIN VIN sg13_hv_pmos w=1200u l=0.45u ng=120 $ 10 mA with the gate near 0.61 V at slow_cold, 1.8 V
 
 * gate to drain capacitor
 * The capacitor across the pass device is the path into the gate that has no pole. It takes

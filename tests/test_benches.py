@@ -134,6 +134,106 @@ def test_loadstep_main_exits_nonzero_on_error(run_folder, capsys):
     assert "error: loadstep" in capsys.readouterr().err
 
 
+# fine load step
+
+def fine_trace(dips=((0.11, 14e-9),), step=0.25e-9, end=1.2e-6, fall=None, ready=1.8):
+    """VOUT at 1.2 V with a narrow dip of each (depth, delay after the edge), the load rising at 0.2 us."""
+    time = np.arange(0.0, end + step / 2, step)
+    corners = [0, 0.2e-6, 0.3e-6, end]
+    levels = [1e-4, 1e-4, 1e-2, 1e-2]
+    if fall is not None:
+        corners = [0, 0.2e-6, 0.3e-6, fall, fall + 0.1e-6, max(end, fall + 0.2e-6)]
+        levels = [1e-4, 1e-4, 1e-2, 1e-2, 1e-4, 1e-4]
+    load = np.interp(time, corners, levels)
+    vout = np.full_like(time, 1.2)
+    for depth, delay in dips:
+        vout -= depth * np.exp(-((time - 0.2e-6 - delay) / 3e-9) ** 2)
+    return time, vout, np.full_like(time, ready), load
+
+
+def test_loadstep_fine_known_dip(run_folder, monkeypatch):
+    print("loadstep_fine: a dip of 110 mV at 14 ns, where the load is near 1.5 mA")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_columns(run_folder / "loadstep_fine.txt", *fine_trace())
+    figures = post.loadstep_fine()
+    assert figures["undershoot_mv"] == pytest.approx(110, abs=0.5)
+    # the edge is found one step after 1 % of the swing, about 1 ns late
+    assert figures["dip_ns"] == pytest.approx(13.2, abs=0.3)
+    # 0.1 mA plus 14 % of the 9.9 mA ramp
+    assert figures["dip_load_ma"] == pytest.approx(1.486, abs=0.02)
+    assert figures["step_ns"] == pytest.approx(0.25, abs=1e-3)
+
+
+def test_loadstep_fine_deeper_dip_in_both_orders(run_folder, monkeypatch):
+    print("loadstep_fine: the deeper of two dips is taken whichever comes first")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    for dips, delay in ((((0.11, 14e-9), (0.06, 60e-9)), 14), (((0.06, 14e-9), (0.11, 60e-9)), 60)):
+        write_columns(run_folder / "loadstep_fine.txt", *fine_trace(dips))
+        figures = post.loadstep_fine()
+        assert figures["undershoot_mv"] == pytest.approx(110, abs=0.5)
+        assert figures["dip_ns"] == pytest.approx(delay - 0.8, abs=0.3)
+
+
+def test_loadstep_fine_swapped_sign_is_not_an_undershoot(run_folder, monkeypatch):
+    print("loadstep_fine: a bump at the edge gives no undershoot")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_columns(run_folder / "loadstep_fine.txt", *fine_trace(((-0.05, 14e-9),)))
+    assert post.loadstep_fine()["undershoot_mv"] == pytest.approx(0, abs=0.1)
+
+
+def test_loadstep_fine_coarse_step_fails(run_folder, monkeypatch):
+    print("loadstep_fine: a run in 1 ns steps is refused")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_columns(run_folder / "loadstep_fine.txt", *fine_trace(step=1e-9))
+    with pytest.raises(MeasureError, match="step of 1.000 ns"):
+        post.loadstep_fine()
+
+
+def test_loadstep_fine_late_dip_fails(run_folder, monkeypatch):
+    print("loadstep_fine: a dip in the later half of the window may still be deepening")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_columns(run_folder / "loadstep_fine.txt", *fine_trace(((0.05, 14e-9), (0.08, 0.7e-6))))
+    with pytest.raises(MeasureError, match="later half"):
+        post.loadstep_fine()
+
+
+def test_loadstep_fine_short_run_fails(run_folder, monkeypatch):
+    print("loadstep_fine: a run that ends 0.5 us after the edge is refused")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_columns(run_folder / "loadstep_fine.txt", *fine_trace(end=0.7e-6))
+    with pytest.raises(MeasureError, match="after the edge"):
+        post.loadstep_fine()
+
+
+def test_loadstep_fine_falling_edge_fails(run_folder, monkeypatch):
+    print("loadstep_fine: a trace whose load falls again is refused")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_columns(run_folder / "loadstep_fine.txt", *fine_trace(fall=1.0e-6, end=1.3e-6))
+    with pytest.raises(MeasureError, match="falls again"):
+        post.loadstep_fine()
+
+
+def test_loadstep_fine_bias_not_started_fails(run_folder, monkeypatch):
+    print("loadstep_fine: READY low at the start is an error")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_columns(run_folder / "loadstep_fine.txt", *fine_trace(ready=0.1))
+    with pytest.raises(MeasureError, match="bias did not start"):
+        post.loadstep_fine()
+
+
+def test_loadstep_fine_missing_file_fails(run_folder):
+    print("loadstep_fine: no file")
+    with pytest.raises(MeasureError, match="cannot read"):
+        post.loadstep_fine()
+
+
+def test_loadstep_fine_garbled_file_fails(run_folder):
+    print("loadstep_fine: a word among the numbers")
+    shutil.copy(CASES / "loadstep_fine_garbled.txt", run_folder / "loadstep_fine.txt")
+    with pytest.raises(MeasureError, match="not a table"):
+        post.loadstep_fine()
+
+
 # loop
 
 def resistive_break(gain, source=1e3, load=4e3):

@@ -99,3 +99,94 @@ def test_missing_or_garbled_file_fails(run_folder):
     (run_folder / "startup.txt").write_text("\n".join(rows) + "\n")
     with pytest.raises(MeasureError):
         post.startup()
+
+
+
+ON, OFF, BACK = 0.5e-6, 5.0e-6, 5.5e-6
+
+
+def write_reenable(folder, vout, ready=None, enable=None):
+    if ready is None:
+        ready = np.where(((TIME > ON + 0.3e-6) & (TIME < OFF + 50e-9)) | (TIME > BACK + 0.3e-6), SUPPLY, 0.0)
+    if enable is None:
+        enable = np.interp(TIME, [0, ON - 5e-9, ON + 5e-9, OFF - 5e-9, OFF + 5e-9, BACK - 5e-9, BACK + 5e-9, 25e-6],
+                           [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2])
+    rows = [" ".join(f"{t:.10e} {column[k]:.10e}" for column in (vout, ready, enable))
+            for k, t in enumerate(TIME)]
+    (folder / "reenable.txt").write_text("\n".join(rows) + "\n")
+
+
+def sag_and_return(peak=1.2, settled=1.2):
+    """VOUT up to `settled`, sagging to 1.0 V while disabled, back up through `peak` within 1 us of EN."""
+    return np.interp(TIME, [0, ON, 3e-6, OFF, BACK, BACK + 0.2e-6, BACK + 1e-6, 25e-6],
+                     [0, 0, settled, settled, 1.0, peak, 1.2, 1.2])
+
+
+def test_reenable_without_overshoot(run_folder):
+    print("re-enable: VOUT returns to 1.2 V without passing it")
+    write_reenable(run_folder, sag_and_return())
+    figures = post.reenable()
+    assert figures["peak_v"] == pytest.approx(1.2)
+    assert figures["return_v"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["before_v"] == pytest.approx(1.2)
+    assert figures["ready_us"] == pytest.approx(0.3, abs=0.011)
+    # 1.0 V rising 1 V/us reaches 1.176 V, the 2 % band, 0.176 us after EN returns
+    assert figures["settle_us"] == pytest.approx(0.176, abs=0.011)
+
+
+def test_reenable_jump_gives_its_peak(run_folder):
+    print("re-enable: a 1.9 V jump after EN returns")
+    write_reenable(run_folder, sag_and_return(peak=1.9))
+    figures = post.reenable()
+    assert figures["peak_v"] == pytest.approx(1.9)
+    # the jump falls 0.7 V in 0.8 us and enters the band at 1.224 V 0.973 us after EN returns
+    assert figures["settle_us"] == pytest.approx(0.2 + 0.8 * (1.9 - 1.224) / 0.7, abs=0.011)
+
+
+def test_reenable_peak_before_disable_is_not_counted(run_folder):
+    print("re-enable: a high VOUT before EN falls")
+    vout = sag_and_return()
+    vout[(TIME > 3.3e-6) & (TIME < 3.4e-6)] = 1.5
+    write_reenable(run_folder, vout)
+    assert post.reenable()["peak_v"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("first, second", [(1.3, 1.6), (1.6, 1.3)])
+def test_reenable_larger_of_two_peaks_in_either_order(run_folder, first, second):
+    print(f"re-enable: peaks of {first} and {second} V")
+    vout = sag_and_return()
+    for start, level in ((BACK + 2e-6, first), (BACK + 4e-6, second)):
+        vout[(TIME >= start) & (TIME < start + 0.1e-6)] = level
+    write_reenable(run_folder, vout)
+    assert post.reenable()["peak_v"] == pytest.approx(max(first, second))
+
+
+@pytest.mark.parametrize("case", ["not running when EN falls", "ready stays high", "en never returns",
+                                  "ready never returns", "not settled", "short run"])
+def test_reenable_bad_runs_fail(run_folder, case):
+    print(f"re-enable: {case}")
+    vout, ready, enable = sag_and_return(), None, None
+    if case == "not running when EN falls":
+        ready = np.where(TIME > BACK + 0.3e-6, SUPPLY, 0.0)
+    elif case == "ready stays high":
+        ready = np.where(TIME > ON + 0.3e-6, SUPPLY, 0.0)
+    elif case == "en never returns":
+        enable = np.where((TIME > ON) & (TIME < OFF), 1.2, 0.0)
+    elif case == "ready never returns":
+        ready = np.where((TIME > ON + 0.3e-6) & (TIME < OFF + 50e-9), SUPPLY, 0.0)
+    elif case == "not settled":
+        vout = sag_and_return(settled=1.1)
+    elif case == "short run":
+        enable = np.where(((TIME > ON) & (TIME < OFF)) | (TIME > 12e-6), 1.2, 0.0)
+    write_reenable(run_folder, vout, ready=ready, enable=enable)
+    with pytest.raises(MeasureError):
+        post.reenable()
+
+
+def test_reenable_missing_or_garbled_file_fails(run_folder):
+    print("re-enable: missing and garbled files")
+    with pytest.raises(MeasureError):
+        post.reenable()
+    (run_folder / "reenable.txt").write_text("0 1.2 0 3.3 0 1.2\nnot numbers\n")
+    with pytest.raises(MeasureError):
+        post.reenable()
