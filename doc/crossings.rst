@@ -32,6 +32,12 @@ signoff/corners.toml with one change:
      - tt
      - bcs resistors, capacitors and bipolars
 
+These crossings change VIN or the passives and keep each corner's temperature. Two crossings of
+temperature run in CI as project rows of signoff/ldo.toml instead: fast transistors at -40 °C with VIN
+3.6 V (startup_peak_fast_cold and reenable_peak_fast_cold, see the note on the overshoot at enable) and
+slow transistors at 85 °C with VIN 1.8 V (load_step_undershoot_fine, see the hot load-step note). The other
+crossings that the ranges allow are not run.
+
 It then runs ``signoff sim`` on that configuration once for each crossing, each into its own folder under
 build/crossings, with at most ``SWEEP_JOBS`` simulations at once (2 by default):
 

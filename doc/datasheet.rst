@@ -8,12 +8,13 @@ the amplifier's NMOS cascode source compensates the loop, and a transient driver
 answers fast load steps. A 5-bit divider trim, set once in production by an on-chip successive-approximation
 controller, removes the untrimmed offset.
 
-Unless a line says otherwise, every figure in this datasheet comes from the CI run of commit 238a220
-(``signoff run signoff/ldo.toml``, into build/signoff/ldo). In that run ldo_core (error amplifier, bias and
-Cc) is drawn and extracted and every other block is its schematic. The comparator rows simulate the schematic
-of ldo_comparator alone, the logic rows trim_sar's RTL in Icarus and the flow rows the routed trim_sar. The
-corners are tt (VIN 3.3 V, 27 °C), slow_cold (ss, 1.8 V, −40 °C, wcs passives, DVDD 1.08 V) and fast_hot
-(ff, 3.6 V, 85 °C, bcs passives, DVDD 1.32 V).
+Unless a line says otherwise, every figure in this datasheet comes from the CI run of commit 342df8e
+(``signoff run signoff/ldo.toml``, into build/signoff/ldo), in which the pass device XMpass is 1200 µm wide
+and 0.45 µm long. In that run ldo_core (error amplifier, bias and Cc) is drawn and extracted and every other
+block is its schematic. The comparator rows simulate the schematic of ldo_comparator alone, the logic rows
+trim_sar's RTL in Icarus and the flow rows the routed trim_sar. The corners are tt (VIN 3.3 V, 27 °C),
+slow_cold (ss, 1.8 V, −40 °C, wcs passives, DVDD 1.08 V) and fast_hot (ff, 3.6 V, 85 °C, bcs passives,
+DVDD 1.32 V).
 Figures marked *model* come from the Verilog-A model, described in the model notes.
 
 Pins
@@ -102,7 +103,8 @@ normal operation, so the comparator's attenuator draws no current from VOUT.
 When you raise EN, the bias generator starts and raises its internal READY, which releases the soft-start.
 VOUT then follows the soft-start ramp and settles within the start-up time given under Electrical
 characteristics. VOUT first jumps at READY and falls back before it follows the ramp (see Limitations), so
-your load should not rely on VOUT until 20 µs after EN.
+your load should not rely on VOUT until 20 µs after EN. With fast transistors at −40 °C and VIN 3.6 V, a
+re-enable within a few microseconds of taking EN low makes VOUT overshoot above 1.32 V (see Limitations).
 
 The load may draw 0 to 10 mA with its 50 pF on chip, and it may step between 0.1 and 10 mA with edges of
 100 ns or slower. The load-step figures under Electrical characteristics hold for that step with 100 ns
@@ -126,7 +128,7 @@ You trim each part once in production at 27 °C, VIN 3.3 V and a 1 mA load.
    blown code back through the same path.
 
 The trim bench runs this procedure on the whole regulator (extracted core, trim_sar's RTL in the loop
-through d_cosim). In the CI run of 238a220 it returned a code of the pair that straddles 1.200 V at every
+through d_cosim). In the CI run of 342df8e it returned a code of the pair that straddles 1.200 V at every
 corner, with VREF at 0.600 V and with VREF moved by ± 7.5 %. The error of the trimmed VOUT is given under
 Electrical characteristics.
 
@@ -135,7 +137,9 @@ Electrical characteristics
 
 Every figure in this table comes from the extracted core, except the comparator offset, which comes from the
 schematic of ldo_comparator alone. The load-step figures hold for a step from 0.1 to 10 mA and back with
-100 ns edges into 50 pF.
+100 ns edges into 50 pF. The hot, low-supply undershoot is the rising edge of that step at a crossing that
+no corner holds, and the hot load-step note describes its bench. The peak after a re-enable at fast
+transistors and −40 °C misses its limit and is given under Limitations.
 
 .. list-table::
    :header-rows: 1
@@ -150,13 +154,13 @@ schematic of ldo_comparator alone. The load-step figures hold for a step from 0.
      - 1 mA
      - 1.2079 V
      - 1.2036 V
-     - 1.2113 V
+     - 1.2116 V
      - 1.17 to 1.23 V
    * - VOUT error after trim
      - VIN 1.8 to 3.6 V, 0 to 10 mA, −40 to 85 °C, VREF ± 7.5 %
-     - 0.971 %
-     - 0.886 %
-     - 0.719 %
+     - 1.002 %
+     - 0.905 %
+     - 0.715 %
      - 2.5 %
    * - Quiescent current
      - no load
@@ -166,45 +170,51 @@ schematic of ldo_comparator alone. The load-step figures hold for a step from 0.
      - 120 µA
    * - Load-step undershoot
      - 0.1 to 10 mA, 100 ns edges
-     - 93.1 mV
-     - 96.5 mV
-     - 98.5 mV
+     - 88.7 mV
+     - 90.9 mV
+     - 94.0 mV
      - 120 mV
    * - Load-step undershoot over mismatch
      - the same step, 10 samples at fast_hot
      -
      -
-     - 101.4 mV
+     - 96.5 mV
+     - 120 mV
+   * - Load-step undershoot, hot, low supply
+     - the rising edge into an ideal 50 pF, slow transistors at 85 °C and 1.8 V, time steps of 0.25 ns
+     -
+     - 114.1 mV
+     -
      - 120 mV
    * - Load-step peak
      - either edge of the same step
      - 1.276 V
-     - 1.297 V
-     - 1.295 V
+     - 1.299 V
+     - 1.292 V
      - 1.32 V (project)
    * - Load-step settling to 1 %
      - either edge of the same step
-     - 0.25 µs
+     - 0.24 µs
      - 0.29 µs
-     - 0.29 µs
+     - 0.27 µs
      - 5 µs
    * - PSRR
      - 10 kHz, 10 mA
      - 49.7 dB
-     - 45.9 dB
-     - 50.9 dB
+     - 46.0 dB
+     - 50.8 dB
      - 40 dB
    * - PSRR
      - 1 MHz, 10 mA
      - 11.8 dB
-     - 10.5 dB
+     - 10.6 dB
      - 12.3 dB
      - 30 dB (stretch, missed)
    * - Phase margin, smaller of two breaks
      - 0 / 0.1 / 1 / 10 mA
-     - 77 / 74 / 56 / 55°
-     - 79 / 70 / 54 / 61°
-     - 74 / 79 / 58 / 54°
+     - 77 / 74 / 55 / 55°
+     - 79 / 69 / 54 / 61°
+     - 74 / 78 / 57 / 54°
      - 45°
    * - Start-up to 2 %
      - from EN, 10 mA
@@ -216,7 +226,19 @@ schematic of ldo_comparator alone. The load-step figures hold for a step from 0.
      - 0 and 10 mA
      - 1.209 V
      - 1.203 V
-     - 1.216 V
+     - 1.217 V
+     - 1.32 V
+   * - Start-up peak, fast and cold
+     - fast transistors at −40 °C, 3.6 V, 0 and 10 mA
+     -
+     -
+     - 1.210 V
+     - 1.32 V
+   * - Peak after re-enable
+     - EN low for 0.5 or 3 µs once VOUT has settled
+     - 1.230 V
+     - 1.203 V
+     - 1.249 V
      - 1.32 V
    * - Trim range
      - code 0 / code 31
@@ -232,13 +254,13 @@ schematic of ldo_comparator alone. The load-step figures hold for a step from 0.
      -
    * - Untrimmed offset, 3σ
      - 30 samples at tt
-     - −1.29 to +2.49 %
+     - −1.28 to +2.50 %
      -
      -
      - ± 7.5 %
    * - VOUT change, 1 to 10 mA, 3σ
      - fixed code, 30 samples at tt
-     - −0.111 %
+     - −0.112 %
      -
      -
      - ± 0.25 % (project)
@@ -250,8 +272,8 @@ schematic of ldo_comparator alone. The load-step figures hold for a step from 0.
      - 4 mV
    * - Recovery to 2 %
      - VOUT released from 1.5 V, no load
-     - 1.27 µs
-     - 1.11 to 1.27 µs at slow_cold and fast_hot
+     - 1.16 µs
+     - 1.09 to 1.18 µs at slow_cold and fast_hot
      -
      - 5 µs (project)
 
@@ -259,7 +281,7 @@ Specification rows
 ------------------
 
 The table gives every row of the specification with its limit, its worst figure over the corners and the
-netlist that made it, from the CI run of 238a220. The mismatch rows run at tt with their fixed seeds. The
+netlist that made it, from the CI run of 342df8e. The mismatch rows run at tt with their fixed seeds. The
 units are those of the worst figures.
 
 .. list-table::
@@ -272,22 +294,22 @@ units are those of the worst figures.
      - State
    * - function_typical
      - at least 1.17, at most 1.23
-     - 1.207855 V at tt
+     - 1.207947 V at tt
      - extracted core
      - met
    * - function_corners
      - at least 1.17, at most 1.23
-     - 1.211293 V at fast_hot
+     - 1.211583 V at fast_hot
      - extracted core
      - met
    * - vout_after_trim
      - at most 2.5
-     - 0.971 % at tt
+     - 1.0018 % at tt
      - extracted core
      - met
    * - vout_after_trim_mismatch
      - at most 2.5
-     - 1.0888 % at tt sample 8
+     - 1.1172 % at tt sample 8
      - extracted core
      - met
    * - trim_code_typical
@@ -307,7 +329,7 @@ units are those of the worst figures.
      - met
    * - trim_range_low
      - at most -10
-     - -11.2361 % at fast_hot
+     - -11.2359 % at fast_hot
      - extracted core
      - met
    * - trim_range_high
@@ -317,42 +339,42 @@ units are those of the worst figures.
      - met
    * - phase_margin
      - at least 45
-     - 53.819 deg at fast_hot iload=0.01
+     - 53.9197 deg at slow_cold iload=0.001
      - extracted core
      - met
    * - quiescent_current
      - at most 120
-     - 95.9902 uA at tt
+     - 95.994 uA at tt
      - extracted core
      - met
    * - load_step_undershoot
      - at most 120
-     - 98.4615 mV at fast_hot
+     - 94.008 mV at fast_hot
      - extracted core
      - met
    * - load_step_settling
      - at most 5
-     - 0.29033 us at slow_cold
+     - 0.289756 us at slow_cold
      - extracted core
      - met
    * - psrr_10khz
      - at least 40
-     - 45.8685 dB at slow_cold
+     - 45.9824 dB at slow_cold
      - extracted core
      - met
    * - psrr_1mhz
      - at least 30
-     - 10.5125 dB at slow_cold
+     - 10.5812 dB at slow_cold
      - extracted core
      - missed (stretch row)
    * - startup_time
      - at most 20
-     - 13.0207 us at slow_cold iload=0.01
+     - 13.0209 us at slow_cold iload=0.01
      - extracted core
      - met
    * - startup_peak
      - at most 1.32
-     - 1.216384 V at fast_hot iload=0
+     - 1.217063 V at fast_hot iload=0
      - extracted core
      - met
    * - bias_startup
@@ -362,7 +384,7 @@ units are those of the worst figures.
      - met
    * - offset_3sigma
      - at least -7.5, at most 7.5
-     - 2.491936 % at tt, 3sigma of 30 samples
+     - 2.499698 % at tt, 3sigma of 30 samples
      - extracted core
      - met
    * - comparator_offset
@@ -372,7 +394,7 @@ units are those of the worst figures.
      - met
    * - model_undershoot
      - at most 15
-     - 2.609 mV at fast_hot
+     - 1.78156 mV at fast_hot
      - model against extracted core
      - met
    * - logic_bench
@@ -387,7 +409,7 @@ units are those of the worst figures.
      - met
    * - flow_setup_slack
      - at least 0
-     - 98.353 ns at tt
+     - 98.3528 ns at tt
      - routed trim_sar
      - met
    * - flow_hold_slack
@@ -410,7 +432,7 @@ The Verilog-A model (model/ldo.va) has the pins of the macro. The model bench (`
 model --corner X``) fits its parameters at each corner from block runs of the transistors and compares the
 model with the transistors on the same load step and the same supply ripple. The model notes give its
 equations, the block runs and every fitted value. The figures below come from the model bench in the CI run
-of commit 238a220, the model's (*model*) beside the transistors' (extracted core).
+of commit 342df8e, the model's (*model*) beside the transistors' (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -420,25 +442,25 @@ of commit 238a220, the model's (*model*) beside the transistors' (extracted core
      - slow_cold
      - fast_hot
    * - Undershoot of the 0.1 to 10 mA step with a 100 ns edge into 50 pF, *model* / transistors
-     - 93.7 / 93.1 mV
-     - 95.7 / 96.5 mV
-     - 101.1 / 98.5 mV
+     - 89.0 / 88.7 mV
+     - 90.2 / 91.0 mV
+     - 95.8 / 94.0 mV
    * - PSRR at 10 kHz, 10 mA, *model* / transistors
-     - 49.9 / 49.7 dB
-     - 45.7 / 45.9 dB
-     - 50.1 / 50.9 dB
+     - 49.7 / 49.7 dB
+     - 45.6 / 46.0 dB
+     - 50.1 / 50.8 dB
    * - PSRR at 100 kHz, 10 mA, *model* / transistors
-     - 28.1 / 28.2 dB
+     - 28.0 / 28.2 dB
      - 25.3 / 25.2 dB
-     - 29.9 / 29.6 dB
+     - 29.7 / 29.6 dB
    * - PSRR at 1 MHz, 10 mA, *model* / transistors
-     - 11.9 / 11.8 dB
-     - 10.5 / 10.5 dB
-     - 13.2 / 12.3 dB
+     - 11.8 / 11.8 dB
+     - 10.5 / 10.6 dB
+     - 13.1 / 12.3 dB
 
-The model follows the transistors' undershoot within 2.7 mV and their PSRR within 0.9 dB at every corner, and
-it runs the load step 42 to 113 times faster. Use it for system runs of the load step and the supply ripple,
-not for the loop's phase margin, which its drain loop gives 7 to 12° lower than the transistors'.
+The model follows the transistors' undershoot within 1.8 mV and their PSRR within 0.75 dB at every corner,
+and it runs the load step 41 to 107 times faster. Use it for system runs of the load step and the supply
+ripple, not for the loop's phase margin, which its drain loop gives 7 to 12° lower than the transistors'.
 
 Supply pushing and output noise
 -------------------------------
@@ -448,7 +470,8 @@ The synthesizer's VCO turns VOUT ripple and noise into frequency error through i
 
    Δf = K_push · v_r · 10^(−PSRR(f)/20)
 
-With the transistors' PSRR at 10 mA this gives, for 10 mV of ripple and K_push = 1 MHz/V as an example:
+With the transistors' PSRR at 10 mA from the model bench this gives, for 10 mV of ripple and
+K_push = 1 MHz/V as an example:
 
 .. list-table::
    :header-rows: 1
@@ -459,23 +482,24 @@ With the transistors' PSRR at 10 mA this gives, for 10 mV of ripple and K_push =
      - fast_hot
    * - 10 kHz
      - 33 Hz
-     - 51 Hz
+     - 50 Hz
      - 29 Hz
    * - 100 kHz
      - 390 Hz
-     - 553 Hz
-     - 332 Hz
+     - 547 Hz
+     - 331 Hz
    * - 1 MHz
-     - 2571 Hz
-     - 2981 Hz
-     - 2423 Hz
+     - 2569 Hz
+     - 2958 Hz
+     - 2421 Hz
 
 The deviation scales with K_push and with v_r. The module ldo_pushing (model/pushing.va) gives the same
 figure from the model's VOUT in a system run.
 
 VOUT's noise density comes from ``.noise`` on the extracted core with the other blocks as their schematics
-(``signoff sim signoff/ldo.toml noise --corner X`` at commit 05d8847, the noise notes). It is an estimate,
-because ngspice has no periodic noise analysis, and it holds with the trim comparator's clock idle.
+(``signoff sim signoff/ldo.toml noise --corner tt,slow_cold,fast_hot`` into build/sim_noise in the CI run
+of 342df8e, the noise notes). It is an estimate, because ngspice has no periodic noise analysis, and it
+holds with the trim comparator's clock idle.
 
 .. list-table::
    :header-rows: 1
@@ -485,9 +509,9 @@ because ngspice has no periodic noise analysis, and it holds with the trim compa
      - slow_cold
      - fast_hot
    * - 1 kHz
-     - 865 nV/√Hz
+     - 864 nV/√Hz
      - 761 nV/√Hz
-     - 952 nV/√Hz
+     - 951 nV/√Hz
    * - 10 kHz
      - 399 nV/√Hz
      - 366 nV/√Hz
@@ -505,7 +529,8 @@ because ngspice has no periodic noise analysis, and it holds with the trim compa
      - 225 µV rms
      - 280 µV rms
 
-The figures at 10 mA lie within 1 % of these. A density v_n(f) gives the VCO a phase-noise sideband of about
+The figures at 10 mA lie within 1 % of these, except at 1 MHz at slow_cold, where the density at 10 mA is
+135 nV/√Hz, 2 % lower. A density v_n(f) gives the VCO a phase-noise sideband of about
 
    L(f) = 10 · log10((K_push · v_n(f))² / (2 f²))  dBc/Hz
 
@@ -531,34 +556,34 @@ Curves
 
 .. figure:: datasheet_load_step.png
 
-   Load step from 0.1 to 10 mA and back with 100 ns edges into 50 pF (extracted core, CI run of 238a220).
+   Load step from 0.1 to 10 mA and back with 100 ns edges into 50 pF (extracted core, CI run of 342df8e).
 
 .. figure:: datasheet_model_step.png
 
    The same load step on the Verilog-A model (dashed) and on the transistors (solid), each at its corner
-   (model fitted by the model bench at that corner, extracted core, CI run of 238a220).
+   (model fitted by the model bench at that corner, extracted core, CI run of 342df8e).
 
 .. figure:: datasheet_start_up.png
 
-   Start-up from EN at 10 mA (extracted core, CI run of 238a220).
+   Start-up from EN at 10 mA (extracted core, CI run of 342df8e).
 
 .. figure:: datasheet_psrr.png
 
-   Supply rejection at 10 mA (extracted core, CI run of 238a220).
+   Supply rejection at 10 mA (extracted core, CI run of 342df8e).
 
 .. figure:: datasheet_loop.png
 
    Return ratio at the pass drain at tt, with every loop closed through the pass device (extracted core,
-   CI run of 238a220).
+   CI run of 342df8e).
 
 .. figure:: datasheet_codes.png
 
-   VOUT over the trim codes at tt and 1 mA (extracted core, CI run of 238a220).
+   VOUT over the trim codes at tt and 1 mA (extracted core, CI run of 342df8e).
 
 .. figure:: datasheet_noise.png
 
    VOUT's noise density at 1 and 10 mA from ``.noise``, an estimate (extracted core, the noise bench run by
-   ``make plots`` in the CI run of 238a220).
+   ``make plots`` in the CI run of 342df8e).
 
 ``make plots RUN=build/signoff/ldo`` draws these from a whole run, and the noise curve from a run of the noise
 bench (it needs matplotlib). CI draws them into build/plots on every landing.
@@ -566,7 +591,7 @@ bench (it needs matplotlib). CI draws them into build/plots on every landing.
 Area
 ----
 
-The drawn core, ldo_core, covers 24,061 µm² (``signoff run signoff/core.toml`` in the CI run of 238a220,
+The drawn core, ldo_core, covers 24,061 µm² (``signoff run signoff/core.toml`` in the CI run of 342df8e,
 within its 25,000 µm² goal), and the layout notes give its floorplan.
 
 .. figure:: ldo_core_layout.png
@@ -578,25 +603,32 @@ macro's area is an estimate. In the schematics of commit c0378ec these blocks ho
 area besides the pass device (W·L of every transistor, MIM capacitor and rppd resistor, with the level
 shifter counted six times). In ldo_core the drawn area is 1.85 times the device area, so those blocks would
 take about 34,000 µm², and the pass array (120 fingers of 10 µm at a finger pitch near 1.5 µm, with its
-guard ring) about 2,000 µm². The whole macro is therefore estimated at about 60,000 µm², before the wiring
-between the blocks.
+guard ring, estimated for the 0.5 µm channel of commit c0378ec) about 2,000 µm². The whole macro is
+therefore estimated at about 60,000 µm², before the wiring between the blocks.
 
 Limitations
 -----------
 
-The figures in this section come from the CI run of 238a220 (extracted core) unless a line says otherwise.
+The figures in this section come from the CI run of 342df8e (extracted core) unless a line says otherwise.
 
-- VOUT jumps at READY and falls back by up to 161 mV before it follows the soft-start ramp at tt, against
-  the project's 10 mV (the start-up order note).
+- After EN has been low for 0.5 µs, VOUT peaks at 1.938 V when EN returns with fast transistors at −40 °C
+  and VIN 3.6 V (1.500 V after 3 µs low), against the specification's 1.32 V. A first enable from rest at
+  the same conditions peaks at 1.210 V. The note on the overshoot at enable gives the cause and the fix
+  that was tried.
+- VOUT jumps at READY and falls back by up to 161.0 mV before it follows the soft-start ramp at tt, against
+  the project's 10 mV (the start-up order note). With fast transistors at −40 °C and VIN 3.6 V the start-up
+  bench printed a fall of 321.1 mV at no load, a crossing that the project's row does not judge.
 - At VIN 3.6 V nodes of the bias start-up and the enable shifter leave the rails by 63 to 77 mV at the
   enable edge, so a device sees up to 3.677 V against the project's 3.6 V (the stress note).
-- PSRR at 10 kHz with no load is 35.5 dB at fast_hot (43.8 dB at tt, 46.9 dB at slow_cold), below the
+- PSRR at 10 kHz with no load is 35.1 dB at fast_hot (43.5 dB at tt, 46.9 dB at slow_cold), below the
   project's 40 dB (the light-load PSRR note).
-- After the release of the 10 mA load VOUT peaks at 1.297 V and then falls to 1.142 V at slow_cold for
-  about 20 ns before it settles. No row of the specification bounds that fall.
-- The load shift from 1 to 10 mA over mismatch has no figure at slow_cold, where 2 of its 30 samples find
-  no operating point. A copy of the tree before XM23 was taken out of ldo_bias gave -0.257 % at 3σ at
-  fast_hot, against the project's 0.25 %.
+- After the release of the 10 mA load VOUT peaks at 1.299 V at slow_cold. In the CI run of 238a220, before
+  the pass channel became 0.45 µm, it then fell to 1.142 V at slow_cold for about 20 ns before it settled.
+  The CI run of 342df8e prints no figure for that fall, and no row of the specification bounds it.
+- The load shift from 1 to 10 mA over mismatch has no figure at slow_cold, where samples 5 and 7 of its 30
+  found no operating point. The posts of the 30 samples at fast_hot give −0.2674 % at the mean minus three
+  sample standard deviations, and −0.2604 % at the worst sample, outside the project's ± 0.25 % (the load
+  shift note).
 - The Verilog-A model gives the loop's phase margin 7 to 12° lower than the transistors, and after the first
   100 ns of a load step it returns to its level more slowly than they do (the model notes).
 - The supply-pushing gain is yours to supply. The figures here use 1 MHz/V as an example.

@@ -34,9 +34,11 @@ line IBIAS_N to 1.7 V against its settled 0.69 V. Every current of the error amp
 cascode bias NCB, fed by a 0.5 µA branch into a long diode, rises to 3.45 V against 1.01 V. CASC follows NCB
 to 2.1 V, and its 1.8 V step couples through Cc into VOUT, about 0.19 V on the 56 pF at VOUT. The Cc
 cascode XMca also draws Cc's charge from the gate. That pull outruns the gate hold XMready, so the gate falls
-from 3.58 to 2.80 V before READY rises, and the strong pass device charges the 50 pF to 1.94 V. On a re-enable the line starts near its settled voltage and VOUT still holds most of its charge, so
-both add to the jump. From a first enable at the same crossing VOUT jumps to 0.68 V at READY and falls back
-by 307 mV, which stays below the limit (the start-up order note describes the same jump at tt).
+from 3.58 to 2.80 V before READY rises, and the strong pass device charges the 50 pF to 1.94 V. On a
+re-enable the line starts near its settled voltage and VOUT still holds most of its charge, so both add to
+the jump. From a first enable at the same crossing VOUT jumps at READY and falls back by up to 321 mV
+(start-up bench in the CI run of 342df8e), which stays below the limit (the start-up order note describes
+the same jump at tt).
 
 Fix tried
 ---------

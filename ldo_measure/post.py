@@ -161,12 +161,17 @@ def load_edges(time, load):
     return float(time[raised[0] - 1]), fall
 
 
-def loadstep():
-    time, (vout, ready, load) = read_columns(os.path.join(run_folder(), "loadstep.txt"), 3)
-    supply = supply_voltage()
-    if ready[0] < supply / 2:
+def read_load_step(name):
+    """Time, VOUT and load of a step bench's trace, with the times of its load edges."""
+    time, (vout, ready, load) = read_columns(os.path.join(run_folder(), name), 3)
+    if ready[0] < supply_voltage() / 2:
         raise MeasureError(f"READY is {ready[0]:.3f} V at the start, so the bias did not start")
     rise, fall = load_edges(time, load)
+    return time, vout, load, rise, fall
+
+
+def loadstep():
+    time, vout, _, rise, fall = read_load_step("loadstep.txt")
     end = time[-1]
 
     # The deck stops the run once VOUT passes STOP_LEVEL, which only a runaway does.
@@ -211,11 +216,7 @@ def loadstep():
 
 def loadstep_fine():
     """Undershoot of VOUT on the rising load edge alone, from a run in steps of FINE_STEP or less."""
-    time, (vout, ready, load) = read_columns(os.path.join(run_folder(), "loadstep_fine.txt"), 3)
-    supply = supply_voltage()
-    if ready[0] < supply / 2:
-        raise MeasureError(f"READY is {ready[0]:.3f} V at the start, so the bias did not start")
-    rise, fall = load_edges(time, load)
+    time, vout, load, rise, fall = read_load_step("loadstep_fine.txt")
     if fall is not None:
         raise MeasureError(f"the load falls again at {fall * 1e6:.3f} us, so the trace holds more than the rising edge")
     end = time[-1]
