@@ -91,9 +91,8 @@ The drawn core passes its own sign-off in the same CI run, `signoff run signoff/
 extraction and the core_bias_startup row at every corner), with an area of 24,061 µm². The layout notes give
 its floorplan and compare the whole regulator at tt on the extracted core and on the schematic of ldo_core,
 from runs on commit c0378ec, whose core is the present one and whose pass device had a 0.5 µm channel.
-signoff/ldo.toml ended in SIGNOFF OPEN: every
-row that failed stands in signoff/pending, and all four planted faults of the regulator and the core's one
-were caught. The model's fault, the detector's fast branch left out of the model, moved model_undershoot to
+signoff/ldo.toml ended in SIGNOFF OPEN: every row that failed stands in signoff/pending, and all four planted
+faults of the regulator and the core's one were caught. The model's fault, the detector's fast branch left out of the model, moved model_undershoot to
 27.1 to 35.5 mV.
 
 Five crossings beyond the three corners, listed in the crossing note, and the mismatch sweeps over 100
@@ -103,8 +102,8 @@ as project rows: with fast transistors at −40 °C and VIN 3.6 V the start-up p
 (reenable_peak_fast_cold, 1.938 V after EN was low for 0.5 µs, against 1.32 V), and with slow transistors at
 85 °C and VIN 1.8 V the load-step undershoot failed until the pass channel became 0.45 µm
 (load_step_undershoot_fine, now 114.1 mV against 120 mV). The crossing and mismatch notes in doc/ record
-the runs outside CI, failures too. The output noise comes from the noise bench, which CI runs for the datasheet's noise curve
-(noise notes).
+the runs outside CI, failures too. The output noise comes from the noise bench, which CI runs for the
+datasheet's noise curve (noise notes).
 
 The Verilog-A model (model/ldo.va, with the supply-pushing module model/pushing.va) holds the pass gate as
 its own node and takes its parameters from block simulations that the model bench makes at its own corner.
