@@ -1,10 +1,10 @@
 Overshoot at enable with a fast, cold pass device
 =================================================
 
-With fast transistors at -40 °C and VIN 3.6 V, VOUT overshot to 1.94 V when EN returned 0.5 µs after it
-fell. The fast_hot corner pairs fast transistors with 85 °C, where the pass device sources less current for
-a given gate voltage, so the three corners did not show it. Three project rows hold the peak to the
-specification's 1.32 V:
+With fast transistors at -40 °C and VIN 3.6 V, VOUT overshoots when EN returns shortly after it fell. The
+fast_hot corner pairs fast transistors with 85 °C, where the pass device sources less current for a given
+gate voltage, so the three corners do not show it. Three project rows hold the peak to the specification's
+1.32 V:
 
 .. list-table::
    :header-rows: 1
@@ -14,7 +14,7 @@ specification's 1.32 V:
    * - startup_peak_fast_cold
      - start-up bench at fast_hot's process and supply, -40 °C, 0 and 10 mA
    * - reenable_peak
-     - re-enable bench at every corner, EN low for 0.1, 0.5 and 3 µs once VOUT has settled
+     - re-enable bench at every corner, EN low for 0.5 and 3 µs once VOUT has settled
    * - reenable_peak_fast_cold
      - the same re-enable at fast_hot's process and supply, -40 °C
 
@@ -28,8 +28,8 @@ returns. The README gives the rows' figures from the CI run.
 Cause
 -----
 
-A copy of the re-enable run deck with the core's nodes saved (extracted core before the fix, EN low for
-0.5 µs) showed the order of events. The start-up kick pulls PB down by about 1.4 V, so XM5 charges the 28 pF of the reference
+A copy of the re-enable run deck with the core's nodes saved (extracted core, EN low for 0.5 µs) shows the
+order of events. The start-up kick pulls PB down by about 1.4 V, so XM5 charges the 28 pF of the reference
 line IBIAS_N to 1.7 V against its settled 0.69 V. Every current of the error amplifier follows, and the
 cascode bias NCB, fed by a 0.5 µA branch into a long diode, rises to 3.45 V against 1.01 V. CASC follows NCB
 to 2.1 V, and its 1.8 V step couples through Cc into VOUT, about 0.19 V on the 56 pF at VOUT. The Cc
@@ -40,31 +40,12 @@ the jump. From a first enable at the same crossing VOUT jumps at READY and falls
 (start-up bench in the CI run of 342df8e), which stays below the limit (the start-up order note describes
 the same jump at tt).
 
-Fix
----
-
-Two devices in ldo_bias keep the kick off the reference line, and neither carries current at the
-operating point:
-
-- XRline, an rhigh resistor of about 150 kΩ (0.5 µm by 45 µm), feeds XM5's gate from PB. With XM5's gate
-  it forms a low-pass of about 50 ns, so XM5 sees only part of the 100 ns kick.
-- XM28, an NMOS of 2 µm by 0.6 µm gated by EN_HVB, empties IBIAS_N while the macro is disabled, so a
-  re-enable charges the line from ground as a first enable does.
-
-Neither works alone. The resistor alone either let the kick through or, at 290 kΩ, held READY to 2.9 µs at
-slow_cold on the schematic, over the 2 µs that bias_startup allows. The discharge alone left 1.488 V after
-0.1 µs low at fast_hot and -40 °C. With both, on a copy of the extracted netlist with the two devices added
-as schematic devices, IBIAS_N still peaks at 1.29 V at fast_hot and -40 °C, but VOUT no longer moves.
-XRline lies straight under the metal trunks, so the drawn core grows only by XM5's own gate line and XM28,
-from 24,061 to 24,339 µm² (the layout notes).
-
-FIGURES_PLACEHOLDER
-
-Ordered enable, not kept
-------------------------
+Fix tried
+---------
 
 An ordered enable met every peak row but left the operating points of the extracted core unsolved at
-slow_cold, so it is not in the circuit. It changed ldo_bias and ldo_ea as follows:
+slow_cold, so it is not in the circuit and the fault stands in the pending list. It changed ldo_bias and
+ldo_ea as follows:
 
 - XM28, a PMOS switch in the source of XM5 with its gate on SU, held the reference line's sources off VIN
   while the kick ran.
@@ -125,8 +106,8 @@ but the loop bench's AC analysis around it showed no loop gain.
 Attempts not kept
 -----------------
 
-Each attempt was run with ``signoff sim`` or a copy of its run deck on the schematic of a copy of the circuit,
-unless it names the extracted core.
+Each attempt was run with ``signoff sim`` on the schematic of a copy of the circuit, unless it names the
+extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -160,18 +141,10 @@ unless it names the extracted core.
      - re-enable at fast_hot, -40 °C, 0.5 µs low: 1.438, 1.210 and 1.2097 V; 1.305 V after 0.1 µs low at 120 µm
      - the gate stays up, but VOUT still rises by 0.12 to 0.17 V before READY through Cc, and READY hands
        the gate over with NCB at 3.4 V, so the cause stands
-   * - XM5's gate through an ideal 1 MΩ with 0.5 pF
-     - re-enable at tt, -40 °C: 1.2068 V
-     - READY 6.9 µs after a power-up at tt, -40 °C, and 7.9 µs at slow_cold
-   * - XM5 split into a part on PB and a part on a filtered gate (25 to 75 % fast, 150 to 300 ns)
-     - re-enable at tt, -40 °C: 1.2071 V
-     - READY at slow_cold 2.34 to 3.82 µs
-   * - XRline with two diode-connected PMOS holding XM5's gate within two thresholds of VIN
-     - re-enable at fast_hot, -40 °C, 0.1 µs low: 1.327 V
-     - the clamp drew 1.6 % of the line current at fast_hot
-   * - A clamp of two diode-connected NMOS on NCB, with XRline
-     - re-enable at fast_hot, -40 °C, 0.1 µs low: 1.379 V
-     - over the limit after a short disable
    * - The ordered enable above (extracted core)
      - every peak row met
      - operating points at slow_cold unsolved in six benches
+
+A fix must end the line's charge at its settled value without a device whose state depends on SU in the
+path of the line's current, or the slow_cold operating points must be reached another way that the AC
+benches accept.
