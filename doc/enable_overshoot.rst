@@ -141,9 +141,20 @@ extracted core.
      - re-enable at fast_hot, -40 °C, 0.5 µs low: 1.438, 1.210 and 1.2097 V; 1.305 V after 0.1 µs low at 120 µm
      - the gate stays up, but VOUT still rises by 0.12 to 0.17 V before READY through Cc, and READY hands
        the gate over with NCB at 3.4 V, so the cause stands
+   * - XRline, an rhigh of about 150 kΩ feeding XM5's gate from PB, with XM28 emptying IBIAS_N from EN_HVB
+       while disabled, drawn and extracted (24,339 µm², DRC and LVS clean)
+     - re-enable at fast_hot, -40 °C: 1.2097 V after 0.1, 0.5 and 3 µs low; startup_dip 93.2 mV at tt,
+       stress_terminal_voltage 3.635 V, offset_load_shift_corners -0.2655 % with every sample solved
+     - the trim bench at fast_hot and the model bench at slow_cold lost their operating points
    * - The ordered enable above (extracted core)
      - every peak row met
      - operating points at slow_cold unsolved in six benches
+
+The XRline attempt is the nearest to a fix. Its figures come from the CI run of commit 0400e0c, which
+held it. Magic writes a net at XRline's lower end that only coupling capacitors reach, as it does at the
+lower end of each R1 segment. With that net's 24 capacitors removed from a copy of the model bench's loop
+deck at slow_cold, the deck solved its operating point, and without the change it did not solve within
+300 s. A layout of XRline that leaves no such net is the next step.
 
 A fix must end the line's charge at its settled value without a device whose state depends on SU in the
 path of the line's current, or the slow_cold operating points must be reached another way that the AC
