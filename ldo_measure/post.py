@@ -24,6 +24,7 @@ RECOVERY_WINDOW = 7e-6
 STOP_LEVEL = 1.6
 REENABLE_WINDOW = 15e-6
 SETTLED_SPAN = 1e-6
+FINAL_LEVEL_SPAN = 2e-6
 LOAD_CAPACITANCE = 50e-12
 FINE_WINDOW = 0.8e-6
 FINE_STEP = 0.25e-9
@@ -50,7 +51,7 @@ def largest_fall(time, value, start, stop):
 def startup():
     time, (vout, ready, deto, pullu) = read_columns(os.path.join(run_folder(), "startup.txt"), 4)
     supply = supply_voltage()
-    final = mean_between(time, vout, time[-1] - 2e-6, time[-1])
+    final = mean_between(time, vout, time[-1] - FINAL_LEVEL_SPAN, time[-1])
     settle = settle_time(time, vout, ENABLE_TIME, time[-1], 0.02 * final, final)
 
     # rise window from EN until VOUT first enters its 2 % band
@@ -70,15 +71,19 @@ def startup():
             "pullu_min_v": float(np.min(pullu[after])), "pullu_drive_v": float(supply - np.min(pullu[after]))}
 
 
-def edge_times(time, signal):
-    """Times at which a logic trace crosses half its swing, falling and rising."""
-    middle = (float(np.min(signal)) + float(np.max(signal))) / 2
-    above = signal > middle
+def crossings(time, signal, level):
+    """Interpolated times at which a trace crosses a level, falling and rising."""
+    above = signal > level
     edges = []
     for changed in (above[:-1] & ~above[1:], ~above[:-1] & above[1:]):
         k = np.nonzero(changed)[0]
-        edges.append(time[k] + (time[k + 1] - time[k]) * (middle - signal[k]) / (signal[k + 1] - signal[k]))
+        edges.append(time[k] + (time[k + 1] - time[k]) * (level - signal[k]) / (signal[k + 1] - signal[k]))
     return tuple(edges)
+
+
+def edge_times(time, signal):
+    """Times at which a logic trace crosses half its swing, falling and rising."""
+    return crossings(time, signal, (float(np.min(signal)) + float(np.max(signal))) / 2)
 
 
 def reenable():
@@ -102,7 +107,7 @@ def reenable():
     if released.size == 0:
         raise MeasureError("READY does not rise again after EN returns")
     before = mean_between(time, vout, off - SETTLED_SPAN, off)
-    final = mean_between(time, vout, time[-1] - 2e-6, time[-1])
+    final = mean_between(time, vout, time[-1] - FINAL_LEVEL_SPAN, time[-1])
     if abs(before - final) > 0.02 * final:
         raise MeasureError(f"VOUT is {before:.4f} V before EN falls against a final {final:.4f} V, "
                            f"so it had not settled")
@@ -350,12 +355,10 @@ BIAS_SETTLE_SPAN = 1e-6
 
 def ready_rises(time, ready, supply):
     """Times at which READY crosses half the supply upwards."""
-    above = ready > supply / 2
-    if above[0]:
+    if ready[0] > supply / 2:
         raise MeasureError("READY is high at the start of the run, before EN")
-    index = np.nonzero(above[1:] & ~above[:-1])[0] + 1
-    return [float(time[k - 1] + (time[k] - time[k - 1]) * (supply / 2 - ready[k - 1]) / (ready[k] - ready[k - 1]))
-            for k in index]
+    _, rises = crossings(time, ready, supply / 2)
+    return [float(t) for t in rises]
 
 
 def bias():
