@@ -12,6 +12,7 @@ Ren_idle en 0 1meg
 
 * start the operating point near the enabled state
 .nodeset v(vout)=1.2 v(xldo.ready)={vdd} v(xldo.readyb)=0
+.nodeset v(xldo.en_hv)={vdd} v(xldo.en_hvb)=0
 .nodeset v(xldo.vref_ss)=0.6 v(vfb)=0.6
 .nodeset v(xldo.xpass.sw)={vdd} v(xldo.xpass.ni)=0
 

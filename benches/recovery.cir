@@ -16,6 +16,7 @@ Shold hold vout open 0 bench_switch
 
 * start the operating point near the held state
 .nodeset v(vout)=1.5 v(xldo.xmacro.ready)={vdd} v(xldo.xmacro.readyb)=0
+.nodeset v(xldo.xmacro.en_hv)={vdd} v(xldo.xmacro.en_hvb)=0
 .nodeset v(xldo.xmacro.vref_ss)=0.6 v(xldo.fb)=0.75 v(xldo.xmacro.gate)={vdd} v(xldo.xmacro.xpass.sw)=0 v(xldo.xmacro.xpass.ni)=1.4
 
 .save v(vout) v(open) v(xldo.xmacro.ready)

@@ -368,8 +368,8 @@ Two crossings that the specification's ranges allow, beyond the three corners, w
      - Fast transistors, -40 °C, 3.6 V: a 0.5 µs disable takes VOUT to 1.94 V, as the kick overcharges
        IBIAS_N
      - serious
-     - Not fixed: an ordered enable left slow_cold operating points unsolved (overshoot note)
-     - reenable_peak_fast_cold (exists, pending)
+     - XRline filters XM5's gate against the kick, and XM28 empties IBIAS_N while disabled (overshoot note)
+     - reenable_peak_fast_cold, reenable_peak (exist)
    * - 50
      - Slow transistors, 85 °C, VIN 1.8 V: load-step undershoot 120.4 mV into 50 pF
      - serious

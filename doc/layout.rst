@@ -30,15 +30,16 @@ You need Magic, KLayout and the IHP SG13G2 PDK under ``$PDK_ROOT``.
     signoff run signoff/core.toml -j 2   # DRC, LVS, extraction, core_bias_startup, the planted fault
 
 ``make layout`` prints the length, height and track count of each row, the bounding box and the count of
-Magic's own DRC errors. Magic writes no EXTBlock layer over the rppd bodies, so layout/extblock.py adds it to
-the GDS. signoff builds nothing, so you must run ``make extracted`` before any sign-off run.
+Magic's own DRC errors. Magic writes no EXTBlock layer over the rppd and rhigh bodies and no nSD over the
+rhigh one, so layout/extblock.py adds them to the GDS. signoff builds nothing, so you must run
+``make extracted`` before any sign-off run.
 
 ``make extracted`` has signoff extract the layout, and layout/merge_fingers.py then joins the fingers of each
 transistor in Magic's netlist. Each joined transistor is named after its schematic instance (xea.xmca), so the
 device probes of the benches, such as @n.xldo.xmacro.xcore.xea.xmnd.nsg13_hv_nmos[ids], hold on the drawn
 core. Both sign-off configurations simulate this netlist (the ``extracted`` key of ldo_core in
 signoff/core.toml and signoff/ldo.toml). Every extracted capacitor is kept, and dummies whose four terminals
-share one net are dropped. The script draws 217 fingers, which join into 44 transistors once the 4 dummies
+share one net are dropped. The script draws 218 fingers, which join into 45 transistors once the 4 dummies
 are dropped.
 
 The join keeps the benches inside their time limit. Magic writes every finger as its own transistor, and
@@ -61,7 +62,12 @@ Metal5 and each top plate on TopMetal1 (the ``mim`` procedure). KICK reaches no 
 ``route`` draws trunks only for ports and for nets that span rows, so it is asked for KICK's trunk by name,
 which XCkn needs, and places it right of the others.
 
-The core measures 207.4 x 116.0 µm. The three sink rows are the longest (189.7 µm) and set the width
+XRline, the 45 µm rhigh between PB and XM5's gate LINE_GATE, lies straight under the trunks, which hold
+Metal3 and above only (the ``trunk_resistor`` procedure). Its ends rise on Metal2 into the bias row's channel
+and turn left to vias onto the PB and LINE_GATE tracks just left of the trunks, where no via3 of a trunk on
+the next track comes within Metal3 spacing. It costs no row length.
+
+The core measures 207.4 x 117.4 µm. The three sink rows are the longest (189.7 µm) and set the width
 together with the trunks.
 
 .. list-table::
@@ -78,8 +84,8 @@ together with the trunks.
      - 4 (CASC, FB, GND, IBIAS_N), 5 in the third (SR)
    * - middle
      - XMca and XMcb in groups, XMnd, XMpf with XMpb1 and XMnb2 stacked on them, the bias switches, the
-       kick device, the NMOS side of the ready buffers, XM24 and XM27
-     - 185.0 µm, 24.8 µm
+       kick device, the NMOS side of the ready buffers, XM24, XM28 and XM27
+     - 188.9 µm, 24.8 µm
      - 20
    * - loads
      - XMla and XMlb with their dummies, XMpa and XMpbc in groups, XMt, XMpd with XMnb1, XMpb2 and the
@@ -90,8 +96,8 @@ together with the trunks.
      - R1, XM2, XM1 with XM5 and XM18, the pull-up XM10 with four small PMOS on top, XM3 with XM4 and
        XM6 with XM16 and the limiters XM25 and XM26 on top, and XM11, all inside the bias generator's
        guard ring
-     - 187.0 µm, 21.4 µm
-     - 15
+     - 187.7 µm, 22.7 µm
+     - 16
 
 XMnb2 (1/20 µm) is as long as the XMpf and XMpb1 device (5.2/10 µm) below it, so it is placed on top of that
 device to shorten the middle row. It sits 2.2 µm to the right, which keeps its strips and its ring tap clear
@@ -136,8 +142,9 @@ Matching
    * - XMpa, XMpbc and XMca, XMcb
      - Groups of eight and four fingers, alternated (a b a b a and a b a a b a).
    * - XM1, XM5, XM18 and XM3, XM4, XM6
-     - One device each, so every copy of the beta multiplier's currents shares its gate line and source
-       strips.
+     - One device each, so every copy of the beta multiplier's currents shares its source strips. XM5's
+       four fingers have their own gate line on LINE_GATE, which XRline ties to PB, and the others share
+       PB's.
    * - R1
      - 28 straight rppd segments of 1 x 9.74 µm in series, side by side.
 
@@ -167,8 +174,8 @@ with ``place_at`` must keep its strips clear of the stubs of the device below, s
 resize either of them.
 
 Then run ``make -B layout extracted``, which prints Magic's own DRC count, and
-``signoff run signoff/core.toml -j 2``. The area goal is 25,000 µm² and the core holds 24,061 µm², so
-939 µm² are left. A row that grows past the sink rows' 189.7 µm widens the whole core by the excess, at
+``signoff run signoff/core.toml -j 2``. The area goal is 25,000 µm² and the core holds 24,339 µm², so
+661 µm² are left. A row that grows past the sink rows' 189.7 µm widens the whole core by the excess, at
 about 116 µm² a micrometre.
 
 Sign-off figures

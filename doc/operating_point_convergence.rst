@@ -14,6 +14,13 @@ VREF_SS and VFB. The enabled benches (codes, offset, cascode) guess the enabled 
 guesses the disabled state. A .nodeset only seeds the first iterations, so the converged point is unchanged.
 On the failed offset samples the guess gave the same kind of result in 5 to 6 s.
 
+The enabled benches and the model and trim decks that guess the enabled state also guess the EN level
+shifter's latch, EN_HV at VIN and EN_HVB at 0 V. Once XRline and XM28 were in ldo_bias, the trim deck at
+fast_hot and the model bench's loop deck at slow_cold failed their first Newton solve, gmin stepping then
+passed or failed on small changes to the netlist, and the trim deck's last iterate held the latch in its
+disabled state with EN high. With the latch guessed as well, both decks solved (the note on the overshoot
+at enable).
+
 The posts of the codes and offset benches reject a run whose log shows the transient fallback, so a point
 that converged only that way is never reported as a figure.
 

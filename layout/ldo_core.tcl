@@ -70,8 +70,9 @@ device nmos 0.5 0.6 1 {READYB GND} SRB GND
 device nmos 1 3 1 {KICK GND} SU GND
 device nmos 0.5 0.6 1 {READY GND} READYB GND
 
-# XM24, READY's hold
+# XM24, READY's hold, and XM28, the reference line's discharge
 device nmos 1 0.6 1 {READY GND} EN_HVB GND
+device nmos 2 0.6 1 {IBIAS_N GND} EN_HVB GND
 
 # XM27, the EN_HVB balance capacitance, in two halves
 device pmos 10 12.5 1 {VIN VIN} EN_HVB VIN
@@ -102,11 +103,13 @@ device pmos 7.5 1.5 10 {CS CS CASC CS FB CS FB CS CASC CS CS} \
     {CS VREF_SS VREF_SS VFB VFB VFB VFB VREF_SS VREF_SS CS} CS
 set y [endrow]
 
-# beta multiplier: R1 in 28 segments, XM2 in its own well on RS, XM18, XM5 and XM1 in one device
+# beta multiplier: R1 in 28 segments, XM2 in its own well on RS, XM18, XM5 and XM1 in one device,
+# XM5's four fingers on their own gate line LINE_GATE
 row bias $y
 resistor 1 9.74 28 VIN RS
 device pmos 10 1.5 8 {NB RS NB RS NB RS NB RS NB} PB RS
-device pmos 10 1.5 7 {SR VIN IBIAS_N VIN IBIAS_N VIN PB VIN} PB VIN
+device pmos 10 1.5 7 {SR VIN IBIAS_N VIN IBIAS_N VIN PB VIN} \
+    {PB LINE_GATE LINE_GATE LINE_GATE LINE_GATE PB PB} VIN
 
 
 # weak pull-up XM10, small PMOS on top of it
@@ -141,6 +144,10 @@ set y [endrow]
 set ports {VIN GND EN_HV EN_HVB VREF_SS VFB GATE VOUT READY READYB IBP}
 set trunk_x [expr {$right_edge + 1.0}]
 set trunks [route $trunk_x $ports $y {KICK}]
+
+# XRline under the trunks, 45 um straight, its ends taken up to the bias row's tracks
+set channel [tcl::mathfunc::min {*}[dict values [dict get $tracks bias]]]
+trunk_resistor [expr {$trunk_x + 1.0}] [expr {$channel - 1.0}] 0.5 45 bias PB LINE_GATE $trunk_x
 foreach net $ports {
     if {![dict exists $trunks $net]} continue
     set x [dict get $trunks $net]

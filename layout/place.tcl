@@ -260,6 +260,49 @@ proc resistor {w l n net_a net_b} {
     set right_edge [expr {max($right_edge, $cursor)}]
 }
 
+# Place a straight rhigh under the trunks with its upper end below a height, and take both ends
+# on Metal2 up into a row's channel to their nets' tracks. The trunks hold Metal3 and above only.
+# The ends turn left on Metal2 to vias left of the trunks, since a via landing under the trunks
+# can come within Metal3 spacing of a trunk's via3 on the next track. Call it after route.
+# Magic writes no EXTBlock and no nSD for rhigh, so layout/extblock.py adds both to the GDS.
+proc trunk_resistor {x top w l row net_upper net_lower trunk_x} {
+    global device_count tracks terminals
+    set upper_track [dict get $tracks $row $net_upper]
+    set lower_track [dict get $tracks $row $net_lower]
+    if {$lower_track < $upper_track} {
+        error "trunk resistor: track of $net_lower below that of $net_upper"
+    }
+
+    incr device_count
+    set y0 [expr {$top - $l - 1.0}]
+    box values [snap $x] [snap $y0] [snap $x] [snap $y0]
+    magic::gencell sg13g2::rhigh d$device_count w $w l $l nx 1 bar 0 guard 0 doports 0
+    lassign [box values] x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set upper [expr {$cy + $l / 2.0 + 0.24}]
+    set lower [expr {$cy - $l / 2.0 - 0.24}]
+
+    # the lower end rises 0.8 um right of the body, clear of the upper contact head
+    set rise [expr {$cx + 0.8}]
+    hline metal2 $cx $rise $lower 0.15
+    foreach net [list $net_upper $net_lower] xr [list $cx $rise] yr [list $upper $lower] \
+            xv [list [expr {$trunk_x - 0.7}] [expr {$trunk_x - 1.4}]] {
+        set yt [dict get $tracks $row $net]
+        vline metal2 $xr $yr $yt 0.15
+        hline metal2 $xr $xv $yt 0.15
+        stack $xv $yt {via2}
+
+        # draw the net's track out from its first terminal in the row
+        set xmin $xv
+        foreach term $terminals {
+            lassign $term row_t net_t xt
+            if {$row_t eq $row && $net_t eq $net} {set xmin [expr {min($xmin, $xt)}]}
+        }
+        hline metal3 $xmin $xv $yt 0.15
+    }
+}
+
 # Ring the cells of the row so far with a p+ tap on net, clear of them by space.
 # The ring is diffusion and Metal1 only, so the tracks and stubs above it pass over.
 proc guard {net space} {

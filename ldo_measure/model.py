@@ -154,6 +154,7 @@ def loop_deck(run, name):
         "Vprobe_drain drain vout dc 0 ac 0",
         "Iinject_drain 0 drain dc 0 ac 0",
         ".nodeset v(vout)=1.2 v(xldo.ready)={vdd} v(xldo.readyb)=0",
+        ".nodeset v(xldo.en_hv)={vdd} v(xldo.en_hvb)=0",
         ".nodeset v(xldo.vref_ss)=0.6 v(vfb)=0.6",
         *[f"Xcm{index} cmeter 0 cap_cmim w=57.7u l=57.7u" for index in range(1, 11)],
         "Imeter 0 cmeter dc 0 ac 0",
@@ -320,6 +321,7 @@ def supply_deck(run):
         "Vheld vout held dc 0",
         "Cheld held 0 1",
         ".nodeset v(vout)=1.2 v(xldo.ready)={vdd} v(xldo.readyb)=0",
+        ".nodeset v(xldo.en_hv)={vdd} v(xldo.en_hvb)=0",
         ".nodeset v(xldo.vref_ss)=0.6 v(vfb)=0.6",
         ".save v(vout) v(vin_ldo) vheld#branch v(xldo.ready)",
         ".control",
@@ -336,6 +338,7 @@ def dc_deck(run, shunt):
     lines = [
         deck_head("codes and loads", run, "trim_hold.spice"),
         ".nodeset v(vout)=1.2 v(xldo.xmacro.ready)={vdd} v(xldo.xmacro.readyb)=0",
+        ".nodeset v(xldo.xmacro.en_hv)={vdd} v(xldo.xmacro.en_hvb)=0",
         f".nodeset v(xldo.xmacro.vref_ss)={VREF} v(xldo.fb)={VREF}",
     ]
     if shunt is not None:
@@ -810,8 +813,10 @@ def fit_supply(frequency, admittance, band=SUPPLY_BAND):
         return log_ratio(supply_path(frequency, values[0], *np.exp(values[1:])), admittance)
 
     best = None
-    # start the pairs at a few places across the band, since the fit has more than one minimum
-    for first, second in ((3e4, 1e6), (1e5, 3e6), (1e4, 3e5)):
+    # start the pairs on a grid across the band, since the fit has more than one minimum; three starts
+    # missed the best minimum at slow_cold once XRline put a step near 100 kHz into the supply path
+    starts = np.logspace(np.log10(band[0]) + 0.5, np.log10(band[1]) - 0.5, 7)
+    for first, second in ((a, b) for a in starts for b in starts if b > a):
         start = [admittance[0].real, np.log(first), np.log(first * 1.5), np.log(second), np.log(second * 1.5)]
         result = optimize.least_squares(residual, start, bounds=([0] + [np.log(10)] * 4, [1] + [np.log(1e10)] * 4))
         if result.status > 0 and (best is None or result.cost < best.cost):

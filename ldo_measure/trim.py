@@ -113,6 +113,7 @@ def hold_deck(run, scale, code, codes, sweep_files, shunt=None):
         deck_head(f"held code, VREF x {scale}", run, "trim_hold.spice"),
         # start near the enabled, regulating state; VOUT alone left some codes to a failed solve
         f".nodeset v(vout)={TARGET} v(xldo.xmacro.ready)={TRIM_VIN} v(xldo.xmacro.readyb)=0",
+        f".nodeset v(xldo.xmacro.en_hv)={TRIM_VIN} v(xldo.xmacro.en_hvb)=0",
         f".nodeset v(xldo.xmacro.vref_ss)={VREF * scale:.6f} v(xldo.fb)={VREF * scale:.6f}",
     ]
     if shunt is not None:

@@ -39,7 +39,11 @@ XM3 NB NB GND GND sg13_hv_nmos w=4u l=8u ng=1 $ long L for line rejection
 XM4 PB NB GND GND sg13_hv_nmos w=4u l=8u ng=1
 
 * current outputs
-XM5 IBIAS_N PB VIN VIN sg13_hv_pmos w=40u l=1.5u ng=4 $ 2 uA into the ea reference diode
+* XM5's gate follows PB through XRline, so the start-up kick, which holds PB 1.4 V low for about
+* 100 ns, reaches the reference line's 28 pF only in part. XRline carries no DC current. A larger
+* one delays READY at slow_cold towards the 2 us that the bias may take.
+XRline PB LINE_GATE GND rhigh w=0.5u l=45u b=0 $ 150 kohm, about 50 ns with XM5's gate
+XM5 IBIAS_N LINE_GATE VIN VIN sg13_hv_pmos w=40u l=1.5u ng=4 $ 2 uA into the ea reference diode
 XM6 IBP NB GND GND sg13_hv_nmos w=8u l=8u ng=2 $ 2 uA out of ldo_pass
 
 * hold off while disabled
@@ -48,6 +52,9 @@ XM6 IBP NB GND GND sg13_hv_nmos w=8u l=8u ng=2 $ 2 uA out of ldo_pass
 XM27 VIN EN_HVB VIN VIN sg13_hv_pmos w=20u l=12.5u ng=2
 XM7 PB EN_HV VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XM8 NB EN_HVB GND GND sg13_hv_nmos w=1u l=0.6u ng=1
+* XM28 empties the reference line while disabled, so a re-enable charges it from ground as a
+* first enable does, and the kick does not add to a charge left on it.
+XM28 IBIAS_N EN_HVB GND GND sg13_hv_nmos w=2u l=0.6u ng=1 $ 28 pF down within 0.1 us
 
 * start-up kick
 * SU is held at VIN while disabled and kept high by a weak pull-up until the bias
