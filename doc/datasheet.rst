@@ -8,7 +8,7 @@ the amplifier's NMOS cascode source compensates the loop, and a transient driver
 answers fast load steps. A 5-bit divider trim, set once in production by an on-chip successive-approximation
 controller, removes the untrimmed offset.
 
-Unless a line says otherwise, every figure in this datasheet comes from the CI run of commit 342df8e
+Unless a line says otherwise, every figure in this datasheet comes from the CI run of commit 7a23708
 (``signoff run signoff/ldo.toml``, into build/signoff/ldo), in which the pass device XMpass is 1200 µm wide
 and 0.45 µm long. In that run ldo_core (error amplifier, bias and Cc) is drawn and extracted and every other
 block is its schematic. The comparator rows simulate the schematic of ldo_comparator alone, the logic rows
@@ -103,8 +103,9 @@ normal operation, so the comparator's attenuator draws no current from VOUT.
 When you raise EN, the bias generator starts and raises its internal READY, which releases the soft-start.
 VOUT then follows the soft-start ramp and settles within the start-up time given under Electrical
 characteristics. VOUT first jumps at READY and falls back before it follows the ramp (see Limitations), so
-your load should not rely on VOUT until 20 µs after EN. With fast transistors at −40 °C and VIN 3.6 V, a
-re-enable within a few microseconds of taking EN low makes VOUT overshoot above 1.32 V (see Limitations).
+your load should not rely on VOUT until 20 µs after EN. When EN falls and rises again, VOUT rises back to
+its settled value; the re-enable figures under Electrical characteristics hold after EN was low for 0.1, 0.5
+or 3 µs.
 
 The load may draw 0 to 10 mA with its 50 pF on chip, and it may step between 0.1 and 10 mA with edges of
 100 ns or slower. The load-step figures under Electrical characteristics hold for that step with 100 ns
@@ -128,7 +129,7 @@ You trim each part once in production at 27 °C, VIN 3.3 V and a 1 mA load.
    blown code back through the same path.
 
 The trim bench runs this procedure on the whole regulator (extracted core, trim_sar's RTL in the loop
-through d_cosim). In the CI run of 342df8e it returned a code of the pair that straddles 1.200 V at every
+through d_cosim). In the CI run of 7a23708 it returned a code of the pair that straddles 1.200 V at every
 corner, with VREF at 0.600 V and with VREF moved by ± 7.5 %. The error of the trimmed VOUT is given under
 Electrical characteristics.
 
@@ -138,8 +139,7 @@ Electrical characteristics
 Every figure in this table comes from the extracted core, except the comparator offset, which comes from the
 schematic of ldo_comparator alone. The load-step figures hold for a step from 0.1 to 10 mA and back with
 100 ns edges into 50 pF. The hot, low-supply undershoot is the rising edge of that step at a crossing that
-no corner holds, and the hot load-step note describes its bench. The peak after a re-enable at fast
-transistors and −40 °C misses its limit and is given under Limitations.
+no corner holds, and the hot load-step note describes its bench.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +153,7 @@ transistors and −40 °C misses its limit and is given under Limitations.
    * - VOUT, untrimmed code 16
      - 1 mA
      - 1.2079 V
-     - 1.2036 V
+     - 1.2035 V
      - 1.2116 V
      - 1.17 to 1.23 V
    * - VOUT error after trim
@@ -200,15 +200,15 @@ transistors and −40 °C misses its limit and is given under Limitations.
      - 5 µs
    * - PSRR
      - 10 kHz, 10 mA
-     - 49.7 dB
+     - 49.6 dB
      - 46.0 dB
-     - 50.8 dB
+     - 50.7 dB
      - 40 dB
    * - PSRR
      - 1 MHz, 10 mA
-     - 11.8 dB
-     - 10.6 dB
-     - 12.3 dB
+     - 11.9 dB
+     - 10.8 dB
+     - 12.4 dB
      - 30 dB (stretch, missed)
    * - Phase margin, smaller of two breaks
      - 0 / 0.1 / 1 / 10 mA
@@ -219,8 +219,8 @@ transistors and −40 °C misses its limit and is given under Limitations.
    * - Start-up to 2 %
      - from EN, 10 mA
      - 10.7 µs
-     - 13.0 µs
-     - 8.8 µs
+     - 13.5 µs
+     - 8.9 µs
      - 20 µs
    * - Start-up peak
      - 0 and 10 mA
@@ -235,10 +235,16 @@ transistors and −40 °C misses its limit and is given under Limitations.
      - 1.210 V
      - 1.32 V
    * - Peak after re-enable
-     - EN low for 0.5 or 3 µs once VOUT has settled
-     - 1.230 V
+     - EN low for 0.1, 0.5 or 3 µs once VOUT has settled
+     - 1.209 V
      - 1.203 V
-     - 1.249 V
+     - 1.217 V
+     - 1.32 V
+   * - Peak after re-enable, fast and cold
+     - the same at fast transistors, −40 °C, 3.6 V
+     -
+     -
+     - 1.210 V
      - 1.32 V
    * - Trim range
      - code 0 / code 31
@@ -254,13 +260,13 @@ transistors and −40 °C misses its limit and is given under Limitations.
      -
    * - Untrimmed offset, 3σ
      - 30 samples at tt
-     - −1.28 to +2.50 %
+     - −1.71 to +2.91 %
      -
      -
      - ± 7.5 %
    * - VOUT change, 1 to 10 mA, 3σ
      - fixed code, 30 samples at tt
-     - −0.112 %
+     - −0.109 %
      -
      -
      - ± 0.25 % (project)
@@ -281,7 +287,7 @@ Specification rows
 ------------------
 
 The table gives every row of the specification with its limit, its worst figure over the corners and the
-netlist that made it, from the CI run of 342df8e. The mismatch rows run at tt with their fixed seeds. The
+netlist that made it, from the CI run of 7a23708. The mismatch rows run at tt with their fixed seeds. The
 units are those of the worst figures.
 
 .. list-table::
@@ -294,7 +300,7 @@ units are those of the worst figures.
      - State
    * - function_typical
      - at least 1.17, at most 1.23
-     - 1.207947 V at tt
+     - 1.207946 V at tt
      - extracted core
      - met
    * - function_corners
@@ -309,7 +315,7 @@ units are those of the worst figures.
      - met
    * - vout_after_trim_mismatch
      - at most 2.5
-     - 1.1172 % at tt sample 8
+     - 1.2775 % at tt sample 9
      - extracted core
      - met
    * - trim_code_typical
@@ -339,7 +345,7 @@ units are those of the worst figures.
      - met
    * - phase_margin
      - at least 45
-     - 53.9197 deg at slow_cold iload=0.001
+     - 53.9053 deg at slow_cold iload=0.001
      - extracted core
      - met
    * - quiescent_current
@@ -349,27 +355,27 @@ units are those of the worst figures.
      - met
    * - load_step_undershoot
      - at most 120
-     - 94.008 mV at fast_hot
+     - 94.0038 mV at fast_hot
      - extracted core
      - met
    * - load_step_settling
      - at most 5
-     - 0.289756 us at slow_cold
+     - 0.289745 us at slow_cold
      - extracted core
      - met
    * - psrr_10khz
      - at least 40
-     - 45.9824 dB at slow_cold
+     - 45.9742 dB at slow_cold
      - extracted core
      - met
    * - psrr_1mhz
      - at least 30
-     - 10.5812 dB at slow_cold
+     - 10.7563 dB at slow_cold
      - extracted core
      - missed (stretch row)
    * - startup_time
      - at most 20
-     - 13.0209 us at slow_cold iload=0.01
+     - 13.5425 us at slow_cold iload=0
      - extracted core
      - met
    * - startup_peak
@@ -384,7 +390,7 @@ units are those of the worst figures.
      - met
    * - offset_3sigma
      - at least -7.5, at most 7.5
-     - 2.499698 % at tt, 3sigma of 30 samples
+     - 2.914544 % at tt, 3sigma of 30 samples
      - extracted core
      - met
    * - comparator_offset
@@ -394,7 +400,7 @@ units are those of the worst figures.
      - met
    * - model_undershoot
      - at most 15
-     - 1.78156 mV at fast_hot
+     - 1.82181 mV at fast_hot
      - model against extracted core
      - met
    * - logic_bench
@@ -432,7 +438,7 @@ The Verilog-A model (model/ldo.va) has the pins of the macro. The model bench (`
 model --corner X``) fits its parameters at each corner from block runs of the transistors and compares the
 model with the transistors on the same load step and the same supply ripple. The model notes give its
 equations, the block runs and every fitted value. The figures below come from the model bench in the CI run
-of commit 342df8e, the model's (*model*) beside the transistors' (extracted core).
+of commit 7a23708, the model's (*model*) beside the transistors' (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -443,23 +449,23 @@ of commit 342df8e, the model's (*model*) beside the transistors' (extracted core
      - fast_hot
    * - Undershoot of the 0.1 to 10 mA step with a 100 ns edge into 50 pF, *model* / transistors
      - 89.0 / 88.7 mV
-     - 90.2 / 91.0 mV
+     - 90.2 / 90.9 mV
      - 95.8 / 94.0 mV
    * - PSRR at 10 kHz, 10 mA, *model* / transistors
-     - 49.7 / 49.7 dB
-     - 45.6 / 46.0 dB
-     - 50.1 / 50.8 dB
+     - 49.7 / 49.6 dB
+     - 45.7 / 46.0 dB
+     - 49.9 / 50.7 dB
    * - PSRR at 100 kHz, 10 mA, *model* / transistors
-     - 28.0 / 28.2 dB
-     - 25.3 / 25.2 dB
-     - 29.7 / 29.6 dB
+     - 27.4 / 27.5 dB
+     - 25.0 / 24.5 dB
+     - 29.3 / 29.1 dB
    * - PSRR at 1 MHz, 10 mA, *model* / transistors
-     - 11.8 / 11.8 dB
-     - 10.5 / 10.6 dB
-     - 13.1 / 12.3 dB
+     - 11.9 / 11.9 dB
+     - 10.3 / 10.8 dB
+     - 12.8 / 12.4 dB
 
-The model follows the transistors' undershoot within 1.8 mV and their PSRR within 0.75 dB at every corner,
-and it runs the load step 41 to 107 times faster. Use it for system runs of the load step and the supply
+The model follows the transistors' undershoot within 1.9 mV and their PSRR within 0.82 dB at every corner,
+and it runs the load step 45 to 72 times faster. Use it for system runs of the load step and the supply
 ripple, not for the loop's phase margin, which its drain loop gives 7 to 12° lower than the transistors'.
 
 Supply pushing and output noise
@@ -485,20 +491,20 @@ K_push = 1 MHz/V as an example:
      - 50 Hz
      - 29 Hz
    * - 100 kHz
-     - 390 Hz
-     - 547 Hz
-     - 331 Hz
+     - 421 Hz
+     - 593 Hz
+     - 352 Hz
    * - 1 MHz
-     - 2569 Hz
-     - 2958 Hz
-     - 2421 Hz
+     - 2538 Hz
+     - 2899 Hz
+     - 2413 Hz
 
 The deviation scales with K_push and with v_r. The module ldo_pushing (model/pushing.va) gives the same
 figure from the model's VOUT in a system run.
 
 VOUT's noise density comes from ``.noise`` on the extracted core with the other blocks as their schematics
 (``signoff sim signoff/ldo.toml noise --corner tt,slow_cold,fast_hot`` into build/sim_noise in the CI run
-of 342df8e, the noise notes). It is an estimate, because ngspice has no periodic noise analysis, and it
+of 7a23708, the noise notes). It is an estimate, because ngspice has no periodic noise analysis, and it
 holds with the trim comparator's clock idle.
 
 .. list-table::
@@ -517,16 +523,16 @@ holds with the trim comparator's clock idle.
      - 366 nV/√Hz
      - 425 nV/√Hz
    * - 100 kHz
-     - 311 nV/√Hz
-     - 289 nV/√Hz
+     - 312 nV/√Hz
+     - 290 nV/√Hz
      - 330 nV/√Hz
    * - 1 MHz
      - 174 nV/√Hz
      - 138 nV/√Hz
      - 206 nV/√Hz
    * - 10 kHz to 1 MHz
-     - 255 µV rms
-     - 225 µV rms
+     - 256 µV rms
+     - 226 µV rms
      - 280 µV rms
 
 The figures at 10 mA lie within 1 % of these, except at 1 MHz at slow_cold, where the density at 10 mA is
@@ -556,34 +562,34 @@ Curves
 
 .. figure:: datasheet_load_step.png
 
-   Load step from 0.1 to 10 mA and back with 100 ns edges into 50 pF (extracted core, CI run of 342df8e).
+   Load step from 0.1 to 10 mA and back with 100 ns edges into 50 pF (extracted core, CI run of 7a23708).
 
 .. figure:: datasheet_model_step.png
 
    The same load step on the Verilog-A model (dashed) and on the transistors (solid), each at its corner
-   (model fitted by the model bench at that corner, extracted core, CI run of 342df8e).
+   (model fitted by the model bench at that corner, extracted core, CI run of 7a23708).
 
 .. figure:: datasheet_start_up.png
 
-   Start-up from EN at 10 mA (extracted core, CI run of 342df8e).
+   Start-up from EN at 10 mA (extracted core, CI run of 7a23708).
 
 .. figure:: datasheet_psrr.png
 
-   Supply rejection at 10 mA (extracted core, CI run of 342df8e).
+   Supply rejection at 10 mA (extracted core, CI run of 7a23708).
 
 .. figure:: datasheet_loop.png
 
    Return ratio at the pass drain at tt, with every loop closed through the pass device (extracted core,
-   CI run of 342df8e).
+   CI run of 7a23708).
 
 .. figure:: datasheet_codes.png
 
-   VOUT over the trim codes at tt and 1 mA (extracted core, CI run of 342df8e).
+   VOUT over the trim codes at tt and 1 mA (extracted core, CI run of 7a23708).
 
 .. figure:: datasheet_noise.png
 
    VOUT's noise density at 1 and 10 mA from ``.noise``, an estimate (extracted core, the noise bench run by
-   ``make plots`` in the CI run of 342df8e).
+   ``make plots`` in the CI run of 7a23708).
 
 ``make plots RUN=build/signoff/ldo`` draws these from a whole run, and the noise curve from a run of the noise
 bench (it needs matplotlib). CI draws them into build/plots on every landing.
@@ -591,12 +597,12 @@ bench (it needs matplotlib). CI draws them into build/plots on every landing.
 Area
 ----
 
-The drawn core, ldo_core, covers 24,061 µm² (``signoff run signoff/core.toml`` in the CI run of 342df8e,
+The drawn core, ldo_core, covers 24,339 µm² (``signoff run signoff/core.toml`` in the CI run of 7a23708,
 within its 25,000 µm² goal), and the layout notes give its floorplan.
 
 .. figure:: ldo_core_layout.png
 
-   ldo_core as drawn by ``make picture`` from the layout script of commit 195a1df.
+   ldo_core as drawn by ``make picture`` from the layout script of commit 7a23708.
 
 The pass device, driver, divider, soft-start, level shifters and comparator are not drawn yet, so the
 macro's area is an estimate. In the schematics of commit c0378ec these blocks hold about 18,500 µm² of device
@@ -609,26 +615,22 @@ therefore estimated at about 60,000 µm², before the wiring between the blocks.
 Limitations
 -----------
 
-The figures in this section come from the CI run of 342df8e (extracted core) unless a line says otherwise.
+The figures in this section come from the CI run of 7a23708 (extracted core) unless a line says otherwise.
 
-- After EN has been low for 0.5 µs, VOUT peaks at 1.938 V when EN returns with fast transistors at −40 °C
-  and VIN 3.6 V (1.500 V after 3 µs low), against the specification's 1.32 V. A first enable from rest at
-  the same conditions peaks at 1.210 V. The note on the overshoot at enable gives the cause and the fix
-  that was tried.
-- VOUT jumps at READY and falls back by up to 161.0 mV before it follows the soft-start ramp at tt, against
+- VOUT jumps at READY and falls back by up to 93.2 mV before it follows the soft-start ramp at tt, against
   the project's 10 mV (the start-up order note). With fast transistors at −40 °C and VIN 3.6 V the start-up
-  bench printed a fall of 321.1 mV at no load, a crossing that the project's row does not judge.
-- At VIN 3.6 V nodes of the bias start-up and the enable shifter leave the rails by 63 to 77 mV at the
-  enable edge, so a device sees up to 3.677 V against the project's 3.6 V (the stress note).
+  bench printed a fall of 195.6 mV at no load, a crossing that the project's row does not judge.
+- At VIN 3.6 V nodes of the macro leave the rails by 28 to 34 mV at the enable edge, and a device sees up
+  to 3.635 V against the project's 3.6 V (the stress note).
 - PSRR at 10 kHz with no load is 35.1 dB at fast_hot (43.5 dB at tt, 46.9 dB at slow_cold), below the
   project's 40 dB (the light-load PSRR note).
 - After the release of the 10 mA load VOUT peaks at 1.299 V at slow_cold. In the CI run of 238a220, before
   the pass channel became 0.45 µm, it then fell to 1.142 V at slow_cold for about 20 ns before it settled.
-  The CI run of 342df8e prints no figure for that fall, and no row of the specification bounds it.
-- The load shift from 1 to 10 mA over mismatch has no figure at slow_cold, where samples 5 and 7 of its 30
-  found no operating point. The posts of the 30 samples at fast_hot give −0.2674 % at the mean minus three
-  sample standard deviations, and −0.2604 % at the worst sample, outside the project's ± 0.25 % (the load
-  shift note).
+  The CI run of 7a23708 prints no figure for that fall, and no row of the specification bounds it.
+- The load shift from 1 to 10 mA over mismatch has no figure at slow_cold, where sample 8 of its 30 found
+  no operating point. The posts of the 30 samples at fast_hot give −0.2655 % at the mean minus three sample
+  standard deviations, and −0.2573 % at the worst sample, outside the project's ± 0.25 % (the load shift
+  note).
 - The Verilog-A model gives the loop's phase margin 7 to 12° lower than the transistors, and after the first
   100 ns of a load step it returns to its level more slowly than they do (the model notes).
 - The supply-pushing gain is yours to supply. The figures here use 1 MHz/V as an example.

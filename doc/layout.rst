@@ -10,12 +10,12 @@ again. The other blocks of the macro are not drawn yet.
 .. figure:: ldo_core_layout.png
    :alt: ldo_core layout
 
-   ldo_core as drawn by ``make picture`` from the layout script of commit 195a1df.
+   ldo_core as drawn by ``make picture`` from the layout script of commit 7a23708.
 
-Unless a line says otherwise, the figures in this note come from commit c0378ec, whose circuit is that of
-commit 87c4a86. The layout figures come from ``make layout extracted``, the sign-off figures from
-``signoff run signoff/core.toml -j 2`` and the whole regulator's figures from the ``signoff sim`` runs named
-in their section.
+The layout figures come from ``make layout extracted`` on commit 7a23708 and the sign-off figures from its
+CI run. Unless a line says otherwise, the other figures in this note come from commit c0378ec, whose circuit
+is that of commit 87c4a86, before XRline and XM28 were drawn, and the whole regulator's figures from the
+``signoff sim`` runs named in their section.
 
 Building the layout
 -------------------
@@ -181,7 +181,7 @@ about 116 µm² a micrometre.
 Sign-off figures
 ----------------
 
-``signoff run signoff/core.toml -j 2`` ended in SIGNOFF PASS after 38 s of wall time.
+In the CI run of commit 7a23708, ``signoff run signoff/core.toml`` ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -191,24 +191,27 @@ Sign-off figures
    * - KLayout DRC (PDK deck, density and antenna rules not run)
      - no violation, and Magic's own DRC in ``make layout`` counts 0 errors
    * - LVS (netgen)
-     - 76 devices and 11 ports match
+     - 78 devices and 11 ports match
    * - ldo_core.area_um2
-     - 24,061 µm² (207.4 x 116.0 µm) against the 25,000 µm² goal
+     - 24,339 µm² (207.4 x 117.4 µm) against the 25,000 µm² goal
    * - ldo_core.wiring_fF
-     - 3,461 fF
+     - 3,505 fF
    * - core_bias_startup
      - met at tt, slow_cold and fast_hot
    * - planted fault dummy_on_fb
      - caught by LVS (25 sg13_hv_pmos in the layout against 24 in the schematic)
 
 Summed over every capacitor that touches it in build/extracted/ldo_core_merged.spice, coupling included,
-IBIAS_N carries 1,244 fF, CASC 486 fF, GATE 219 fF, NB 194 fF and SU 97 fF. Before the core was drawn its
+IBIAS_N carries 1,247 fF, CASC 486 fF, GATE 219 fF, NB 195 fF, SU 98 fF and XM5's gate line LINE_GATE
+58 fF. Before the core was drawn its
 schematic carried estimated wire loads of 60 fF on IBIAS_N, 20 fF on CASC and 30 fF on GATE. The blocks
 that are not drawn yet still carry such estimates, so their wiring may be underestimated in the same way.
 
-The netlist holds 28 nets that carry only coupling capacitance, which signoff ties to ground through
-1e15 Ω (Rfloat0 to Rfloat27). Their names place one near the lower end of each rppd segment of R1. LVS
-matches and the segments are in series, but the cause of these nets has not been traced.
+The netlist holds 29 nets that carry only coupling capacitance, which signoff ties to ground through
+1e15 Ω (Rfloat0 to Rfloat28). Their names place one near the lower end of each rppd segment of R1 and one
+at the lower end of XRline, and each has about the capacitance to ground that its resistor's body would
+have (1.3 fF for an R1 segment, 6.1 fF for XRline). LVS matches and the segments are in series, but the
+cause of these nets has not been traced further.
 
 Core start-up bench
 -------------------
@@ -229,24 +232,24 @@ read as the drop across R1. The figures below come from the sign-off run above.
      - started
    * - tt
      - 1
-     - 0.27 µs
-     - 1.50
+     - 0.30 µs
+     - 1.55
      - 71.2 mV
-     - 2.779 / 2.779 V
+     - 2.793 / 2.793 V
      - 1
    * - slow_cold
      - 1
-     - 0.65 µs
-     - 1.11
+     - 1.27 µs
+     - 1.05
      - 53.1 mV
-     - 1.128 / 1.128 V
+     - 1.139 / 1.139 V
      - 1
    * - fast_hot
      - 1
-     - 0.27 µs
-     - 1.40
+     - 0.31 µs
+     - 1.39
      - 87.6 mV
-     - 3.223 / 3.223 V
+     - 3.239 / 3.239 V
      - 1
 
 Note that ngspice finds the operating point before EN by dynamic gmin stepping at every corner. CASC has no

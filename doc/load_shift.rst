@@ -92,3 +92,7 @@ of the tree gave -0.2569 % at 3 sigma at fast_hot with every sample solved, and 
 resting pull-down, which no longer reaches the gate in any sample, was worth about 0.015 % of the fast_hot
 shift. At slow_cold samples 4, 23 and 26 still found no operating point. Nodesets on NBIAS and on the
 sink's gate solved 23 and 26 but lost 19 and 24, so they were not kept.
+
+With XRline and XM28 in ldo_bias (the note on the overshoot at enable), the CI run of commit 7a23708 gives
+-0.2655 % at 3 sigma at fast_hot (worst sample -0.2573 %) and -0.1088 % at tt. At slow_cold sample 8 found
+no operating point, and the 29 samples that solved give -0.0691 %.

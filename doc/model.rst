@@ -56,6 +56,11 @@ VIN_mean is VIN through a 10 Hz low-pass, so the path carries ripple and leaves 
 gate's own terms do not see VIN, so the whole supply admittance with VOUT held is in this one term, and the
 loop divides it as it does in the transistors.
 
+The fit of g_s and the two zero-pole pairs has more than one minimum, so it starts from 21 pairs of starting
+frequencies spread over its band (1 kHz to 10 MHz) and keeps the best. Three starting pairs missed the best
+minimum at slow_cold once XRline put a step near 100 kHz into the supply path (the note on the overshoot at
+enable).
+
 With EN low the pass gate relaxes to V_sg = 0 and VOUT is pulled to ground through roff (10 kΩ). CMP_OUT is
 driven to DVDD through rcmp when VOUT · (1 − LSB/2) is below VTARGET. It has no clock, so it gives the
 comparator's decision at every instant. TRIM_MODE and CMP_CLK are plain terminals.

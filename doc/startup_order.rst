@@ -162,3 +162,59 @@ circuit and the layout. Without it the kick again runs until the multiplier pull
 (``signoff sim signoff/ldo.toml startup stress --corner tt -j 2``, extracted core) the start-up dip is
 123.3 and 161.1 mV at 0 and 10 mA, with the start-up at 10.66 us and its peak at 1.2092 V. Ending the kick
 by a path that the operating point can solve is left open.
+
+With XRline and XM28
+--------------------
+
+XRline and XM28, which keep the kick off the reference line on a re-enable (the note on the overshoot at
+enable), lower the dip but leave its cause. In the CI run of commit 7a23708 (extracted core) startup_dip is
+93.2 and 89.9 mV at tt, 9.6 and 8.9 mV at slow_cold and 26.9 and 76.5 mV at fast_hot, at 0 and 10 mA. A copy
+of the start-up run deck at tt and 0 mA with the gate, CASC, NCB, IBIAS_N and VREF_SS saved shows the order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time after EN
+     - IBIAS_N
+     - NCB
+     - CASC
+     - GATE
+     - VOUT
+   * - 0.2 µs
+     - 0.93 V
+     - 0.39 V
+     - 0.02 V
+     - 3.30 V
+     - 0.00 V
+   * - 0.3 µs, READY rises at 0.32 µs
+     - 0.97 V
+     - 0.45 V
+     - 0.00 V
+     - 3.29 V
+     - 0.00 V
+   * - 0.4 µs
+     - 0.97 V
+     - 0.74 V
+     - 0.09 V
+     - 2.60 V
+     - 0.22 V
+   * - 0.6 µs
+     - 0.93 V
+     - 1.55 V
+     - 0.68 V
+     - 3.17 V
+     - 0.40 V
+   * - 9 µs
+     - 0.70 V
+     - 1.08 V
+     - 0.38 V
+     - 2.79 V
+     - 1.16 V
+
+The reference line still reaches 0.98 V against its settled 0.70 V and takes microseconds to come back,
+since only its diode XMnd discharges its 28 pF. READY rises while NCB is at 0.45 V against 1.08 V and CASC
+near ground, so as NCB comes up the sinks, carrying several times their current (the bias bench reads the
+reference diode at 7.3 times its settled current at READY), draw it from the gate
+through XMca, and VOUT jumps to 0.40 V while VREF_SS is near zero. XM23 added back beside XRline and XM28
+gave 91.0 and 86.2 mV at tt (the note on the overshoot at enable). Handing the gate over only once the line
+and NCB are near their operating points stays open.

@@ -353,3 +353,7 @@ VOUT 1.2081 V, and start-up within 11.19 us with a 1.2095 V peak.
 XM23 is out of ldo_bias again, because its loop through IBIAS_N left the operating points of most benches
 unsolved (see the start-up order note). Without it the stress bench at tt gives 3.671 V, with the rail
 excursion at 0.071 V (``signoff sim signoff/ldo.toml startup stress --corner tt -j 2``, extracted core).
+
+With XRline and XM28 in ldo_bias (the note on the overshoot at enable), the CI run of commit 7a23708
+(extracted core) gives 3.627, 3.631 and 3.635 V at tt, slow_cold and fast_hot, with the rail excursion at
+28 to 34 mV. Which net sets the figure now was not traced.

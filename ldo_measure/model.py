@@ -813,8 +813,8 @@ def fit_supply(frequency, admittance, band=SUPPLY_BAND):
         return log_ratio(supply_path(frequency, values[0], *np.exp(values[1:])), admittance)
 
     best = None
-    # start the pairs on a grid across the band, since the fit has more than one minimum; three starts
-    # missed the best minimum at slow_cold once XRline put a step near 100 kHz into the supply path
+    # start the pairs on a grid across the band, since the fit has more than one minimum and a few starts
+    # can miss the best one
     starts = np.logspace(np.log10(band[0]) + 0.5, np.log10(band[1]) - 0.5, 7)
     for first, second in ((a, b) for a in starts for b in starts if b > a):
         start = [admittance[0].real, np.log(first), np.log(first * 1.5), np.log(second), np.log(second * 1.5)]
