@@ -28,10 +28,7 @@ Rck ck 0 1k
 Xldo vin vout 0 dvdd vref en t4 t3 t2 t1 t0 tm vtarget ck cmp_out ldo
 
 * start the operating point near the enabled state
-.nodeset v(vout)=1.2 v(xldo.xmacro.ready)={vdd} v(xldo.xmacro.readyb)=0
-.nodeset v(xldo.xmacro.en_hv)={vdd} v(xldo.xmacro.en_hvb)=0
-.nodeset v(xldo.xmacro.vref_ss)=0.6 v(xldo.fb)=0.6
-.nodeset v(xldo.xmacro.xpass.sw)={vdd} v(xldo.xmacro.xpass.ni)=0
+.include benches/enabled_guess.spice
 Iout vout 0 {iload}
 
 * KLU and 100 Tohm from every node to ground

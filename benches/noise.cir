@@ -12,10 +12,7 @@ Ren_idle en 0 1meg
 Vnoise_in vin_noise vin dc 0 ac 1
 
 * start the operating point near the enabled state
-.nodeset v(vout)=1.2 v(xldo.xmacro.ready)={vdd} v(xldo.xmacro.readyb)=0
-.nodeset v(xldo.xmacro.en_hv)={vdd} v(xldo.xmacro.en_hvb)=0
-.nodeset v(xldo.xmacro.vref_ss)=0.6 v(xldo.fb)=0.6
-.nodeset v(xldo.xmacro.xpass.sw)={vdd} v(xldo.xmacro.xpass.ni)=0
+.include benches/enabled_guess.spice
 
 * Sparse solver, 100 Tohm from every node to ground
 * ngspice refuses .noise under KLU, which the other enabled benches use. The shunt

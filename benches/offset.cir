@@ -19,10 +19,7 @@ Xldo vin vout 0 dvdd vref en t4 t3 t2 t1 t0 tm vtarget ck cmp_out ldo
 * start the operating point near the enabled state
 * Without this guess a few slow_cold mismatch samples fail gmin and source
 * stepping and fall back to a transient operating point of minutes.
-.nodeset v(vout)=1.2 v(xldo.xmacro.ready)={vdd} v(xldo.xmacro.readyb)=0
-.nodeset v(xldo.xmacro.en_hv)={vdd} v(xldo.xmacro.en_hvb)=0
-.nodeset v(xldo.xmacro.vref_ss)=0.6 v(xldo.fb)=0.6
-.nodeset v(xldo.xmacro.xpass.sw)={vdd} v(xldo.xmacro.xpass.ni)=0
+.include benches/enabled_guess.spice
 
 * solve with KLU and 1e14 ohm from every node to ground
 * The guess alone left 18 of 30 slow_cold samples without an operating point,

@@ -14,10 +14,7 @@ Ren_idle en 0 1meg
 * alone failed at 1 mA. KLU with 1e14 ohm from every node to ground solves all
 * nine points directly, and the post rejects a transient fallback.
 .option klu rshunt=1e14
-.nodeset v(vout)=1.2 v(xldo.xmacro.ready)={vdd} v(xldo.xmacro.readyb)=0
-.nodeset v(xldo.xmacro.en_hv)={vdd} v(xldo.xmacro.en_hvb)=0
-.nodeset v(xldo.xmacro.vref_ss)=0.6 v(xldo.fb)=0.6
-.nodeset v(xldo.xmacro.xpass.sw)={vdd} v(xldo.xmacro.xpass.ni)=0
+.include benches/enabled_guess.spice
 
 * ripple on VIN
 Vripple vin_ripple vin dc 0 ac 1

@@ -43,8 +43,5 @@ Rck ck_source ck 1k
 
 * start the operating point near the enabled state
 * Without this guess the operating point with the pull-down inhibit fell back to a transient at tt.
-.nodeset v(vout)=1.2 v(xldo.xmacro.ready)={vdd} v(xldo.xmacro.readyb)=0
-.nodeset v(xldo.xmacro.en_hv)={vdd} v(xldo.xmacro.en_hvb)=0
-.nodeset v(xldo.xmacro.vref_ss)=0.6 v(xldo.fb)=0.6
-.nodeset v(xldo.xmacro.xpass.sw)={vdd} v(xldo.xmacro.xpass.ni)=0
+.include enabled_guess.spice
 .nodeset v(xldo.xmacro.xpass.nbias)=0.65 v(xldo.xmacro.xpass.gsk)=0.65

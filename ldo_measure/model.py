@@ -143,6 +143,15 @@ def macro_lines(run, title):
     ]
 
 
+# operating point guess of the macro, enabled and regulating, as benches/enabled_guess.spice gives the
+# whole regulator
+MACRO_ENABLED_GUESS = (
+    ".nodeset v(vout)=1.2 v(xldo.ready)={vdd} v(xldo.readyb)=0",
+    ".nodeset v(xldo.en_hv)={vdd} v(xldo.en_hvb)=0",
+    ".nodeset v(xldo.vref_ss)=0.6 v(vfb)=0.6",
+)
+
+
 def loop_deck(run, name):
     """Tian's break at the pass drain and the supply ripple at full load, with a copy of the load bank on its
     own node."""
@@ -153,9 +162,7 @@ def loop_deck(run, name):
         "Vtap tap vfb dc 0",
         "Vprobe_drain drain vout dc 0 ac 0",
         "Iinject_drain 0 drain dc 0 ac 0",
-        ".nodeset v(vout)=1.2 v(xldo.ready)={vdd} v(xldo.readyb)=0",
-        ".nodeset v(xldo.en_hv)={vdd} v(xldo.en_hvb)=0",
-        ".nodeset v(xldo.vref_ss)=0.6 v(vfb)=0.6",
+        *MACRO_ENABLED_GUESS,
         *[f"Xcm{index} cmeter 0 cap_cmim w=57.7u l=57.7u" for index in range(1, 11)],
         "Imeter 0 cmeter dc 0 ac 0",
         "Rmeter cmeter 0 1e12",
@@ -320,9 +327,7 @@ def supply_deck(run):
         f"Iload vout 0 dc {FULL_LOAD:g}",
         "Vheld vout held dc 0",
         "Cheld held 0 1",
-        ".nodeset v(vout)=1.2 v(xldo.ready)={vdd} v(xldo.readyb)=0",
-        ".nodeset v(xldo.en_hv)={vdd} v(xldo.en_hvb)=0",
-        ".nodeset v(xldo.vref_ss)=0.6 v(vfb)=0.6",
+        *MACRO_ENABLED_GUESS,
         ".save v(vout) v(vin_ldo) vheld#branch v(xldo.ready)",
         ".control",
         "op",
